@@ -1,0 +1,52 @@
+# CISQUAD top-level build: everything built lands in build/ and is never committed.
+
+BUILD     := build
+COSIM_DIR := $(BUILD)/cosim
+COSIM_LIB := $(COSIM_DIR)/selftest_cosim.so
+RTL       := rtl/selftest.sv rtl/selftest_cosim.sv
+
+# Verilator through ngspice's vlnggen script; -O2, no -march=native
+VL_ARGS := --top-module selftest_cosim --timescale 1ns/1ps -Wall --CFLAGS -O2
+
+.PHONY: all cosim logic test demo sim signoff clean
+
+BENCH  ?= selftest
+CORNER ?= typical
+
+all: cosim
+
+# the counter as a d_cosim shared library, loaded by benches as $ROOT/build/cosim/selftest_cosim.so
+cosim: $(COSIM_LIB)
+
+$(COSIM_LIB): $(RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice vlnggen -- $(VL_ARGS) $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	# vlnggen names the library after the first .v source; with only .sv sources it writes ".so"
+	test -f $(COSIM_DIR)/.so || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
+	mv $(COSIM_DIR)/.so $@
+
+# the counter's self-checking Icarus cases
+logic:
+	sh tests/logic/run.sh | grep -qx 'failures = 0'
+
+# the measurement code's tests and the counter's cases
+test: logic
+	python3 -m pytest -q tests
+
+# the whole circuit doing its job at the typical corner
+demo: cosim
+	signoff sim signoff/cisquad.toml selftest --corner typical --samples 0
+
+# one bench at one corner: make sim BENCH=tune CORNER=slow
+sim: cosim
+	signoff sim signoff/cisquad.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# the whole sign-off, as CI runs it
+signoff: cosim
+	signoff run signoff/cisquad.toml
+
+# only what this Makefile builds: build/signoff holds other runs
+clean:
+	rm -rf $(COSIM_DIR) $(BUILD)/logic

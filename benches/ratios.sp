@@ -1,0 +1,54 @@
+vdga_core gm ratios
+* Own row (DR-2): ratio_q = gmQ/gmA (1.2/4 = 0.30) and beta = dW/dBP (4/5), at IREF = 10 uA and at the span's
+* ends (3.2, 32 uA); mismatch rows (samples = 30, typical) take sigma of ratio_q and beta.
+* gmA: IN (through TGin) to i(BP); gmQ: VCM to i(BP), since i(BP) = -gmQ (BP - VCM); beta: BP to W, W free.
+* 1 kHz small signal; BP, LP, HP held at VCM by sources; TE = PD = 0.
+.param iref=10u
+vdd vdda 0 {vdd}
+* bench fixtures for bias (VBN, VBNC at IREF/4) and vcm
+ibn vdda vbn {iref/4}
+xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ibc vdda vbnc {iref/4}
+xbc vbnc vbnc vbcs 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vbcs vbcs 0 0.25
+vcm vcm 0 dc {vdd/2} ac 0
+vin in 0 dc {vdd/2} ac 0
+vbp bp 0 dc {vdd/2} ac 0
+vlp lp 0 dc {vdd/2}
+vhp hp 0 dc {vdd/2}
+xdut in p w bp lp hp vcm vbn vbnc 0 0 vdda 0 vdga_core
+.control
+set num_threads=1
+foreach ir 10u 3.2u 32u
+  alterparam iref=$ir
+  reset
+  alter @vin[acmag]=1
+  ac lin 1 1k 1k
+  let gma = real(i(vbp))
+  set sgma = $&gma
+  alter @vin[acmag]=0
+  alter @vcm[acmag]=1
+  ac lin 1 1k 1k
+  let gmq = real(i(vbp))
+  set sgmq = $&gmq
+  alter @vcm[acmag]=0
+  alter @vbp[acmag]=1
+  ac lin 1 1k 1k
+  let b = real(v(w))
+  alter @vbp[acmag]=0
+  let rq = $sgmq/$sgma
+  if $ir eq '10u'
+    echo "ratio_q = $&rq"
+    echo "beta = $&b"
+  end
+  if $ir eq '3.2u'
+    echo "ratio_q_low = $&rq"
+    echo "beta_low = $&b"
+  end
+  if $ir eq '32u'
+    echo "ratio_q_high = $&rq"
+    echo "beta_high = $&b"
+  end
+end
+.endc
+.end

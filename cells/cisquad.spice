@@ -1,0 +1,33 @@
+* cisquad -- single-VDGA band-pass biquad with its test-mode oscillator and slicer
+.subckt cisquad VDDA VSS IN IREF PD TE LP BP HP SLICE
+
+* BLOCKS
+xbias IREF vbn vbnc PD VDDA VSS bias
+xvcm vcm PD vbn VDDA VSS vcm
+xcore IN p w BP LP HP vcm vbn vbnc TE PD VDDA VSS vdga_core
+xlimiter BP ref TE PD vbn VDDA VSS limiter
+xslicer BP ref SLICE TE PD vbn VDDA VSS slicer
+* REF: BP's own mean, so that BP's DC offset (gmB's input offset) moves neither slicer nor limiter
+xbpref BP ref TE PD VDDA VSS bpref
+
+* C1, C2: 10 pF = gmA/w0 at 2.0 MHz; bottom plate (c1) on VSS so its parasitic is grounded
+xc1 BP VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+xc2 LP VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+* R1: 4/(w0 C1) = 31.8 kohm, half of the BP damping; gmQ gives the other half
+xr1 BP vcm VSS sky130_fd_pr__res_high_po w=1 l=96.7
+* R2: 1/gmA = 8.0 kohm, sets the HP gain
+xr2 HP vcm VSS sky130_fd_pr__res_high_po w=1 l=23.3
+
+* ESTIMATED WIRE LOADS
+* Routing between blocks, taken as 0.2 fF/um over the expected run lengths.
+cw_bp BP VSS 40f
+cw_lp LP VSS 25f
+cw_hp HP VSS 20f
+cw_vcm vcm VSS 60f
+cw_p p VSS 10f
+cw_w w VSS 10f
+cw_vbn vbn VSS 40f
+cw_vbnc vbnc VSS 30f
+cw_slice SLICE VSS 10f
+cw_ref ref VSS 20f
+.ends cisquad

@@ -1,0 +1,1 @@
+"""CISQUAD measurement code: figures taken from ngspice output."""

@@ -1,0 +1,180 @@
+"""Figures of a band-pass biquad taken from simulated sweeps and waveforms."""
+
+import numpy as np
+
+from cisquad.waveform import MeasurementError
+
+
+def _as_arrays(x, y, least=5):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise MeasurementError("scale and signal differ in shape")
+    if len(x) < least:
+        raise MeasurementError(f"{len(x)} points, at least {least} needed")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasurementError("a value is not finite")
+    if np.any(np.diff(x) <= 0):
+        raise MeasurementError("the scale does not rise")
+    return x, y
+
+
+# FREQUENCY RESPONSE
+
+def peak_frequency(frequency_hz, magnitude):
+    """Frequency of the largest magnitude, refined by a parabola in dB over log frequency."""
+    frequency_hz, magnitude = _as_arrays(frequency_hz, magnitude)
+    if np.any(magnitude <= 0):
+        raise MeasurementError("magnitude must be positive")
+    index = int(np.argmax(magnitude))
+    if index == 0 or index == len(magnitude) - 1:
+        raise MeasurementError("the peak lies at the edge of the sweep")
+
+    x = np.log10(frequency_hz[index - 1:index + 2])
+    y = 20 * np.log10(magnitude[index - 1:index + 2])
+    curvature, slope, _ = np.polyfit(x, y, 2)
+    if curvature >= 0:
+        raise MeasurementError("no peak")
+    return float(10 ** (-slope / (2 * curvature)))
+
+
+def _crossing(x, y, level):
+    """x where y passes level between the first two points (linear)."""
+    return x[0] + (level - y[0]) * (x[1] - x[0]) / (y[1] - y[0])
+
+
+def band_edges(frequency_hz, magnitude, drop_db=3.0103):
+    """Lower and upper frequencies where the magnitude is drop_db under its peak."""
+    frequency_hz, magnitude = _as_arrays(frequency_hz, magnitude)
+    if np.any(magnitude <= 0):
+        raise MeasurementError("magnitude must be positive")
+    level_db = 20 * np.log10(np.max(magnitude)) - drop_db
+    gain_db = 20 * np.log10(magnitude)
+    log_f = np.log10(frequency_hz)
+    index = int(np.argmax(magnitude))
+
+    below = np.nonzero(gain_db[:index] < level_db)[0]
+    above = np.nonzero(gain_db[index:] < level_db)[0]
+    if len(below) == 0 or len(above) == 0:
+        raise MeasurementError("the sweep does not reach both band edges")
+    low = below[-1]
+    high = index + above[0]
+    f_low = 10 ** _crossing(log_f[low:low + 2], gain_db[low:low + 2], level_db)
+    f_high = 10 ** _crossing(log_f[high - 1:high + 1], gain_db[high - 1:high + 1], level_db)
+    return float(f_low), float(f_high)
+
+
+def quality_factor(frequency_hz, magnitude):
+    """Centre frequency over the -3 dB bandwidth."""
+    f_low, f_high = band_edges(frequency_hz, magnitude)
+    return float(np.sqrt(f_low * f_high) / (f_high - f_low))
+
+
+# WAVEFORMS
+
+def crossing_times(time_s, signal, level, rising=True):
+    """Interpolated times where the signal crosses level in one direction."""
+    time_s, signal = _as_arrays(time_s, signal, least=2)
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    return np.array([_crossing(time_s[i:i + 2], signal[i:i + 2], level) for i in index])
+
+
+def crossing_frequency(time_s, signal, level, start_s, stop_s):
+    """Mean frequency from rising crossings of level between start_s and stop_s."""
+    times = crossing_times(time_s, signal, level)
+    times = times[(times >= start_s) & (times <= stop_s)]
+    if len(times) < 3:
+        raise MeasurementError(f"{len(times)} rising crossings in the window, at least 3 needed")
+    return float((len(times) - 1) / (times[-1] - times[0]))
+
+
+def cycle_amplitudes(time_s, signal, frequency_hz, start_s, stop_s=None):
+    """Half the peak-to-peak of each whole period from start_s: (end times, amplitudes)."""
+    time_s, signal = _as_arrays(time_s, signal)
+    if frequency_hz <= 0:
+        raise MeasurementError("frequency must be positive")
+    stop_s = time_s[-1] if stop_s is None else min(stop_s, time_s[-1])
+    period = 1.0 / frequency_hz
+    cycles = int(np.floor((stop_s - start_s) / period + 1e-9))
+    if start_s < time_s[0] or cycles < 1:
+        raise MeasurementError("the record holds no whole period in the window")
+
+    ends, amplitudes = [], []
+    for cycle in range(cycles):
+        begin = start_s + cycle * period
+        inside = (time_s >= begin) & (time_s <= begin + period)
+        if np.count_nonzero(inside) < 8:
+            raise MeasurementError("too few samples in a period")
+        piece = signal[inside]
+        ends.append(begin + period)
+        amplitudes.append((piece.max() - piece.min()) / 2)
+    return np.array(ends), np.array(amplitudes)
+
+
+def settling_time(time_s, signal, frequency_hz, start_s, tolerance_db=1.0, final_cycles=5):
+    """Time from start_s to the end of the last period whose amplitude lies outside tolerance_db of final.
+
+    Final is the mean amplitude of the last final_cycles periods, which must themselves lie within
+    a quarter of the tolerance, or the record is too short to tell.
+    """
+    ends, amplitudes = cycle_amplitudes(time_s, signal, frequency_hz, start_s)
+    if len(amplitudes) < final_cycles + 1:
+        raise MeasurementError("the record is too short for a final amplitude")
+    if np.any(amplitudes <= 0):
+        raise MeasurementError("a period with no swing")
+    final = np.mean(amplitudes[-final_cycles:])
+    error_db = np.abs(20 * np.log10(amplitudes / final))
+    if np.any(error_db[-final_cycles:] > tolerance_db / 4):
+        raise MeasurementError("the amplitude is still moving at the end of the record")
+
+    outside = np.nonzero(error_db > tolerance_db)[0]
+    if len(outside) == 0:
+        return float(ends[0] - start_s)
+    return float(ends[outside[-1]] - start_s)
+
+
+def thd_dbc(time_s, signal, frequency_hz, periods, harmonics=9, points_per_period=128):
+    """Total harmonic distortion of the last whole periods, in dB under the fundamental."""
+    time_s, signal = _as_arrays(time_s, signal)
+    if frequency_hz <= 0 or periods < 1:
+        raise MeasurementError("frequency and periods must be positive")
+    if 2 * harmonics >= points_per_period:
+        raise MeasurementError("too few points per period for the harmonics asked")
+    length = periods / frequency_hz
+    stop = time_s[-1]
+    if stop - length < time_s[0]:
+        raise MeasurementError("the record is shorter than the window")
+
+    count = periods * points_per_period
+    grid = stop - length + np.arange(count) * (length / count)
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, time_s, signal)))
+    fundamental = spectrum[periods]
+    if fundamental <= 0:
+        raise MeasurementError("no fundamental")
+    distortion = np.sqrt(np.sum(spectrum[2 * periods:(harmonics + 1) * periods:periods] ** 2))
+    if distortion <= 0:
+        return -300.0
+    return float(20 * np.log10(distortion / fundamental))
+
+
+def decay_ratio(time_s, signal, early, late):
+    """Peak-to-peak swing in the late window over that in the early window (each a (start, stop) in s)."""
+    time_s, signal = _as_arrays(time_s, signal)
+
+    def swing(window):
+        start, stop = window
+        if start < time_s[0] or stop > time_s[-1] or stop <= start:
+            raise MeasurementError(f"window {window} lies outside the record")
+        piece = signal[(time_s >= start) & (time_s <= stop)]
+        if len(piece) < 8:
+            raise MeasurementError(f"too few samples in window {window}")
+        return piece.max() - piece.min()
+
+    first = swing(early)
+    if first <= 0:
+        raise MeasurementError("no swing in the early window")
+    return float(swing(late) / first)

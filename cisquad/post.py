@@ -1,0 +1,183 @@
+"""Figures of the CISQUAD benches, from the files that each deck writes in its run folder.
+
+Run as `python3 -m cisquad.post BENCH`; the folder is $SIGNOFF_DIR, else the current one.
+Each figure is printed as `name = value`; a figure that cannot be taken is not printed, and its
+reason goes to stderr with a non-zero exit.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from cisquad import measure
+from cisquad.waveform import MeasurementError, read_wrdata
+
+# Counter: COUNT is CLK cycles over 16 oscillator periods at 16 MHz.
+CLOCK_HZ = 16e6
+COUNTED_PERIODS = 16
+IGNORED_EDGES = 8
+COUNT_FULL = 1023
+COUNT_BITS = 10
+
+# Isolation: frequencies compared over this part of each test-mode transient.
+ISOLATION_START_S = 6e-6
+ISOLATION_STOP_S = 16e-6
+
+# Held oscillation amplitude window over the count, in volts peak.
+HELD_MIN_V = 0.025
+HELD_MAX_V = 0.060
+
+
+def _logic(value, supply):
+    return 1 if value > supply / 2 else 0
+
+
+def _ac_f0(folder, name):
+    data = read_wrdata(folder / name, ["vm(bp)"])
+    return data["scale"], data["vm(bp)"]
+
+
+# BENCHES
+
+def q(folder):
+    frequency, magnitude = _ac_f0(folder, "q_ac.txt")
+    yield "f0_mhz", measure.peak_frequency(frequency, magnitude) / 1e6
+    yield "q", measure.quality_factor(frequency, magnitude)
+
+
+def tune(folder):
+    for end in ("low", "high"):
+        frequency, magnitude = _ac_f0(folder, f"tune_{end}.txt")
+        yield f"f0_{end}_mhz", measure.peak_frequency(frequency, magnitude) / 1e6
+
+
+def thd(folder):
+    tone = _read_value(folder / "thd_tone.txt")
+    data = read_wrdata(folder / "thd_tran.txt", ["v(bp)"])
+    yield "thd_dbc", measure.thd_dbc(data["scale"], data["v(bp)"], tone, periods=10)
+
+
+def settle(folder):
+    tone = _read_value(folder / "settle_tone.txt")
+    release = _read_value(folder / "settle_release.txt")
+    data = read_wrdata(folder / "settle_tran.txt", ["v(bp)"])
+    yield "t_us", measure.settling_time(data["scale"], data["v(bp)"], tone, release) * 1e6
+
+
+def stable(folder):
+    step = _read_value(folder / "stable_step.txt")
+    data = read_wrdata(folder / "stable_tran.txt", ["v(bp)"])
+    early = (step, step + 1e-6)
+    late = (step + 2e-6, step + 3e-6)
+    yield "decay_ratio", measure.decay_ratio(data["scale"], data["v(bp)"], early, late)
+
+
+def selftest(folder):
+    frequency, magnitude = _ac_f0(folder, "selftest_ac.txt")
+    f0_hz = measure.peak_frequency(frequency, magnitude)
+    yield "f0_mhz", f0_hz / 1e6
+
+    names = ["v(bp)", "v(xdut.vcm)", "v(slice)", "v(te)", "v(done)", "v(pass)", "v(vdda)", "v(vddd)"]
+    names += [f"v(c{bit})" for bit in range(COUNT_BITS)]
+    data = read_wrdata(folder / "selftest_tran.txt", names)
+    time_s = data["scale"]
+    analog_supply = data["v(vdda)"][-1]
+    logic_supply = data["v(vddd)"][-1]
+
+    done = _logic(data["v(done)"][-1], logic_supply)
+    passed = _logic(data["v(pass)"][-1], logic_supply)
+    count = sum(_logic(data[f"v(c{bit})"][-1], logic_supply) << bit for bit in range(COUNT_BITS))
+    yield "count", count
+
+    te_rise = measure.crossing_times(time_s, data["v(te)"], analog_supply / 2)
+    if len(te_rise) != 1:
+        raise MeasurementError(f"TE rose {len(te_rise)} times, once expected")
+    te_rise = te_rise[0]
+
+    # the counted window: rising SLICE edges 9 to 25 after TE
+    edges = measure.crossing_times(time_s, data["v(slice)"], analog_supply / 2)
+    edges = edges[edges > te_rise]
+    if len(edges) < IGNORED_EDGES + COUNTED_PERIODS + 1:
+        # no sustained oscillation is a result, not a broken record: pass is 0 and nothing else is taken
+        yield "pass", 0
+        print(f"selftest: {len(edges)} SLICE edges after TE, too few for a count", file=sys.stderr)
+        return
+    start = edges[IGNORED_EDGES]
+    stop = edges[IGNORED_EDGES + COUNTED_PERIODS]
+    f_slice_hz = COUNTED_PERIODS / (stop - start)
+
+    bp = data["v(bp)"] - data["v(xdut.vcm)"]
+    _, amplitudes = measure.cycle_amplitudes(time_s, bp, f_slice_hz, start, stop)
+    held = HELD_MIN_V <= np.min(amplitudes) and np.max(amplitudes) <= HELD_MAX_V
+    yield "pass", int(bool(done and passed and held))
+    yield "f_osc_mhz", f_slice_hz / 1e6
+    yield "osc_mv", float(np.mean(amplitudes)) * 1e3
+    yield "osc_min_mv", float(np.min(amplitudes)) * 1e3
+    yield "osc_max_mv", float(np.max(amplitudes)) * 1e3
+
+    if done and 0 < count < COUNT_FULL:
+        f_count_hz = COUNTED_PERIODS * CLOCK_HZ / count
+        yield "track_err_pct", 100 * (f_count_hz / f0_hz - 1)
+
+    # steady amplitude after test-enable, from the period of the oscillation itself
+    yield "osc_settle_us", measure.settling_time(time_s, bp, f_slice_hz, te_rise) * 1e6
+
+
+def isolation(folder):
+    frequencies = {}
+    for case in ("quiet", "tone"):
+        data = read_wrdata(folder / f"isolation_{case}.txt", ["v(bp)"])
+        time_s, bp = data["scale"], data["v(bp)"]
+        window = (time_s >= ISOLATION_START_S) & (time_s <= ISOLATION_STOP_S)
+        level = float(np.mean(bp[window]))
+        frequencies[case] = measure.crossing_frequency(time_s, bp, level, ISOLATION_START_S, ISOLATION_STOP_S)
+    shift = frequencies["tone"] / frequencies["quiet"] - 1
+    yield "f_osc_mhz", frequencies["quiet"] / 1e6
+    yield "shift_pct", 100 * shift
+    # the same shift as counts at 128 counts for 2.0 MHz
+    yield "count_shift", -128 * shift
+
+
+def _read_value(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    fields = path.read_text().split()
+    try:
+        value = float(fields[-1])
+    except (IndexError, ValueError) as error:
+        raise MeasurementError(f"{path}: no number") from error
+    if not np.isfinite(value):
+        raise MeasurementError(f"{path}: not finite")
+    return value
+
+
+BENCHES = {
+    "q": q,
+    "tune": tune,
+    "thd": thd,
+    "settle": settle,
+    "stable": stable,
+    "selftest": selftest,
+    "isolation": isolation,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m cisquad.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        for name, value in BENCHES[argv[1]](folder):
+            print(f"{name} = {value:.6g}")
+    except MeasurementError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

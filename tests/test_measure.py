@@ -1,0 +1,178 @@
+import numpy as np
+import pytest
+
+from cisquad.measure import (
+    band_edges,
+    crossing_frequency,
+    crossing_times,
+    cycle_amplitudes,
+    decay_ratio,
+    peak_frequency,
+    quality_factor,
+    settling_time,
+    thd_dbc,
+)
+from cisquad.waveform import MeasurementError
+
+
+def band_pass(frequency_hz, f0_hz, q, gain=1.0):
+    s = 2j * np.pi * frequency_hz
+    w0 = 2 * np.pi * f0_hz
+    return np.abs(gain * (w0 / q) * s / (s**2 + s * w0 / q + w0**2))
+
+
+SWEEP = np.logspace(5, 8, 601)
+
+
+# FREQUENCY RESPONSE
+
+@pytest.mark.parametrize("f0_hz", [1.0e6, 2.0e6, 2.5e6])
+@pytest.mark.parametrize("q", [1.0, 2.0, 4.0])
+def test_known_biquad(f0_hz, q):
+    magnitude = band_pass(SWEEP, f0_hz, q, gain=2.0)
+    assert peak_frequency(SWEEP, magnitude) == pytest.approx(f0_hz, rel=2e-3)
+    assert quality_factor(SWEEP, magnitude) == pytest.approx(q, rel=1e-2)
+
+
+def test_band_edges_are_ordered_and_geometric():
+    f_low, f_high = band_edges(SWEEP, band_pass(SWEEP, 2.0e6, 2.0))
+    assert f_low < 2.0e6 < f_high
+    assert np.sqrt(f_low * f_high) == pytest.approx(2.0e6, rel=2e-3)
+    assert f_high - f_low == pytest.approx(1.0e6, rel=1e-2)
+
+
+def test_q_of_a_low_pass_peak_is_refused():
+    # a response that never falls 3 dB on its low side has no band
+    s = 2j * np.pi * SWEEP
+    w0 = 2 * np.pi * 2.0e6
+    low_pass = np.abs(w0**2 / (s**2 + s * w0 / 0.9 + w0**2))
+    with pytest.raises(MeasurementError):
+        quality_factor(SWEEP, low_pass)
+
+
+def test_peak_at_the_sweep_edge_is_refused():
+    with pytest.raises(MeasurementError):
+        peak_frequency(SWEEP, SWEEP)
+    with pytest.raises(MeasurementError):
+        peak_frequency(SWEEP[:200], band_pass(SWEEP[:200], 2.0e6, 2.0))
+
+
+@pytest.mark.parametrize(
+    "frequency, magnitude",
+    [
+        (SWEEP, np.full_like(SWEEP, np.nan)),
+        (SWEEP[::-1], band_pass(SWEEP, 2.0e6, 2.0)),
+        (SWEEP[:3], band_pass(SWEEP[:3], 2.0e6, 2.0)),
+        (SWEEP, -band_pass(SWEEP, 2.0e6, 2.0)),
+        (SWEEP, band_pass(SWEEP, 2.0e6, 2.0)[:-1]),
+    ],
+)
+def test_garbled_sweeps_are_refused(frequency, magnitude):
+    with pytest.raises(MeasurementError):
+        quality_factor(frequency, magnitude)
+
+
+# WAVEFORMS
+
+def uneven_time(stop_s, step_s, seed=3):
+    rng = np.random.default_rng(seed)
+    steps = step_s * (0.5 + rng.random(int(stop_s / step_s) + 10))
+    time_s = np.concatenate([[0.0], np.cumsum(steps)])
+    return time_s[time_s < stop_s]
+
+
+def test_crossing_frequency_of_a_sine():
+    time_s = uneven_time(20e-6, 2e-9)
+    signal = 0.9 + 0.04 * np.sin(2 * np.pi * 2.0e6 * time_s)
+    assert crossing_frequency(time_s, signal, 0.9, 1e-6, 19e-6) == pytest.approx(2.0e6, rel=1e-4)
+
+
+def test_rising_and_falling_edges_are_told_apart():
+    time_s = np.linspace(0, 10e-6, 100001)
+    period = 1e-6
+    signal = np.sin(2 * np.pi * time_s / period)
+    # sin crosses 0.5 rising at 1/12 of a period and falling at 5/12
+    rising = crossing_times(time_s, signal, 0.5, rising=True)
+    falling = crossing_times(time_s, signal, 0.5, rising=False)
+    assert len(rising) == 10 and len(falling) == 10
+    assert np.allclose(rising % period, period / 12, atol=2e-10)
+    assert np.allclose(falling % period, 5 * period / 12, atol=2e-10)
+
+
+def test_too_few_crossings_are_refused():
+    time_s = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasurementError):
+        crossing_frequency(time_s, np.sin(2 * np.pi * 2.0e6 * time_s), 0.0, 0.0, 1e-6)
+
+
+def test_cycle_amplitudes_of_a_sine():
+    time_s = uneven_time(5e-6, 1e-9)
+    ends, amplitudes = cycle_amplitudes(time_s, 0.03 * np.sin(2 * np.pi * 2.0e6 * time_s), 2.0e6, 0.5e-6)
+    assert len(ends) == 8
+    assert np.allclose(amplitudes, 0.03, rtol=2e-3)
+
+
+def test_settling_of_a_known_envelope():
+    tau = 0.5e-6
+    time_s = uneven_time(12e-6, 2e-9)
+    envelope = 1 - np.exp(-time_s / tau)
+    signal = 0.1 * envelope * np.sin(2 * np.pi * 2.0e6 * time_s)
+    # 1 - exp(-t/tau) reaches 10^(-1/20) at tau ln(1/0.1087)
+    expected = tau * np.log(1 / (1 - 10 ** (-1 / 20)))
+    assert settling_time(time_s, signal, 2.0e6, 0.0) == pytest.approx(expected, abs=0.5e-6)
+
+
+@pytest.mark.parametrize("order", ["late_dip_last", "late_dip_first"])
+def test_settling_takes_the_last_excursion(order):
+    time_s = np.linspace(0, 10e-6, 100001)
+    amplitude = np.full_like(time_s, 0.05)
+    early = (time_s >= 1.0e-6) & (time_s < 1.5e-6)
+    late = (time_s >= 3.0e-6) & (time_s < 3.5e-6)
+    # two excursions of different size, in either order; the later one decides
+    amplitude[early] = 0.02 if order == "late_dip_last" else 0.035
+    amplitude[late] = 0.035 if order == "late_dip_last" else 0.02
+    signal = amplitude * np.sin(2 * np.pi * 2.0e6 * time_s)
+    assert settling_time(time_s, signal, 2.0e6, 0.0) == pytest.approx(3.5e-6, abs=1e-9)
+
+
+def test_settling_refuses_a_record_still_moving():
+    time_s = np.linspace(0, 5e-6, 50001)
+    signal = (0.01 + 0.01 * time_s / 5e-6) * np.sin(2 * np.pi * 2.0e6 * time_s)
+    with pytest.raises(MeasurementError):
+        settling_time(time_s, signal, 2.0e6, 0.0)
+
+
+@pytest.mark.parametrize("third, expected_dbc", [(0.01, -40.0), (0.02, -33.98), (0.1, -20.0)])
+def test_thd_of_known_harmonics(third, expected_dbc):
+    time_s = uneven_time(10e-6, 1e-9)
+    phase = 2 * np.pi * 2.0e6 * time_s
+    signal = 0.8 + 0.1 * np.sin(phase) + 0.1 * third * np.sin(3 * phase + 0.4)
+    assert thd_dbc(time_s, signal, 2.0e6, periods=10) == pytest.approx(expected_dbc, abs=0.05)
+
+
+def test_thd_sums_second_and_third():
+    time_s = np.linspace(0, 10e-6, 200001)
+    phase = 2 * np.pi * 2.0e6 * time_s
+    signal = np.sin(phase) + 0.03 * np.sin(2 * phase) + 0.04 * np.cos(3 * phase)
+    assert thd_dbc(time_s, signal, 2.0e6, periods=10) == pytest.approx(20 * np.log10(0.05), abs=0.02)
+
+
+def test_thd_window_longer_than_record_is_refused():
+    time_s = np.linspace(0, 2e-6, 2001)
+    with pytest.raises(MeasurementError):
+        thd_dbc(time_s, np.sin(2 * np.pi * 2.0e6 * time_s), 2.0e6, periods=10)
+
+
+def test_decay_ratio_of_a_damped_sine():
+    tau = 0.3e-6
+    time_s = np.linspace(0, 6e-6, 60001)
+    signal = np.exp(-time_s / tau) * np.sin(2 * np.pi * 2.0e6 * time_s)
+    ratio = decay_ratio(time_s, signal, early=(0.0, 1.0e-6), late=(1.0e-6, 2.0e-6))
+    assert ratio == pytest.approx(np.exp(-1.0e-6 / tau), rel=0.15)
+    assert decay_ratio(time_s, signal, early=(1.0e-6, 2.0e-6), late=(0.0, 1.0e-6)) > 1
+
+
+def test_decay_ratio_refuses_windows_outside_the_record():
+    time_s = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasurementError):
+        decay_ratio(time_s, np.sin(time_s * 1e7), early=(0.0, 0.5e-6), late=(0.5e-6, 2e-6))

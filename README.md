@@ -1,0 +1,57 @@
+# CISQUAD
+
+CISQUAD is a 2.0 MHz, Q = 2 gm-C band-pass channel filter for the low-IF path of a SKY130 receiver. It is the
+single-VDGA biquad of "Single VDGA-Based Dual-Mode Multifunction Biquadratic Filter and Quadrature Sinusoidal
+Oscillator" (sections 3 and 4), with two resistors and two grounded capacitors. A test-enable pin turns the
+same gmA, gmB, C1 and C2 into the quadrature oscillator that the filter implies, and an on-chip counter times
+16 of its periods against a 16 MHz reference, so that a tester reads the centre frequency as a number.
+
+```
+ IN --1k--[TGin]--+-- P   +------------ vdga_core ------------+
+                  |       | gmA: P - LP  -> +BP, -HP (4 units) |
+ W ---[TGw]-------+       | gmB: BP - VCM -> +LP, +W (4 units) |
+      (TE)                | gmQ: BP - VCM -> -BP (1 unit)      |
+                          | gmC: W - VCM  -> -W  (5 units)     |
+                          +---BP---------LP---------HP----W----+
+                              |          |          |
+                        C1 || R1     C2 (LP)    R2 (HP)
+                              +-- REF (BP's mean) --+
+                              +-- limiter (TE) -----+-- slicer --> SLICE --> counter (CLK) --> COUNT, PASS, DONE
+ IREF --> bias (VBN, VBNC)      vcm buffer (VDDA/2)      PD: everything off, outputs clamped
+```
+
+Every transconductor is counted in identical composite series-pair units: two NMOS lvt differential pairs
+of unequal halves with crossed inputs, whose gm is the sum of two series conductances (the paper's section 2,
+eqs. 2 and 3) and grows with the reference current.
+
+## Results
+
+The figures come from `signoff run signoff/cisquad.toml` (schematic with estimated wire loads; nothing is
+drawn yet). RESULTS_TABLE
+
+## Use
+
+The project needs these tools on the machine: ngspice 45, Verilator, Icarus Verilog, Python 3 with numpy,
+scipy and pytest, and `signoff`, the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is
+signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending.
+
+| command | what it does |
+|---|---|
+| `make demo` | the main job: the whole circuit at typical, filter mode then test mode read by the counter |
+| `make test` | the tests: pytest on the measurement code and the counter's Icarus cases |
+| `make sim BENCH=tune CORNER=slow` | one bench at one corner |
+| `make signoff` | the whole sign-off |
+| `.ci/run` | CI: installs, builds from source, tests, runs `signoff run` on each configuration, prints signoff/pending |
+
+## Files
+
+| folder | contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block: bias, vcm, vdga_core, limiter, slicer, and the top level cisquad |
+| rtl/ | the self-test counter (selftest.sv) and its d_cosim wrapper |
+| benches/ | ngspice decks, one a bench; fixture.spice holds the IREF mirror and the next-stage gate load |
+| cisquad/ | Python measurement code: f0, Q, THD, settling and the counter's figures from ngspice output |
+| tests/ | pytest tests, the counter's Icarus cases, planted faults |
+| signoff/ | sign-off configuration, the locked limits' copy, the pending list |
+| docs/ | datasheet, design notes, the review's status |
+| doc/ | the plan's design review |

@@ -1,0 +1,62 @@
+# CISQUAD datasheet
+
+CISQUAD is a second-order gm-C band-pass filter centred at 2.0 MHz with a Q of 2, for the low-IF path of a
+duty-cycled SKY130 receiver. It also gives low-pass and high-pass outputs. In test mode the same
+transconductors and capacitors form a quadrature oscillator at the filter's centre frequency, and an on-chip
+counter reports that frequency as a number, so that production test needs no sweep.
+
+## Operation
+
+We set the centre frequency with the reference current: the transconductors' gm follows IREF, and
+f0 = sqrt(gmA gmB / (C1 C2)) / 2 pi. The Q follows from the damping at BP, Q = w0 C1 / (1/R1 + gmQ), in which
+gmQ is one unit of the four in gmA, so Q holds at a fixed f0 whatever the current.
+
+The filter's transfer functions, with D(s) = s^2 + s (1/R1 + gmQ)/C1 + gmA gmB/(C1 C2):
+
+| output | transfer from IN |
+|---|---|
+| BP | (gmA/C1) s / D(s) |
+| LP | gmA gmB / (C1 C2) / D(s) |
+| HP | -gmA R2 (1 - LP/IN) = -gmA R2 s (s + w0/Q) / D(s) |
+
+The HP output has the numerator s (s + w0/Q), not the s^2 of the reference paper's eq. 6 (section 3), because
+it is taken as the current of gmA's second output into R2.
+
+IN is driven from a source of up to 1 kohm with its DC level at VDDA/2. Each output drives a gate load (an
+nfet_01v8 of W = 5 um, L = 0.5 um in the benches); none is buffered.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDDA, VSS | supply | 1.62-1.98 V |
+| IN | input | IF input, DC at VDDA/2 |
+| IREF | input | reference current sunk into the pin; span 3.2-32 uA |
+| PD | input | power-down, active high, VDDA logic |
+| TE | input | test enable, active high, VDDA logic |
+| LP, BP, HP | output | filter outputs |
+| SLICE | output | oscillator, sliced, rail to rail; 0 unless TE is high and PD low |
+| CLK | input (counter) | 16 MHz reference |
+| WIN_LO[9:0], WIN_HI[9:0] | input (counter) | pass window, in counts |
+| COUNT[9:0], PASS, DONE | output (counter) | reference cycles in 16 oscillator periods; COUNT in the window; done |
+
+## Tester procedure
+
+1. Power up with PD high, then set IREF for the filter's intended centre frequency and take PD low.
+2. Hold IN at its DC level for at least 5 us, so that no signal remains in the filter.
+3. Set WIN_LO and WIN_HI. COUNT is 256 MHz / f_osc: 128 at 2.0 MHz, one count is 0.8%. For 2.0 MHz +-5%,
+   use 122 to 135.
+4. Raise TE. The counter ignores the first 8 rising SLICE edges while the oscillation settles, then counts CLK
+   cycles over the next 16 periods.
+5. Wait for DONE, at most 4096 CLK cycles (256 us) after TE rises. Read COUNT and PASS while TE is high.
+   A timeout ends with DONE = 1, PASS = 0 and COUNT = 1023; COUNT also saturates at 1023 below 250 kHz.
+6. Take TE low. TE low or PD high clears the counter, so each TE rise starts a fresh measurement.
+
+The counted frequency agrees with the filter's centre frequency within the specification's 5% (see
+Results in the README for the figures of the current design and the runs that made them).
+
+## Power-down
+
+With PD high the reference path opens and the IREF pin is pulled to VDDA, all bias lines go to their off
+rail, BP, LP, HP and the mid-rail reference are clamped to VSS, SLICE is held at 0 and the counter's clock is
+gated at its first cell.

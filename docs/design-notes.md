@@ -1,0 +1,140 @@
+
+## bias, vcm, limiter
+
+- bias, PD current 1.37 uA at fast. Cause: the pfet_01v8_lvt half of the IREF pin switch leaks 0.4 uA/um with
+  VSG = 0 at ff, 85 C (l=0.35). Fix: nfet_01v8_lvt alone, l=0.5 (33 pA/um); PD current now 3 nA at fast.
+- bias, pin at 1.25 V at IREF = 32 uA, slow, with that switch at w=10: its gate sees only 1.62 V less VBN.
+  Fix: w=40 (0.87 V at 32 uA, slow; 1.3 nA off at fast).
+- vcm, Zout flat at 220 ohm from DC to 2 MHz at fast. Cause: first-stage gain about 15: X sits 0.3 V under the
+  rail at ff, 85 C and the mirror load and top current source sat at VSD = VDSAT. Fix: wider, lower-VDSAT
+  loads (lvt w=16 l=2), top source l=1; 80 ohm at fast.
+- vcm, a few mV of input offset after widening the class-AB top source alone: Itop 4 uA against Ibot 2 uA;
+  the difference lands on X. Fix: both at Ib, sized together.
+- vcm, NMOS output half barely driven at slow (v(NG)/v(X) = 0.15): the two translinear loops (PMOS, NMOS)
+  split the floating pair unevenly as the corner moves. Fix (partial): 0.13 pF from X to NG; the split stays open.
+- vcm, PM fell from 49 to 46 deg when the PMOS bodies went from the switched rail to VDDA (needed so no well
+  floats in PD). Fix: Cc 9 x 9 um, Rz 19.5 kohm: 58-59 deg at every corner.
+- limiter, 1.3 uA drawn at BP = VCM in the first cut. Cause: the fixed PMOS reference (half the tail) came out
+  20% high (narrow-width mismatch, w=2 against w=4) and the pair was not in weak inversion. Fix: mirror the BP
+  side's own current into the VH side, so the knee is at i1 = i2 and needs no current ratio.
+- limiter, upper clamp on at BP = VCM at fast. Cause: the rectifier node can only fall to the tail node, 0.49 V
+  at fast, where a single regular nfet diode conducts. Fix: a two-diode stack (about 1 V) and a stacked clamp.
+- limiter, 0.7 uA into BP in the dead zone at fast from an lvt PMOS clamp with VSG = 0. Fix: regular pfet_01v8.
+- limiter, open: at 2 MHz the clamp current lags its DC value by 18-22 deg (limiter_tran). Cause: the rectifier
+  nodes swing 0.5-1 V and are charged by the small difference current near the knee. Shorter clamp devices
+  took it from 30 to 20 deg; a catch bias on those nodes, or a faster current rectifier, is the next step.
+
+## slicer and counter
+
+- **Slicer slow and amplitude-dependent.** Symptom: the first cut (tail 5 uA, mirror and M5 at W = 2, L = 1) had
+  34 ns from BP rising to SLICE rising, and 6.7 ns more at 25 mV than at 60 mV (typical). Cause: node A carried the
+  gate area of M5 and its Miller charge against a small pair current. Fix: mirror and M5 at W = 1, L = 0.5, tail
+  10 uA: 9.6 / 7.9 ns at 25 / 60 mV.
+- **Slicer leaked 200 nA when off.** Symptom: 117 nA (TE = 0) and 200 nA (PD) at fast, 85 C. Cause: pfet_01v8 at
+  L = 0.15 leaks about 50 nA/um there (logic gates and the output inverter). Fix: pmos L = 0.35 in the gates and
+  0.25 in the output inverter (0.35 cost 3 ns on SLICE's rise): 0.08 nA.
+- **Tail under its 0.2 V at slow.** Symptom: with a W = 4 lvt pair the tail sat at 0.18 V at VCM = 0.81 V, -20 C.
+  Cause: the pair's VGS at 5 uA per side. Fix: W = 8 (deeper weak inversion): 0.21 V; BP load 12 fF.
+- **vlnggen wrote `.so`.** Symptom: no library after `make cosim`. Cause: vlnggen names it after the first `.v`
+  argument; .sv sources leave the name empty. Fix: the Makefile renames `.so` to build/cosim/selftest_cosim.so.
+- **Bench read its own scalar.** Symptom: `meas ... when v(done)=...` failed "out of interval". Cause: `let done = ...`
+  made a vector `done` that v(done) then read; also `>` in a `let` is a redirect. Fix: names pass_q, done_q; `gt`.
+- **Flip-flop budget missed: 34 against 25.** Cause: an exact timeout 4096 CLK from TE rise needs a 12-bit timer
+  beside the 10-bit COUNT started at the 9th edge (their offset is free), plus 5 edge bits and 5 synchroniser bits.
+  Kept at 34: a 24-flop variant whose timer restarts at the 9th edge would end up to 8192 CLK after TE, not 4096.
+
+## vdga_core
+
+- Mirror pole. Symptom: gmA and gmB lagged 5.3 deg at 2 MHz with pfet_01v8_lvt 4/2 sensing mirrors (a Q rise of
+  about 20%). Cause: mirror gate capacitance against a few uA put the sensing pole near 20 MHz. Fix: short mirrors
+  (pfet_01v8 1/0.25, nfet_01v8 1/0.25 a unit): -0.35 deg (core_gm).
+- No cascode room with lvt mirrors. Symptom: at ff/85 C the diode-side low-voltage cascode had negative VDS - VDSAT;
+  without it the short lvt copies ran 0.2 V below the diode's VSD and gm fell 11-25%. Cause: lvt |Vt| about 0.25 V
+  hot. Fix: mirror devices pfet_01v8 (|Vt| 0.6-0.9 V) under lvt cascodes, both sides cascoded: margins 140 mV up.
+- Output resistance. Symptom: BP 2.8 Mohm at 10 uA, so under 2 Mohm at the slow corner's 16 uA. Cause: lvt cascode
+  4/0.35 had ro 88 kohm. Fix: cascode 4/0.5 and a larger mirror VSD (VCP stack b1 1.5/2): 4.2 Mohm (2.9 at 16 uA).
+- Power-down leakage. Symptom: 0.12 uA in PD at fast. Cause: minimum-length logic devices off with 1.98 V across them
+  at 85 C. Fix: logic and clamps at L = 0.5: 0.5 nA (core_pd).
+- Test-mode pull. Symptom: oscillation 0.6% below the AC f0 beyond the growth term. Cause: W node (gmC gates, P
+  through TGw) put P 1.75 ns behind BP. Fix: 0.5 pF MIM from BP to W (Cff = 2 CW, IREF-independent): 0.0-0.3 ns.
+- Open: mismatch. Symptom: over 10 seeds at typical, sigma(gmQ/gmA) = 0.025 and sigma(beta) = 0.048. Cause: each
+  A:1 pair sits on the flank of its tanh, so its own offset moves its gm; the doublet cancels only a common shift.
+  Input devices twice as wide give 0.017 and 0.032 but expand gm 2% at slow; not yet resolved.
+
+## limiter
+
+- Thresholds around the wrong centre. Symptom: BP sat 28 mV above VDDA/2 (gmB offset) in one sample; the upper
+  clamp held 7 mV and the slicer never fired. Cause: divider taps at VDDA/2 +- 34 mV, not at BP's own mean.
+  Fix: port REF; two offset pairs, each a tail of IX (two unit sinks) and RD (res_high_po) between the sources,
+  balanced at REF +- n IX RD/2.
+- Clamp lagged 18-22 deg, period-2 amplitude at fast. Cause: the rectifier nodes swung 0.5-1 V on small
+  difference currents and kept the last half-cycle. Fix: each rectifier node caught within 0.1-0.2 V by a diode
+  and a replica-biased follower (Iq 50 nA), a 50 nA keep-alive in the sinking mirror, x8 unit copies of
+  w=0.5: 2.6-4.7 deg at 30-60 mV (limiter_tran), periods equal within 0.05%.
+- Dead zone leaked (N at 28 mV 37 uS) in the first caught version. Cause: below the knee the clamp current falls
+  only as Iq^2/deficit, and Iq was 0.25 uA: narrow catch devices (w=0.5) against a wide replica (w=1.5) ran 5x
+  the design Iq at fast. Fix: Iq 50 nA; replicas built of unit copies of the catch devices' own width.
+- Output ratio 2.2 instead of 6. Cause: a w=2.52 output against a w=0.42 diode (narrow-width Vt). Fix: 8 unit
+  copies of the diode.
+- Lower knee softer than the upper. Cause: its catch follower's body on VDDA, so the clamp diode's current fell
+  as excess^-0.75. Fix: follower body on its source, with its own replica: 1/excess.
+- At fast the lower threshold moved to +19 mV. Cause: lvt catch diodes held the rectifier nodes 0.08 V under
+  the rail at ff, 85 C; the mirror outputs left saturation. Fix: XCU narrow and long (VSG 0.29-0.69 V at Iq),
+  XCL a regular pfet (which also puts YL at DL1's level: no VDS offset in the lower mirror and pair).
+- In the whole circuit N was 20% under the bench (43 mV held where 39 was expected). Cause: 1.7 mV of 2-8 MHz
+  ripple on the shared VBN modulating IX; found by replaying the circuit's BP, REF and VBN on the bench.
+  Fix: 0.3 Mohm / 1.7 pF low-pass on the local VBN.
+- REF load 52 fF. Cause: pair gates w=8 l=0.5 (w=8 l=1: 71 fF). Fix: w=6 l=0.5, 34-41 fF.
+- Open: the thresholds scale with IREF R, and the whole circuit trims IREF to 11.7 (fast) to 15.9 uA (slow):
+  25 to 39 mV. At the bench's IREF = 10 uA N(28 mV) <= 15 uS cannot hold with <= 60 mV at slow in the circuit;
+  RD is centred for the circuit (held 27.5 / 39.9 / 50.2 mV, fast / typical / slow, present core).
+- Open: 30 samples give 6 mV sigma a threshold (lvt pair 4.5 mV, its area capped by the REF load; PMOS mirror
+  2.7 mV, its size capped by the lag); amplitude for N = 37 uS: 28.5 mV mean, 5.9 mV sigma (IREF 10 uA).
+- Note: in the circuit REF carries 10-16% of BP at -47 to -50 deg (the 1 Mohm poly's own capacitance and the
+  pair and slicer gates), not 8% in quadrature: the limiter sees 0.9 BP and its current leads BP by 7-10 deg,
+  which pulls the count 0.4-2% low (most of the present -1.1 to -2.4% tracking error).
+- Second cut, offset source. Symptom: sigma(BP - VCM) 16 mV over 30 samples. Cause (Vt sensitivity x kit sigma per
+  device, core_offset): PMOS mirrors 11.9 mV, NMOS mirrors 11.0, input small halves 2.0, tails 1.1, big halves 1.0.
+  Fix: NMOS mirrors nfet_01v8_lvt 1/0.5 over res_high_po (0.13 V): 2.3 mV; inputs 6/1.5; sigma now 7.6 mV.
+- Wider inputs. Symptom: input halves 8/1 (twice W) gave gm +1.4% at 60 mV and HD3 -36 dBc at slow. Cause: deeper
+  weak inversion narrows the tanh. Fix: area by length at the same W/L (6/1.5), A = 4.8: HD3 -46.9 dBc (core_lin).
+- PMOS mirror degeneration. Symptom: pfet 1/0.5, or more than ~20 mV across a source resistor, put HD3 at -26 dBc
+  (slow). Cause: pfet_01v8 VSG 1.16-1.32 V at ss/-20 C leaves ~50 mV above the input pairs. Fix: 2/0.25 over 20 mV
+  only (11.9 to 7.6 mV); open: the 4 mV target needs ~0.2 V of PMOS degeneration the 1.62 V corner does not have.
+- Follower-shifted diode. Symptom: an nfet follower from DP to the PMOS mirror gate (room for 0.2 V degeneration,
+  3.3 mV estimated) left the diode-side cascode 0.1-0.4 V short at typical and hot. Cause: the follower's VGS does
+  not fall with the pfet VSG when hot. Fix: dropped.
+- NMOS cascode on VBNC. Symptom: degenerated NMOS mirrors at negative VDS - VDSAT at fast, 32 uA. Cause: VBNC
+  holds 0.25 V over the sink while the resistor drop grows with IREF. Fix: own VNC from a replica branch (resistor,
+  triode b7 0.5/3, diode); b7 1/2 had left 6-16 mV.
+- Lead capacitor BP-LP. Symptom: 0.55 pF meant to cancel the 0.7-0.9 deg gm lags raised Q (2.43 to 2.49, slow/85 C).
+  Cause: a floating cap also loads BP with -w0 Cf; with gmA = gmB the damping terms cancel. Fix: dropped; Q set by
+  gmQ copied 1.2:1 (gmQ/gmA = 0.30): 1.71-2.17 over the corners.
+- Open: ratio spread. sigma(beta) 0.036 and sigma(gmQ/gmA) 0.021 (ratios, 30 samples, 10 uA) against 0.01 and
+  0.006: PMOS mirror gain errors and the small input halves' flank sensitivity dominate; same headroom limit.
+
+## Whole circuit
+
+- Slicer silent in a mismatch sample. Symptom: typical sample 2 of the first selftest run gave count = 0 and only
+  one SLICE edge; BP held 7 mV peak. Cause: BP's DC is VCM plus gmB's input offset (sigma 16 mV over 30 samples
+  then); the slicer compared BP with VCM and the limiter's thresholds sat at VDDA/2 +- 34 mV. Fix: REF, BP's own
+  mean, made by bpref; slicer and limiter compare BP with REF.
+- REF pulled the count. Symptom: with one 1 Mohm, 1 pF section REF carried 10% of BP at -37 deg, and the count
+  read 1-2% low through the limiter. Cause: 7% of BP left in quadrature at 2 MHz plus the pairs' gate coupling.
+  Fix: two sections and 1 pF at REF: about 2% left, the 7% gate coupling in phase.
+- REF 80 mV short of BP when TE rose. Cause: the two sections' Elmore delay is 3-4 us, not 1 us (the second
+  capacitor charges through the first resistor too). A bypass switch across the resistors was rejected because
+  it hangs 3 pF on BP in filter mode only, which would move f0 between the modes by 13%. Fix: R3, a 1.08 Mohm
+  precharge path switched off in test mode; REF within 0.3 mV of BP's mean at TE (a copy of the selftest
+  deck that also saves REF, typical).
+- Counted while still growing. Symptom: first selftest passes read 2-3% low with osc_settle 10 us. Cause: from a
+  quiet filter the oscillation grows from microvolts for 7-9 us, and the slicer fired from the first millivolt,
+  so the 8 ignored edges ended before the amplitude held. Fix: +-8 mV hysteresis in the slicer (a steered unit
+  current through 6.4 kohm), so edges start near the held amplitude.
+- False SLICE edge at enable. Cause: the slicer's node A starts at VDDA, so M5 is off when B's sink turns on.
+  Fix: B's sink enabled 50-100 ns later through two slow inverters.
+- Loop gain short at fast. Symptom: fast corner 1.15, and about 1.05 for a -3 sigma beta, so the oscillation
+  needed over 10 us to start. Fix: gmC of 5 units, beta = 4/5.
+- Bench: `source` of a file of .control lines replaced the circuit in ngspice, and a meas result vanished once
+  a transient made a new plot. Fix: the trim loop is written in each deck; the trimmed frequency is kept in a
+  `set` variable.
