@@ -25,7 +25,8 @@ Current figures for each case are in docs/review.md.
      - gmQ set to gmA/4 by a 1/16 current ratio drifts with inversion level: Q 2.67 at typical, 3.0 at
        slow; beta moves over the tuning span.
      - high
-     - Every gm counted in identical units at one current density (gmA = gmB = 4, gmQ = 1, gmC by count).
+     - Every gm counted in identical units at one current density (gmA = gmB = 4, gmQ = 1, gmC = 5, so
+       beta = 4/5; gmC was raised from 6 units when the loop gain at fast proved too small to start).
      - ``ratios`` bench (gmQ/gmA and beta at both span ends); ``q`` row
    * - DR-3
      - gmC compressing first raises beta, so the test-mode swing runs to about 200 mV and overdrives gmA and gmB.

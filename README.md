@@ -26,8 +26,29 @@ eqs. 2 and 3) and grows with the reference current.
 
 ## Results
 
-The figures come from `signoff run signoff/cisquad.toml` (schematic with estimated wire loads; nothing is
-drawn yet). RESULTS_TABLE
+The figures come from `signoff run signoff/cisquad.toml` in CI on a clean clone of commit a12d295, on the
+schematic with estimated wire loads (nothing is drawn yet). Each figure is the worst over the three locked corners (typical: tt, 1.8 V, 27 C; slow: ss, 1.62 V, -20 C,
+R and C high; fast: ff, 1.98 V, 85 C, R and C low) unless the row names fewer.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| main_typical, main: whole circuit passes its own self-test | pass = 1 | 1 | every corner |
+| track: counted against BP centre frequency | +-5% | -2.70% | typical |
+| track_mismatch: the same, 10 fixed seeds | +-5% | -4.16% | typical, seed 1 |
+| tune_low: f0 at IREF 3.2 uA | <= 1.5 MHz | 0.77 MHz | fast, -20 C |
+| tune_high: f0 at IREF 32 uA | >= 2.5 MHz | 2.74 MHz | slow, 85 C |
+| q: BP Q at 2.0 MHz | 1.6-2.4 | 1.69 (to 2.08) | fast |
+| settle: BP within 1 dB after PD falls | <= 5 us | 1.50 us | slow |
+| thd: 50 mV peak in | <= -34 dBc | -54.3 dBc | slow |
+| power at 2.0 MHz | <= 1.5 mW | 0.58 mW | typical |
+| pd_current | <= 1 uA | 0.005 uA (analog only) | fast |
+| filter_stable: ringing decay ratio | <= 0.1 | 0.0028 | slow |
+| vcm_stable: phase margin | >= 45 deg | 58.0 deg | typical |
+| osc_settle (stretch) | <= 20 us | 2.56 us | slow |
+| model_f0, dynamic_range, logic rows | | not built yet | see signoff/pending |
+
+The run ends `SIGNOFF OPEN`: every row that fails is a part not built yet and stands in signoff/pending. The
+planted fault `beta_low` (loop gain 0.94) is caught by `main_typical`. CI took 6 minutes on 8 cores.
 
 ## Use
 
