@@ -13,15 +13,16 @@ Every figure below is from `signoff run signoff/cisquad.toml` in CI on a clean c
 | DR-5 false pass | planted fault `beta_low` against main_typical; counter timeout in `logic_cases` | caught: pass = 0 with loop gain 0.94; the timeout case passes (DONE = 1, PASS = 0, COUNT = 1023 at 4096 CLK) |
 | DR-6 power-down | `pd` row; no register toggles while PD is high in `logic_cases` | 0.0049 uA at fast, analog only; the counter's leakage and first-cell switching are pending (pd_counter) |
 | DR-7 tracking budget | `selftest` track_err_pct | -2.70% typical, -2.67% slow, -1.29% fast; -1.88% to -4.16% over the 10 seeds at typical. The budget of 4% is not held for every seed |
-| DR-8 settling from power-down | `settle` row | 1.50 us at every corner; the case with TE already high at release is not run yet |
+| DR-8 settling from power-down | `settle` row | 1.50 us at every corner, read to the end of a whole period (0.5 us steps); the case with TE already high at release is not run yet (pending: settle_te_high) |
 | R2-1 counter restart | own row counter_cases (Icarus) | 0 failures: two measurements at different frequencies, PD pulses with TE high |
 | R2-2 clock switching in power-down | RTL: CLK first meets a gate that PD holds static | figure pending (pd_counter) |
 
 Budget misses noted by the block benches:
 
 - VCM buffer output impedance at 2 MHz: 76 ohm typical, 126 ohm slow against 100 ohm (`vcm_loop`).
-- BP offset over 30 seeds at typical: sigma 7.6 mV (`core_offset` with a 30-sample row in a design
-  configuration). The slicer and limiter follow BP's own mean (REF), so it no longer moves their thresholds.
+- BP offset over 30 seeds at typical: sigma 7.6 mV (`core_offset`, run with a 30-sample row in a
+  configuration that is not committed). The slicer and limiter follow BP's own mean (REF), so it no longer moves their thresholds.
 - IREF for 2.0 MHz: 13.8 uA at typical, 16.4 uA slow, 11.9 uA fast (`selftest` iref_ua), not about 10 uA,
   because the unequal pairs give away about half the gm of balanced ones.
-- Counter: 34 flip-flops against 25.
+- Counter: 34 flip-flops and one clock-gate latch against 25 flip-flops (Yosys `synth` of rtl/selftest.sv, run
+  by hand; the flow that will count them is pending).
