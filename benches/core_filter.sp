@@ -1,4 +1,5 @@
 vdga_core in the biquad: filter f0, Q and test-mode start-up
+.include cells/vdga.spice
 * Own bench. The core with C1, C2 (cap_mim_m3_1, 10 pF), R1 = 32 kohm (BP-VCM) and R2 = 8 kohm (HP-VCM)
 * (res_high_po), IN from 1 kohm, BP, LP, HP each loaded by an nfet_01v8 W=5 L=0.5 gate.
 * AC: f0_mhz and q of BP/IN at IREF = 10 uA (f0 = sqrt(flo fhi), q = f0/(fhi - flo), -3 dB points); then IREF trimmed to f0 = 2.0 MHz (4 secant steps in
@@ -16,7 +17,7 @@ vcm vcm 0 {vdd/2}
 vsrc src 0 dc {vdd/2} ac 1 pulse({vdd/2} {vdd/2+0.05} 0.1u 1n 1n 20n 1)
 rsrc src in 1k
 vte te 0 pwl(0 0 1u 0 1.001u {te_on*vdd})
-xdut in p w bp lp hp vcm vbn vbnc te 0 vdda 0 vdga_core
+xdut in p w bp lp hp vcm vbn 0 te 0 vdda 0 vdga
 xc1 bp 0 sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 xc2 lp 0 sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 * 32.0 and 8.0 kohm at typical (res_high_po, w = 1)

@@ -1,4 +1,5 @@
 vdga_core transconductances
+.include cells/vdga.spice
 * Own bench: gm of each stage, excess phase of gmA and gmB at 2 MHz, BP and LP output resistance,
 * core supply current, and gm against IREF (k in gm ~ IREF^k over 3.2-32 uA). TE = PD = 0.
 * gmA: IN (TGin) to i(BP); gmB: BP to i(LP); gmQ: VCM to i(BP); gmC: VCM to i(W) with W held.
@@ -20,7 +21,7 @@ vbp bp 0 dc {vdd/2} ac 0
 vlp lp 0 dc {vdd/2} ac 0
 vhp hp 0 dc {vdd/2}
 vw w 0 dc {vdd/2}
-xdut in p w bp lp hp vcm vbn vbnc 0 0 vddc 0 vdga_core
+xdut in p w bp lp hp vcm vbn 0 0 0 vddc 0 vdga
 .control
 set num_threads=1
 set snom = $&irnom

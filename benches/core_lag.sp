@@ -1,4 +1,5 @@
 vdga_core P capacitance and test-mode beta lag
+.include cells/vdga.spice
 * Own bench (tracking budget, DR-7): cp_ff = capacitance at P with TGin closed (IN fed through 1 Mohm, TE = 0);
 * beta_lag_ns = delay of P behind BP at 2 MHz in test mode (TE = 1: BP -> gmB copy -> W (1/gmC) -> TGw -> P),
 * beta_ac = |P/BP| there. BP driven, LP and HP held at VCM. IREF = 10 uA unless --at iref=...
@@ -16,7 +17,7 @@ vbp bp 0 dc {vdd/2} ac 0
 vlp lp 0 {vdd/2}
 vhp hp 0 {vdd/2}
 vte te 0 {te_on*vdd}
-xdut in p w bp lp hp vcm vbn vbnc te 0 vdda 0 vdga_core
+xdut in p w bp lp hp vcm vbn 0 te 0 vdda 0 vdga
 .control
 set num_threads=1
 ac lin 3 1k 2meg

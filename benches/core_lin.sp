@@ -1,4 +1,5 @@
 vdga_core large-signal linearity of gmA and gmB
+.include cells/vdga.spice
 * Own bench (THD budget at slow; DR-7 compression). Quasi-static: a 100 kHz sine, one cycle after one cycle
 * of settling; harmonics of the output current by direct Fourier sums over that cycle.
 * gmA: IN (TGin) = VCM + a sin, LP at VCM, i(BP); gmB: BP = VCM + a sin, i(LP). Outputs held at VCM.
@@ -16,7 +17,7 @@ vin in 0 sin({vdd/2} {aa} 100k)
 vbp bp 0 sin({vdd/2} {ab} 100k)
 vlp lp 0 {vdd/2}
 vhp hp 0 {vdd/2}
-xdut in p w bp lp hp vcm vbn vbnc 0 0 vdda 0 vdga_core
+xdut in p w bp lp hp vcm vbn 0 0 0 vdda 0 vdga
 .control
 set num_threads=1
 let w = 2*pi*1e5

@@ -1,4 +1,5 @@
 vdga_core power-down
+.include cells/vdga.spice
 * Own bench (DR-6): PD high from t = 0 with VBN, VBNC and VCM at VSS (as bias and vcm give them in PD), IN held at
 * VDDA/2 by its source, TE low then high. Core supply current from a transient (pd_ua, mean over 4-5 us),
 * and the largest level left on P, W, BP, LP, HP (pd_node_mv), which the clamps must hold at VSS.
@@ -10,7 +11,7 @@ vcm vcm 0 0
 vin in 0 {vdd/2}
 vpd pd 0 {vdd}
 vte te 0 pwl(0 0 2u 0 2.01u {vdd})
-xdut in p w bp lp hp vcm vbn vbnc te pd vddc 0 vdga_core
+xdut in p w bp lp hp vcm vbn 0 te pd vddc 0 vdga
 .control
 set num_threads=1
 tran 10n 5u

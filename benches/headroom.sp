@@ -1,4 +1,5 @@
 vdga_core headroom
+.include cells/vdga.spice
 * Own row (DR-1): vds_margin_mv = least VDS - VDSAT over the core's saturated devices at the operating point,
 * IREF = 10 uA; vds_margin_top_mv the same at IREF = 32 uA (the span's top). Run at slow (-20 C) and at fast (85 C).
 * Devices: every input-pair device and tail of the 14 units, every mirror and cascode, the bias diodes b2, b6
@@ -16,7 +17,7 @@ vin in 0 {vdd/2}
 vbp bp 0 {vdd/2}
 vlp lp 0 {vdd/2}
 vhp hp 0 {vdd/2}
-xdut in p w bp lp hp vcm vbn vbnc 0 0 vdda 0 vdga_core
+xdut in p w bp lp hp vcm vbn 0 0 0 vdda 0 vdga
 .control
 set num_threads=1
 set kd = "[vds]"
@@ -31,8 +32,8 @@ foreach ir 10u 32u
   set sfx = ".msky130_fd_pr__nfet_01v8_lvt"
   foreach u xua0 xua1 xua2 xua3 xub0 xub1 xub2 xub3 xuq0 xuc0 xuc1 xuc2
     foreach m xm1 xm2 xm3 xm4
-      set pd = @m.xdut.$u$dot$m$sfx$kd
-      set ps = @m.xdut.$u$dot$m$sfx$ks
+      set pd = @m.xdut.xcore.$u$dot$m$sfx$kd
+      set ps = @m.xdut.xcore.$u$dot$m$sfx$ks
       let mg = $pd - $ps
       if mg < mn
         let mn = mg
@@ -42,8 +43,8 @@ foreach ir 10u 32u
   end
   foreach u xuc3 xuc4
     foreach m xm1 xm2 xm3 xm4
-      set pd = @m.xdut.$u$dot$m$sfx$kd
-      set ps = @m.xdut.$u$dot$m$sfx$ks
+      set pd = @m.xdut.xcore.$u$dot$m$sfx$kd
+      set ps = @m.xdut.xcore.$u$dot$m$sfx$ks
       let mg = $pd - $ps
       if mg < mn
         let mn = mg
@@ -54,8 +55,8 @@ foreach ir 10u 32u
   set sfx = ".msky130_fd_pr__nfet_01v8"
   foreach u xua0 xua1 xua2 xua3 xub0 xub1 xub2 xub3 xuq0 xuc0 xuc1 xuc2
     foreach m xta xtb
-      set pd = @m.xdut.$u$dot$m$sfx$kd
-      set ps = @m.xdut.$u$dot$m$sfx$ks
+      set pd = @m.xdut.xcore.$u$dot$m$sfx$kd
+      set ps = @m.xdut.xcore.$u$dot$m$sfx$ks
       let mg = $pd - $ps
       if mg < mn
         let mn = mg
@@ -65,8 +66,8 @@ foreach ir 10u 32u
   end
   foreach u xuc3 xuc4
     foreach m xta xtb
-      set pd = @m.xdut.$u$dot$m$sfx$kd
-      set ps = @m.xdut.$u$dot$m$sfx$ks
+      set pd = @m.xdut.xcore.$u$dot$m$sfx$kd
+      set ps = @m.xdut.xcore.$u$dot$m$sfx$ks
       let mg = $pd - $ps
       if mg < mn
         let mn = mg
@@ -76,8 +77,8 @@ foreach ir 10u 32u
   end
   set sfx = ".msky130_fd_pr__nfet_01v8"
   foreach m xncaxn xncabp xncaxp xncahp xncbxn xncblp xncbw xncqxp xncqbp xnccxp xnccw xb3
-    set pd = @m.xdut.$m$sfx$kd
-    set ps = @m.xdut.$m$sfx$ks
+    set pd = @m.xdut.xmirror.$m$sfx$kd
+    set ps = @m.xdut.xmirror.$m$sfx$ks
     let mg = $pd - $ps
     if mg < mn
       let mn = mg
@@ -85,8 +86,8 @@ foreach ir 10u 32u
     end
   end
   foreach m xb6
-    set pd = @m.xdut.$m$sfx$kd
-    set ps = @m.xdut.$m$sfx$ks
+    set pd = @m.xdut.xmirror.$m$sfx$kd
+    set ps = @m.xdut.xmirror.$m$sfx$ks
     let mg = $pd - $ps
     if mg < mn
       let mn = mg
@@ -95,8 +96,8 @@ foreach ir 10u 32u
   end
   set sfx = ".msky130_fd_pr__nfet_01v8_lvt"
   foreach m xnmaxn xnmabp xnmaxp xnmahp xnmbxn xnmblp xnmbw xnmqxp xnmqbp xnmcxp xnmcw
-    set pd = @m.xdut.$m$sfx$kd
-    set ps = @m.xdut.$m$sfx$ks
+    set pd = @m.xdut.xmirror.$m$sfx$kd
+    set ps = @m.xdut.xmirror.$m$sfx$ks
     let mg = $pd - $ps
     if mg < mn
       let mn = mg
@@ -105,8 +106,8 @@ foreach ir 10u 32u
   end
   set sfx = ".msky130_fd_pr__pfet_01v8"
   foreach m xpmadp xpmadn xpmaxn xpmabp xpmaxp xpmahp xpmbdp xpmbdn xpmbxn xpmblp xpmbw xpmqdp
-    set pd = @m.xdut.$m$sfx$kd
-    set ps = @m.xdut.$m$sfx$ks
+    set pd = @m.xdut.xmirror.$m$sfx$kd
+    set ps = @m.xdut.xmirror.$m$sfx$ks
     let mg = $pd - $ps
     if mg < mn
       let mn = mg
@@ -114,8 +115,8 @@ foreach ir 10u 32u
     end
   end
   foreach m xpmqdn xpmqxp xpmqbp xpmcdp xpmcdn xpmcxp xpmcw
-    set pd = @m.xdut.$m$sfx$kd
-    set ps = @m.xdut.$m$sfx$ks
+    set pd = @m.xdut.xmirror.$m$sfx$kd
+    set ps = @m.xdut.xmirror.$m$sfx$ks
     let mg = $pd - $ps
     if mg < mn
       let mn = mg
@@ -124,8 +125,8 @@ foreach ir 10u 32u
   end
   set sfx = ".msky130_fd_pr__pfet_01v8_lvt"
   foreach m xb2 xpcadp xpcadn xpcaxn xpcabp xpcaxp xpcahp xpcbdp xpcbdn xpcbxn xpcblp
-    set pd = @m.xdut.$m$sfx$kd
-    set ps = @m.xdut.$m$sfx$ks
+    set pd = @m.xdut.xmirror.$m$sfx$kd
+    set ps = @m.xdut.xmirror.$m$sfx$ks
     let mg = $pd - $ps
     if mg < mn
       let mn = mg
@@ -133,8 +134,8 @@ foreach ir 10u 32u
     end
   end
   foreach m xpcbw xpcqdp xpcqdn xpcqxp xpcqbp xpccdp xpccdn xpccxp xpccw
-    set pd = @m.xdut.$m$sfx$kd
-    set ps = @m.xdut.$m$sfx$ks
+    set pd = @m.xdut.xmirror.$m$sfx$kd
+    set ps = @m.xdut.xmirror.$m$sfx$ks
     let mg = $pd - $ps
     if mg < mn
       let mn = mg

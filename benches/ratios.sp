@@ -1,4 +1,5 @@
 vdga_core gm ratios
+.include cells/vdga.spice
 * Own row (DR-2): ratio_q = gmQ/gmA (1.2/4 = 0.30) and beta = dW/dBP (4/5), at IREF = 10 uA and at the span's
 * ends (3.2, 32 uA); mismatch rows (samples = 30, typical) take sigma of ratio_q and beta.
 * gmA: IN (through TGin) to i(BP); gmQ: VCM to i(BP), since i(BP) = -gmQ (BP - VCM); beta: BP to W, W free.
@@ -16,7 +17,7 @@ vin in 0 dc {vdd/2} ac 0
 vbp bp 0 dc {vdd/2} ac 0
 vlp lp 0 dc {vdd/2}
 vhp hp 0 dc {vdd/2}
-xdut in p w bp lp hp vcm vbn vbnc 0 0 vdda 0 vdga_core
+xdut in p w bp lp hp vcm vbn 0 0 0 vdda 0 vdga
 .control
 set num_threads=1
 foreach ir 10u 3.2u 32u

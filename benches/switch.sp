@@ -1,4 +1,5 @@
 vdga_core transmission gates
+.include cells/vdga.spice
 * Own row (DR-4): ron_in_kohm, ron_w_kohm = largest R_on of TGin (TE = 0) and TGw (TE = 1) over VCM +-150 mV.
 * Both sides of the gate forced (IN or W at V, P at V - 1 mV); R_on = 1 mV over the current into P, whose
 * only other loads are gates and the off clamp; the open gate's far side sits at VCM. 13 points, 25 mV apart.
@@ -17,7 +18,7 @@ vbp bp 0 {vdd/2}
 vlp lp 0 {vdd/2}
 vhp hp 0 {vdd/2}
 vte te 0 {te_on*vdd}
-xdut in p w bp lp hp vcm vbn vbnc te 0 vdda 0 vdga_core
+xdut in p w bp lp hp vcm vbn 0 te 0 vdda 0 vdga
 .control
 set num_threads=1
 foreach te 0 1

@@ -4,7 +4,8 @@
 * BLOCKS
 xbias IREF vbn vbnc PD VDDA VSS bias
 xvcm vcm PD vbn VDDA VSS vcm
-xcore IN p w BP LP HP vcm vbn vbnc TE PD VDDA VSS vdga_core
+xcore IN p w BP LP vcm vbn VSS TE PD dpa dna dpb dnb dpq dnq dpc dnc dpx dnx VDDA VSS vdga_core
+xmirror dpa dna dpb dnb dpq dnq dpc dnc dpx dnx BP LP HP w vbn PD VDDA VSS vdga_mirror
 xlimiter BP ref TE PD vbn VDDA VSS limiter
 xslicer BP ref SLICE TE PD vbn VDDA VSS slicer
 * REF: BP's own mean, so that BP's DC offset (gmB's input offset) moves neither slicer nor limiter

@@ -1,0 +1,193 @@
+.subckt vdga_mirror DPA DNA DPB DNB DPQ DNQ DPC DNC DPX DNX BP LP HP W VBN PD VDDA VSS
+
+* CONTROL
+xipdn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xipdp pdb PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* POWER-DOWN CLAMPS: OUTPUTS TO VSS, SENSING NODES TO THEIR OFF RAIL
+xcl_bp BP PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcl_lp LP PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcl_hp HP PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu_vcp vcp pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu_dpa DPA pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu_dna DNA pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu_dpb DPB pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu_dnb DNB pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu_dpq DPQ pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu_dnq DNQ pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu_dpc DPC pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu_dnc DNC pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd_xna xna PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd_xpa xpa PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd_xnb xnb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd_xpq xpq PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd_xpc xpc PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd_vnc vnc PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu_dpx DPX pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu_dnx DNX pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd_xpx xpx PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- cascode biases VCP (PMOS) and VNC (NMOS), one unit current each ----
+* Each replicates a mirror branch at unit size: its degeneration resistor, a long device with its gate on the
+* bias that sets the mirror VDS, and a diode at cascode density; so the mirror VDS holds while the drop on the
+* degeneration resistors grows with IREF (VBNC stays 0.25 V over its sink and left no room for them).
+xrb VDDA sb VSS sky130_fd_pr__res_high_po w=1 l=20
+* b1 lvt 1.5/2 in triode sets the PMOS mirror VSD (core margins: 106 mV at slow, 96 mV at fast and 32 uA)
+xb1 yb vcp sb VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xb2 vcp vcp yb VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb3 vcp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VNC branch fed by a copy of the VCP branch (gates on vcp)
+xrb4 VDDA sb4 VSS sky130_fd_pr__res_high_po w=1 l=20
+xb4 yb4 vcp sb4 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xb5 vnc vcp yb4 VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb6 vnc vnc yb6 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* b7 nfet 0.5/3 in triode sets the NMOS mirror VDS over 100 mV above VDSAT (1/2 left 6-16 mV); resistor replica below
+xb7 yb6 vnc tb7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrb7 tb7 VSS VSS sky130_fd_pr__res_high_po w=0.5 l=68
+
+* ---- sensing and outputs ----
+* Per unit current (IREF/4) the same sizes everywhere, scaled by the stage's unit count N:
+*   mirror pfet_01v8 2/0.25 over res_high_po 1/20 (6.6 kohm, 20 mV): the diode side's VSG (1.16 V at slow) leaves
+*     only ~50 mV above the input pairs, so degeneration stays small; 2/0.25 and 20 mV take the PMOS share of
+*     BP's offset from 11.9 to 7.6 mV; 1/0.5 (VSG +0.1 V) pushed the input pairs out of saturation (HD3 -26 dBc)
+*   cascode pfet_01v8_lvt 2/0.5 on VCP: output swing to VDDA - 0.5 V
+*   mirror nfet_01v8_lvt 1/0.5 over res_high_po 0.5/68 (44 kohm, 0.13 V at typical): gm R about 2 cuts its
+*     current mismatch 3x with no gate area added (the NMOS share of BP's offset: 11 to 2.3 mV); lvt for room
+*   cascode nfet_01v8 2/1 on VNC
+* Diode sides are low-voltage cascoded too, so diode and copy see the same VDS.
+
+* ---- test-mode lead: W = BP (gmB + s Cff)/(gmC + s (CW + Cff)) has no phase when Cff = 4 CW, at any IREF
+* (gmC/gmB = 5/4). CW about 0.36 pF (gmC gates, P with the gmA inputs through TGw): Cff = 1.45 pF leaves
+* P -0.46 to +0.20 ns off BP over slow to fast (core_lag). Filter mode: adds Cff (1 - beta) = 0.29 pF at BP.
+xcff BP W sky130_fd_pr__cap_mim_m3_1 w=26.93 l=26.93
+
+* GMA SENSING AND OUTPUTS
+* sensing diodes on dpa, DNA (N = 4)
+xradp VDDA sadp VSS sky130_fd_pr__res_high_po w=4 l=20
+xpmadp yadp DPA sadp VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcadp DPA vcp yadp VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xradn VDDA sadn VSS sky130_fd_pr__res_high_po w=4 l=20
+xpmadn yadn DNA sadn VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcadn DNA vcp yadn VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* +outputs: copy of DPA up, copy of DNA (through xna) down
+xraxn VDDA saxn VSS sky130_fd_pr__res_high_po w=4 l=20
+xpmaxn yaxn DNA saxn VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcaxn xna vcp yaxn VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrnaxn taxn VSS VSS sky130_fd_pr__res_high_po w=2 l=68
+xnmaxn zaxn xna taxn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncaxn xna vnc zaxn VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrabp VDDA sabp VSS sky130_fd_pr__res_high_po w=4 l=20
+xpmabp yabp DPA sabp VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcabp BP vcp yabp VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrnabp tabp VSS VSS sky130_fd_pr__res_high_po w=2 l=68
+xnmabp zabp xna tabp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncabp BP vnc zabp VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* -outputs: copy of DNA up, copy of DPA (through xpa) down
+xraxp VDDA saxp VSS sky130_fd_pr__res_high_po w=4 l=20
+xpmaxp yaxp DPA saxp VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcaxp xpa vcp yaxp VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrnaxp taxp VSS VSS sky130_fd_pr__res_high_po w=2 l=68
+xnmaxp zaxp xpa taxp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncaxp xpa vnc zaxp VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrahp VDDA sahp VSS sky130_fd_pr__res_high_po w=4 l=20
+xpmahp yahp DNA sahp VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcahp HP vcp yahp VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrnahp tahp VSS VSS sky130_fd_pr__res_high_po w=2 l=68
+xnmahp zahp xpa tahp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncahp HP vnc zahp VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* GMB SENSING AND OUTPUTS
+* sensing diodes on dpb, DNB (N = 4)
+xrbdp VDDA sbdp VSS sky130_fd_pr__res_high_po w=4 l=20
+xpmbdp ybdp DPB sbdp VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcbdp DPB vcp ybdp VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrbdn VDDA sbdn VSS sky130_fd_pr__res_high_po w=4 l=20
+xpmbdn ybdn DNB sbdn VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcbdn DNB vcp ybdn VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* +outputs: copy of DPB up, copy of DNB (through xnb) down
+xrbxn VDDA sbxn VSS sky130_fd_pr__res_high_po w=4 l=20
+xpmbxn ybxn DNB sbxn VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcbxn xnb vcp ybxn VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrnbxn tbxn VSS VSS sky130_fd_pr__res_high_po w=2 l=68
+xnmbxn zbxn xnb tbxn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncbxn xnb vnc zbxn VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrblp VDDA sblp VSS sky130_fd_pr__res_high_po w=4 l=20
+xpmblp yblp DPB sblp VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcblp LP vcp yblp VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrnblp tblp VSS VSS sky130_fd_pr__res_high_po w=2 l=68
+xnmblp zblp xnb tblp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncblp LP vnc zblp VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrbw VDDA sbw VSS sky130_fd_pr__res_high_po w=4 l=20
+xpmbw ybw DPB sbw VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcbw W vcp ybw VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrnbw tbw VSS VSS sky130_fd_pr__res_high_po w=2 l=68
+xnmbw zbw xnb tbw VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncbw W vnc zbw VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* GMQ SENSING AND OUTPUTS
+* sensing diodes on dpq, DNQ (N = 1)
+xrqdp VDDA sqdp VSS sky130_fd_pr__res_high_po w=1 l=20
+xpmqdp yqdp DPQ sqdp VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcqdp DPQ vcp yqdp VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrqdn VDDA sqdn VSS sky130_fd_pr__res_high_po w=1 l=20
+xpmqdn yqdn DNQ sqdn VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcqdn DNQ vcp yqdn VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* -outputs: copy of DNQ up, copy of DPQ (through xpq) down
+xrqxp VDDA sqxp VSS sky130_fd_pr__res_high_po w=1 l=20
+xpmqxp yqxp DPQ sqxp VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcqxp xpq vcp yqxp VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrnqxp tqxp VSS VSS sky130_fd_pr__res_high_po w=0.5 l=68
+xnmqxp zqxp xpq tqxp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xncqxp xpq vnc zqxp VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* BP copies 1.2x wide at the same current density: gmQ/gmA = 0.30 puts Q at slow/85 C at 2.17 (1.0x: 2.43)
+xrqbp VDDA sqbp VSS sky130_fd_pr__res_high_po w=1.2 l=20
+xpmqbp yqbp DNQ sqbp VDDA sky130_fd_pr__pfet_01v8 w=2.4 l=0.25 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcqbp BP vcp yqbp VDDA sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xrnqbp tqbp VSS VSS sky130_fd_pr__res_high_po w=0.6 l=68
+xnmqbp zqbp xpq tqbp VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xncqbp BP vnc zqbp VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+
+* GMC SENSING AND OUTPUTS
+* sensing diodes on dpc, DNC (N = 5)
+xrcdp VDDA scdp VSS sky130_fd_pr__res_high_po w=5 l=20
+xpmcdp ycdp DPC scdp VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpccdp DPC vcp ycdp VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrcdn VDDA scdn VSS sky130_fd_pr__res_high_po w=5 l=20
+xpmcdn ycdn DNC scdn VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpccdn DNC vcp ycdn VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* -outputs: copy of DNC up, copy of DPC (through xpc) down
+xrcxp VDDA scxp VSS sky130_fd_pr__res_high_po w=5 l=20
+xpmcxp ycxp DPC scxp VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpccxp xpc vcp ycxp VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrncxp tcxp VSS VSS sky130_fd_pr__res_high_po w=2.5 l=68
+xnmcxp zcxp xpc tcxp VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnccxp xpc vnc zcxp VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrcw VDDA scw VSS sky130_fd_pr__res_high_po w=5 l=20
+xpmcw ycw DNC scw VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpccw W vcp ycw VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrncw tcw VSS VSS sky130_fd_pr__res_high_po w=2.5 l=68
+xnmcw zcw xpc tcw VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnccw W vnc zcw VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* GMX SENSING AND OUTPUTS
+* sensing diodes on DPX, DNX (N = 2)
+xrxdp VDDA sxdp VSS sky130_fd_pr__res_high_po w=2 l=20
+xpmxdp yxdp DPX sxdp VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcxdp DPX vcp yxdp VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrxdn VDDA sxdn VSS sky130_fd_pr__res_high_po w=2 l=20
+xpmxdn yxdn DNX sxdn VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcxdn DNX vcp yxdn VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* -BP 1:1: copy of DNX up, copy of DPX (through xpx) down
+xrxxp VDDA sxxp VSS sky130_fd_pr__res_high_po w=2 l=20
+xpmxxp yxxp DPX sxxp VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcxxp xpx vcp yxxp VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnxxp txxp VSS VSS sky130_fd_pr__res_high_po w=1 l=68
+xnmxxp zxxp xpx txxp VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncxxp xpx vnc zxxp VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrxbp VDDA sxbp VSS sky130_fd_pr__res_high_po w=2 l=20
+xpmxbp yxbp DNX sxbp VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcxbp BP vcp yxbp VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnxbp txbp VSS VSS sky130_fd_pr__res_high_po w=1 l=68
+xnmxbp zxbp xpx txbp VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncxbp BP vnc zxbp VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends vdga_mirror
