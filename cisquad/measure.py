@@ -161,6 +161,29 @@ def thd_dbc(time_s, signal, frequency_hz, periods, harmonics=9, points_per_perio
     return float(20 * np.log10(distortion / fundamental))
 
 
+def harmonics_dbc(time_s, signal, start_s, stop_s, periods, orders=(2, 3), points_per_period=128):
+    """Level of each harmonic order in dB under the fundamental, over exactly `periods` periods from start_s to stop_s."""
+    time_s, signal = _as_arrays(time_s, signal)
+    if periods < 1 or stop_s <= start_s:
+        raise MeasurementError("the window must hold at least one period")
+    if start_s < time_s[0] or stop_s > time_s[-1]:
+        raise MeasurementError("the window lies outside the record")
+    if 2 * max(orders) >= points_per_period:
+        raise MeasurementError("too few points per period for the harmonics asked")
+
+    count = periods * points_per_period
+    grid = start_s + np.arange(count) * ((stop_s - start_s) / count)
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, time_s, signal)))
+    fundamental = spectrum[periods]
+    if fundamental <= 0:
+        raise MeasurementError("no fundamental")
+    levels = {}
+    for order in orders:
+        harmonic = spectrum[order * periods]
+        levels[order] = -300.0 if harmonic <= 0 else float(20 * np.log10(harmonic / fundamental))
+    return levels
+
+
 def decay_ratio(time_s, signal, early, late):
     """Peak-to-peak swing in the late window over that in the early window (each a (start, stop) in s)."""
     time_s, signal = _as_arrays(time_s, signal)

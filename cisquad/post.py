@@ -113,6 +113,10 @@ def selftest(folder):
     held = HELD_MIN_V <= np.min(amplitudes) and np.max(amplitudes) <= HELD_MAX_V
     yield "pass", int(bool(done and passed and held))
     yield "f_osc_mhz", f_slice_hz / 1e6
+    yield "osc_err_pct", 100 * (f_slice_hz / f0_hz - 1)
+    levels = measure.harmonics_dbc(time_s, bp, start, stop, COUNTED_PERIODS)
+    yield "h2_dbc", levels[2]
+    yield "h3_dbc", levels[3]
     yield "osc_mv", float(np.mean(amplitudes)) * 1e3
     yield "osc_min_mv", float(np.min(amplitudes)) * 1e3
     yield "osc_max_mv", float(np.max(amplitudes)) * 1e3

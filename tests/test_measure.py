@@ -7,6 +7,7 @@ from cisquad.measure import (
     crossing_times,
     cycle_amplitudes,
     decay_ratio,
+    harmonics_dbc,
     peak_frequency,
     quality_factor,
     settling_time,
@@ -176,3 +177,37 @@ def test_decay_ratio_refuses_windows_outside_the_record():
     time_s = np.linspace(0, 1e-6, 1001)
     with pytest.raises(MeasurementError):
         decay_ratio(time_s, np.sin(time_s * 1e7), early=(0.0, 0.5e-6), late=(0.5e-6, 2e-6))
+
+
+# HARMONICS OVER A COUNTED WINDOW
+
+def _tone_with_harmonics(second_dbc, third_dbc, f_hz=1.97e6, periods=40):
+    time_s = np.linspace(0, periods / f_hz, periods * 400 + 1)
+    w = 2 * np.pi * f_hz * time_s
+    signal = 0.04 * (np.sin(w) + 10 ** (second_dbc / 20) * np.sin(2 * w + 0.3)
+                     + 10 ** (third_dbc / 20) * np.sin(3 * w - 1.1)) + 0.9
+    return time_s, signal, f_hz
+
+
+@pytest.mark.parametrize("second_dbc, third_dbc", [(-40.0, -30.0), (-30.0, -40.0)])
+def test_harmonics_are_told_apart(second_dbc, third_dbc):
+    time_s, signal, f_hz = _tone_with_harmonics(second_dbc, third_dbc)
+    start = 5 / f_hz
+    levels = harmonics_dbc(time_s, signal, start, start + 16 / f_hz, 16)
+    assert levels[2] == pytest.approx(second_dbc, abs=0.1)
+    assert levels[3] == pytest.approx(third_dbc, abs=0.1)
+
+
+def test_harmonics_window_outside_the_record_is_refused():
+    time_s, signal, f_hz = _tone_with_harmonics(-40.0, -30.0)
+    with pytest.raises(MeasurementError):
+        harmonics_dbc(time_s, signal, 30 / f_hz, 46 / f_hz, 16)
+    with pytest.raises(MeasurementError):
+        harmonics_dbc(time_s, signal, 5 / f_hz, 5 / f_hz, 16)
+
+
+def test_harmonics_of_garbled_signal_are_refused():
+    time_s, signal, f_hz = _tone_with_harmonics(-40.0, -30.0)
+    signal[100] = np.nan
+    with pytest.raises(MeasurementError):
+        harmonics_dbc(time_s, signal, 5 / f_hz, 21 / f_hz, 16)
