@@ -1,4 +1,3 @@
-* cisquad -- single-VDGA band-pass biquad with its test-mode oscillator and slicer
 .subckt cisquad VDDA VSS IN IREF PD TE LP BP HP SLICE
 
 * BLOCKS
@@ -20,13 +19,49 @@ xr1 BP vcm VSS sky130_fd_pr__res_high_po w=1 l=96.7
 xr2 HP vcm VSS sky130_fd_pr__res_high_po w=1 l=23.3
 
 * ESTIMATED WIRE LOADS
-* Routing between blocks, taken as 0.2 fF/um over the expected run lengths.
+* 0.2 fF/um over the expected run lengths; core array 180 um wide, mirror leaf beside it.
+
+* INSIDE THE DRAWN CORE
+* Each group's bus runs across the common-centroid array. These go once vdga_core is extracted.
+* p: gmA gates, 4 units across the array, and both gates' drains, 200 um met2
+cw_p_core p VSS 40f
+* w: gmC gates, 5 units across the array, and TGw, 200 um met2
+cw_w_core w VSS 40f
+* dpa, dna: 4 units across the array, 180 um met2
+cw_dpa_core dpa VSS 36f
+cw_dna_core dna VSS 36f
+* dpb, dnb: 4 units across the array, 180 um met2
+cw_dpb_core dpb VSS 36f
+cw_dnb_core dnb VSS 36f
+* dpq, dnq: 1 unit at the centre to the array edge, 90 um met2
+cw_dpq_core dpq VSS 18f
+cw_dnq_core dnq VSS 18f
+* dpc, dnc: 5 units across the array, 180 um met2
+cw_dpc_core dpc VSS 36f
+cw_dnc_core dnc VSS 36f
+* dpx, dnx: 2 units either side of the centre to the array edge, 150 um met2
+cw_dpx_core dpx VSS 30f
+cw_dnx_core dnx VSS 30f
+
+* BETWEEN LEAVES
+* Routing from the core edge to the mirror leaf and between the other blocks. These stay.
+* w: core edge to the mirror's w outputs and the lead capacitor, 50 um met2
+cw_w w VSS 10f
+* sensing nets: core edge to their diodes in the mirror leaf, 50 um met2 each
+cw_dpa dpa VSS 10f
+cw_dna dna VSS 10f
+cw_dpb dpb VSS 10f
+cw_dnb dnb VSS 10f
+cw_dpq dpq VSS 10f
+cw_dnq dnq VSS 10f
+cw_dpc dpc VSS 10f
+cw_dnc dnc VSS 10f
+cw_dpx dpx VSS 10f
+cw_dnx dnx VSS 10f
 cw_bp BP VSS 40f
 cw_lp LP VSS 25f
 cw_hp HP VSS 20f
 cw_vcm vcm VSS 60f
-cw_p p VSS 10f
-cw_w w VSS 10f
 cw_vbn vbn VSS 40f
 cw_vbnc vbnc VSS 30f
 cw_slice SLICE VSS 10f

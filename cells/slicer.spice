@@ -1,16 +1,7 @@
-* slicer -- zero-crossing slicer for the test-mode oscillator: BP against VCM to a rail-to-rail SLICE
-* Ports: BP (oscillator output), VCM (mid-rail reference), SLICE (out, high while BP > VCM),
-*        TE, PD (VDDA logic, active high), VBN (unit-sink bias), VDDA, VSS
-* Budget: 20 uA; on only when TE = 1 and PD = 0; off: B (inverter input) tied to VDDA, SLICE = 0, no current.
-* Input 25-60 mV peak at 1.5-2.5 MHz around VCM = VDDA/2; BP load under 50 fF.
-* Topology: degenerated NMOS pair with steered hysteresis, lvt PMOS mirror (A), lvt PMOS common source (B)
-* on two unit sinks, inverter.
-* M5 matches the mirror diode and its sink equals the mirror's current, so B sits at its own balance
-* when BP = VCM: the static offset stays under 1 mV at every corner, so the edge time barely moves
-* with amplitude (the rest is node A's finite speed).
 .subckt slicer bp vcm slice te pd vbn vdda vss
 
-* ---- enable: en = TE and not PD (static CMOS, no DC current)
+* ENABLE
+* en = TE and not PD, static CMOS
 * nmos W = 0.42, L = 0.15; pmos L = 0.35 (0.25 at the output): pfet_01v8 at L = 0.15 leaks 50 nA/um
 * at fast (85 C), 200 nA in all, against 0.1 pA/um at L = 0.35; logic levels only, no speed needed
 xte_p  teb te   vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -21,7 +12,8 @@ xen_p2 en  pd   en1  vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4
 xen_n1 en  teb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xen_n2 en  pd   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- first stage: degenerated pair with a steered hysteresis current
+* FIRST STAGE
+* Degenerated pair with a steered hysteresis current.
 * Each source has its own tail of two unit sinks (2 x 2.5 uA); RD joins the sources. IH (one unit sink)
 * goes to the REF side while SLICE is low and to the BP side while it is high, so the pair balances at
 * BP - REF = +IH RD/2 going up and -IH RD/2 going down: +-8 mV at IREF = 13.5 uA. The oscillation then
@@ -53,9 +45,11 @@ xm2    a   vcm  s2   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 
 xm3    d1  d1   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm4    a   d1   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- second stage: common source, a copy of the mirror diode (5 uA at balance)
+* SECOND STAGE
+* common source, a copy of the mirror diode (5 uA at balance)
 xm5    b   a    vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* its sink: two unit sinks (5 uA), equal to M5 at balance, so B balances with BP = VCM;
+* its sink: two unit sinks (5 uA), equal to M5 at balance, so B balances with BP = VCM and the static
+* offset stays under 1 mV at every corner;
 * switch as the tail's, half the width for half the current
 xs1    sl  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2    sl  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -69,14 +63,30 @@ xed_c  vss  enx  vss  vss  sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12
 xed2_p end  enx  vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xed2_n end  enx  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- off state: A and B pulled to VDDA (M5 off, inverter input high, SLICE = 0, nothing floats)
+* OFF STATE
+* A and B pulled to VDDA (M5 off, inverter input high, SLICE = 0, nothing floats)
 * minimum width: they only hold nodes whose current paths are open
 xpa    a   en   vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpb    b   en   vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- output inverter: B swings rail to rail, so no crowbar current at rest
+* OUTPUT INVERTER
+* B swings rail to rail, so no crowbar current at rest
 * drives a counter input and a short wire (about 10 fF); small gates keep B light
 * pmos L = 0.25: off-leakage 3 pA/um at fast (L = 0.35 slowed SLICE's rise by 3 ns, L = 0.15 leaks 80 nA)
 xo_n   slice b  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xo_p   slice b  vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* ESTIMATED WIRE LOADS
+* 0.2 fF/um, block about 30 x 40 um. The slicer stays schematic, so these stay.
+* d1: pair drain to the mirror diode and M4's gate, 10 um met1
+cw_d1 d1 vss 2f
+* a: pair drain, M4, M5's gate and its pull-up, 15 um met1
+cw_a a vss 3f
+* b: M5, its sink switch, the steering gate and the inverter, 20 um met1
+cw_b b vss 4f
+* s1, s2: pair sources to the ends of RD, 20 um met1 each
+cw_s1 s1 vss 4f
+cw_s2 s2 vss 4f
+* hs: steering sources to the hysteresis switch, 10 um met1
+cw_hs hs vss 2f
 .ends slicer

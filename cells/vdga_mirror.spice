@@ -190,4 +190,22 @@ xpcxbp BP vcp yxbp VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd
 xrnxbp txbp VSS VSS sky130_fd_pr__res_high_po w=1 l=68
 xnmxbp zxbp xpx txbp VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xncxbp BP vnc zxbp VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ESTIMATED WIRE LOADS
+* 0.2 fF/um, leaf about 120 x 180 um. The leaf stays schematic, so these stay.
+* xna, xpa: gmA's inverting diode to its BP or HP copy, 40 um met1
+cw_xna xna VSS 8f
+cw_xpa xpa VSS 8f
+* xnb: gmB's inverting diode to its LP and w copies, 60 um met1
+cw_xnb xnb VSS 12f
+* xpq: gmQ's diode to its BP copy, 20 um met1
+cw_xpq xpq VSS 4f
+* xpc: gmC's diode to its w copy, 40 um met1
+cw_xpc xpc VSS 8f
+* xpx: gmX's diode to its BP copy, 30 um met1
+cw_xpx xpx VSS 6f
+* vcp: 25 PMOS cascode gates and its replicas across the leaf, 300 um met1
+cw_vcp vcp VSS 60f
+* vnc: 13 NMOS cascode gates and its replicas, 200 um met1
+cw_vnc vnc VSS 40f
 .ends vdga_mirror
