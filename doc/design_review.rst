@@ -4,7 +4,7 @@ Design review of the plan
 The plan was reviewed twice before design work, by reading: once in three passes (ordinary operation;
 limits, errors and mode changes; budgets), and once more against the specification. Each case below is a
 concrete failing case found in the plan, with the change made and the bench, test or run that covers it.
-Current figures for each case are in docs/review.md.
+Current figures for each case are in "Design review: status of each case".
 
 .. list-table::
    :header-rows: 1

@@ -74,5 +74,4 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 | cisquad/ | Python measurement code: f0, Q, THD, settling and the counter's figures from ngspice output |
 | tests/ | pytest tests, the counter's Icarus cases, planted faults |
 | signoff/ | sign-off configuration, the locked limits' copy, the pending list |
-| docs/ | datasheet, design notes, the review's status |
-| doc/ | the plan's design review |
+| doc/ | datasheet, design notes, the plan's design review and its status, crossing and mismatch records |

@@ -2,7 +2,7 @@
 
 Every figure below is from `signoff run signoff/cisquad.toml` in CI on a clean clone of commit a12d295
 (schematic with estimated wire loads), unless a block bench is named; those were run with
-`signoff sim signoff/cisquad.toml BENCH --corner CORNER`. The cases themselves are in doc/design_review.rst.
+`signoff sim signoff/cisquad.toml BENCH --corner CORNER`. The cases themselves are in "Design review of the plan".
 
 | case | answered by | figure now |
 |---|---|---|
