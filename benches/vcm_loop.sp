@@ -21,7 +21,7 @@ xr2 out hp 0 sky130_fd_pr__res_high_po w=1 l=24.6
 c2 hp 0 0.1p
 xg hp 0 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * closed loop, whole cell
-xv vcm pd 0 vdd 0 vcm
+xv vcm pd vdd 0 vcm
 cw2 vcm 0 1p
 cg2 vcm 0 0.35p
 xr12 vcm bp2 0 sky130_fd_pr__res_high_po w=1 l=98.5

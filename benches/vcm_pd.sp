@@ -7,7 +7,7 @@ vcm power-down, release and 40 uA load
 vdd vdd 0 {vdd}
 vpd pd 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 vdb vdd vddb 0
-xv vcm pd 0 vddb 0 vcm
+xv vcm pd vddb 0 vcm
 cw vcm 0 1p
 cg vcm 0 0.35p
 xr1 vcm bp 0 sky130_fd_pr__res_high_po w=1 l=98.5

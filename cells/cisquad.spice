@@ -2,7 +2,7 @@
 
 * BLOCKS
 xbias IREF vbn vbnc PD VDDA VSS bias
-xvcm vcm PD vbn VDDA VSS vcm
+xvcm vcm PD VDDA VSS vcm
 xcore IN p w BP LP vcm vbn VSS TE PD dpa dna dpb dnb dpq dnq dpc dnc dpx dnx VDDA VSS vdga_core
 xmirror dpa dna dpb dnb dpq dnq dpc dnc dpx dnx BP LP HP w vbn PD VDDA VSS vdga_mirror
 xlimiter BP ref TE PD vbn VDDA VSS limiter

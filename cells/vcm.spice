@@ -1,41 +1,54 @@
-* vcm -- mid-rail reference: res_high_po divider and a class-AB unity-gain buffer
-* Ports: VCM (VDDA/2, buffered), PD (active high), VBN (not used: the buffer has its own resistor-defined bias), VDDA, VSS
-* Budget: about 50 uA at typical; Zout under 100 ohm at 2 MHz; sources and sinks 40 uA; PM over 45 deg at every corner.
-.subckt vcm VCM PD VBN VDDA VSS
-* PD inverter: l=0.5 keeps its off leakage in pA at ff, 85 C
+.subckt vcm VCM PD VDDA VSS
+
+* PD INVERTER
+* l=0.5: pA off leakage at ff, 85 C
 xinvn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinvp pdb PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* divider, opened at both ends in PD; switch drops under 1 mV at 3.3 uA: REF within 0.5 mV of VDDA/2
+
+* DIVIDER
+* opened at both ends in PD; under 1 mV across the switch at 3.3 uA
 xdsp dt PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2 x 270 kohm (w=0.35 l=290): 3.3 uA at 1.8 V; equal halves, so REF = VDDA/2
+* 2 x 270 kohm: 3.3 uA at 1.8 V
 xr1 dt ref VSS sky130_fd_pr__res_high_po w=0.35 l=290
 xr2 ref db VSS sky130_fd_pr__res_high_po w=0.35 l=290
 xdsn db pdb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* PD: tap to VSS so the buffer input does not float
+* buffer input held in PD
 xdpd ref PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* BUFFER
 xamp VCM VCM ref PD VDDA VSS vcm_amp
 .ends vcm
 
-* vcm_amp -- the buffer with its output (OUT) and inverting input (FB) apart, so that a bench can open the loop
+* Output and inverting input are separate ports so that a bench can open the loop.
 .subckt vcm_amp OUT FB REF PD VDDA VSS
+
+* SWITCHED RAIL
 * header: regular pfet, l=0.5: 17 fA/um off at ff, 85 C, so the leaky lvt PMOS below it draw nothing in PD;
 * w=20: 26 mV drop at 57 uA; PMOS bodies at VDDA so nothing forward-biases while VDDV floats in PD
 xhdr vddv PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* bias: res_high_po 511 kohm (w=0.35 l=550) into a diode: Ib = 2.0 uA at typical, 1.5 slow, 2.6 fast;
+
+* BIAS
+* res_high_po 511 kohm (w=0.35 l=550) into a diode: Ib = 2.0 uA at typical, 1.5 slow, 2.6 fast;
 * independent of IREF, and no start-up circuit needed
 xrb vddv nb VSS sky130_fd_pr__res_high_po w=0.35 l=550
 xnb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnbpd nb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* first stage: tail w=16 l=2, 8 x Ib (18 uA at typical); input lvt w=8 l=1: gm 156 uS, tail VDS 0.19 V at slow
+
+* FIRST STAGE
+* tail w=16 l=2, 8 x Ib (18 uA at typical); input lvt w=8 l=1: gm 156 uS, tail VDS 0.19 V at slow
 xt tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xi1 x REF tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xi2 y FB tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * mirror load, lvt w=16 l=2: low VDSAT, as X sits only 0.3 V under the rail at fast; l=2 for gain at X
 xl2 y y vddv VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xl1 x y vddv VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* PMOS bias: an Ib copy into a w=8 l=1 lvt diode (pb)
+
+* PMOS BIAS
+* an Ib copy into a w=8 l=1 lvt diode (pb)
 xpbn pb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpbp pb pb vddv VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* CLASS-AB CONTROL
 * class-AB control (floating pair between the output gates X and NG): Ib from the top, Ib out at the bottom
 xitop x pb vddv VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xibot ng nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -50,11 +63,15 @@ xs1b n1 n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 xs2a p1 p1 vddv VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xs2b vbp2 vbp2 p1 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs2n vbp2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* output: 27 uA idle at typical (15 slow, 44 fast); lvt for headroom, gm 0.37 + 0.47 mS; l=0.5 so the
+
+* OUTPUT
+* 27 uA idle at typical (15 slow, 44 fast); lvt for headroom, gm 0.37 + 0.47 mS; l=0.5 so the
 * replicas track DIBL; xmp w=60: gm, with VSG still 0.3 V at fast for the load mirror's VSD
 xmp OUT x vddv VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xmn OUT ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58
-* Miller compensation on both output gates: 9 x 9 um MIM (0.16 pF) each: PM 58-59 deg with 1.35 pF and the
+
+* COMPENSATION
+* Miller on both output gates: 9 x 9 um MIM (0.16 pF) each: PM 58-59 deg with 1.35 pF and the
 * R1, R2 load; res_high_po w=1 l=60 (19.5 kohm) puts the zero in the left half plane; xcb (8 x 8 um, 0.13 pF)
 * makes NG follow X at high frequency whatever the class-AB split at that corner (+4 deg)
 xrz1 x cz1 VSS sky130_fd_pr__res_high_po w=1 l=60
@@ -62,7 +79,8 @@ xcc1 cz1 OUT sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 xrz2 ng cz2 VSS sky130_fd_pr__res_high_po w=1 l=60
 xcc2 cz2 OUT sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 xcb x ng sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-* PD: output clamped to VSS, NG to VSS (header already off)
+
+* POWER-DOWN CLAMPS
 xclp OUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xngpd ng PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends vcm_amp
