@@ -8,12 +8,12 @@ RTL       := rtl/selftest.sv rtl/selftest_cosim.sv
 # Verilator through ngspice's vlnggen script; -O2, no -march=native
 VL_ARGS := --top-module selftest_cosim --timescale 1ns/1ps -Wall --CFLAGS -O2
 
-.PHONY: all cosim logic test demo sim signoff clean
+.PHONY: all cosim layout logic test demo sim signoff clean
 
 BENCH  ?= selftest
 CORNER ?= typical
 
-all: cosim
+all: cosim layout
 
 # the counter as a d_cosim shared library, loaded by benches as $ROOT/build/cosim/selftest_cosim.so
 cosim: $(COSIM_LIB)
@@ -26,6 +26,12 @@ $(COSIM_LIB): $(RTL)
 	# vlnggen names the library after the first .v source; with only .sv sources it writes ".so"
 	test -f $(COSIM_DIR)/.so || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
 	mv $(COSIM_DIR)/.so $@
+
+# the drawn VDGA core, build/gds/vdga_core.gds
+layout: $(BUILD)/gds/vdga_core.gds
+
+$(BUILD)/gds/vdga_core.gds: layout/vdga_core.py
+	$(PYTHON_EXE) layout/vdga_core.py $@
 
 # the counter's self-checking Icarus cases
 logic:
@@ -49,4 +55,4 @@ signoff: cosim
 
 # only what this Makefile builds: build/signoff holds other runs
 clean:
-	rm -rf $(COSIM_DIR) $(BUILD)/logic
+	rm -rf $(COSIM_DIR) $(BUILD)/logic $(BUILD)/gds
