@@ -10,6 +10,9 @@ VL_ARGS := --top-module selftest_cosim --timescale 1ns/1ps -Wall --CFLAGS -O2
 
 .PHONY: all cosim layout logic test demo sim signoff clean
 
+# klayout.db comes with this interpreter
+PYTHON_EXE ?= python3
+
 BENCH  ?= selftest
 CORNER ?= typical
 
