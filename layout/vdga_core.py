@@ -364,14 +364,16 @@ GROUPS = {  # INP, INN, DP, DN, VBN of each group's units
     "C": ("W", "VCM", "DPC", "DNC", "VBN"),
     "X": ("BP", "VCM", "DPX", "DNX", "VAGC"),
 }
-TOP_NETS = ["VBN", "VAGC", "VCM", "BP", "LP", "P", "W",
+# Quiet nets between the signal nets; the wide pitch keeps each 500 um run's coupling to its neighbour low.
+TOP_NETS = ["P", "VBN", "W", "VAGC", "LP", "VCM", "BP",
             "DPA", "DNA", "DPB", "DNB", "DPQ", "DNQ", "DPC", "DNC", "DPX", "DNX"]
 TOP_BASE = 7.40
+TOP_PITCH = 1.40
 DUMMY_Y = 6.85
 
 
 def top_y(net):
-    return TOP_BASE + BUS_PITCH * TOP_NETS.index(net)
+    return TOP_BASE + TOP_PITCH * TOP_NETS.index(net)
 
 
 def main():
@@ -434,15 +436,13 @@ def main():
                 top_x[target].append(origin + sx)
     array_end = array_x + len(ORDER) * unit_width
 
-    # ARRAY BUSES
+    # ARRAY BUSES, each only as long as its group
     for net, xs in top_x.items():
-        start = connector[net] if net in connector else array_x + 0.5
+        start = connector[net] if net in connector else min(xs)
         bus(top, top_y(net), start, max(xs))
+        label(top, MET2_LABEL, net, start, top_y(net))
 
     # PORT LABELS
-    for net in TOP_NETS:
-        start = connector[net] if net in connector else array_x + 0.5
-        label(top, MET2_LABEL, net, start, top_y(net))
     for net in ("IN", "VDDA"):
         label(top, MET2_LABEL, net, 0.5, low_y(net))
     for net in ("TE", "PD"):
