@@ -138,3 +138,24 @@
 - Bench: `source` of a file of .control lines replaced the circuit in ngspice, and a meas result vanished once
   a transient made a new plot. Fix: the trim loop is written in each deck; the trimmed frequency is kept in a
   `set` variable.
+
+## vdga_core layout
+
+- P and W cut off from the gates. Symptom: the first LVS gave 63 nets against 61, with the transmission gates'
+  and clamps' P and W on nets of their own. Cause: the connector columns between the control block and the
+  array had a via onto the control block's low buses only, not onto the array's P and W buses. Fix: a via at
+  both ends of each connector.
+- Q up by 7% once extracted. Symptom: the q bench at typical read 2.036 on the extracted core against 1.908
+  on the schematic, and core_gm's gmA phase went from -0.82 to -1.84 deg. Cause: every array bus ran the whole
+  520 um array at 0.7 um pitch, so each sensing net carried about 100 fF, 35-41 fF of it to its neighbours
+  (P to W 41 fF, DPA to DNA 38 fF). The lag of gmA and gmB at the mirror inputs takes damping off BP. Fix: a
+  1.4 um pitch, quiet nets (VBN, VAGC, VCM) between the signal nets and each bus only as long as its group:
+  about 80 fF per sensing net, gmA phase -1.52 deg, q 2.004 at typical. What is left is the length of the
+  gmA and gmB buses, which the one-row common centroid spreads over the whole array.
+- Split fingers are not the schematic's devices. Each W = 6 half is drawn as two W = 3 fingers and each
+  W = 1.25 half as two W = 0.625 fingers, so that every unit is common-centroid by itself. The kit's models
+  carry 8.4% less current per um at W = 3 than at W = 6 (1.5 um long, VGS 0.6 V, typical), and netgen merges
+  the fingers, so only simulation shows it. core_gm at typical reads gmA 99.9 uS on the extracted core against
+  97.5 uS on the schematic. The tuning absorbs the difference (q bench: IREF 13.74 against 13.83 uA for f0 at
+  2.0 MHz), and beta and gmQ/gmA do not move (ratios, typical: beta 0.7980 against 0.7979, gmQ/gmA 0.2986 on
+  both).
