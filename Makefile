@@ -8,7 +8,7 @@ RTL       := rtl/selftest.sv rtl/selftest_cosim.sv
 # Verilator through ngspice's vlnggen script; -O2, no -march=native
 VL_ARGS := --top-module selftest_cosim --timescale 1ns/1ps -Wall --CFLAGS -O2
 
-.PHONY: all cosim layout logic test demo sim signoff clean
+.PHONY: all cosim layout plot logic test demo sim signoff clean
 
 # klayout.db comes with this interpreter
 PYTHON_EXE ?= python3
@@ -35,6 +35,10 @@ layout: $(BUILD)/gds/vdga_core.gds
 
 $(BUILD)/gds/vdga_core.gds: layout/vdga_core.py
 	$(PYTHON_EXE) layout/vdga_core.py $@
+
+# doc/vdga_core_layout.png from the built GDS
+plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py
 
 # the counter's self-checking Icarus cases
 logic:

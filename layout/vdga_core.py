@@ -152,19 +152,21 @@ def drop(cell, x, y_from, y_bus):
     via1(cell, x, y_bus)
 
 
+RAIL_TOP = 0.80
+RAIL_TAP = (0.20, 0.61)        # tap under the rail: 0.12 around its licons (licon.7)
+
+
 def rail(cell, x1, x2):
     """VSS rail: p-tap, li, met1 and met2 strapped together, 0 to RAIL_TOP."""
-    box(cell, TAP, x1, 0.2, x2, 0.61)
-    box(cell, PSDM, x1, 0.2 - IMPLANT_ENCLOSE, x2, 0.61 + IMPLANT_ENCLOSE)
-    box(cell, LI, x1, 0.2, x2, 0.61)
-    cuts(cell, LICON, x1 + 0.1, 0.2 + TAP_ENCLOSE_LICON, x2 - 0.1, 0.61 - TAP_ENCLOSE_LICON, CONTACT, 0.25)
-    cuts(cell, MCON, x1 + 0.1, 0.32, x2 - 0.1, 0.49, CONTACT, 0.25)
+    bottom, top = RAIL_TAP
+    box(cell, TAP, x1, bottom, x2, top)
+    box(cell, PSDM, x1, bottom - IMPLANT_ENCLOSE, x2, top + IMPLANT_ENCLOSE)
+    box(cell, LI, x1, bottom, x2, top)
+    for layer in (LICON, MCON):
+        cuts(cell, layer, x1 + 0.1, bottom + TAP_ENCLOSE_LICON, x2 - 0.1, top - TAP_ENCLOSE_LICON, CONTACT, 0.25)
     box(cell, MET1, x1, 0, x2, RAIL_TOP)
     box(cell, MET2, x1, 0, x2, RAIL_TOP)
-    cuts(cell, VIA1, x1 + 0.2, 0.325, x2 - 0.2, 0.475, VIA, 0.35)
-
-
-RAIL_TOP = 0.8
+    cuts(cell, VIA1, x1 + 0.2, RAIL_TOP / 2 - VIA / 2, x2 - 0.2, RAIL_TOP / 2 + VIA / 2, VIA, 0.35)
 
 # UNIT
 # Finger order about the unit's centre: xm1 xm2 xm4 xm3 | xm3 xm4 xm2 xm1, so that both big halves (two W = 3
@@ -282,12 +284,13 @@ PFETS_LVT = [
 LOW_NETS = ["IN", "P", "W", "VDDA", "teb", "en_in", "en_w", "en_inb", "en_wb", "nin_m", "nw_m"]
 HIGH_NETS = ["TE", "PD", "teb", "en_in", "en_w", "en_inb", "en_wb"]
 JOINED = ["teb", "en_in", "en_w", "en_inb", "en_wb"]     # nets on both the low and the high buses
+LOW_BASE = 1.40
 CONTROL_Y = 9.20
 REGION_GAP = 1.50
 
 
 def low_y(net):
-    return SA_Y + BUS_PITCH * LOW_NETS.index(net)
+    return LOW_BASE + BUS_PITCH * LOW_NETS.index(net)
 
 
 def draw_control(top):
