@@ -61,6 +61,8 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 | `make demo` | the main job: the whole circuit at typical, filter mode then test mode read by the counter |
 | `make test` | the tests: pytest on the measurement code and the counter's Icarus cases |
 | `make sim BENCH=tune CORNER=slow` | one bench at one corner |
+| `make layout` | the drawn vdga_core, build/gds/vdga_core.gds, from layout/vdga_core.py |
+| `make plot` | doc/vdga_core_layout.png from that GDS |
 | `make signoff` | the whole sign-off |
 | `.ci/run` | CI: installs, builds from source, tests, runs `signoff run` on each configuration, prints signoff/pending |
 
@@ -69,6 +71,7 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: bias, vcm, vdga_core, limiter, slicer, and the top level cisquad |
+| layout/ | the klayout.db script that draws vdga_core, and its plot |
 | rtl/ | the self-test counter (selftest.sv) and its d_cosim wrapper |
 | benches/ | ngspice decks, one a bench; fixture.spice holds the IREF mirror and the next-stage gate load |
 | cisquad/ | Python measurement code: f0, Q, THD, settling and the counter's figures from ngspice output |
