@@ -16,7 +16,7 @@ vin in 0 {vdd/2+vx*(1-te_on)}
 vw w 0 {vdd/2+vx*te_on}
 vp p 0 {vdd/2+vx-1m}
 
-* DRAINS AT THE MIRROR INPUTS' LEVEL
+* DRAINS HELD BELOW VDDA, AS BY THE MIRROR INPUTS
 vdrain drain 0 {vdd-0.5}
 xdut in p w bp lp vcm vbn 0 te 0 drain drain drain drain drain drain drain drain drain drain vdda 0 vdga_core
 
