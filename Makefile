@@ -8,7 +8,7 @@ RTL       := rtl/selftest.sv rtl/selftest_cosim.sv
 # Verilator through ngspice's vlnggen script; -O2, no -march=native
 VL_ARGS := --top-module selftest_cosim --timescale 1ns/1ps -Wall --CFLAGS -O2
 
-.PHONY: all cosim layout plot logic test demo sim signoff clean
+.PHONY: all cosim layout plot logic test demo sim headroom signoff clean
 
 # klayout.db comes with this interpreter
 PYTHON_EXE ?= python3
@@ -55,6 +55,12 @@ demo: cosim
 # one bench at one corner: make sim BENCH=tune CORNER=slow
 sim: cosim
 	signoff sim signoff/cisquad.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# headroom of the core's devices, on the schematic: its @m probes name devices that extraction renumbers
+# The slow run also judges headroom_top, whose row is at fast alone, and so exits 1: read vds_margin_mv there.
+headroom:
+	-signoff sim signoff/cisquad.toml headroom --corner slow --samples 0 --schematic
+	signoff sim signoff/cisquad.toml headroom --corner fast --samples 0 --schematic
 
 # the whole sign-off, as CI runs it
 signoff: cosim

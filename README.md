@@ -63,6 +63,7 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 | `make sim BENCH=tune CORNER=slow` | one bench at one corner |
 | `make layout` | the drawn vdga_core, build/gds/vdga_core.gds, from layout/vdga_core.py |
 | `make plot` | doc/vdga_core_layout.png from that GDS |
+| `make headroom` | the headroom bench on the schematic at slow and fast, which CI cannot probe on the extracted core |
 | `make signoff` | the whole sign-off |
 | `.ci/run` | CI: installs, builds from source, tests, runs `signoff run` on each configuration, prints signoff/pending |
 
