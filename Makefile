@@ -8,12 +8,15 @@ RTL       := rtl/selftest.sv rtl/selftest_cosim.sv
 # Verilator through ngspice's vlnggen script; -O2, no -march=native
 VL_ARGS := --top-module selftest_cosim --timescale 1ns/1ps -Wall --CFLAGS -O2
 
-.PHONY: all cosim logic test demo sim signoff clean
+.PHONY: all cosim layout plot logic test demo sim headroom signoff clean
+
+# klayout.db comes with this interpreter
+PYTHON_EXE ?= python3
 
 BENCH  ?= selftest
 CORNER ?= typical
 
-all: cosim
+all: cosim layout
 
 # the counter as a d_cosim shared library, loaded by benches as $ROOT/build/cosim/selftest_cosim.so
 cosim: $(COSIM_LIB)
@@ -26,6 +29,16 @@ $(COSIM_LIB): $(RTL)
 	# vlnggen names the library after the first .v source; with only .sv sources it writes ".so"
 	test -f $(COSIM_DIR)/.so || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
 	mv $(COSIM_DIR)/.so $@
+
+# the drawn VDGA core, build/gds/vdga_core.gds
+layout: $(BUILD)/gds/vdga_core.gds
+
+$(BUILD)/gds/vdga_core.gds: layout/vdga_core.py
+	$(PYTHON_EXE) layout/vdga_core.py $@
+
+# doc/vdga_core_layout.png from the built GDS
+plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py
 
 # the counter's self-checking Icarus cases
 logic:
@@ -43,10 +56,16 @@ demo: cosim
 sim: cosim
 	signoff sim signoff/cisquad.toml $(BENCH) --corner $(CORNER) --samples 0
 
+# headroom of the core's devices, on the schematic: its @m probes name devices that extraction renumbers
+# The slow run also judges headroom_top, whose row is at fast alone, and so exits 1: read vds_margin_mv there.
+headroom:
+	-signoff sim signoff/cisquad.toml headroom --corner slow --samples 0 --schematic
+	signoff sim signoff/cisquad.toml headroom --corner fast --samples 0 --schematic
+
 # the whole sign-off, as CI runs it
 signoff: cosim
 	signoff run signoff/cisquad.toml
 
 # only what this Makefile builds: build/signoff holds other runs
 clean:
-	rm -rf $(COSIM_DIR) $(BUILD)/logic
+	rm -rf $(COSIM_DIR) $(BUILD)/logic $(BUILD)/gds
