@@ -29,6 +29,9 @@ ISOLATION_STOP_S = 16e-6
 HELD_MIN_V = 0.025
 HELD_MAX_V = 0.060
 
+# Test-mode start from power-down: the oscillation's frequency is taken over the record's last part.
+SETTLE_TE_FREQUENCY_WINDOW_S = 6e-6
+
 
 def _logic(value, supply):
     return 1 if value > supply / 2 else 0
@@ -64,6 +67,24 @@ def settle(folder):
     release = _read_value(folder / "settle_release.txt")
     data = read_wrdata(folder / "settle_tran.txt", ["v(bp)"])
     yield "t_us", measure.settling_time(data["scale"], data["v(bp)"], tone, release) * 1e6
+
+
+def settle_te(folder):
+    release = _read_value(folder / "settle_te_release.txt")
+    data = read_wrdata(folder / "settle_te_tran.txt", ["v(bp)", "v(xdut.vcm)"])
+    time_s = data["scale"]
+    bp = data["v(bp)"] - data["v(xdut.vcm)"]
+
+    stop = time_s[-1]
+    f_osc_hz = measure.crossing_frequency(time_s, bp, 0.0, stop - SETTLE_TE_FREQUENCY_WINDOW_S, stop)
+    _, amplitudes = measure.cycle_amplitudes(time_s, bp, f_osc_hz, stop - SETTLE_TE_FREQUENCY_WINDOW_S, stop)
+    held_v = float(np.mean(amplitudes))
+    # a record that never oscillated would settle at once on its own quiet level
+    if held_v < HELD_MIN_V:
+        raise MeasurementError(f"BP holds {held_v * 1e3:.3g} mV peak, no oscillation")
+    yield "f_osc_mhz", f_osc_hz / 1e6
+    yield "osc_mv", held_v * 1e3
+    yield "t_us", measure.settling_time(time_s, bp, f_osc_hz, release) * 1e6
 
 
 def stable(folder):
@@ -159,6 +180,7 @@ BENCHES = {
     "tune": tune,
     "thd": thd,
     "settle": settle,
+    "settle_te": settle_te,
     "stable": stable,
     "selftest": selftest,
     "isolation": isolation,

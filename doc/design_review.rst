@@ -61,7 +61,8 @@ Current figures for each case are in "Design review: status of each case".
        source and sink 40 uA.
      - medium
      - Settling taken from the powered-down state; the VCM buffer sources and sinks 40 uA.
-     - ``settle`` row, from PD at every corner
+     - ``settle`` row, from PD at every corner; own row settle_te_high (``settle_te``), TE already high at
+       release
    * - R2-1
      - The counter clears PASS and DONE on a synchronised TE rise, but its clock stops with TE low, so the
        synchroniser keeps its ones: a second TE rise, or a PD pulse with TE high, shows the old result.

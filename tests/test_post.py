@@ -150,3 +150,53 @@ def test_isolation_needs_both_records(tmp_path):
     write_oscillation(tmp_path / "isolation_quiet.txt", 2.00e6)
     with pytest.raises(MeasurementError):
         figures("isolation", tmp_path)
+
+
+def write_test_mode_start(folder, amplitude=0.04, release=1.001e-6, start=2e-6, ramp=4e-6, stop=24e-6):
+    """BP in test mode from PD release: a 0.1 mV residue for start, then an envelope rising linearly over ramp."""
+    time_s = np.arange(0, stop, 2e-9)
+    after = time_s - release
+    vcm = 0.9 * np.clip(after / 0.5e-6, 0, 1)
+    envelope = np.maximum(amplitude * np.clip((after - start) / ramp, 0, 1), 1e-4)
+    bp = vcm + envelope * np.sin(2 * np.pi * CENTRE_HZ * time_s)
+    write_columns(folder / "settle_te_tran.txt", ["time", "v(bp)", "v(xdut.vcm)"], [time_s, bp, vcm])
+    (folder / "settle_te_release.txt").write_text(f"{release:.6e}\n")
+
+
+def test_settle_te_known_start(tmp_path):
+    write_test_mode_start(tmp_path)
+    result = figures("settle_te", tmp_path)
+    # the envelope passes 1 dB under its final value 2 + 0.891 x 4 = 5.56 us after release: the last
+    # whole period outside the tolerance ends at 5.5 us
+    assert result["t_us"] == pytest.approx(5.5, abs=0.3)
+    assert result["f_osc_mhz"] == pytest.approx(2.0, rel=1e-3)
+    assert result["osc_mv"] == pytest.approx(40, rel=0.02)
+
+
+def test_settle_te_counts_from_release(tmp_path):
+    write_test_mode_start(tmp_path, release=3.001e-6)
+    assert figures("settle_te", tmp_path)["t_us"] == pytest.approx(5.5, abs=0.3)
+    write_test_mode_start(tmp_path, ramp=8e-6)
+    assert figures("settle_te", tmp_path)["t_us"] == pytest.approx(9.0, abs=0.3)
+
+
+def test_settle_te_without_oscillation_fails(tmp_path):
+    write_test_mode_start(tmp_path, amplitude=0.0)
+    with pytest.raises(MeasurementError):
+        figures("settle_te", tmp_path)
+
+
+def test_settle_te_missing_or_garbled_input_fails(tmp_path):
+    write_test_mode_start(tmp_path)
+    (tmp_path / "settle_te_release.txt").unlink()
+    with pytest.raises(MeasurementError):
+        figures("settle_te", tmp_path)
+    write_test_mode_start(tmp_path)
+    text = (tmp_path / "settle_te_tran.txt").read_text().replace("v(xdut.vcm)", "v(vcm)")
+    (tmp_path / "settle_te_tran.txt").write_text(text)
+    with pytest.raises(MeasurementError):
+        figures("settle_te", tmp_path)
+    write_test_mode_start(tmp_path)
+    (tmp_path / "settle_te_release.txt").write_text("soon\n")
+    with pytest.raises(MeasurementError):
+        figures("settle_te", tmp_path)

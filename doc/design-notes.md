@@ -138,3 +138,8 @@
 - Bench: `source` of a file of .control lines replaced the circuit in ngspice, and a meas result vanished once
   a transient made a new plot. Fix: the trim loop is written in each deck; the trimmed frequency is kept in a
   `set` variable.
+- Test mode from power-down is slow. Symptom: with TE already high when PD falls (settle_te), BP takes
+  17.8 us (typical) to 20.0 us (slow) to come within 1 dB of its held amplitude, against 2.6 us from a TE rise.
+  At slow it grows to 6 mV, stalls for 5 us, collapses near 15 us and then grows. Cause: bpref precharges REF
+  only outside test mode, so REF starts from VSS and follows BP through its 3 us RC alone. Fix: open, with the
+  amplitude control's redesign (row settle_te_high pending).

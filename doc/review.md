@@ -13,7 +13,7 @@ Every figure below is from `signoff run signoff/cisquad.toml` in CI on a clean c
 | DR-5 false pass | planted fault `beta_low` against main_typical; counter timeout in `logic_cases` | caught: pass = 0 with loop gain 0.94; the timeout case passes (DONE = 1, PASS = 0, COUNT = 1023 at 4096 CLK) |
 | DR-6 power-down | `pd` row; no register toggles while PD is high in `logic_cases` | 0.0049 uA at fast, analog only; the counter's leakage and first-cell switching are pending (pd_counter) |
 | DR-7 tracking budget | `selftest` track_err_pct | -2.70% typical, -2.67% slow, -1.29% fast; -1.88% to -4.16% over the 10 seeds at typical. The budget of 4% is not held for every seed |
-| DR-8 settling from power-down | `settle` row | 1.50 us at every corner, read to the end of a whole period (0.5 us steps); the case with TE already high at release is not run yet (pending: settle_te_high) |
+| DR-8 settling from power-down | `settle` row; own row settle_te_high (`settle_te` bench) | 1.50 us at every corner, read to the end of a whole period (0.5 us steps). With TE already high at release the oscillation holds its amplitude 17.84 us (typical), 20.02 us (slow) and 17.69 us (fast) after PD falls, against 20 us: missed at slow, pending |
 | R2-1 counter restart | own row counter_cases (Icarus) | 0 failures: two measurements at different frequencies, PD pulses with TE high |
 | R2-2 clock switching in power-down | RTL: CLK first meets a gate that PD holds static | figure pending (pd_counter) |
 
