@@ -8,7 +8,7 @@ RTL       := rtl/selftest.sv rtl/selftest_cosim.sv
 # Verilator through ngspice's vlnggen script; -O2, no -march=native
 VL_ARGS := --top-module selftest_cosim --timescale 1ns/1ps -Wall --CFLAGS -O2
 
-.PHONY: all cosim logic test demo sim signoff clean
+.PHONY: all cosim logic test demo sim signoff crossings mismatch clean
 
 BENCH  ?= selftest
 CORNER ?= typical
@@ -46,6 +46,14 @@ sim: cosim
 # the whole sign-off, as CI runs it
 signoff: cosim
 	signoff run signoff/cisquad.toml
+
+# each block's shortest bench once at the crossings outside the locked corners; not run by CI
+RECORDS := $(BUILD)/records
+
+crossings:
+	mkdir -p $(RECORDS)
+	signoff run -j 2 --only spec --out $(RECORDS)/crossings crossings/cisquad.crossings.toml \
+		> $(RECORDS)/crossings.log 2>&1; status=$$?; cat $(RECORDS)/crossings.log; exit $$status
 
 # only what this Makefile builds: build/signoff holds other runs
 clean:
