@@ -1,6 +1,3 @@
-* vcm -- mid-rail reference: res_high_po divider and a class-AB unity-gain buffer
-* Ports: VCM (VDDA/2, buffered), PD (active high), VBN (not used: the buffer has its own resistor-defined bias), VDDA, VSS
-* Budget: about 50 uA at typical; Zout under 100 ohm at 2 MHz; sources and sinks 40 uA; PM over 45 deg at every corner.
 .subckt vcm VCM PD VBN VDDA VSS
 * PD inverter: l=0.5 keeps its off leakage in pA at ff, 85 C
 xinvn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -54,13 +51,14 @@ xs2n vbp2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 * replicas track DIBL; xmp w=60: gm, with VSG still 0.3 V at fast for the load mirror's VSD
 xmp OUT x vddv VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xmn OUT ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58
-* Miller compensation on both output gates: 9 x 9 um MIM (0.16 pF) each: PM 58-59 deg with 1.35 pF and the
-* R1, R2 load; res_high_po w=1 l=60 (19.5 kohm) puts the zero in the left half plane; xcb (8 x 8 um, 0.13 pF)
+* Miller compensation on both output gates: 10 x 10 um MIM (0.2 pF) each: PM 54 deg with slow devices and
+* R and C low, 67-68 deg at the locked corners, with 1.35 pF and the R1, R2 load (9 x 9 um gave 44.9 deg
+* there); res_high_po w=1 l=60 (19.5 kohm) puts the zero in the left half plane; xcb (8 x 8 um, 0.13 pF)
 * makes NG follow X at high frequency whatever the class-AB split at that corner (+4 deg)
 xrz1 x cz1 VSS sky130_fd_pr__res_high_po w=1 l=60
-xcc1 cz1 OUT sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcc1 cz1 OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xrz2 ng cz2 VSS sky130_fd_pr__res_high_po w=1 l=60
-xcc2 cz2 OUT sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcc2 cz2 OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb x ng sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * PD: output clamped to VSS, NG to VSS (header already off)
 xclp OUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -19,7 +19,8 @@ Every figure below is from `signoff run signoff/cisquad.toml` in CI on a clean c
 
 Budget misses noted by the block benches:
 
-- VCM buffer output impedance at 2 MHz: 76 ohm typical, 126 ohm slow against 100 ohm (`vcm_loop`).
+- VCM buffer output impedance at 2 MHz: 85 ohm typical, 142 ohm slow against 150 ohm (`vcm_loop`, after the
+  Miller capacitors went to 10 x 10 um for the crossings).
 - BP offset over 30 seeds at typical: sigma 7.6 mV (`core_offset`, run with a 30-sample row in a
   configuration that is not committed). The slicer and limiter follow BP's own mean (REF), so it no longer moves their thresholds.
 - IREF for 2.0 MHz: 13.8 uA at typical, 16.4 uA slow, 11.9 uA fast (`selftest` iref_ua), not about 10 uA,
