@@ -50,10 +50,18 @@ signoff: cosim
 # each block's shortest bench once at the crossings outside the locked corners; not run by CI
 RECORDS := $(BUILD)/records
 
+CROSSINGS       := crossings/cisquad.crossings.toml
+CROSSING_NAMES  := slow_cold,fast_hot_low,slow_rc_low,fast_rc_high,typical_cold_high
+# benches with no row: a run leaves them out, so they are simulated on their own
+CROSSING_BLOCKS := bias_copy core_gm slicer_delay slicer_off
+
 crossings:
 	mkdir -p $(RECORDS)
-	signoff run -j 2 --only spec --out $(RECORDS)/crossings crossings/cisquad.crossings.toml \
-		> $(RECORDS)/crossings.log 2>&1; status=$$?; cat $(RECORDS)/crossings.log; exit $$status
+	signoff run -j 2 --only spec --out $(RECORDS)/crossings $(CROSSINGS) \
+		> $(RECORDS)/crossings.log 2>&1; status=$$?; cat $(RECORDS)/crossings.log; \
+	signoff sim -j 2 --samples 0 --corner $(CROSSING_NAMES) --out $(RECORDS)/crossings_blocks \
+		$(CROSSINGS) $(CROSSING_BLOCKS) > $(RECORDS)/crossings_blocks.log 2>&1 || status=1; \
+	cat $(RECORDS)/crossings_blocks.log; exit $$status
 
 # only what this Makefile builds: build/signoff holds other runs
 clean:
