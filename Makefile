@@ -63,6 +63,20 @@ crossings:
 		$(CROSSINGS) $(CROSSING_BLOCKS) > $(RECORDS)/crossings_blocks.log 2>&1 || status=1; \
 	cat $(RECORDS)/crossings_blocks.log; exit $$status
 
+# 30 fixed-seed mismatch samples of each BENCH:CORNER; raw output and summary under build/records/
+MISMATCH      := mismatch/cisquad.mismatch.toml
+MISMATCH_RUNS ?= selftest:typical selftest:slow q:fast
+
+mismatch: cosim
+	mkdir -p $(RECORDS)
+	status=0; for run in $(MISMATCH_RUNS); do \
+		bench=$${run%%:*}; corner=$${run##*:}; record=$(RECORDS)/mismatch_$${bench}_$$corner; \
+		signoff sim -j 2 --samples 30 --corner $$corner --out $$record $(MISMATCH) $$bench \
+			> $$record.log 2>&1 || status=1; \
+		python3 tools/mismatch_summary.py $$record.log > $$record.md || status=1; \
+		cat $$record.md; \
+	done; exit $$status
+
 # only what this Makefile builds: build/signoff holds other runs
 clean:
 	rm -rf $(COSIM_DIR) $(BUILD)/logic
