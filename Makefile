@@ -73,7 +73,7 @@ mismatch: cosim
 		bench=$${run%%:*}; corner=$${run##*:}; record=$(RECORDS)/mismatch_$${bench}_$$corner; \
 		signoff sim -j 2 --samples 30 --corner $$corner --out $$record $(MISMATCH) $$bench \
 			> $$record.log 2>&1 || status=1; \
-		python3 tools/mismatch_summary.py $$record.log > $$record.md || status=1; \
+		python3 tools/mismatch_summary.py $$record > $$record.md || status=1; \
 		cat $$record.md; \
 	done; exit $$status
 

@@ -1,7 +1,8 @@
-"""Summary of a mismatch record: the raw output of `signoff sim CONFIG BENCH --corner C --samples N`.
+"""Summary of a mismatch record left by `signoff sim CONFIG BENCH --corner C --samples N --out RECORD`.
 
-Prints, as Markdown, the least, mean, sigma and greatest of each figure over the samples, and every
-sample that signoff's row lines or the bench's own pass figure mark as failed.
+Reads each sample's printed figures from RECORD/spec/BENCH/C_sample_K/ (run.log and post.log) and signoff's
+row lines from RECORD.log, and prints as Markdown the least, mean, sigma and greatest of each figure, the
+rows' verdicts as signoff gave them, and every sample that printed no figure, lacks one, or printed pass = 0.
 """
 
 import re
@@ -10,62 +11,76 @@ from pathlib import Path
 
 import numpy as np
 
-# "q fast sample 3: x_fc=1.5e+06..2.2e+06, iref_ua=11.9, q=1.7"; a range (a..b) is a search trace, not a figure
-FIGURE_LINE = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<figures>.*)$")
-FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)(?=,|$)")
-SAMPLE = re.compile(r"sample (\d+)")
+PRINTED = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)\s*$")
+SAMPLE_FOLDER = re.compile(r"^(?P<corner>.+)_sample_(?P<number>\d+)$")
+LOGS = ("run.log", "post.log")
 
 
-def read_record(text):
-    """(bench, corner, {sample: {figure: value}}, [lines of signoff's rows])."""
-    bench = corner = None
-    samples = {}
-    rows = []
-    for line in text.splitlines():
-        if line.startswith("row "):
-            rows.append(line)
-            continue
-        match = FIGURE_LINE.match(line)
-        if not match:
-            continue
-        where = match["where"]
-        sample = SAMPLE.search(where)
-        if sample is None:
-            continue
-        bench = match["bench"]
-        corner = where[:sample.start()].strip()
-        figures = {name: float(value) for name, value in FIGURE.findall(match["figures"])}
-        samples[int(sample.group(1))] = figures
-    if not samples:
-        raise ValueError("the record holds no sample")
-    return bench, corner, samples, rows
+def sample_figures(folder):
+    figures = {}
+    for name in LOGS:
+        path = folder / name
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                match = PRINTED.match(line)
+                if match:
+                    figures[match.group(1)] = float(match.group(2))
+    return figures
 
 
-def summary(text):
-    bench, corner, samples, rows = read_record(text)
+def read_record(record):
+    """(bench, corner, {sample: {figure: value}}) from the record's sample folders."""
+    folders = [folder for folder in sorted((record / "spec").glob("*/*")) if SAMPLE_FOLDER.match(folder.name)]
+    if not folders:
+        raise ValueError(f"{record}: no sample folders under spec/")
+    benches = {folder.parent.name for folder in folders}
+    corners = {SAMPLE_FOLDER.match(folder.name)["corner"] for folder in folders}
+    if len(benches) != 1 or len(corners) != 1:
+        raise ValueError(f"{record}: one bench at one corner expected, found {sorted(benches)} at {sorted(corners)}")
+    samples = {int(SAMPLE_FOLDER.match(folder.name)["number"]): sample_figures(folder) for folder in folders}
+    return benches.pop(), corners.pop(), samples
+
+
+def row_lines(record):
+    log = record.parent / f"{record.name}.log"
+    if not log.is_file():
+        raise ValueError(f"{log}: no such file")
+    return [line for line in log.read_text().splitlines() if line.startswith("row ")]
+
+
+def summary(record):
+    bench, corner, samples = read_record(record)
+    rows = row_lines(record)
     names = sorted({name for figures in samples.values() for name in figures})
-    lines = [f"# {bench} at {corner}, {len(samples)} samples", "",
+    lines = [f"# {bench} at {corner}, {len(samples)} mismatch samples", "",
              "| figure | samples | least | mean | sigma | greatest |", "|---|---|---|---|---|---|"]
     for name in names:
         values = np.array([figures[name] for figures in samples.values() if name in figures])
-        lines.append(f"| {name} | {len(values)} | {values.min():.4g} | {values.mean():.4g} | "
-                     f"{values.std(ddof=1) if len(values) > 1 else 0:.3g} | {values.max():.4g} |")
+        sigma = values.std(ddof=1) if len(values) > 1 else 0.0
+        lines.append(f"| {name} | {len(values)} | {values.min():.5g} | {values.mean():.5g} | {sigma:.3g} | "
+                     f"{values.max():.5g} |")
 
-    failed = [f"- sample {number}: pass = 0" for number, figures in sorted(samples.items())
-              if figures.get("pass") == 0]
-    missing = [f"- sample {number}: no {name}" for number, figures in sorted(samples.items())
-               for name in names if name not in figures]
-    lines += ["", "## Rows", ""] + [f"- {row}" for row in rows]
-    lines += ["", "## Failed samples", ""] + (failed + missing or ["none"])
+    failed = []
+    for number, figures in sorted(samples.items()):
+        if not figures:
+            failed.append(f"- sample {number}: printed no figure")
+            continue
+        missing = [name for name in names if name not in figures]
+        if missing:
+            failed.append(f"- sample {number}: no {', '.join(missing)}")
+        if figures.get("pass") == 0:
+            failed.append(f"- sample {number}: pass = 0")
+    lines += ["", "## Rows, as signoff judged them", ""] + [f"- {row}" for row in rows or ["no row line"]]
+    lines += ["", "## Failed samples", ""] + (failed or ["none printed pass = 0 or lost a figure"])
     return "\n".join(lines) + "\n"
 
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: python3 tools/mismatch_summary.py RECORD.log", file=sys.stderr)
+        print("usage: python3 tools/mismatch_summary.py RECORD_FOLDER", file=sys.stderr)
         return 2
     try:
-        print(summary(Path(argv[1]).read_text()), end="")
+        print(summary(Path(argv[1])), end="")
     except (OSError, ValueError) as error:
         print(f"mismatch_summary: {error}", file=sys.stderr)
         return 1
