@@ -145,6 +145,6 @@
   `set` variable.
 - Test mode from power-down is slow. Symptom: with TE already high when PD falls (settle_te), BP takes
   17.8 us (typical) to 20.0 us (slow) to come within 1 dB of its held amplitude, against 2.6 us from a TE rise.
-  At slow it grows to 6 mV, stalls for 5 us, collapses near 15 us and then grows. Cause: bpref precharges REF
-  only outside test mode, so REF starts from VSS and follows BP through its 3 us RC alone. Fix: open, with the
-  amplitude control's redesign (row settle_te_high pending).
+  Cause: bpref precharges REF only outside test mode, so REF starts from VSS and reaches 0.80 V only about
+  19 us after release (slow). Until then the limiter, referred to REF, pulls BP's mean down to 0.68 V and holds
+  its swing under 7 mV. Fix: open, with the amplitude control's redesign (row settle_te_high pending).
