@@ -62,6 +62,8 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 | `make test` | the tests: pytest on the measurement code and the counter's Icarus cases |
 | `make sim BENCH=tune CORNER=slow` | one bench at one corner |
 | `make signoff` | the whole sign-off |
+| `make crossings` | each block's shortest bench at the crossings outside the locked corners (not CI; record in doc/) |
+| `make mismatch` | 30-sample mismatch records of selftest at typical and slow and of q at fast (not CI; record in doc/) |
 | `.ci/run` | CI: installs, builds from source, tests, runs `signoff run` on each configuration, prints signoff/pending |
 
 ## Files
@@ -74,4 +76,6 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 | cisquad/ | Python measurement code: f0, Q, THD, settling and the counter's figures from ngspice output |
 | tests/ | pytest tests, the counter's Icarus cases, planted faults |
 | signoff/ | sign-off configuration, the locked limits' copy, the pending list |
+| crossings/, mismatch/ | configurations of the long runs that CI leaves out |
+| tools/ | the mismatch records' summary |
 | doc/ | datasheet, design notes, the plan's design review and its status, crossing and mismatch records |
