@@ -8,7 +8,7 @@ RTL       := rtl/selftest.sv rtl/selftest_cosim.sv
 # Verilator through ngspice's vlnggen script; -O2, no -march=native
 VL_ARGS := --top-module selftest_cosim --timescale 1ns/1ps -Wall --CFLAGS -O2
 
-.PHONY: all cosim layout plot logic test demo sim headroom signoff clean
+.PHONY: all cosim layout plot logic test demo sim headroom signoff crossings mismatch clean
 
 # klayout.db comes with this interpreter
 PYTHON_EXE ?= python3
@@ -65,6 +65,36 @@ headroom:
 # the whole sign-off, as CI runs it
 signoff: cosim
 	signoff run signoff/cisquad.toml
+
+# each block's shortest bench once at the crossings outside the locked corners; not run by CI
+RECORDS := $(BUILD)/records
+
+CROSSINGS       := crossings/cisquad.crossings.toml
+CROSSING_NAMES  := slow_cold,fast_hot_low,slow_rc_low,fast_rc_high,typical_cold_high
+# benches with no row: a run leaves them out, so they are simulated on their own
+CROSSING_BLOCKS := bias_copy core_gm slicer_delay slicer_off
+
+crossings:
+	mkdir -p $(RECORDS)
+	signoff run -j 2 --only spec --out $(RECORDS)/crossings $(CROSSINGS) \
+		> $(RECORDS)/crossings.log 2>&1; status=$$?; cat $(RECORDS)/crossings.log; \
+	signoff sim -j 2 --samples 0 --corner $(CROSSING_NAMES) --out $(RECORDS)/crossings_blocks \
+		$(CROSSINGS) $(CROSSING_BLOCKS) > $(RECORDS)/crossings_blocks.log 2>&1 || status=1; \
+	cat $(RECORDS)/crossings_blocks.log; exit $$status
+
+# 30 fixed-seed mismatch samples of each BENCH:CORNER; raw output and summary under build/records/
+MISMATCH      := mismatch/cisquad.mismatch.toml
+MISMATCH_RUNS ?= selftest:typical selftest:slow q:fast
+
+mismatch: cosim
+	mkdir -p $(RECORDS)
+	status=0; for run in $(MISMATCH_RUNS); do \
+		bench=$${run%%:*}; corner=$${run##*:}; record=$(RECORDS)/mismatch_$${bench}_$$corner; \
+		signoff sim -j 2 --samples 30 --corner $$corner --out $$record $(MISMATCH) $$bench \
+			> $$record.log 2>&1 || status=1; \
+		python3 tools/mismatch_summary.py $$record > $$record.md || status=1; \
+		cat $$record.md; \
+	done; exit $$status
 
 # only what this Makefile builds: build/signoff holds other runs
 clean:
