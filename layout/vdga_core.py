@@ -145,13 +145,6 @@ def bus(cell, y, x1, x2):
     box(cell, MET2, x1 - BUS / 2, y - BUS / 2, x2 + BUS / 2, y + BUS / 2)
 
 
-def drop(cell, x, y_from, y_bus):
-    """Met1 from y_from to a met2 bus at y_bus, ending on the bus's far edge, with its via."""
-    edge = y_bus + BUS / 2 if y_bus > y_from else y_bus - BUS / 2
-    riser(cell, x, y_from, edge)
-    via1(cell, x, y_bus)
-
-
 RAIL_TOP = 0.80
 RAIL_TAP = (0.20, 0.61)        # tap under the rail: 0.12 around its licons (licon.7)
 
@@ -358,8 +351,10 @@ def draw_control(top):
 
 
 # ARRAY
-# Mirror-symmetric about its centre: the odd groups (gmQ 1, gmC 5) share the middle pair of slots.
-ORDER = "DABCXABCCQCBAXCBAD"
+# Two rows in point symmetry: the top row is the bottom row turned by 180 degrees about the array's centre, so
+# every even group is common-centroid in x and y. The odd pair (gmQ, the fifth gmC) sits beside the centre.
+# Slots left to right; the top row's string is its units as seen once turned.
+ROWS = ("DABCQACBXD", "DXBCACCBAD")
 GROUPS = {  # INP, INN, DP, DN, VBN of each group's units
     "A": ("P", "LP", "DPA", "DNA", "VBN"),
     "B": ("BP", "VCM", "DPB", "DNB", "VBN"),
@@ -367,16 +362,26 @@ GROUPS = {  # INP, INN, DP, DN, VBN of each group's units
     "C": ("W", "VCM", "DPC", "DNC", "VBN"),
     "X": ("BP", "VCM", "DPX", "DNX", "VAGC"),
 }
-# Quiet nets between the signal nets; the wide pitch keeps each 500 um run's coupling to its neighbour low.
-TOP_NETS = ["P", "VBN", "W", "VAGC", "LP", "VCM", "BP",
+# One channel between the rows; VCM between P and W, the bias nets between them and the sensing pairs.
+TOP_NETS = ["P", "VCM", "W", "VBN", "LP", "VAGC", "BP",
             "DPA", "DNA", "DPB", "DNB", "DPQ", "DNQ", "DPC", "DNC", "DPX", "DNX"]
 TOP_BASE = 7.40
 TOP_PITCH = 1.40
 DUMMY_Y = 6.85
+ROW_SHIFT = 2.09               # top row's stubs fall between the bottom row's: 0.465 apart at least
+DROP = 0.28                    # met1 drops in the channel; via1 0.065 inside on the sides
+ARRAY_TOP = 2 * TOP_BASE + TOP_PITCH * (len(TOP_NETS) - 1)   # the top row's rail edge
 
 
 def top_y(net):
     return TOP_BASE + TOP_PITCH * TOP_NETS.index(net)
+
+
+def drop(cell, x, y_from, y_bus):
+    """Met1 from y_from to a met2 bus at y_bus, ending on the bus's far edge, with its via."""
+    edge = y_bus + BUS / 2 if y_bus > y_from else y_bus - BUS / 2
+    box(cell, MET1, x - DROP / 2, y_from, x + DROP / 2, edge)
+    via1(cell, x, y_bus)
 
 
 def main():
@@ -414,30 +419,50 @@ def main():
     for net, xs in high_x.items():
         start = 0.5 if net in ("TE", "PD") else min(xs)
         bus(top, high_base + BUS_PITCH * HIGH_NETS.index(net), start, max(xs))
-    rail(top, 0, array_x)
 
-    # UNITS
+    # UNITS: local (x, y) of the bottom row's slot to the block's; the top row's slot is its image
+    slots = len(ROWS[0])
+    centre_x2 = 2 * array_x + slots * unit_width + ROW_SHIFT
+
+    def place(row, slot):
+        if row == 0:
+            origin = array_x + slot * unit_width
+            return lambda x, y: (origin + x, y)
+        origin = array_x + (slots - 1 - slot) * unit_width
+        return lambda x, y: (centre_x2 - origin - x, ARRAY_TOP - y)
+
     top_x = {net: [] for net in TOP_NETS}
-    for slot, group in enumerate(ORDER):
-        origin = array_x + slot * unit_width
-        top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(db.DVector(origin, 0))))
-        if group == "D":
-            # dummy: every terminal, SA and SB on VSS, so each finger is a shorted device
-            xs = [origin + sx for net in stubs for sx in stubs[net]]
-            for sx in xs:
-                drop(top, sx, UNIT_TOP - 0.1, DUMMY_Y)
-            bus(top, DUMMY_Y, min(xs), max(xs))
-            for tie in ties:
-                tx = origin + tie
-                riser(top, tx, 0, DUMMY_Y + BUS / 2)
-                for y in (SA_Y, SB_Y, DUMMY_Y):
-                    via1(top, tx, y)
-            continue
-        for net, target in zip(("INP", "INN", "DP", "DN", "VBN"), GROUPS[group]):
-            for sx in stubs[net]:
-                drop(top, origin + sx, UNIT_TOP - 0.1, top_y(target))
-                top_x[target].append(origin + sx)
-    array_end = array_x + len(ORDER) * unit_width
+    for row, order in enumerate(ROWS):
+        for slot, group in enumerate(order):
+            at = place(row, slot)
+            ox, oy = at(0, 0)
+            top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(2 * row, False, db.DVector(ox, oy))))
+            if group == "D":
+                # dummy: every terminal, SA and SB on VSS, so each finger is a shorted device
+                xs = []
+                for sx in (sx for net in stubs for sx in stubs[net]):
+                    px, py = at(sx, UNIT_TOP - 0.1)
+                    drop(top, px, py, at(0, DUMMY_Y)[1])
+                    xs.append(px)
+                bus(top, at(0, DUMMY_Y)[1], min(xs), max(xs))
+                for tie in ties:
+                    tx, ty = at(tie, 0)
+                    riser(top, tx, ty, at(0, DUMMY_Y + BUS / 2)[1])
+                    for y in (SA_Y, SB_Y, DUMMY_Y):
+                        via1(top, tx, at(0, y)[1])
+                continue
+            for net, target in zip(("INP", "INN", "DP", "DN", "VBN"), GROUPS[group]):
+                for sx in stubs[net]:
+                    px, py = at(sx, UNIT_TOP - 0.1)
+                    drop(top, px, py, top_y(target))
+                    top_x[target].append(px)
+    array_end = centre_x2 - array_x
+
+    # VSS: the bottom rail under the control block and on past the top row, a riser to the top row's rail
+    rail(top, 0, array_x)
+    rail(top, array_x + slots * unit_width, array_end + RAIL_TOP)
+    for layer in (MET1, MET2):
+        box(top, layer, array_end, 0, array_end + RAIL_TOP, ARRAY_TOP)
 
     # ARRAY BUSES, each only as long as its group
     for net, xs in top_x.items():
@@ -455,7 +480,10 @@ def main():
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     LAYOUT.write(OUT)
     bbox = top.dbbox()
-    print(f"{OUT}: {bbox.width():.2f} x {bbox.height():.2f} um, array end {array_end:.2f}")
+    print(f"{OUT}: {bbox.width():.2f} x {bbox.height():.2f} um")
+    for net, xs in top_x.items():
+        start = connector[net] if net in connector else min(xs)
+        print(f"  bus {net}: {max(xs) - start:.1f} um")
 
 
 LAYOUT = db.Layout()
