@@ -354,7 +354,7 @@ def draw_control(top):
 # Two rows in point symmetry: the top row is the bottom row turned by 180 degrees about the array's centre, so
 # every even group is common-centroid in x and y. The odd pair (gmQ, the fifth gmC) sits beside the centre.
 # Slots left to right; the top row's string is its units as seen once turned.
-ROWS = ("DABCQACBXD", "DXBCACCBAD")
+ROWS = ("DXBCAQCBAD", "DABCCACBXD")
 GROUPS = {  # INP, INN, DP, DN, VBN of each group's units
     "A": ("P", "LP", "DPA", "DNA", "VBN"),
     "B": ("BP", "VCM", "DPB", "DNB", "VBN"),
