@@ -1,4 +1,4 @@
-# Renders build/gds/vdga_core.gds to doc/vdga_core_layout.png, in three strips, with the kit's layer colours.
+# Renders build/gds/vdga_core.gds to doc/vdga_core_layout.png, in two strips, with the kit's layer colours.
 import os
 import sys
 
@@ -9,10 +9,10 @@ GDS = sys.argv[1] if len(sys.argv) > 1 else "build/gds/vdga_core.gds"
 PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/vdga_core_layout.png"
 STRIPS_GDS = os.path.join(os.path.dirname(GDS), "vdga_core_strips.gds")
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-STRIPS = 3
+STRIPS = 2
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (125, 44)}
 
-# STRIPS: the long array cut in three and stacked
+# STRIPS: the array cut in two and stacked
 layout = db.Layout()
 layout.read(GDS)
 top = layout.top_cell()
