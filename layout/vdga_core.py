@@ -18,6 +18,8 @@ MET1_LABEL = (68, 5)
 VIA1 = (68, 44)
 MET2 = (69, 20)
 MET2_LABEL = (69, 5)
+VIA2 = (69, 44)
+MET3 = (70, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NWELL = (64, 20)
@@ -351,10 +353,11 @@ def draw_control(top):
 
 
 # ARRAY
-# Two rows in point symmetry: the top row is the bottom row turned by 180 degrees about the array's centre, so
-# every even group is common-centroid in x and y. The odd pair (gmQ, the fifth gmC) sits beside the centre.
-# Slots left to right; the top row's string is its units as seen once turned.
-ROWS = ("DXBCAQCBAD", "DABCCACBXD")
+# Two bands of two rows about one bus channel each; the upper band is the lower one turned by 180 degrees about
+# the array's centre, so that every even group is common-centroid in x and y. The rows of a band hold different
+# groups and each row's nets lie on its own side of the channel, so that every drop is short; gmQ (row 2) and
+# its image, the fifth gmC (row 3), sit beside the centre, each in a column with a gmC unit of its band.
+ROWS = ("DAACCD", "DBBQXD", "DXCBBD", "DCCAAD")   # bottom to top, slots left to right
 GROUPS = {  # INP, INN, DP, DN, VBN of each group's units
     "A": ("P", "LP", "DPA", "DNA", "VBN"),
     "B": ("BP", "VCM", "DPB", "DNB", "VBN"),
@@ -362,25 +365,29 @@ GROUPS = {  # INP, INN, DP, DN, VBN of each group's units
     "C": ("W", "VCM", "DPC", "DNC", "VBN"),
     "X": ("BP", "VCM", "DPX", "DNX", "VAGC"),
 }
-# One channel between the rows; VCM between P and W, the bias nets between them and the sensing pairs.
-TOP_NETS = ["P", "VCM", "W", "VBN", "LP", "VAGC", "BP",
-            "DPA", "DNA", "DPB", "DNB", "DPQ", "DNQ", "DPC", "DNC", "DPX", "DNX"]
+# Lower band's channel, bottom to top: row 1's nets, then row 2's. Units sit column over column, and a drop
+# meets the other row's drop in its column only on one net: VCM lies over LP, VBN under VAGC.
+# VCM between P and W, VBN between W and the sensing pairs, VAGC between the two rows' pairs.
+TOP_NETS = ["LP", "P", "VCM", "W", "VBN", "DPA", "DNA", "DPC", "DNC",
+            "VAGC", "BP", "DPB", "DNB", "DPQ", "DNQ", "DPX", "DNX"]
 TOP_BASE = 7.40
 TOP_PITCH = 1.40
 DUMMY_Y = 6.85
-ROW_SHIFT = 2.09               # top row's stubs fall between the bottom row's: 0.465 apart at least
-DROP = 0.28                    # met1 drops in the channel; via1 0.065 inside on the sides
-ARRAY_TOP = 2 * TOP_BASE + TOP_PITCH * (len(TOP_NETS) - 1)   # the top row's rail edge
+BAND = 2 * TOP_BASE + TOP_PITCH * (len(TOP_NETS) - 1)   # one band's height
+VIA2_CUT = 0.20                # via2.1a
+JOIN = 0.37                    # met2 and met3: 0.085 around via2 (via2.4a, via2.5)
+JOIN_PITCH = 0.70              # m3.2 is 0.3
 
 
-def top_y(net):
-    return TOP_BASE + TOP_PITCH * TOP_NETS.index(net)
+def top_y(net, band=0):
+    y = TOP_BASE + TOP_PITCH * TOP_NETS.index(net)
+    return 2 * BAND - y if band else y
 
 
 def drop(cell, x, y_from, y_bus):
     """Met1 from y_from to a met2 bus at y_bus, ending on the bus's far edge, with its via."""
     edge = y_bus + BUS / 2 if y_bus > y_from else y_bus - BUS / 2
-    box(cell, MET1, x - DROP / 2, y_from, x + DROP / 2, edge)
+    riser(cell, x, y_from, edge)
     via1(cell, x, y_bus)
 
 
@@ -420,23 +427,20 @@ def main():
         start = 0.5 if net in ("TE", "PD") else min(xs)
         bus(top, high_base + BUS_PITCH * HIGH_NETS.index(net), start, max(xs))
 
-    # UNITS: local (x, y) of the bottom row's slot to the block's; the top row's slot is its image
-    slots = len(ROWS[0])
-    centre_x2 = 2 * array_x + slots * unit_width + ROW_SHIFT
-
+    # UNITS: rows 1 and 3 upright, rows 2 and 4 turned; unit (x, y) to the block's
     def place(row, slot):
-        if row == 0:
-            origin = array_x + slot * unit_width
-            return lambda x, y: (origin + x, y)
-        origin = array_x + (slots - 1 - slot) * unit_width
-        return lambda x, y: (centre_x2 - origin - x, ARRAY_TOP - y)
+        left = array_x + slot * unit_width
+        base = BAND * (row // 2)
+        if row % 2 == 0:
+            return lambda x, y: (left + x, base + y)
+        return lambda x, y: (left + unit_width - x, base + BAND - y)
 
-    top_x = {net: [] for net in TOP_NETS}
+    bus_x = {}
     for row, order in enumerate(ROWS):
+        band = row // 2
         for slot, group in enumerate(order):
             at = place(row, slot)
-            ox, oy = at(0, 0)
-            top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(2 * row, False, db.DVector(ox, oy))))
+            top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(2 * (row % 2), False, db.DVector(*at(0, 0)))))
             if group == "D":
                 # dummy: every terminal, SA and SB on VSS, so each finger is a shorted device
                 xs = []
@@ -454,21 +458,35 @@ def main():
             for net, target in zip(("INP", "INN", "DP", "DN", "VBN"), GROUPS[group]):
                 for sx in stubs[net]:
                     px, py = at(sx, UNIT_TOP - 0.1)
-                    drop(top, px, py, top_y(target))
-                    top_x[target].append(px)
-    array_end = centre_x2 - array_x
+                    drop(top, px, py, top_y(target, band))
+                    bus_x.setdefault((band, target), []).append(px)
+    array_end = array_x + len(ROWS[0]) * unit_width
+    box(top, PSDM, array_x, BAND - 0.1, array_end, BAND + 0.1)   # rows 2 and 3: one implant over both rails
 
-    # VSS: the bottom rail under the control block and on past the top row, a riser to the top row's rail
+    # JOINS: each net's two channel buses tied on met3 over the middle of the array
+    joined = [net for net in TOP_NETS if (0, net) in bus_x and (1, net) in bus_x]
+    for index, net in enumerate(joined):
+        jx = snap((array_x + array_end) / 2 + (index - (len(joined) - 1) / 2) * JOIN_PITCH)
+        box(top, MET3, jx - JOIN / 2, top_y(net) - JOIN / 2, jx + JOIN / 2, top_y(net, 1) + JOIN / 2)
+        for band in (0, 1):
+            y = top_y(net, band)
+            box(top, VIA2, jx - VIA2_CUT / 2, y - VIA2_CUT / 2, jx + VIA2_CUT / 2, y + VIA2_CUT / 2)
+            box(top, MET2, jx - JOIN / 2, y - JOIN / 2, jx + JOIN / 2, y + JOIN / 2)
+            bus_x[(band, net)].append(jx)
+
+    # CHANNEL BUSES, each only as long as its group and its join
+    spans = {}
+    for (band, net), xs in bus_x.items():
+        start = connector[net] if band == 0 and net in connector else min(xs)
+        bus(top, top_y(net, band), start, max(xs))
+        spans[net] = spans.get(net, 0) + max(xs) - start
+        if band == 0:
+            label(top, MET2_LABEL, net, start, top_y(net))
+
+    # VSS: the bottom rail under the control block, a riser at the right end to the other rows' rails
     rail(top, 0, array_x)
-    rail(top, array_x + slots * unit_width, array_end + RAIL_TOP)
     for layer in (MET1, MET2):
-        box(top, layer, array_end, 0, array_end + RAIL_TOP, ARRAY_TOP)
-
-    # ARRAY BUSES, each only as long as its group
-    for net, xs in top_x.items():
-        start = connector[net] if net in connector else min(xs)
-        bus(top, top_y(net), start, max(xs))
-        label(top, MET2_LABEL, net, start, top_y(net))
+        box(top, layer, array_end, 0, array_end + RAIL_TOP, 2 * BAND)
 
     # PORT LABELS
     for net in ("IN", "VDDA"):
@@ -480,10 +498,8 @@ def main():
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     LAYOUT.write(OUT)
     bbox = top.dbbox()
-    print(f"{OUT}: {bbox.width():.2f} x {bbox.height():.2f} um")
-    for net, xs in top_x.items():
-        start = connector[net] if net in connector else min(xs)
-        print(f"  bus {net}: {max(xs) - start:.1f} um")
+    print(f"{OUT}: {bbox.width():.2f} x {bbox.height():.2f} um; buses " +
+          ", ".join(f"{net} {length:.0f}" for net, length in spans.items()) + " um")
 
 
 LAYOUT = db.Layout()
