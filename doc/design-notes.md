@@ -141,6 +141,43 @@
 
 ## vdga_core layout
 
+The array is four rows of six slots, a dummy unit at each end of every row, in two bands: 215.9 x 74.4 um
+(16,064 um2; one row was 560.7 x 30.8 um, 17,270 um2). Each band is two rows about one bus channel, and the
+upper band is the lower one turned by 180 degrees about the array's centre, so gmA, gmB and gmX are exactly
+common-centroid in x and y. The two rows of a band hold different groups, so each row's nets lie on its own
+side of the channel and every drop is short; only VCM and VBN serve both rows, and they lie between the two
+sets. The two channels are joined on met3 over the centre of the array. The control block and both gates sit
+beside the lower band's P and W connectors; VCM runs between P and W, VBN between W and the sensing pairs.
+
+| row, bottom to top | slots, left to right | drawn |
+|---|---|---|
+| 1 | D A A C C D | upright |
+| 2 | D B B Q X D | turned |
+| 3 | D X C B B D | upright |
+| 4 | D C C A A D | turned |
+
+The odd groups sit as near the centre as this grid allows: gmQ 14.4 um right of and 4.3 um below it (half a
+slot pitch of 28.8 um, and half the 8.6 um between the device lines of rows 2 and 3), gmC's centroid 2.9 um
+left and 0.9 um above it. On one row they were 14.4 and 2.9 um off, along x only.
+
+| net | bus, both channels (um) | one row (um) | extracted wiring (fF) | one row (fF) |
+|---|---|---|---|---|
+| P | 141 | 486 | 74.8 | 103.2 |
+| W | 189 | 428 | 89.0 | 96.9 |
+| LP | 99 | 445 | 37.9 | 84.1 |
+| BP | 209 | 392 | 84.2 | 110.5 |
+| VCM | 198 | 387 | 164.7 | 148.3 |
+| DPA, DNA | 102, 97 | 448, 443 | 46.7, 51.1 | 77.8, 84.3 |
+| DPB, DNB | 102, 97 | 390, 385 | 40.7, 39.1 | 79.8, 80.9 |
+| DPC, DNC | 102, 97 | 333, 328 | 55.7, 65.0 | 86.6, 97.8 |
+| DPX, DNX | 102, 97 | 275, 270 | 23.6, 21.4 | 53.2, 53.4 |
+
+Wiring is Magic's extraction in the analog configuration's run (each net's total to every other net and the
+substrate). The whole circuit with the extracted core, typical, against one row: q 2.006 (2.004), f0
+2.0152 MHz at IREF 13.645 uA (2.0145 MHz at 13.736 uA) from the q bench; cp 263.4 fF (291.5), beta lag 1.107 ns
+(1.538) and beta_ac 0.7962 (0.7954) from core_lag; track_err_pct -3.03 (-3.86) and osc_err_pct -3.41 (-3.86) from
+selftest, where the amplitude clamp's pull (L-1) still dominates.
+
 - P and W cut off from the gates. Symptom: the first LVS gave 63 nets against 61, with the transmission gates'
   and clamps' P and W on nets of their own. Cause: the connector columns between the control block and the
   array had a via onto the control block's low buses only, not onto the array's P and W buses. Fix: a via at
@@ -150,8 +187,8 @@
   520 um array at 0.7 um pitch, so each sensing net carried about 100 fF, 35-41 fF of it to its neighbours
   (P to W 41 fF, DPA to DNA 38 fF). The lag of gmA and gmB at the mirror inputs takes damping off BP. Fix: a
   1.4 um pitch, quiet nets (VBN, VAGC, VCM) between the signal nets and each bus only as long as its group:
-  about 80 fF per sensing net, gmA phase -1.52 deg, q 2.004 at typical. What is left is the length of the
-  gmA and gmB buses, which the one-row common centroid spreads over the whole array.
+  about 80 fF per sensing net, gmA phase -1.52 deg, q 2.004 at typical. What was left, the length of the
+  gmA and gmB buses over a one-row common centroid, went with the four-row array.
 - Split fingers are not the schematic's devices. Each W = 6 half is drawn as two W = 3 fingers and each
   W = 1.25 half as two W = 0.625 fingers, so that every unit is common-centroid by itself. The kit's models
   carry 8.4% less current per um at W = 3 than at W = 6 (1.5 um long, VGS 0.6 V, typical), and netgen merges
@@ -159,3 +196,19 @@
   97.5 uS on the schematic. The tuning absorbs the difference (q bench: IREF 13.74 against 13.83 uA for f0 at
   2.0 MHz), and beta and gmQ/gmA do not move (ratios, typical: beta 0.7980 against 0.7979, gmQ/gmA 0.2986 on
   both).
+- Two rows on one channel left P's wiring where it was. The first redraw put two rows of ten slots about one
+  shared channel, the top row turned about the centre. Point symmetry puts half of every group in the far row,
+  so each net's drops from that row cross the whole 24 um channel: P's bus fell from 486 to 256 um, but its
+  eight long drops gave back as much, and extracted P stayed at 103.6 fF (q 2.018, beta lag 1.566 ns at
+  typical). gmQ moved to 19.6 um from the centre, half a pitch and half the 28.6 um row spacing away, and the
+  top row had to be offset by 2.09 um so that drops of the two rows, which shared columns, fell between each
+  other. Four rows in two bands, with different groups in the two rows of a band, give each row its own side
+  of its channel, put gmQ beside the centre line and need no offset.
+- Implant and via2 rules on the first four-row drawing. KLayout reported psdm.1 between the rails of rows 2
+  and 3, whose p+ implants came 0.15 um apart (0.38 allowed), and via2.5 with Magic's via2.4a at every join: a
+  0.34 um bus leaves 0.07 um of met2 round a via2 where 0.085 is needed on two adjacent sides (the KLayout rule's
+  message names met3, its check is on met2). One p+ implant now spans both rails, and each via2 sits in 0.37 um
+  pads of met2 and met3.
+- A slip in the group table can now short two nets. Units stand column over column, so a drop that reaches the
+  wrong side of its channel runs into the other row's drop in that column: the planted fault with gmQ's inputs
+  swapped shows in LVS as W shorted to VCM, not as one miswired device.
