@@ -18,6 +18,8 @@ MET1_LABEL = (68, 5)
 VIA1 = (68, 44)
 MET2 = (69, 20)
 MET2_LABEL = (69, 5)
+VIA2 = (69, 44)
+MET3 = (70, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NWELL = (64, 20)
@@ -143,13 +145,6 @@ def via1(cell, x, y):
 
 def bus(cell, y, x1, x2):
     box(cell, MET2, x1 - BUS / 2, y - BUS / 2, x2 + BUS / 2, y + BUS / 2)
-
-
-def drop(cell, x, y_from, y_bus):
-    """Met1 from y_from to a met2 bus at y_bus, ending on the bus's far edge, with its via."""
-    edge = y_bus + BUS / 2 if y_bus > y_from else y_bus - BUS / 2
-    riser(cell, x, y_from, edge)
-    via1(cell, x, y_bus)
 
 
 RAIL_TOP = 0.80
@@ -358,8 +353,11 @@ def draw_control(top):
 
 
 # ARRAY
-# Mirror-symmetric about its centre: the odd groups (gmQ 1, gmC 5) share the middle pair of slots.
-ORDER = "DABCXABCCQCBAXCBAD"
+# Two bands of two rows about one bus channel each; the upper band is the lower one turned by 180 degrees about
+# the array's centre, so that every even group is common-centroid in x and y. The rows of a band hold different
+# groups and each row's nets lie on its own side of the channel, so that every drop is short; gmQ (row 2) and
+# its image, the fifth gmC (row 3), sit beside the centre, each in a column with a gmC unit of its band.
+ROWS = ("DAACCD", "DBBQXD", "DXCBBD", "DCCAAD")   # bottom to top, slots left to right
 GROUPS = {  # INP, INN, DP, DN, VBN of each group's units
     "A": ("P", "LP", "DPA", "DNA", "VBN"),
     "B": ("BP", "VCM", "DPB", "DNB", "VBN"),
@@ -367,16 +365,30 @@ GROUPS = {  # INP, INN, DP, DN, VBN of each group's units
     "C": ("W", "VCM", "DPC", "DNC", "VBN"),
     "X": ("BP", "VCM", "DPX", "DNX", "VAGC"),
 }
-# Quiet nets between the signal nets; the wide pitch keeps each 500 um run's coupling to its neighbour low.
-TOP_NETS = ["P", "VBN", "W", "VAGC", "LP", "VCM", "BP",
-            "DPA", "DNA", "DPB", "DNB", "DPQ", "DNQ", "DPC", "DNC", "DPX", "DNX"]
+# Lower band's channel, bottom to top: row 1's nets, then row 2's. Units sit column over column, and a drop
+# meets the other row's drop in its column only on one net: VCM lies over LP, VBN under VAGC.
+# VCM between P and W, VBN between W and the sensing pairs, VAGC between the two rows' pairs.
+TOP_NETS = ["LP", "P", "VCM", "W", "VBN", "DPA", "DNA", "DPC", "DNC",
+            "VAGC", "BP", "DPB", "DNB", "DPQ", "DNQ", "DPX", "DNX"]
 TOP_BASE = 7.40
 TOP_PITCH = 1.40
 DUMMY_Y = 6.85
+BAND = 2 * TOP_BASE + TOP_PITCH * (len(TOP_NETS) - 1)   # one band's height
+VIA2_CUT = 0.20                # via2.1a
+JOIN = 0.37                    # met2 and met3: 0.085 around via2 (via2.4a, via2.5)
+JOIN_PITCH = 0.70              # m3.2 is 0.3
 
 
-def top_y(net):
-    return TOP_BASE + TOP_PITCH * TOP_NETS.index(net)
+def top_y(net, band=0):
+    y = TOP_BASE + TOP_PITCH * TOP_NETS.index(net)
+    return 2 * BAND - y if band else y
+
+
+def drop(cell, x, y_from, y_bus):
+    """Met1 from y_from to a met2 bus at y_bus, ending on the bus's far edge, with its via."""
+    edge = y_bus + BUS / 2 if y_bus > y_from else y_bus - BUS / 2
+    riser(cell, x, y_from, edge)
+    via1(cell, x, y_bus)
 
 
 def main():
@@ -414,36 +426,67 @@ def main():
     for net, xs in high_x.items():
         start = 0.5 if net in ("TE", "PD") else min(xs)
         bus(top, high_base + BUS_PITCH * HIGH_NETS.index(net), start, max(xs))
+
+    # UNITS: rows 1 and 3 upright, rows 2 and 4 turned; unit (x, y) to the block's
+    def place(row, slot):
+        left = array_x + slot * unit_width
+        base = BAND * (row // 2)
+        if row % 2 == 0:
+            return lambda x, y: (left + x, base + y)
+        return lambda x, y: (left + unit_width - x, base + BAND - y)
+
+    bus_x = {}
+    for row, order in enumerate(ROWS):
+        band = row // 2
+        for slot, group in enumerate(order):
+            at = place(row, slot)
+            top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(2 * (row % 2), False, db.DVector(*at(0, 0)))))
+            if group == "D":
+                # dummy: every terminal, SA and SB on VSS, so each finger is a shorted device
+                xs = []
+                for sx in (sx for net in stubs for sx in stubs[net]):
+                    px, py = at(sx, UNIT_TOP - 0.1)
+                    drop(top, px, py, at(0, DUMMY_Y)[1])
+                    xs.append(px)
+                bus(top, at(0, DUMMY_Y)[1], min(xs), max(xs))
+                for tie in ties:
+                    tx, ty = at(tie, 0)
+                    riser(top, tx, ty, at(0, DUMMY_Y + BUS / 2)[1])
+                    for y in (SA_Y, SB_Y, DUMMY_Y):
+                        via1(top, tx, at(0, y)[1])
+                continue
+            for net, target in zip(("INP", "INN", "DP", "DN", "VBN"), GROUPS[group]):
+                for sx in stubs[net]:
+                    px, py = at(sx, UNIT_TOP - 0.1)
+                    drop(top, px, py, top_y(target, band))
+                    bus_x.setdefault((band, target), []).append(px)
+    array_end = array_x + len(ROWS[0]) * unit_width
+    box(top, PSDM, array_x, BAND - 0.1, array_end, BAND + 0.1)   # rows 2 and 3: one implant over both rails
+
+    # JOINS: each net's two channel buses tied on met3 over the middle of the array
+    joined = [net for net in TOP_NETS if (0, net) in bus_x and (1, net) in bus_x]
+    for index, net in enumerate(joined):
+        jx = snap((array_x + array_end) / 2 + (index - (len(joined) - 1) / 2) * JOIN_PITCH)
+        box(top, MET3, jx - JOIN / 2, top_y(net) - JOIN / 2, jx + JOIN / 2, top_y(net, 1) + JOIN / 2)
+        for band in (0, 1):
+            y = top_y(net, band)
+            box(top, VIA2, jx - VIA2_CUT / 2, y - VIA2_CUT / 2, jx + VIA2_CUT / 2, y + VIA2_CUT / 2)
+            box(top, MET2, jx - JOIN / 2, y - JOIN / 2, jx + JOIN / 2, y + JOIN / 2)
+            bus_x[(band, net)].append(jx)
+
+    # CHANNEL BUSES, each only as long as its group and its join
+    spans = {}
+    for (band, net), xs in bus_x.items():
+        start = connector[net] if band == 0 and net in connector else min(xs)
+        bus(top, top_y(net, band), start, max(xs))
+        spans[net] = spans.get(net, 0) + max(xs) - start
+        if band == 0:
+            label(top, MET2_LABEL, net, start, top_y(net))
+
+    # VSS: the bottom rail under the control block, a riser at the right end to the other rows' rails
     rail(top, 0, array_x)
-
-    # UNITS
-    top_x = {net: [] for net in TOP_NETS}
-    for slot, group in enumerate(ORDER):
-        origin = array_x + slot * unit_width
-        top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(db.DVector(origin, 0))))
-        if group == "D":
-            # dummy: every terminal, SA and SB on VSS, so each finger is a shorted device
-            xs = [origin + sx for net in stubs for sx in stubs[net]]
-            for sx in xs:
-                drop(top, sx, UNIT_TOP - 0.1, DUMMY_Y)
-            bus(top, DUMMY_Y, min(xs), max(xs))
-            for tie in ties:
-                tx = origin + tie
-                riser(top, tx, 0, DUMMY_Y + BUS / 2)
-                for y in (SA_Y, SB_Y, DUMMY_Y):
-                    via1(top, tx, y)
-            continue
-        for net, target in zip(("INP", "INN", "DP", "DN", "VBN"), GROUPS[group]):
-            for sx in stubs[net]:
-                drop(top, origin + sx, UNIT_TOP - 0.1, top_y(target))
-                top_x[target].append(origin + sx)
-    array_end = array_x + len(ORDER) * unit_width
-
-    # ARRAY BUSES, each only as long as its group
-    for net, xs in top_x.items():
-        start = connector[net] if net in connector else min(xs)
-        bus(top, top_y(net), start, max(xs))
-        label(top, MET2_LABEL, net, start, top_y(net))
+    for layer in (MET1, MET2):
+        box(top, layer, array_end, 0, array_end + RAIL_TOP, 2 * BAND)
 
     # PORT LABELS
     for net in ("IN", "VDDA"):
@@ -455,7 +498,8 @@ def main():
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     LAYOUT.write(OUT)
     bbox = top.dbbox()
-    print(f"{OUT}: {bbox.width():.2f} x {bbox.height():.2f} um, array end {array_end:.2f}")
+    print(f"{OUT}: {bbox.width():.2f} x {bbox.height():.2f} um; buses " +
+          ", ".join(f"{net} {length:.0f}" for net, length in spans.items()) + " um")
 
 
 LAYOUT = db.Layout()
