@@ -19,29 +19,7 @@ xr1 BP vcm VSS sky130_fd_pr__res_high_po w=1 l=96.7
 xr2 HP vcm VSS sky130_fd_pr__res_high_po w=1 l=23.3
 
 * ESTIMATED WIRE LOADS
-* 0.2 fF/um over the expected run lengths; core array 180 um wide, mirror leaf beside it.
-
-* INSIDE THE DRAWN CORE
-* Each group's bus runs across the common-centroid array. These go once vdga_core is extracted.
-* p: gmA gates, 4 units across the array, and both gates' drains, 200 um met2
-cw_p_core p VSS 40f
-* w: gmC gates, 5 units across the array, and TGw, 200 um met2
-cw_w_core w VSS 40f
-* dpa, dna: 4 units across the array, 180 um met2
-cw_dpa_core dpa VSS 36f
-cw_dna_core dna VSS 36f
-* dpb, dnb: 4 units across the array, 180 um met2
-cw_dpb_core dpb VSS 36f
-cw_dnb_core dnb VSS 36f
-* dpq, dnq: 1 unit at the centre to the array edge, 90 um met2
-cw_dpq_core dpq VSS 18f
-cw_dnq_core dnq VSS 18f
-* dpc, dnc: 5 units across the array, 180 um met2
-cw_dpc_core dpc VSS 36f
-cw_dnc_core dnc VSS 36f
-* dpx, dnx: 2 units either side of the centre to the array edge, 150 um met2
-cw_dpx_core dpx VSS 30f
-cw_dnx_core dnx VSS 30f
+* 0.2 fF/um over the expected run lengths; the drawn core brings its own wiring from extraction.
 
 * BETWEEN LEAVES
 * Routing from the core edge to the mirror leaf and between the other blocks. These stay.
