@@ -3,11 +3,11 @@
 * BLOCKS
 xbias IREF vbn vbnc PD VDDA VSS bias
 xvcm vcm PD vbn VDDA VSS vcm
-xcore IN p w BP LP vcm vbn VSS TE PD dpa dna dpb dnb dpq dnq dpc dnc dpx dnx VDDA VSS vdga_core
+xcore IN p w BP LP vcm vbn vagc TE PD dpa dna dpb dnb dpq dnq dpc dnc dpx dnx VDDA VSS vdga_core
 xmirror dpa dna dpb dnb dpq dnq dpc dnc dpx dnx BP LP HP w vbn PD VDDA VSS vdga_mirror
-xlimiter BP ref TE PD vbn VDDA VSS limiter
+xagc BP LP vcm vagc TE PD vbn VDDA VSS agc
 xslicer BP ref SLICE TE PD vbn VDDA VSS slicer
-* REF: BP's own mean, so that BP's DC offset (gmB's input offset) moves neither slicer nor limiter
+* REF: BP's own mean, so that BP's DC offset (gmB's input offset) does not move the slicer
 xbpref BP ref TE PD VDDA VSS bpref
 
 * C1, C2: 10 pF = gmA/w0 at 2.0 MHz; bottom plate (c1) on VSS so its parasitic is grounded

@@ -31,8 +31,10 @@ def write_selftest(folder, f_osc_hz=2.02e6, amplitude=0.04, count=127, done=1, p
     bp = 0.9 + amplitude * growth * np.sin(2 * np.pi * f_osc_hz * (time_s - te_rise))
     slice_ = np.where(bp > 0.9, SUPPLY, 0.0) * (time_s > te_rise)
     te = np.where(time_s > te_rise, SUPPLY, 0.0)
-    names = ["time", "v(bp)", "v(xdut.vcm)", "v(slice)", "v(te)", "v(done)", "v(pass)", "v(vdda)", "v(vddd)"]
-    columns = [time_s, bp, np.full_like(time_s, 0.9), slice_, te,
+    vagc = np.where(time_s > te_rise, 0.62, 0.0)
+    names = ["time", "v(bp)", "v(xdut.vcm)", "v(xdut.vagc)", "v(slice)", "v(te)", "v(done)", "v(pass)", "v(vdda)",
+             "v(vddd)"]
+    columns = [time_s, bp, np.full_like(time_s, 0.9), vagc, slice_, te,
                np.full_like(time_s, done * SUPPLY), np.full_like(time_s, passed * SUPPLY),
                np.full_like(time_s, SUPPLY), np.full_like(time_s, SUPPLY)]
     for bit in range(10):
@@ -56,6 +58,13 @@ def test_selftest_good_record(tmp_path):
     assert result["f_osc_mhz"] == pytest.approx(2.02, rel=1e-3)
     assert result["osc_mv"] == pytest.approx(40, rel=0.01)
     assert 1.5 < result["osc_settle_us"] < 3.0
+
+
+def test_selftest_control_voltage_at_te_and_end(tmp_path):
+    write_selftest(tmp_path)
+    result = figures("selftest", tmp_path)
+    assert result["vagc_te_mv"] == pytest.approx(310, abs=20)
+    assert result["vagc_end_mv"] == pytest.approx(620, abs=1)
 
 
 def test_selftest_sign_of_the_tracking_error(tmp_path):
