@@ -1,11 +1,11 @@
 cisquad amplitude loop: start-up from test-enable and a step in the excess gain
-* IREF is trimmed by AC for a 2.0 MHz centre. PD falls at 1 us with IN quiet, TE rises at 4 us, and at
-* 20 us a kit switch puts 250 kohm (4 uS, about a tenth of the excess gain) from BP to a mid-rail source.
+* IREF is trimmed by AC for a 2.0 MHz centre. PD falls at 1 us with IN quiet, TE rises at 6 us, and at
+* 22 us a kit switch puts 250 kohm (4 uS, about a tenth of the excess gain) from BP to a mid-rail source.
 * cisquad.post takes t_start_us (TE to the last period outside 1 dB of the held amplitude), start_peak_pct,
 * step_dev_pct (largest envelope deviation after the step) and decay_ratio (the rebound over that deviation).
 .include cells/cisquad.spice
 .include benches/fixture.spice
-.param iref=10u tte=4u tstep=20u
+.param iref=10u pdstart=0 tte=6u tstep=22u
 
 * SUPPLIES AND REFERENCE
 vdda vdda 0 {vdd}
@@ -14,7 +14,7 @@ iref g 0 {iref}
 xmirror vdda vref g iref iref_mirror
 
 * CONTROLS AND SOURCE
-vpd pd 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+vpd pd 0 pwl(0 {vdd*pdstart} 1u {vdd*pdstart} 1.002u 0)
 vte te 0 pwl(0 0 {tte} 0 {tte+2n} {vdd})
 vsrc src 0 dc {vdd/2} ac 1
 rsrc src in 1k
@@ -46,15 +46,16 @@ while step < 6
   let step = step + 1
 end
 alterparam iref = $&iset
+alterparam pdstart = 1
 reset
 
 * WHOLE RUN
 save v(bp) v(xdut.vcm) v(te) v(xdut.vagc)
-tran 1n 34u 0 2n
+tran 1n 36u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata agc_loop_tran.txt v(bp) v(xdut.vcm) v(te) v(xdut.vagc)
-echo "20e-6" > agc_loop_step.txt
+echo 22e-6 > agc_loop_step.txt
 let iref_ua = iset*1e6
 echo "iref_ua = $&iref_ua"
 .endc

@@ -159,3 +159,42 @@ def test_isolation_needs_both_records(tmp_path):
     write_oscillation(tmp_path / "isolation_quiet.txt", 2.00e6)
     with pytest.raises(MeasurementError):
         figures("isolation", tmp_path)
+
+
+def write_agc_loop(folder, dip=0.2, rebound=0.05, te_rise=6e-6, step=22e-6, stop=36e-6):
+    time_s = np.arange(0, stop, 2e-9)
+    envelope = 0.040 * np.clip((time_s - te_rise) / 2e-6, 0, 1)
+    # a dip of `dip` at the step over 1 us, then a rebound of `rebound` over the next 1 us
+    after = time_s - step
+    envelope *= 1 - dip * ((after > 0) & (after < 1e-6)) + rebound * ((after >= 1e-6) & (after < 2e-6))
+    bp = 0.9 + envelope * np.sin(2 * np.pi * CENTRE_HZ * (time_s - te_rise))
+    te = np.where(time_s > te_rise, SUPPLY, 0.0)
+    names = ["time", "v(bp)", "v(xdut.vcm)", "v(te)", "v(xdut.vagc)"]
+    write_columns(folder / "agc_loop_tran.txt", names,
+                  [time_s, bp, np.full_like(time_s, 0.9), te, np.full_like(time_s, 0.6)])
+    (folder / "agc_loop_step.txt").write_text(f"{step}\n")
+
+
+def test_agc_loop_known_record(tmp_path):
+    write_agc_loop(tmp_path)
+    result = figures("agc_loop", tmp_path)
+    assert result["f_osc_mhz"] == pytest.approx(2.0, rel=1e-3)
+    assert result["held_mv"] == pytest.approx(40, rel=1e-3)
+    assert result["step_dev_pct"] == pytest.approx(20, abs=0.5)
+    assert result["decay_ratio"] == pytest.approx(0.25, abs=0.02)
+    assert 1.5 < result["t_start_us"] < 2.5
+    assert result["start_peak_pct"] == pytest.approx(0, abs=0.5)
+
+
+def test_agc_loop_needs_its_step_file(tmp_path):
+    write_agc_loop(tmp_path)
+    (tmp_path / "agc_loop_step.txt").unlink()
+    with pytest.raises(MeasurementError):
+        figures("agc_loop", tmp_path)
+
+
+def test_agc_loop_step_outside_the_record_fails(tmp_path):
+    write_agc_loop(tmp_path)
+    (tmp_path / "agc_loop_step.txt").write_text("40e-6\n")
+    with pytest.raises(MeasurementError):
+        figures("agc_loop", tmp_path)

@@ -138,3 +138,22 @@
 - Bench: `source` of a file of .control lines replaced the circuit in ngspice, and a meas result vanished once
   a transient made a new plot. Fix: the trim loop is written in each deck; the trimmed frequency is kept in a
   `set` variable.
+
+## amplitude control
+
+The dead-zone clamp is replaced by block `agc`: a square-law detector on BP and LP against a replica at a
+resistor-ratio reference, a PI filter, and a steered control current that sets the gmX tails through VAGC.
+
+- Held 60 mV where the detector bench gave 42 mV (selftest, typical). Cause: the signal cells drained straight
+  into VC (0.85 V) while the reference cells drained into a PMOS diode (1.1 V); the VDS difference and the
+  copies' CLM shifted the current balance by about 10%. Fix: both cell groups drain into equal lvt diodes,
+  l = 4 mirrors; with VC near an NMOS VGS the two PMOS copies also see the same VSD. Held 42.4 mV.
+- Loop rang for 15 us and held 157 mV at slow. Cause: the first control path was a PMOS on VC in series with a
+  unit-current PMOS limit and an nfet enable switch. Near the held point (0.6-0.8 of a unit) the series pair
+  sat in its knee, so VAGC moved 10 mV for 120 mV on VC, and at 1.62 V the stack and the switch left no
+  headroom. Fix: a 1.5-unit source into VAGC and an NMOS steering device on VC that takes the rest
+  (IC = ILIM - IS), with the enable as a PMOS rail switch. Settle 5.0 us at typical, 5.5 us at slow.
+- Power-down current 18 nA at fast (agc_off). Cause: the precharge rail was on whenever TE was low, so in PD
+  the lvt replica sources leaked into the replica diodes. Fix: that rail is on in filter mode alone; 1.3 nA.
+- The first loop-bench run never oscillated. Cause: PD was high at the time-zero point of the AC trim, so
+  the trim ran on a dead circuit and left IREF at 10 uA. Fix: PD low during the trim, as in the selftest deck.
