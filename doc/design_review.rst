@@ -76,3 +76,44 @@ Current figures for each case are in "Design review: status of each case".
      - The first cell on CLK is a gate that PD holds static (CLK and not PD); its input pin's switching
        current at 16 MHz is to be added to the pd figure from the counter's Liberty and routed netlist.
      - pending: the counter's netlist and Liberty figures come with its flow
+   * - R3-1
+     - A PI amplitude loop that starts with g_x near zero must climb 0.23 V on its control node before it
+       holds, so the amplitude overshoots into the count; its gain differs 3.4x between slow and fast.
+     - high
+     - The control node is precharged to a g_x of about 8 uS (VPRE, a 20-unit replica of the steering
+       device). The control current is steered (1.5 units less what VC takes), so the held point is 20-60 mV
+       of VC from the precharge and k_g varies little over the corners. The detector has a dead zone of its
+       own reference, so its wind-up at start is 27 nA, an equivalent error of half the held amplitude.
+     - ``agc_loop`` rows ``agc_loop_start`` and ``agc_loop_damping``; ``selftest`` osc_min_mv and osc_max_mv
+   * - R3-2
+     - A diode precharge at 1/50 of a unit needs 106-280 us to set 46 pF; the selftest gives about 10 us.
+     - high
+     - Stiff replica on 1.5 units (about 100 uS) switched onto VC and onto the integrating capacitor, which
+       is 2.6 pF, not 42 pF: set within 0.1 us.
+     - ``selftest`` (vagc_te_mv, held amplitude at every corner)
+   * - R3-3
+     - g_x folds back above VBN and the control node has no clamp: past the peak the loop latches.
+     - medium
+     - VAGC is the gate of a tail-sized diode fed at most 1.5 units (the source that the steering device
+       draws from), so VAGC stays within about 25 mV of VBN, under the fold-back peak at every corner.
+     - ``selftest`` vagc_end_mv (604-747 mV against VBN 0.67-0.78 V)
+   * - R3-4
+     - Ripple at 2 f0 on the control node moves the frequency by up to 0.14% (0.52% for a faster loop), and
+       gmX's susceptance adds 0.16-0.2%.
+     - medium
+     - BP and LP are detected together by square-law cells: the ripple moves to 4 f0 (about 1% of the pump
+       current, ``agc_det``), which pulls no frequency. The susceptance of gmX and the wire-load lags of P, W
+       and the gmA sensing nets are taken up by the re-tuned test-mode lead capacitor (3.2 pF).
+     - ``selftest`` osc_err_pct at every corner
+   * - R3-5
+     - A threshold of unit current through res_high_po moves from 23 to 43 mV over the corners; at fast the
+       held amplitude sits 1.5 mV over the 25 mV floor.
+     - medium
+     - The reference is VCM x 20/640 from two res_high_po of one width (a ratio of like resistors): it moves
+       with VDDA alone. The held amplitude is 1.42 times it, about 42 mV at 1.8 V.
+     - own row ``agc_hold`` (``agc_det``) at every corner
+   * - R3-6
+     - C_i of 42 pF MIM is twice C1 + C2 in area; as MOS capacitors it loses capacitance at start-up.
+     - low
+     - Detector tails at a twelfth of a unit and RZ 650 kohm: C_i is 2.6 pF MIM; CP is the steering gates.
+     - ``agc_loop`` rows

@@ -11,12 +11,14 @@ same gmA, gmB, C1 and C2 into the quadrature oscillator that the filter implies,
                   |       | gmA: P - LP  -> +BP, -HP (4 units) |
  W ---[TGw]-------+       | gmB: BP - VCM -> +LP, +W (4 units) |
       (TE)                | gmQ: BP - VCM -> -BP (1 unit)      |
+                          | gmX: BP - VCM -> -BP (2, on VAGC)  |
                           | gmC: W - VCM  -> -W  (5 units)     |
                           +---BP---------LP---------HP----W----+
                               |          |          |
                         C1 || R1     C2 (LP)    R2 (HP)
                               +-- REF (BP's mean) --+
-                              +-- limiter (TE) -----+-- slicer --> SLICE --> counter (CLK) --> COUNT, PASS, DONE
+                              +-- agc (TE): BP, LP -> gmX tails (VAGC)
+                              +-- slicer --> SLICE --> counter (CLK) --> COUNT, PASS, DONE
  IREF --> bias (VBN, VBNC)      vcm buffer (VDDA/2)      PD: everything off, outputs clamped
 ```
 
@@ -68,7 +70,7 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 
 | folder | contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: bias, vcm, vdga_core, limiter, slicer, and the top level cisquad |
+| cells/ | one SPICE subcircuit a block: bias, vcm, vdga_core, vdga_mirror, agc, bpref, slicer, and the top level cisquad |
 | rtl/ | the self-test counter (selftest.sv) and its d_cosim wrapper |
 | benches/ | ngspice decks, one a bench; fixture.spice holds the IREF mirror and the next-stage gate load |
 | cisquad/ | Python measurement code: f0, Q, THD, settling and the counter's figures from ngspice output |
