@@ -35,8 +35,8 @@ xf3n fmb fm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42
 xf3p fmb fm VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * THRESHOLD DIVIDER
-* VR = VCM x 20/640 = 28 mV at VCM 0.9 V: a ratio of like resistors, so the held amplitude (1.42 VR) moves
-* with VDDA alone; 4.3 uA from the vcm buffer
+* VR = VCM x 20/640, 29.7 mV at VCM 0.9 V with the heads: a ratio of like resistors, so the held amplitude
+* (1.42 VR) moves with VDDA alone; 4.3 uA from the vcm buffer
 xrta VCM vtap VSS sky130_fd_pr__res_high_po w=1 l=20
 xrtb vtap VSS VSS sky130_fd_pr__res_high_po w=1 l=620
 
@@ -45,8 +45,8 @@ xrtb vtap VSS VSS sky130_fd_pr__res_high_po w=1 l=620
 * the residual ripple is at 4 f0. Both compare with VCM: an offset of either output enters only squared.
 xdbp BP VCM ys VDDA VBN VSS agc_cell
 xdlp LP VCM ys VDDA VBN VSS agc_cell
-* Signal and reference cells both drain into equal lvt diodes, so their Y nodes sit at the same VDS (with the
-* signal side straight on VC the loop held 60 mV, not 42); l=4 for low CLM in the copies
+* Signal and reference cells both drain into equal lvt diodes, so their Y nodes sit at the same VDS; l=4 for
+* low CLM in the copies
 xmsd ys ys VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsc yn ys VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnd yn yn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -71,7 +71,7 @@ xci vi VSS sky130_fd_pr__cap_mim_m3_1 w=35.8 l=35.8
 xsu vbpu VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmud0 vbpu vbpu VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmud1 vbpu vbpu VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* switched rail: regular pfet, fA off; both sources below hang on it
+* test-mode rail for the limit source: regular pfet, fA off
 xhdr vdl enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * precharge rail: on in filter mode only
 xhdp vdp fmb VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

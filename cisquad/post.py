@@ -25,6 +25,9 @@ COUNT_BITS = 10
 ISOLATION_START_S = 6e-6
 ISOLATION_STOP_S = 16e-6
 
+# VAGC is read this long after TE, once the precharged control current has reached it.
+VAGC_START_S = 0.2e-6
+
 # Held oscillation amplitude window over the count, in volts peak.
 HELD_MIN_V = 0.025
 HELD_MAX_V = 0.060
@@ -79,7 +82,7 @@ def selftest(folder):
     f0_hz = measure.peak_frequency(frequency, magnitude)
     yield "f0_mhz", f0_hz / 1e6
 
-    names = ["v(bp)", "v(xdut.vcm)", "v(xdut.vagc)", "v(slice)", "v(te)", "v(done)", "v(pass)", "v(vdda)", "v(vddd)"]
+    names = ["v(bp)", "v(xdut.vcm)", "v(xdut.vagc)", "v(xdut.xagc.vc)", "v(slice)", "v(te)", "v(done)", "v(pass)", "v(vdda)", "v(vddd)"]
     names += [f"v(c{bit})" for bit in range(COUNT_BITS)]
     data = read_wrdata(folder / "selftest_tran.txt", names)
     time_s = data["scale"]
@@ -108,9 +111,10 @@ def selftest(folder):
     stop = edges[IGNORED_EDGES + COUNTED_PERIODS]
     f_slice_hz = COUNTED_PERIODS / (stop - start)
 
-    # gmX control voltage as the oscillation starts and at the end of the run
+    # the precharged control node at TE; the gmX control voltage just after TE and at the end of the run
     vagc = data["v(xdut.vagc)"]
-    yield "vagc_te_mv", float(np.interp(te_rise, time_s, vagc)) * 1e3
+    yield "vc_te_mv", float(np.interp(te_rise, time_s, data["v(xdut.xagc.vc)"])) * 1e3
+    yield "vagc_start_mv", float(np.interp(te_rise + VAGC_START_S, time_s, vagc)) * 1e3
     yield "vagc_end_mv", float(vagc[-1]) * 1e3
 
     bp = data["v(bp)"] - data["v(xdut.vcm)"]

@@ -32,9 +32,10 @@ def write_selftest(folder, f_osc_hz=2.02e6, amplitude=0.04, count=127, done=1, p
     slice_ = np.where(bp > 0.9, SUPPLY, 0.0) * (time_s > te_rise)
     te = np.where(time_s > te_rise, SUPPLY, 0.0)
     vagc = np.where(time_s > te_rise, 0.62, 0.0)
-    names = ["time", "v(bp)", "v(xdut.vcm)", "v(xdut.vagc)", "v(slice)", "v(te)", "v(done)", "v(pass)", "v(vdda)",
-             "v(vddd)"]
-    columns = [time_s, bp, np.full_like(time_s, 0.9), vagc, slice_, te,
+    control = np.where(time_s > te_rise, 0.70, 0.66)
+    names = ["time", "v(bp)", "v(xdut.vcm)", "v(xdut.vagc)", "v(xdut.xagc.vc)", "v(slice)", "v(te)", "v(done)",
+             "v(pass)", "v(vdda)", "v(vddd)"]
+    columns = [time_s, bp, np.full_like(time_s, 0.9), vagc, control, slice_, te,
                np.full_like(time_s, done * SUPPLY), np.full_like(time_s, passed * SUPPLY),
                np.full_like(time_s, SUPPLY), np.full_like(time_s, SUPPLY)]
     for bit in range(10):
@@ -63,7 +64,8 @@ def test_selftest_good_record(tmp_path):
 def test_selftest_control_voltage_at_te_and_end(tmp_path):
     write_selftest(tmp_path)
     result = figures("selftest", tmp_path)
-    assert result["vagc_te_mv"] == pytest.approx(310, abs=20)
+    assert result["vc_te_mv"] == pytest.approx(680, abs=25)
+    assert result["vagc_start_mv"] == pytest.approx(620, abs=1)
     assert result["vagc_end_mv"] == pytest.approx(620, abs=1)
 
 
