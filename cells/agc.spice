@@ -1,12 +1,13 @@
 .subckt agc_cell SIG REFIN Y Z VBN VSS
 * PAIR A: BIG HALF ON SIG
 * W ratio 4: the pairs balance at SIG - REFIN = -+nVt ln 4, so Y = It [s(x - V) + s(-x - V)] is even in x;
-* lvt 4/1 and 1/1 at It/2 each: weak inversion, 5 um2 of gate on SIG
-xa1 Z SIG sa VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa2 Y REFIN sa VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvt 8/8 and 2/8: weak inversion; 80 um2 a pair keeps the pair offset near 1.5 mV, since the held amplitude
+* moves 1.6 mV for each mV of threshold shift
+xa1 Z SIG sa VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa2 Y REFIN sa VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * PAIR B: BIG HALF ON REFIN
-xb1 Y SIG sb VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb2 Z REFIN sb VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb1 Y SIG sb VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb2 Z REFIN sb VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * TAILS
 * w=1 l=12 at VBN: about a twelfth of a unit sink (0.3 uA at typical), which sets the loop gain; the held
 * amplitude does not depend on it
@@ -45,20 +46,21 @@ xrtb vtap VSS VSS sky130_fd_pr__res_high_po w=1 l=620
 * the residual ripple is at 4 f0. Both compare with VCM: an offset of either output enters only squared.
 xdbp BP VCM ys VDDA VBN VSS agc_cell
 xdlp LP VCM ys VDDA VBN VSS agc_cell
-* Signal and reference cells both drain into equal lvt diodes, so their Y nodes sit at the same VDS; l=4 for
-* low CLM in the copies
-xmsd ys ys VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsc yn ys VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnd yn yn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnc vc yn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Signal and reference cells both drain into equal lvt diodes, so their Y nodes sit at the same VDS.
+* Mirrors 0.5/12 at 0.16 uA: out of weak inversion (Vov about 0.3 V), 1.3% a pair; 1% of mirror error moves
+* the held amplitude 1.6 mV. Their gates put poles near 10 Mrad/s, five times the loop crossover.
+xmsd ys ys VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmsc yn ys VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnd yn yn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnc vc yn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * REFERENCE
 * two cells at a DC input of VR: the loop holds mean(Y(BP) + Y(LP)) = 2 Y(VR)
 xdr1 vtap VCM yr VDDA VBN VSS agc_cell
 xdr2 vtap VCM yr VDDA VBN VSS agc_cell
-* lvt mirror: its diode sits 0.6-0.7 V under VDDA at slow, so the cells' Y drains keep 0.5 V of VDS
-xmrd yr yr VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrc vc yr VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt mirror, as the signal side's
+xmrd yr yr VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrc vc yr VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * LOOP FILTER
 * PI: RZ 650 kohm with CI 2.6 pF, zero at 0.6 Mrad/s for a 2 Mrad/s crossover; the steering gates (about
