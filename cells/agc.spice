@@ -36,9 +36,10 @@ xf3n fmb fm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42
 xf3p fmb fm VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * THRESHOLD DIVIDER
-* VR = VCM x 20/640, 29.7 mV at VCM 0.9 V with the heads: a ratio of like resistors, so the held amplitude
-* (1.42 VR) moves with VDDA alone; 4.3 uA from the vcm buffer
-xrta VCM vtap VSS sky130_fd_pr__res_high_po w=1 l=20
+* VR = VCM x 23/643, 34 mV at VCM 0.9 V with the heads: a ratio of like resistors, so the held amplitude
+* (1.42 VR) moves with VDDA alone; 4.3 uA from the vcm buffer. Held near 48 mV at 1.8 V: mismatch spreads
+* it by about 10 mV sigma, mostly downwards, and the slicer loses edges under 20 mV.
+xrta VCM vtap VSS sky130_fd_pr__res_high_po w=1 l=23
 xrtb vtap VSS VSS sky130_fd_pr__res_high_po w=1 l=620
 
 * DETECTOR

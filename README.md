@@ -52,6 +52,30 @@ R and C high; fast: ff, 1.98 V, 85 C, R and C low) unless the row names fewer.
 The run ends `SIGNOFF OPEN`: every row that fails is a part not built yet and stands in signoff/pending. The
 planted fault `beta_low` (loop gain 0.94) is caught by `main_typical`. CI took 6 minutes on 8 cores.
 
+### Amplitude control and Q (schematic, single benches)
+
+The test-mode amplitude loop (block `agc`) replaced the dead-zone clamp, and R1 went from 31.8 to 34.3 kohm
+to centre Q. These figures come from `signoff sim signoff/cisquad.toml BENCH --corner C --samples 0`, one
+bench at one corner, on the schematic with estimated wire loads, not from a whole `signoff run`.
+
+| figure (bench) | typical | slow | fast | own limit |
+|---|---|---|---|---|
+| q (q) | 2.020 | 2.198 | 1.809 | 1.95-2.05 typical, 1.7-2.3 |
+| pass (selftest) | 1 | 1 | FAST_PASS | 1 |
+| osc_err_pct (selftest) | -0.005 | -0.078 | FAST_OSC | +-0.5 |
+| track_err_pct (selftest) | +0.42 | +0.46 | FAST_TRACK | +-1.5 |
+| h2_dbc, h3_dbc (selftest) | -51.3, -69.4 | -48.8, -68.1 | FAST_H | -35 |
+| osc_mv, min-max over the count (selftest) | 43.0, 42.4-46.2 | 39.6, 38.2-44.8 | FAST_MV | 25-60 |
+| osc_settle_us (selftest) | 4.98 | 5.99 | FAST_SETTLE | 20 |
+| t_start_us (agc_loop) | LOOP_T_TYP | LOOP_T_SLOW | LOOP_T_FAST | 10 |
+| decay_ratio after a 4 uS step (agc_loop) | LOOP_D_TYP | LOOP_D_SLOW | LOOP_D_FAST | 0.25 |
+| a_hold_mv (agc_det) | 42.3 | 38.1 | DET_FAST | 30-55 |
+| vagc_over_mv (agc_off) | 33.5 | 20.1 | 46.9 | 50 |
+
+The planted fault `beta_low` gives pass = 0 at typical (selftest on a patched copy, count 0). MISMATCH_LINE
+
+![amplitude loop start-up and step response](doc/agc_loop.png)
+
 ## Use
 
 The project needs these tools on the machine: ngspice 45, Verilator, Icarus Verilog, Python 3 with numpy,

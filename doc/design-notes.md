@@ -157,3 +157,17 @@ resistor-ratio reference, a PI filter, and a steered control current that sets t
   the lvt replica sources leaked into the replica diodes. Fix: that rail is on in filter mode alone; 1.3 nA.
 - The first loop-bench run never oscillated. Cause: PD was high at the time-zero point of the AC trim, so
   the trim ran on a dead circuit and left IREF at 10 uA. Fix: PD low during the trim, as in the selftest deck.
+- Half of the first 10 mismatch samples failed (selftest, typical): three oscillations died after TE, two were
+  held at 20-24 mV and one at 67 mV. Cause: the held amplitude moves about 1.6 mV for each mV of a cell's
+  threshold shift and for each 1% of mirror error (a numpy model of the cells), and the first cut had 1/1 and
+  4/1 pair devices (about 5 mV of offset) and 2/4 mirrors in weak inversion (5-7%), so the held point spread
+  by about 20 mV sigma; where it fell below zero the loop took all of gmX and stopped the oscillation.
+  Fix: pair devices 8/8 and 2/8 (about 1.5 mV), mirrors 0.5/12 out of weak inversion (about 1.3% a pair).
+- Oscillation 1.3% under the AC centre at typical and slow, 1.6% at fast, with the loop adding no reactive
+  current (2 f0 ripple on VAGC 0.09 mV, selftest typical). Cause: the test-mode lead capacitor from BP to W
+  was sized before the wire loads on P, W and the gmA sensing nets were estimated, and those add about 1.7
+  deg of lag to the P path. Fix: the lead capacitor from 1.45 to 3.2 pF (each pF moved the frequency by
+  0.77%): -0.2 to +0.03% over the corners. It must be tuned again on the extracted core.
+- The planted beta fault no longer applied. Cause: the patch was written against the core before the split
+  into vdga_core and vdga_mirror. Fix: the patch adds the three gmC units to the split core; its effect is
+  the same because the N = 5 sensing diodes take the current of all eight.
