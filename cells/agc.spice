@@ -112,8 +112,9 @@ xoff VAGC enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.
 
 * PRECHARGE
 * Replica of the steering device at 20 units on the same 1.5 units: at VC = VPRE the steering takes 19/20
-* of ILIM and IC is 0.075 of a unit, g_x about 8 uS, under the smallest excess gain. Stiff (about 100 uS),
-* so CI and VC are set within 0.1 us outside test mode.
+* of ILIM and IC is 0.075 of a unit, g_x about 8 uS, under the smallest excess gain. At TE the detector's
+* start-up current through RZ lifts VC about 18 mV more, so g_x starts at zero. Stiff (about 100 uS), so CI
+* and VC are set within 0.1 us outside test mode.
 xpre0 vpre vbpu vdp VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpre1 vpre vbpu vdp VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpre2 vpre vbpu vdp VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

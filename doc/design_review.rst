@@ -80,17 +80,19 @@ Current figures for each case are in "Design review: status of each case".
      - A PI amplitude loop that starts with g_x near zero must climb 0.23 V on its control node before it
        holds, so the amplitude overshoots into the count; its gain differs 3.4x between slow and fast.
      - high
-     - The control node is precharged to a g_x of about 8 uS (VPRE, a 20-unit replica of the steering
-       device). The control current is steered (1.5 units less what VC takes), so the held point is 20-60 mV
-       of VC from the precharge and k_g varies little over the corners. The detector has a dead zone of its
-       own reference, so its wind-up at start is 27 nA, an equivalent error of half the held amplitude.
+     - The control node is precharged to VPRE, where g_x would be about 8 uS (a 20-unit replica of the
+       steering device). At TE the detector's start-up current (28 nA) through RZ lifts VC by about 18 mV,
+       so g_x starts at zero and the oscillation grows at the full excess gain; the held point is then
+       20-60 mV of VC away, and the control current is steered (1.5 units less what VC takes), so k_g varies
+       little over the corners. The integrator winds up only about 40 mV on 2.6 pF before the amplitude
+       arrives.
      - ``agc_loop`` rows ``agc_loop_start`` and ``agc_loop_damping``; ``selftest`` osc_min_mv and osc_max_mv
    * - R3-2
      - A diode precharge at 1/50 of a unit needs 106-280 us to set 46 pF; the selftest gives about 10 us.
      - high
      - Stiff replica on 1.5 units (about 100 uS) switched onto VC and onto the integrating capacitor, which
        is 2.6 pF, not 42 pF: set within 0.1 us.
-     - ``selftest`` (vagc_te_mv, held amplitude at every corner)
+     - ``selftest`` (vc_te_mv, the precharged control node at TE: 542-666 mV over the corners)
    * - R3-3
      - g_x folds back above VBN and the control node has no clamp: past the peak the loop latches.
      - medium
@@ -109,8 +111,8 @@ Current figures for each case are in "Design review: status of each case".
      - A threshold of unit current through res_high_po moves from 23 to 43 mV over the corners; at fast the
        held amplitude sits 1.5 mV over the 25 mV floor.
      - medium
-     - The reference is VCM x 20/640 from two res_high_po of one width (a ratio of like resistors): it moves
-       with VDDA alone. The held amplitude is 1.42 times it, about 42 mV at 1.8 V.
+     - The reference is VCM x 23/643 from two res_high_po of one width (a ratio of like resistors): it moves
+       with VDDA alone. The held amplitude is 1.42 times it, about 48 mV at 1.8 V (44.7-53.7 mV at the corners).
      - own row ``agc_hold`` (``agc_det``) at every corner
    * - R3-6
      - C_i of 42 pF MIM is twice C1 + C2 in area; as MOS capacitors it loses capacitance at start-up.

@@ -57,13 +57,13 @@ Results in the README for the figures of the current design and the runs that ma
 
 ## Test-mode amplitude
 
-In test mode an amplitude loop holds BP at about 1.42 times VDDA x 20/1280 (38.7 mV at 1.62 V, 42.4 mV at
-1.8 V, 46.4 mV at 1.98 V on the schematic). It detects BP and LP together with square-law cells, so that
+In test mode an amplitude loop holds BP at about 1.42 times a reference of VCM x 23/643 (44.7 mV at 1.62 V,
+48.9 mV at 1.8 V, 53.7 mV at 1.98 V on the schematic). It detects BP and LP together with square-law cells, so that
 its residual ripple is at four times the oscillation frequency, and it sets the damping of two gmX units
 through their tail current. gmX is off (its tails at VSS) in filter mode and power-down. The loop adds only an
-in-phase conductance at BP, so the oscillation frequency stays within 0.2% of the AC centre and H2 and H3
-of BP stay under -49 dBc (selftest, every corner, schematic). The amplitude is held within 1 dB 4-6 us after
-TE rises.
+in-phase conductance at BP, so the oscillation frequency stays within 0.4% of the AC centre and H2 and H3
+of BP stay under -48 dBc (selftest, every corner, schematic). The amplitude is held within 1 dB 4.5-5.5 us
+after TE rises. Mismatch spreads the held amplitude by about 10 mV sigma (selftest, 10 samples at typical).
 
 ## Power-down
 

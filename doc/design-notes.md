@@ -171,3 +171,8 @@ resistor-ratio reference, a PI filter, and a steered control current that sets t
 - The planted beta fault no longer applied. Cause: the patch was written against the core before the split
   into vdga_core and vdga_mirror. Fix: the patch adds the three gmC units to the split core; its effect is
   the same because the N = 5 sensing diodes take the current of all eight.
+- With the larger devices, 3 of 10 mismatch samples still failed (selftest, typical): held at 15 and 18 mV,
+  where the slicer lost edges and the count read 254 and 299, and at 24.5 mV, under the window; the others
+  held 31.6-54.8 mV. Cause: the spread is still about 10 mV sigma, skewed downwards (squared offsets of BP,
+  LP and the cells only lower the held point). Fix (partial): the reference raised to 23/643 of VCM, so the
+  held amplitude is 44.7, 48.9 and 53.7 mV at slow, typical and fast.
