@@ -60,19 +60,23 @@ bench at one corner, on the schematic with estimated wire loads, not from a whol
 
 | figure (bench) | typical | slow | fast | own limit |
 |---|---|---|---|---|
-| q (q) | 2.020 | 2.198 | 1.809 | 1.95-2.05 typical, 1.7-2.3 |
-| pass (selftest) | 1 | 1 | FAST_PASS | 1 |
-| osc_err_pct (selftest) | -0.005 | -0.078 | FAST_OSC | +-0.5 |
-| track_err_pct (selftest) | +0.42 | +0.46 | FAST_TRACK | +-1.5 |
-| h2_dbc, h3_dbc (selftest) | -51.3, -69.4 | -48.8, -68.1 | FAST_H | -35 |
-| osc_mv, min-max over the count (selftest) | 43.0, 42.4-46.2 | 39.6, 38.2-44.8 | FAST_MV | 25-60 |
-| osc_settle_us (selftest) | 4.98 | 5.99 | FAST_SETTLE | 20 |
-| t_start_us (agc_loop) | LOOP_T_TYP | LOOP_T_SLOW | LOOP_T_FAST | 10 |
-| decay_ratio after a 4 uS step (agc_loop) | LOOP_D_TYP | LOOP_D_SLOW | LOOP_D_FAST | 0.25 |
-| a_hold_mv (agc_det) | 42.3 | 38.1 | DET_FAST | 30-55 |
+| q (q) | 2.035 | 2.213 | 1.825 | 1.95-2.05 typical, 1.7-2.3 |
+| pass (selftest) | 1 | 1 | 1 | 1 |
+| osc_err_pct (selftest) | -0.07 | -0.08 | -0.39 | +-0.5 |
+| track_err_pct (selftest) | +0.42 | +0.46 | -0.47 | +-1.5 |
+| h2_dbc, h3_dbc (selftest) | -50.4, -68.3 | -48.0, -70.1 | -49.5, -57.6 | -35 |
+| osc_mv, min-max over the count (selftest) | 48.9, 48.2-52.5 | 44.7, 43.4-49.4 | 53.7, 53.0-57.8 | 25-60 |
+| osc_settle_us (selftest) | 4.99 | 5.49 | 4.50 | 20 |
+| t_start_us (agc_loop) | 4.98 | 5.48 | 4.49 | 10 |
+| decay_ratio after a 4 uS step (agc_loop) | 0.0001 | 0.0002 | 0.0013 | 0.25 |
+| a_hold_mv (agc_det) | 48.1 | 43.4 | 53.0 | 30-55 |
 | vagc_over_mv (agc_off) | 33.5 | 20.1 | 46.9 | 50 |
 
-The planted fault `beta_low` gives pass = 0 at typical (selftest on a patched copy, count 0). MISMATCH_LINE
+The planted fault `beta_low` gives pass = 0 at typical (selftest on a patched copy, count 0).
+
+Over 10 mismatch samples at typical (selftest --samples 10) the count reads -0.41 to +1.16%
+(track_mismatch and track_mismatch_tight met) and the oscillation -0.59 to +1.23%. The held amplitude spreads
+from 27.6 to 59.8 mV (9.9 mV sigma), and one sample fails its own pass with 61.0 mV in one period.
 
 ![amplitude loop start-up and step response](doc/agc_loop.png)
 
