@@ -152,8 +152,8 @@ cw_vi vi VSS 4f
 cw_yr yr VSS 6f
 cw_ys ys VSS 6f
 cw_yn yn VSS 2f
-* VAGC: the diode to the four gmX tails across the core array, 150 um met2 (inside the core) and 40 um here
-cw_vagc VAGC VSS 38f
+* VAGC: the diode to the core's edge, 40 um met2 (the run across the core array is in cisquad)
+cw_vagc VAGC VSS 8f
 * vtap: divider to the reference cells, 20 um met1
 cw_vtap vtap VSS 4f
 .ends agc

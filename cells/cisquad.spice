@@ -42,6 +42,8 @@ cw_dnc_core dnc VSS 36f
 * dpx, dnx: 2 units either side of the centre to the array edge, 150 um met2
 cw_dpx_core dpx VSS 30f
 cw_dnx_core dnx VSS 30f
+* vagc: the four gmX tails, 2 units either side of the centre to the array edge, 150 um met2
+cw_vagc_core vagc VSS 30f
 
 * BETWEEN LEAVES
 * Routing from the core edge to the mirror leaf and between the other blocks. These stay.
