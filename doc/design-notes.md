@@ -222,3 +222,42 @@ selftest, where the amplitude clamp's pull (L-1) still dominates.
 - A slip in the group table can now short two nets. Units stand column over column, so a drop that reaches the
   wrong side of its channel runs into the other row's drop in that column: the planted fault with gmQ's inputs
   swapped shows in LVS as W shorted to VCM, not as one miswired device.
+
+
+## amplitude control
+
+The dead-zone clamp is replaced by block `agc`: a square-law detector on BP and LP against a replica at a
+resistor-ratio reference, a PI filter, and a steered control current that sets the gmX tails through VAGC.
+
+- Held 60 mV where the detector bench gave 42 mV (selftest, typical). Cause: the signal cells drained straight
+  into VC (0.85 V) while the reference cells drained into a PMOS diode (1.1 V); the VDS difference and the
+  copies' CLM shifted the current balance by about 10%. Fix: both cell groups drain into equal lvt diodes,
+  l = 4 mirrors; with VC near an NMOS VGS the two PMOS copies also see the same VSD. Held 42.4 mV.
+- Loop rang for 15 us and held 157 mV at slow. Cause: the first control path was a PMOS on VC in series with a
+  unit-current PMOS limit and an nfet enable switch. Near the held point (0.6-0.8 of a unit) the series pair
+  sat in its knee, so VAGC moved 10 mV for 120 mV on VC, and at 1.62 V the stack and the switch left no
+  headroom. Fix: a 1.5-unit source into VAGC and an NMOS steering device on VC that takes the rest
+  (IC = ILIM - IS), with the enable as a PMOS rail switch. Settle 5.0 us at typical, 5.5 us at slow.
+- Power-down current 18 nA at fast (agc_off). Cause: the precharge rail was on whenever TE was low, so in PD
+  the lvt replica sources leaked into the replica diodes. Fix: that rail is on in filter mode alone; 1.3 nA.
+- The first loop-bench run never oscillated. Cause: PD was high at the time-zero point of the AC trim, so
+  the trim ran on a dead circuit and left IREF at 10 uA. Fix: PD low during the trim, as in the selftest deck.
+- Half of the first 10 mismatch samples failed (selftest, typical): three oscillations died after TE, two were
+  held at 20-24 mV and one at 67 mV. Cause: the held amplitude moves about 1.6 mV for each mV of a cell's
+  threshold shift and for each 1% of mirror error (a numpy model of the cells), and the first cut had 1/1 and
+  4/1 pair devices (about 5 mV of offset) and 2/4 mirrors in weak inversion (5-7%), so the held point spread
+  by about 20 mV sigma; where it fell below zero the loop took all of gmX and stopped the oscillation.
+  Fix: pair devices 8/8 and 2/8 (about 1.5 mV), mirrors 0.5/12 out of weak inversion (about 1.3% a pair).
+- Oscillation 1.3% under the AC centre at typical and slow, 1.6% at fast, with the loop adding no reactive
+  current (2 f0 ripple on VAGC 0.09 mV, selftest typical). Cause: the test-mode lead capacitor from BP to W
+  was sized before the wire loads on P, W and the gmA sensing nets were estimated, and those add about 1.7
+  deg of lag to the P path. Fix: the lead capacitor from 1.45 to 3.2 pF (each pF moved the frequency by
+  0.77%): -0.2 to +0.03% over the corners. It must be tuned again on the extracted core.
+- The planted beta fault no longer applied. Cause: the patch was written against the core before the split
+  into vdga_core and vdga_mirror. Fix: the patch adds the three gmC units to the split core; its effect is
+  the same because the N = 5 sensing diodes take the current of all eight.
+- With the larger devices, 3 of 10 mismatch samples still failed (selftest, typical): held at 15 and 18 mV,
+  where the slicer lost edges and the count read 254 and 299, and at 24.5 mV, under the window; the others
+  held 31.6-54.8 mV. Cause: the spread is still about 10 mV sigma, skewed downwards (squared offsets of BP,
+  LP and the cells only lower the held point). Fix (partial): the reference raised to 23/643 of VCM, so the
+  held amplitude is 44.7, 48.9 and 53.7 mV at slow, typical and fast.
