@@ -68,6 +68,8 @@ signoff: cosim
 
 # each block's shortest bench once at the crossings outside the locked corners; not run by CI
 RECORDS := $(BUILD)/records
+# parallel simulations of a record: make mismatch JOBS=6
+JOBS    ?= 2
 
 CROSSINGS       := crossings/cisquad.crossings.toml
 CROSSING_NAMES  := slow_cold,fast_hot_low,slow_rc_low,fast_rc_high,typical_cold_high
@@ -76,9 +78,9 @@ CROSSING_BLOCKS := bias_copy core_gm slicer_delay slicer_off
 
 crossings:
 	mkdir -p $(RECORDS)
-	signoff run -j 2 --only spec --out $(RECORDS)/crossings $(CROSSINGS) \
+	signoff run -j $(JOBS) --only spec --out $(RECORDS)/crossings $(CROSSINGS) \
 		> $(RECORDS)/crossings.log 2>&1; status=$$?; cat $(RECORDS)/crossings.log; \
-	signoff sim -j 2 --samples 0 --corner $(CROSSING_NAMES) --out $(RECORDS)/crossings_blocks \
+	signoff sim -j $(JOBS) --samples 0 --corner $(CROSSING_NAMES) --out $(RECORDS)/crossings_blocks \
 		$(CROSSINGS) $(CROSSING_BLOCKS) > $(RECORDS)/crossings_blocks.log 2>&1 || status=1; \
 	cat $(RECORDS)/crossings_blocks.log; exit $$status
 
@@ -90,7 +92,7 @@ mismatch: cosim
 	mkdir -p $(RECORDS)
 	status=0; for run in $(MISMATCH_RUNS); do \
 		bench=$${run%%:*}; corner=$${run##*:}; record=$(RECORDS)/mismatch_$${bench}_$$corner; \
-		signoff sim -j 2 --samples 30 --corner $$corner --out $$record $(MISMATCH) $$bench \
+		signoff sim -j $(JOBS) --samples 30 --corner $$corner --out $$record $(MISMATCH) $$bench \
 			> $$record.log 2>&1 || status=1; \
 		python3 tools/mismatch_summary.py $$record > $$record.md || status=1; \
 		cat $$record.md; \

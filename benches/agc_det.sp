@@ -16,7 +16,7 @@ vx sig vcm 0
 vy y 0 {vdd - 0.7}
 xcell sig vcm y vdd vbn 0 agc_cell
 * the block itself, for its divider
-xl vcm vcm vcm vagc te pd vbn vdd 0 agc
+xl vcm vcm vcm vagc te pd vbn tea vdd 0 agc
 .control
 set num_threads=1
 op

@@ -16,7 +16,7 @@ vcm vcm 0 {vdd/2}
 vbp bp vcm 0
 vlp lp vcm 0
 vdl vdd vddl 0
-xl bp lp vcm vagc te pd vbn vddl 0 agc
+xl bp lp vcm vagc te pd vbn tea vddl 0 agc
 * the four gmX tails on VAGC
 xt1 tt1 vagc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt2 tt1 vagc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -5,16 +5,16 @@ xbias IREF vbn vbnc PD VDDA VSS bias
 xvcm vcm PD VDDA VSS vcm
 xcore IN p w BP LP vcm vbn vagc TE PD dpa dna dpb dnb dpq dnq dpc dnc dpx dnx VDDA VSS vdga_core
 xmirror dpa dna dpb dnb dpq dnq dpc dnc dpx dnx BP LP HP w vbn PD VDDA VSS vdga_mirror
-xagc BP LP vcm vagc TE PD vbn VDDA VSS agc
+xagc BP LP vcm vagc TE PD vbn tea VDDA VSS agc
 xslicer BP ref SLICE TE PD vbn VDDA VSS slicer
 * REF: BP's own mean, so that BP's DC offset (gmB's input offset) does not move the slicer
-xbpref BP ref TE PD VDDA VSS bpref
+xbpref BP ref tea PD VDDA VSS bpref
 
 * C1, C2: 10 pF = gmA/w0 at 2.0 MHz; bottom plate (c1) on VSS so its parasitic is grounded
 xc1 BP VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 xc2 LP VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 * R1: 34.3 kohm, with gmQ the rest of the BP damping: Q 2.0 at typical (31.8 kohm gave 1.91)
-xr1 BP vcm VSS sky130_fd_pr__res_high_po w=1 l=104
+xr1 BP vcm VSS sky130_fd_pr__res_high_po w=1 l=98
 * R2: 1/gmA = 8.0 kohm, sets the HP gain
 xr2 HP vcm VSS sky130_fd_pr__res_high_po w=1 l=23.3
 

@@ -61,7 +61,7 @@ xrb7 tb7 VSS VSS sky130_fd_pr__res_high_po w=0.5 l=68
 * P -0.46 to +0.20 ns off BP over slow to fast (core_lag). In the whole circuit the wire loads on P, W and the
 * gmA sensing nets add about 1.7 deg more lag: the oscillation ran 1.3% under the AC centre with 1.45 pF, and
 * each added pF took 0.77% of it. Cff = 3.2 pF. Filter mode: adds Cff (1 - beta) = 0.64 pF at BP.
-xcff BP W sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcff BP W sky130_fd_pr__cap_mim_m3_1 w=46.4 l=46.4
 
 * GMA SENSING AND OUTPUTS
 * sensing diodes on dpa, DNA (N = 4)
