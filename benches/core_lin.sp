@@ -9,9 +9,6 @@ vdga_core large-signal linearity of gmA and gmB
 vdd vdda 0 {vdd}
 ibn vdda vbn {iref/4}
 xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibc vdda vbnc {iref/4}
-xbc vbnc vbnc vbcs 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vbcs vbcs 0 0.25
 vcm vcm 0 {vdd/2}
 vin in 0 sin({vdd/2} {aa} 100k)
 vbp bp 0 sin({vdd/2} {ab} 100k)

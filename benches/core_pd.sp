@@ -1,12 +1,11 @@
 vdga_core power-down
 .include cells/vdga.spice
-* Own bench (DR-6): PD high from t = 0 with VBN, VBNC and VCM at VSS (as bias and vcm give them in PD), IN held at
+* Own bench (DR-6): PD high from t = 0 with VBN and VCM at VSS (as bias and vcm give them in PD), IN held at
 * VDDA/2 by its source, TE low then high. Core supply current from a transient (pd_ua, mean over 4-5 us),
 * and the largest level left on P, W, BP, LP, HP (pd_node_mv), which the clamps must hold at VSS.
 vdd vdda 0 {vdd}
 vddc vddc 0 {vdd}
 vbn vbn 0 0
-vbnc vbnc 0 0
 vcm vcm 0 0
 vin in 0 {vdd/2}
 vpd pd 0 {vdd}

@@ -27,7 +27,8 @@ xpu_dpx DPX pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xpu_dnx DNX pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpd_xpx xpx PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- cascode biases VCP (PMOS) and VNC (NMOS), one unit current each ----
+* CASCODE BIASES
+* VCP (PMOS) and VNC (NMOS), one unit current each.
 * Each replicates a mirror branch at unit size: its degeneration resistor, a long device with its gate on the
 * bias that sets the mirror VDS, and a diode at cascode density; so the mirror VDS holds while the drop on the
 * degeneration resistors grows with IREF (VBNC stays 0.25 V over its sink and left no room for them).
@@ -45,7 +46,7 @@ xb6 vnc vnc yb6 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 xb7 yb6 vnc tb7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrb7 tb7 VSS VSS sky130_fd_pr__res_high_po w=0.5 l=68
 
-* ---- sensing and outputs ----
+* SENSING AND OUTPUT SIZES
 * Per unit current (IREF/4) the same sizes everywhere, scaled by the stage's unit count N:
 *   mirror pfet_01v8 2/0.25 over res_high_po 1/20 (6.6 kohm, 20 mV): the diode side's VSG (1.16 V at slow) leaves
 *     only ~50 mV above the input pairs, so degeneration stays small; 2/0.25 and 20 mV take the PMOS share of
@@ -56,15 +57,15 @@ xrb7 tb7 VSS VSS sky130_fd_pr__res_high_po w=0.5 l=68
 *   cascode nfet_01v8 2/1 on VNC
 * Diode sides are low-voltage cascoded too, so diode and copy see the same VDS.
 
-* ---- test-mode lead: W = BP (gmB + s Cff)/(gmC + s (CW + Cff)) has no phase when Cff = 4 CW, at any IREF
-* (gmC/gmB = 5/4). CW about 0.36 pF (gmC gates, P with the gmA inputs through TGw): Cff = 1.45 pF leaves
-* P -0.46 to +0.20 ns off BP over slow to fast (core_lag). In the whole circuit the wire loads on P, W and the
-* gmA sensing nets add about 1.7 deg more lag: the oscillation ran 1.3% under the AC centre with 1.45 pF, and
-* each added pF took 0.77% of it. Cff = 3.2 pF. Filter mode: adds Cff (1 - beta) = 0.64 pF at BP.
+* TEST-MODE LEAD
+* W = BP (gmB + s Cff)/(gmC + s (CW + Cff)) has no phase when Cff = 4 CW, at any IREF (gmC/gmB = 5/4). P, W
+* and the gmA sensing nets add lag beyond CW, about 0.77% of oscillation frequency for each pF here: 4.3 pF
+* puts the test-mode frequency within 0.31% of the AC centre at every corner on the extracted core (selftest).
+* Filter mode: adds Cff (1 - beta) = 0.86 pF at BP.
 xcff BP W sky130_fd_pr__cap_mim_m3_1 w=46.4 l=46.4
 
 * GMA SENSING AND OUTPUTS
-* sensing diodes on dpa, DNA (N = 4)
+* sensing diodes on DPA, DNA (N = 4)
 xradp VDDA sadp VSS sky130_fd_pr__res_high_po w=4 l=20
 xpmadp yadp DPA sadp VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpcadp DPA vcp yadp VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -99,7 +100,7 @@ xnmahp zahp xpa tahp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 p
 xncahp HP vnc zahp VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * GMB SENSING AND OUTPUTS
-* sensing diodes on dpb, DNB (N = 4)
+* sensing diodes on DPB, DNB (N = 4)
 xrbdp VDDA sbdp VSS sky130_fd_pr__res_high_po w=4 l=20
 xpmbdp ybdp DPB sbdp VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpcbdp DPB vcp ybdp VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -127,7 +128,7 @@ xnmbw zbw xnb tbw VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8
 xncbw W vnc zbw VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * GMQ SENSING AND OUTPUTS
-* sensing diodes on dpq, DNQ (N = 1)
+* sensing diodes on DPQ, DNQ (N = 1)
 xrqdp VDDA sqdp VSS sky130_fd_pr__res_high_po w=1 l=20
 xpmqdp yqdp DPQ sqdp VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcqdp DPQ vcp yqdp VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -150,7 +151,7 @@ xnmqbp zqbp xpq tqbp VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 ad=0.348 as=0.3
 xncqbp BP vnc zqbp VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * GMC SENSING AND OUTPUTS
-* sensing diodes on dpc, DNC (N = 5)
+* sensing diodes on DPC, DNC (N = 5)
 xrcdp VDDA scdp VSS sky130_fd_pr__res_high_po w=5 l=20
 xpmcdp ycdp DPC scdp VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpccdp DPC vcp ycdp VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
