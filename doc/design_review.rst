@@ -4,7 +4,10 @@ Design review of the plan
 The plan was reviewed twice before design work, by reading: once in three passes (ordinary operation;
 limits, errors and mode changes; budgets), and once more against the specification. Each case below is a
 concrete failing case found in the plan, with the change made and the bench, test or run that covers it.
-Current figures for each case are in "Design review: status of each case".
+The first landing (the whole circuit on transistors) was then reviewed by reading and running it from a clean
+clone (L-1 to L-6), and the amplitude loop that answers L-1 was reviewed before it was built, by a reviewer
+given only the specification, the architecture and the change (R3-1 to R3-6). Current figures for each case
+are in "Design review: status of each case".
 
 .. list-table::
    :header-rows: 1
@@ -77,6 +80,44 @@ Current figures for each case are in "Design review: status of each case".
      - The first cell on CLK is a gate that PD holds static (CLK and not PD); its input pin's switching
        current at 16 MHz is to be added to the pd figure from the counter's Liberty and routed netlist.
      - pending: the counter's netlist and Liberty figures come with its flow
+   * - L-1
+     - The dead-zone clamp absorbs an excess loop gain of 0.35-0.67 with a current that leads BP by 7-10 deg:
+       the count reads -2.7% at typical and -4.2% in a mismatch sample, H3 of BP -24.6 dBc.
+     - high
+     - The clamp gave way to a slow amplitude loop (block ``agc``) that trims the in-phase damping gmX, so
+       the oscillator runs nearly linear once held; the lead capacitor re-tuned on the extracted core.
+     - ``selftest`` osc_err_pct, track_err_pct, h2_dbc, h3_dbc at every corner; own rows osc_err,
+       track_tight, track_mismatch_tight; ``make mismatch`` (30 seeds at typical and slow)
+   * - L-2
+     - Q 1.90 at typical and 1.69 at fast; a -3 sigma die at fast falls under 1.6.
+     - medium
+     - R1 set so that Q at typical is 2.0 on the extracted core (32.3 kohm).
+     - ``q`` row at every corner; ``make mismatch`` (30 seeds of q at fast)
+   * - L-3
+     - f0 moves 6.07x over the 10:1 span (gm about I^0.78): the units run in moderate inversion, not eq. 3's
+       square law.
+     - low
+     - The law as measured goes into the datasheet and the model takes gm from the block benches.
+     - ``core_gm`` k at each corner; ``tune``
+   * - L-4
+     - The drawn core would hold about 280 devices, of which only the units and gates need a common centroid.
+     - medium
+     - ``vdga_core`` is the 16 units (gmX included) and both gates with their enables and the P and W clamps,
+       drawn in four point-symmetric rows; the sensing and output mirrors and the lead capacitor are the
+       schematic leaf ``vdga_mirror``.
+     - ``signoff/vdga_core.toml`` (DRC, LVS, row tg_ron); every whole-circuit bench on the extracted core
+   * - L-5
+     - Estimated wire loads stopped at the top level; the sensing nodes, W and the inner nodes of the
+       amplitude control and slicer had none.
+     - medium
+     - Estimated loads with their lengths on the sensing nets and W between the leaves, in the mirror leaf,
+       the slicer and agc; the drawn core's own wiring comes from extraction.
+     - ``selftest``, ``q`` on the extracted core
+   * - L-6
+     - Two plan budgets set without the design's reasons: 25 flip-flops, 100 ohm for the vcm buffer.
+     - low
+     - Budgets of 36 flip-flops and 150 ohm.
+     - ``vcm_loop`` zout_ohm_2mhz; the counter's flip-flop count comes with its flow
    * - R3-1
      - A PI amplitude loop that starts with g_x near zero must climb 0.23 V on its control node before it
        holds, so the amplitude overshoots into the count; its gain differs 3.4x between slow and fast.

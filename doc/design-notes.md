@@ -147,7 +147,8 @@
   17.8 us (typical) to 20.0 us (slow) to come within 1 dB of its held amplitude, against 2.6 us from a TE rise.
   Cause: bpref precharges REF only outside test mode, so REF starts from VSS and reaches 0.80 V only about
   19 us after release (slow). Until then the limiter, referred to REF, pulls BP's mean down to 0.68 V and holds
-  its swing under 7 mV. Fix: open, with the amplitude control's redesign (row settle_te_high pending).
+  its swing under 7 mV. Fix: the amplitude loop took the place of the limiter, and REF's precharge now follows
+  the loop's delayed enable (next section): 8.5 us at slow (settle_te, extracted core).
 
 ## vdga_core layout
 
@@ -261,3 +262,15 @@ resistor-ratio reference, a PI filter, and a steered control current that sets t
   held 31.6-54.8 mV. Cause: the spread is still about 10 mV sigma, skewed downwards (squared offsets of BP,
   LP and the cells only lower the held point). Fix (partial): the reference raised to 23/643 of VCM, so the
   held amplitude is 44.7, 48.9 and 53.7 mV at slow, typical and fast.
+- No oscillation with TE already high at power-down release (settle_te, slow, extracted core: BP held
+  0.18 mV). Cause: the precharge of the control node ran only in filter mode, so with TE high from the start
+  the node came up from VSS, the steering device was off, and the full 1.5 units of control current put all of
+  gmX on BP. The detector's start-up current lifts the node by only about 11 mV/us, so the loop needed some
+  60 us to let the oscillation start. Fix: a start delay in agc (1 Mohm into 2 pF, about 1.5 us after PD
+  falls) holds the loop in its precharged state until the bias is up, and its delayed enable also keeps REF
+  on BP's mean until then: BP within 1 dB of its held 43.3 mV 8.5 us after release at slow.
+- Oscillation 0.61% under the AC centre at typical and slow and 1.10% at fast once the core was extracted, with
+  the lead capacitor at 3.2 pF (selftest, extracted core). Cause: the drawn core's wiring on P, W and the
+  sensing nets is not the estimate the capacitor was tuned on. Fix: 4.3 pF, centred between typical and fast
+  at 0.77% a pF: +0.15, +0.12 and -0.31% at typical, slow and fast. The extracted core also raised Q at
+  typical from 2.01 to 2.07, so R1 went back from 34.3 to 32.3 kohm: Q 2.006, 2.179 and 1.804 (q bench).
