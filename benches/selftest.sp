@@ -109,9 +109,9 @@ alterparam pdstart = 1
 reset
 
 * WHOLE RUN
-save v(bp) v(xdut.vcm) v(xdut.vagc) v(xdut.xagc.vc) v(slice) v(te) v(done) v(pass) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(vdda) v(vddd)
+save v(bp) v(xdut.vcm) v(slice) v(te) v(done) v(pass) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(vdda) v(vddd)
 tran 1n 40u 0 2n
-wrdata selftest_tran.txt v(bp) v(xdut.vcm) v(xdut.vagc) v(xdut.xagc.vc) v(slice) v(te) v(done) v(pass) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(vdda) v(vddd)
+wrdata selftest_tran.txt v(bp) v(xdut.vcm) v(slice) v(te) v(done) v(pass) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(vdda) v(vddd)
 let iref_ua = iset*1e6
 echo "iref_ua = $&iref_ua"
 .endc

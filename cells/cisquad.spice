@@ -3,12 +3,12 @@
 * BLOCKS
 xbias IREF vbn vbnc PD VDDA VSS bias
 xvcm vcm PD VDDA VSS vcm
-xcore IN p w BP LP vcm vbn vagc TE PD dpa dna dpb dnb dpq dnq dpc dnc dpx dnx VDDA VSS vdga_core
+xcore IN p w BP LP vcm vbn VSS TE PD dpa dna dpb dnb dpq dnq dpc dnc dpx dnx VDDA VSS vdga_core
 xmirror dpa dna dpb dnb dpq dnq dpc dnc dpx dnx BP LP HP w vbn PD VDDA VSS vdga_mirror
-xagc BP LP vcm vagc TE PD vbn tea VDDA VSS agc
+xlimiter BP ref TE PD vbn VDDA VSS limiter
 xslicer BP ref SLICE TE PD vbn VDDA VSS slicer
-* REF: BP's own mean, so that BP's DC offset (gmB's input offset) does not move the slicer
-xbpref BP ref tea PD VDDA VSS bpref
+* REF: BP's own mean, so that BP's DC offset (gmB's input offset) moves neither slicer nor limiter
+xbpref BP ref TE PD VDDA VSS bpref
 
 * C1, C2: 10 pF = gmA/w0 at 2.0 MHz; bottom plate (c1) on VSS so its parasitic is grounded
 xc1 BP VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5

@@ -201,27 +201,3 @@ def decay_ratio(time_s, signal, early, late):
     if first <= 0:
         raise MeasurementError("no swing in the early window")
     return float(swing(late) / first)
-
-
-def step_response(ends_s, amplitudes, step_s, final_cycles=5):
-    """Envelope after a step at step_s: (largest deviation from final over final, decay ratio).
-
-    Final is the mean of the last final_cycles periods. The decay ratio is the largest deviation of the
-    opposite sign after the first extremum, over that extremum; 0 when the envelope never crosses final.
-    """
-    ends_s, amplitudes = _as_arrays(ends_s, amplitudes, least=2)
-    after = ends_s > step_s
-    if np.count_nonzero(after) < final_cycles + 3:
-        raise MeasurementError("too few periods after the step")
-    envelope = amplitudes[after]
-    final = float(np.mean(envelope[-final_cycles:]))
-    if final <= 0:
-        raise MeasurementError("no swing at the end of the record")
-    deviation = envelope - final
-    first = int(np.argmax(np.abs(deviation)))
-    peak = deviation[first]
-    if peak == 0:
-        raise MeasurementError("the step moved nothing")
-    opposite = -np.sign(peak) * deviation[first:]
-    rebound = max(float(np.max(opposite)), 0.0)
-    return float(abs(peak) / final), rebound / float(abs(peak))

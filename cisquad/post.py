@@ -25,9 +25,6 @@ COUNT_BITS = 10
 ISOLATION_START_S = 6e-6
 ISOLATION_STOP_S = 16e-6
 
-# VAGC is read this long after TE, once the precharged control current has reached it.
-VAGC_START_S = 0.2e-6
-
 # Held oscillation amplitude window over the count, in volts peak.
 HELD_MIN_V = 0.025
 HELD_MAX_V = 0.060
@@ -103,7 +100,7 @@ def selftest(folder):
     f0_hz = measure.peak_frequency(frequency, magnitude)
     yield "f0_mhz", f0_hz / 1e6
 
-    names = ["v(bp)", "v(xdut.vcm)", "v(xdut.vagc)", "v(xdut.xagc.vc)", "v(slice)", "v(te)", "v(done)", "v(pass)", "v(vdda)", "v(vddd)"]
+    names = ["v(bp)", "v(xdut.vcm)", "v(slice)", "v(te)", "v(done)", "v(pass)", "v(vdda)", "v(vddd)"]
     names += [f"v(c{bit})" for bit in range(COUNT_BITS)]
     data = read_wrdata(folder / "selftest_tran.txt", names)
     time_s = data["scale"]
@@ -132,12 +129,6 @@ def selftest(folder):
     stop = edges[IGNORED_EDGES + COUNTED_PERIODS]
     f_slice_hz = COUNTED_PERIODS / (stop - start)
 
-    # the precharged control node at TE; the gmX control voltage just after TE and at the end of the run
-    vagc = data["v(xdut.vagc)"]
-    yield "vc_te_mv", float(np.interp(te_rise, time_s, data["v(xdut.xagc.vc)"])) * 1e3
-    yield "vagc_start_mv", float(np.interp(te_rise + VAGC_START_S, time_s, vagc)) * 1e3
-    yield "vagc_end_mv", float(vagc[-1]) * 1e3
-
     bp = data["v(bp)"] - data["v(xdut.vcm)"]
     _, amplitudes = measure.cycle_amplitudes(time_s, bp, f_slice_hz, start, stop)
     held = HELD_MIN_V <= np.min(amplitudes) and np.max(amplitudes) <= HELD_MAX_V
@@ -155,35 +146,12 @@ def selftest(folder):
         f_count_hz = COUNTED_PERIODS * CLOCK_HZ / count
         yield "track_err_pct", 100 * (f_count_hz / f0_hz - 1)
 
-    # steady amplitude after test-enable, from the period of the oscillation itself
-    yield "osc_settle_us", measure.settling_time(time_s, bp, f_slice_hz, te_rise) * 1e6
-
-
-def agc_loop(folder):
-    step_s = _read_value(folder / "agc_loop_step.txt")
-    data = read_wrdata(folder / "agc_loop_tran.txt", ["v(bp)", "v(xdut.vcm)", "v(te)"])
-    time_s = data["scale"]
-    bp = data["v(bp)"] - data["v(xdut.vcm)"]
-    te_rise = measure.crossing_times(time_s, data["v(te)"], np.max(data["v(te)"]) / 2)
-    if len(te_rise) != 1:
-        raise MeasurementError(f"TE rose {len(te_rise)} times, once expected")
-    te_rise = te_rise[0]
-    if not te_rise < step_s < time_s[-1]:
-        raise MeasurementError("the step is not between TE and the end of the record")
-
-    # the oscillation's own frequency, from the last microseconds before the step
-    frequency_hz = measure.crossing_frequency(time_s, bp, 0.0, step_s - 6e-6, step_s)
-    yield "f_osc_mhz", frequency_hz / 1e6
-
-    before = time_s <= step_s
-    yield "t_start_us", measure.settling_time(time_s[before], bp[before], frequency_hz, te_rise) * 1e6
-    ends, amplitudes = measure.cycle_amplitudes(time_s, bp, frequency_hz, te_rise)
-    held = float(np.mean(amplitudes[(ends > step_s - 3e-6) & (ends <= step_s)]))
-    yield "held_mv", held * 1e3
-    yield "start_peak_pct", 100 * (float(np.max(amplitudes[ends <= step_s])) / held - 1)
-    deviation, ratio = measure.step_response(ends, amplitudes, step_s)
-    yield "step_dev_pct", 100 * deviation
-    yield "decay_ratio", ratio
+    # steady amplitude after test-enable, from the period of the oscillation itself; an amplitude still
+    # moving at the end of the record gives no figure, and the count's figures above stand
+    try:
+        yield "osc_settle_us", measure.settling_time(time_s, bp, f_slice_hz, te_rise) * 1e6
+    except MeasurementError as error:
+        print(f"selftest: osc_settle_us not taken: {error}", file=sys.stderr)
 
 
 def isolation(folder):
@@ -224,7 +192,6 @@ BENCHES = {
     "stable": stable,
     "selftest": selftest,
     "isolation": isolation,
-    "agc_loop": agc_loop,
 }
 
 

@@ -5,8 +5,9 @@ The plan was reviewed twice before design work, by reading: once in three passes
 limits, errors and mode changes; budgets), and once more against the specification. Each case below is a
 concrete failing case found in the plan, with the change made and the bench, test or run that covers it.
 The first landing (the whole circuit on transistors) was then reviewed by reading and running it from a clean
-clone (L-1 to L-6), and the amplitude loop that answers L-1 was reviewed before it was built, by a reviewer
-given only the specification, the architecture and the change (R3-1 to R3-6). Current figures for each case
+clone (L-1 to L-6), and an amplitude loop meant to answer L-1 was reviewed before it was built, by a reviewer
+given only the specification, the architecture and the change (R3-1 to R3-6). That loop is not in the design
+as it stands (L-1), so the R3 cases record the review and the answers the built loop gave. Current figures for each case
 are in "Design review: status of each case".
 
 .. list-table::
@@ -84,10 +85,12 @@ are in "Design review: status of each case".
      - The dead-zone clamp absorbs an excess loop gain of 0.35-0.67 with a current that leads BP by 7-10 deg:
        the count reads -2.7% at typical and -4.2% in a mismatch sample, H3 of BP -24.6 dBc.
      - high
-     - The clamp gave way to a slow amplitude loop (block ``agc``) that trims the in-phase damping gmX, so
-       the oscillator runs nearly linear once held; the lead capacitor re-tuned on the extracted core.
+     - Open. A slow amplitude loop (block ``agc``) that trims the in-phase damping of two gmX units was
+       built and reviewed (R3-1 to R3-6) and met the targets at the three corners on the extracted core, but
+       over 30 mismatch samples 7 failed their self-test, so the dead-zone clamp stays and gmX is idle.
+       The lead capacitor, re-tuned on the extracted core, takes up part of the clamp's pull.
      - ``selftest`` osc_err_pct, track_err_pct, h2_dbc, h3_dbc at every corner; own rows osc_err,
-       track_tight, track_mismatch_tight; ``make mismatch`` (30 seeds at typical and slow)
+       track_tight, track_mismatch_tight (pending); ``make mismatch``
    * - L-2
      - Q 1.90 at typical and 1.69 at fast; a -3 sigma die at fast falls under 1.6.
      - medium
@@ -111,7 +114,7 @@ are in "Design review: status of each case".
        amplitude control and slicer had none.
      - medium
      - Estimated loads with their lengths on the sensing nets and W between the leaves, in the mirror leaf,
-       the slicer and agc; the drawn core's own wiring comes from extraction.
+       the slicer; the drawn core's own wiring comes from extraction.
      - ``selftest``, ``q`` on the extracted core
    * - L-6
      - Two plan budgets set without the design's reasons: 25 flip-flops, 100 ohm for the vcm buffer.
@@ -128,7 +131,7 @@ are in "Design review: status of each case".
        20-60 mV of VC away, and the control current is steered (1.5 units less what VC takes), so k_g varies
        little over the corners. The integrator winds up only about 40 mV on 2.6 pF before the amplitude
        arrives.
-     - ``agc_loop`` rows ``agc_loop_start`` and ``agc_loop_damping``; ``selftest`` osc_min_mv and osc_max_mv
+     - the loop's own bench ``agc_loop`` and ``selftest``, while the loop was in the design (design notes)
    * - R3-2
      - A diode precharge at 1/50 of a unit needs 106-280 us to set 46 pF; the selftest gives about 10 us.
      - high
@@ -140,7 +143,7 @@ are in "Design review: status of each case".
      - medium
      - VAGC is the gate of a tail-sized diode fed at most 1.5 units (the source that the steering device
        draws from), so VAGC stays within about 25 mV of VBN, under the fold-back peak at every corner.
-     - ``selftest`` vagc_end_mv (604-747 mV against VBN 0.67-0.78 V)
+     - ``selftest`` vagc_end_mv while the loop was in the design (604-747 mV against VBN 0.67-0.78 V)
    * - R3-4
      - Ripple at 2 f0 on the control node moves the frequency by up to 0.14% (0.52% for a faster loop), and
        gmX's susceptance adds 0.16-0.2%.
@@ -155,9 +158,9 @@ are in "Design review: status of each case".
      - medium
      - The reference is VCM x 23/643 from two res_high_po of one width (a ratio of like resistors): it moves
        with VDDA alone. The held amplitude is 1.42 times it, about 48 mV at 1.8 V (44.7-53.7 mV at the corners).
-     - own row ``agc_hold`` (``agc_det``) at every corner
+     - the loop's detector bench ``agc_det`` while the loop was in the design
    * - R3-6
      - C_i of 42 pF MIM is twice C1 + C2 in area; as MOS capacitors it loses capacitance at start-up.
      - low
      - Detector tails at a twelfth of a unit and RZ 650 kohm: C_i is 2.6 pF MIM; CP is the steering gates.
-     - ``agc_loop`` rows
+     - the loop's own bench ``agc_loop`` while the loop was in the design

@@ -11,7 +11,6 @@ from cisquad.measure import (
     peak_frequency,
     quality_factor,
     settling_time,
-    step_response,
     thd_dbc,
 )
 from cisquad.waveform import MeasurementError
@@ -212,50 +211,3 @@ def test_harmonics_of_garbled_signal_are_refused():
     signal[100] = np.nan
     with pytest.raises(MeasurementError):
         harmonics_dbc(time_s, signal, 5 / f_hz, 21 / f_hz, 16)
-
-
-# ENVELOPE STEP RESPONSE
-
-def _ringing(first_sign, ratio=0.3, cycles=60):
-    ends = np.arange(cycles) * 0.5e-6
-    envelope = np.full(cycles, 0.040)
-    # a dip (or a rise) of 8 mV at the step, then one rebound of ratio times it, then settled
-    envelope[20] += first_sign * 0.008
-    envelope[24] -= first_sign * 0.008 * ratio
-    return ends, envelope
-
-
-@pytest.mark.parametrize("first_sign", [-1, 1])
-def test_step_response_known_ringing(first_sign):
-    ends, envelope = _ringing(first_sign)
-    deviation, ratio = step_response(ends, envelope, step_s=9.8e-6)
-    assert deviation == pytest.approx(0.2, rel=1e-6)
-    assert ratio == pytest.approx(0.3, rel=1e-6)
-
-
-def test_step_response_picks_the_larger_deviation_in_both_orders():
-    ends = np.arange(40) * 0.5e-6
-    for early, late in ((0.006, -0.010), (-0.010, 0.006)):
-        envelope = np.full(40, 0.040)
-        envelope[12] += early
-        envelope[16] += late
-        deviation, _ = step_response(ends, envelope, step_s=5.8e-6)
-        assert deviation == pytest.approx(0.25, rel=1e-6)
-
-
-def test_step_response_without_a_crossing_has_zero_ratio():
-    ends = np.arange(40) * 0.5e-6
-    envelope = 0.040 - 0.008 * np.exp(-np.clip(ends - 5e-6, 0, None) / 1e-6) * (ends > 5e-6)
-    _, ratio = step_response(ends, envelope, step_s=5e-6)
-    assert ratio == pytest.approx(0, abs=1e-4)
-
-
-def test_step_response_record_too_short_fails():
-    ends = np.arange(10) * 0.5e-6
-    with pytest.raises(MeasurementError):
-        step_response(ends, np.full(10, 0.04), step_s=3e-6)
-
-
-def test_step_response_garbled_input_fails():
-    with pytest.raises(MeasurementError):
-        step_response(np.arange(20.0), np.full(19, 0.04), step_s=2.0)

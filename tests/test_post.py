@@ -23,19 +23,16 @@ def write_sweep(folder, name, f0_hz, q=2.0):
 
 
 def write_selftest(folder, f_osc_hz=2.02e6, amplitude=0.04, count=127, done=1, passed=1, te_rise=13e-6,
-                   stop=36e-6):
+                   stop=36e-6, ramp=2e-6):
     write_sweep(folder, "selftest_ac.txt", CENTRE_HZ)
 
     time_s = np.arange(0, stop, 2e-9)
-    growth = np.clip((time_s - te_rise) / 2e-6, 0, 1)
+    growth = np.clip((time_s - te_rise) / ramp, 0, 1)
     bp = 0.9 + amplitude * growth * np.sin(2 * np.pi * f_osc_hz * (time_s - te_rise))
     slice_ = np.where(bp > 0.9, SUPPLY, 0.0) * (time_s > te_rise)
     te = np.where(time_s > te_rise, SUPPLY, 0.0)
-    vagc = np.where(time_s > te_rise, 0.62, 0.0)
-    control = np.where(time_s > te_rise, 0.70, 0.66)
-    names = ["time", "v(bp)", "v(xdut.vcm)", "v(xdut.vagc)", "v(xdut.xagc.vc)", "v(slice)", "v(te)", "v(done)",
-             "v(pass)", "v(vdda)", "v(vddd)"]
-    columns = [time_s, bp, np.full_like(time_s, 0.9), vagc, control, slice_, te,
+    names = ["time", "v(bp)", "v(xdut.vcm)", "v(slice)", "v(te)", "v(done)", "v(pass)", "v(vdda)", "v(vddd)"]
+    columns = [time_s, bp, np.full_like(time_s, 0.9), slice_, te,
                np.full_like(time_s, done * SUPPLY), np.full_like(time_s, passed * SUPPLY),
                np.full_like(time_s, SUPPLY), np.full_like(time_s, SUPPLY)]
     for bit in range(10):
@@ -46,6 +43,15 @@ def write_selftest(folder, f_osc_hz=2.02e6, amplitude=0.04, count=127, done=1, p
 
 def figures(bench, folder):
     return dict(getattr(post, bench)(folder))
+
+
+def test_selftest_amplitude_still_moving_keeps_the_count(tmp_path):
+    # the envelope still rises at the end of the record: no settling figure, the count's figures stand
+    write_selftest(tmp_path, ramp=30e-6, amplitude=0.05)
+    result = figures("selftest", tmp_path)
+    assert "osc_settle_us" not in result
+    assert result["count"] == 127
+    assert result["track_err_pct"] == pytest.approx(100 * (16 * 16e6 / 127 / CENTRE_HZ - 1), abs=0.05)
 
 
 def test_selftest_good_record(tmp_path):
@@ -59,14 +65,6 @@ def test_selftest_good_record(tmp_path):
     assert result["f_osc_mhz"] == pytest.approx(2.02, rel=1e-3)
     assert result["osc_mv"] == pytest.approx(40, rel=0.01)
     assert 1.5 < result["osc_settle_us"] < 3.0
-
-
-def test_selftest_control_voltage_at_te_and_end(tmp_path):
-    write_selftest(tmp_path)
-    result = figures("selftest", tmp_path)
-    assert result["vc_te_mv"] == pytest.approx(680, abs=25)
-    assert result["vagc_start_mv"] == pytest.approx(620, abs=1)
-    assert result["vagc_end_mv"] == pytest.approx(620, abs=1)
 
 
 def test_selftest_sign_of_the_tracking_error(tmp_path):
@@ -211,42 +209,3 @@ def test_settle_te_missing_or_garbled_input_fails(tmp_path):
     (tmp_path / "settle_te_release.txt").write_text("soon\n")
     with pytest.raises(MeasurementError):
         figures("settle_te", tmp_path)
-
-
-def write_agc_loop(folder, dip=0.2, rebound=0.05, te_rise=6e-6, step=22e-6, stop=36e-6):
-    time_s = np.arange(0, stop, 2e-9)
-    envelope = 0.040 * np.clip((time_s - te_rise) / 2e-6, 0, 1)
-    # a dip of `dip` at the step over 1 us, then a rebound of `rebound` over the next 1 us
-    after = time_s - step
-    envelope *= 1 - dip * ((after > 0) & (after < 1e-6)) + rebound * ((after >= 1e-6) & (after < 2e-6))
-    bp = 0.9 + envelope * np.sin(2 * np.pi * CENTRE_HZ * (time_s - te_rise))
-    te = np.where(time_s > te_rise, SUPPLY, 0.0)
-    names = ["time", "v(bp)", "v(xdut.vcm)", "v(te)", "v(xdut.vagc)"]
-    write_columns(folder / "agc_loop_tran.txt", names,
-                  [time_s, bp, np.full_like(time_s, 0.9), te, np.full_like(time_s, 0.6)])
-    (folder / "agc_loop_step.txt").write_text(f"{step}\n")
-
-
-def test_agc_loop_known_record(tmp_path):
-    write_agc_loop(tmp_path)
-    result = figures("agc_loop", tmp_path)
-    assert result["f_osc_mhz"] == pytest.approx(2.0, rel=1e-3)
-    assert result["held_mv"] == pytest.approx(40, rel=1e-3)
-    assert result["step_dev_pct"] == pytest.approx(20, abs=0.5)
-    assert result["decay_ratio"] == pytest.approx(0.25, abs=0.02)
-    assert 1.5 < result["t_start_us"] < 2.5
-    assert result["start_peak_pct"] == pytest.approx(0, abs=0.5)
-
-
-def test_agc_loop_needs_its_step_file(tmp_path):
-    write_agc_loop(tmp_path)
-    (tmp_path / "agc_loop_step.txt").unlink()
-    with pytest.raises(MeasurementError):
-        figures("agc_loop", tmp_path)
-
-
-def test_agc_loop_step_outside_the_record_fails(tmp_path):
-    write_agc_loop(tmp_path)
-    (tmp_path / "agc_loop_step.txt").write_text("40e-6\n")
-    with pytest.raises(MeasurementError):
-        figures("agc_loop", tmp_path)

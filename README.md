@@ -11,14 +11,13 @@ same gmA, gmB, C1 and C2 into the quadrature oscillator that the filter implies,
                   |       | gmA: P - LP  -> +BP, -HP (4 units) |
  W ---[TGw]-------+       | gmB: BP - VCM -> +LP, +W (4 units) |
       (TE)                | gmQ: BP - VCM -> -BP (1 unit)      |
-                          | gmX: BP - VCM -> -BP (2, on VAGC)  |
+                          | gmX: BP - VCM -> -BP (2, idle)     |
                           | gmC: W - VCM  -> -W  (5 units)     |
                           +---BP---------LP---------HP----W----+
                               |          |          |
                         C1 || R1     C2 (LP)    R2 (HP)
                               +-- REF (BP's mean) --+
-                              +-- agc (TE): BP, LP -> gmX tails (VAGC)
-                              +-- slicer --> SLICE --> counter (CLK) --> COUNT, PASS, DONE
+                              +-- limiter (TE) -----+-- slicer --> SLICE --> counter (CLK) --> COUNT, PASS, DONE
  IREF --> bias (VBN, VBNC)      vcm buffer (VDDA/2)      PD: everything off, outputs clamped
 ```
 
@@ -52,34 +51,6 @@ R and C high; fast: ff, 1.98 V, 85 C, R and C low) unless the row names fewer.
 The run ends `SIGNOFF OPEN`: every row that fails is a part not built yet and stands in signoff/pending. The
 planted fault `beta_low` (loop gain 0.94) is caught by `main_typical`. CI took 6 minutes on 8 cores.
 
-### Amplitude control and Q (schematic, single benches)
-
-The test-mode amplitude loop (block `agc`) replaced the dead-zone clamp, and R1 went from 31.8 to 34.3 kohm
-to centre Q. These figures come from `signoff sim signoff/cisquad.toml BENCH --corner C --samples 0`, one
-bench at one corner, on the schematic with estimated wire loads, not from a whole `signoff run`.
-
-| figure (bench) | typical | slow | fast | own limit |
-|---|---|---|---|---|
-| q (q) | 2.035 | 2.213 | 1.825 | 1.95-2.05 typical, 1.7-2.3 |
-| pass (selftest) | 1 | 1 | 1 | 1 |
-| osc_err_pct (selftest) | -0.07 | -0.08 | -0.39 | +-0.5 |
-| track_err_pct (selftest) | +0.42 | +0.46 | -0.47 | +-1.5 |
-| h2_dbc, h3_dbc (selftest) | -50.4, -68.3 | -48.0, -70.1 | -49.5, -57.6 | -35 |
-| osc_mv, min-max over the count (selftest) | 48.9, 48.2-52.5 | 44.7, 43.4-49.4 | 53.7, 53.0-57.8 | 25-60 |
-| osc_settle_us (selftest) | 4.99 | 5.49 | 4.50 | 20 |
-| t_start_us (agc_loop) | 4.98 | 5.48 | 4.49 | 10 |
-| decay_ratio after a 4 uS step (agc_loop) | 0.0001 | 0.0002 | 0.0013 | 0.25 |
-| a_hold_mv (agc_det) | 48.1 | 43.4 | 53.0 | 30-55 |
-| vagc_over_mv (agc_off) | 33.5 | 20.1 | 46.9 | 50 |
-
-The planted fault `beta_low` gives pass = 0 at typical (selftest on a patched copy, count 0).
-
-Over 10 mismatch samples at typical (selftest --samples 10) the count reads -0.41 to +1.16%
-(track_mismatch and track_mismatch_tight met) and the oscillation -0.59 to +1.23%. The held amplitude spreads
-from 27.6 to 59.8 mV (9.9 mV sigma), and one sample fails its own pass with 61.0 mV in one period.
-
-![amplitude loop start-up and step response](doc/agc_loop.png)
-
 ## Use
 
 The project needs these tools on the machine: ngspice 45, Verilator, Icarus Verilog, Python 3 with numpy,
@@ -103,7 +74,7 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 
 | folder | contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: bias, vcm, vdga_core, vdga_mirror, agc, bpref, slicer, and the top level cisquad |
+| cells/ | one SPICE subcircuit a block: bias, vcm, vdga_core, vdga_mirror, limiter, bpref, slicer, and the top level cisquad (vdga joins core and mirror for the block benches) |
 | layout/ | the klayout.db script that draws vdga_core, and its plot |
 | rtl/ | the self-test counter (selftest.sv) and its d_cosim wrapper |
 | benches/ | ngspice decks, one a bench; fixture.spice holds the IREF mirror and the next-stage gate load |

@@ -55,16 +55,6 @@ nfet_01v8 of W = 5 um, L = 0.5 um in the benches); none is buffered.
 The counted frequency agrees with the filter's centre frequency within the specification's 5% (see
 Results in the README for the figures of the current design and the runs that made them).
 
-## Test-mode amplitude
-
-In test mode an amplitude loop holds BP at about 1.42 times a reference of VCM x 23/643 (44.7 mV at 1.62 V,
-48.9 mV at 1.8 V, 53.7 mV at 1.98 V on the schematic). It detects BP and LP together with square-law cells, so that
-its residual ripple is at four times the oscillation frequency, and it sets the damping of two gmX units
-through their tail current. gmX is off (its tails at VSS) in filter mode and power-down. The loop adds only an
-in-phase conductance at BP, so the oscillation frequency stays within 0.4% of the AC centre and H2 and H3
-of BP stay under -48 dBc (selftest, every corner, schematic). The amplitude is held within 1 dB 4.5-5.5 us
-after TE rises. Mismatch spreads the held amplitude by about 10 mV sigma (selftest, 10 samples at typical).
-
 ## Power-down
 
 With PD high the reference path opens and the IREF pin is pulled to VDDA, all bias lines go to their off

@@ -147,8 +147,8 @@
   17.8 us (typical) to 20.0 us (slow) to come within 1 dB of its held amplitude, against 2.6 us from a TE rise.
   Cause: bpref precharges REF only outside test mode, so REF starts from VSS and reaches 0.80 V only about
   19 us after release (slow). Until then the limiter, referred to REF, pulls BP's mean down to 0.68 V and holds
-  its swing under 7 mV. Fix: the amplitude loop took the place of the limiter, and REF's precharge now follows
-  the loop's delayed enable (next section): 8.5 us at slow (settle_te, extracted core).
+  its swing under 7 mV. Fix: open (row settle_te_high pending). The amplitude loop below, while it was in the
+  design, brought this to 8.5 us at slow with a start delay after PD that also held REF's precharge.
 
 ## vdga_core layout
 
@@ -263,14 +263,22 @@ resistor-ratio reference, a PI filter, and a steered control current that sets t
   LP and the cells only lower the held point). Fix (partial): the reference raised to 23/643 of VCM, so the
   held amplitude is 44.7, 48.9 and 53.7 mV at slow, typical and fast.
 - No oscillation with TE already high at power-down release (settle_te, slow, extracted core: BP held
-  0.18 mV). Cause: the precharge of the control node ran only in filter mode, so with TE high from the start
-  the node came up from VSS, the steering device was off, and the full 1.5 units of control current put all of
-  gmX on BP. The detector's start-up current lifts the node by only about 11 mV/us, so the loop needed some
-  60 us to let the oscillation start. Fix: a start delay in agc (1 Mohm into 2 pF, about 1.5 us after PD
-  falls) holds the loop in its precharged state until the bias is up, and its delayed enable also keeps REF
-  on BP's mean until then: BP within 1 dB of its held 43.3 mV 8.5 us after release at slow.
-- Oscillation 0.61% under the AC centre at typical and slow and 1.10% at fast once the core was extracted, with
-  the lead capacitor at 3.2 pF (selftest, extracted core). Cause: the drawn core's wiring on P, W and the
-  sensing nets is not the estimate the capacitor was tuned on. Fix: 4.3 pF, centred between typical and fast
-  at 0.77% a pF: +0.15, +0.12 and -0.31% at typical, slow and fast. The extracted core also raised Q at
+  0.18 mV). Cause: the loop's control node was precharged only in filter mode, so with TE high from the start
+  it came up from VSS and the full control current put all of gmX on BP. Fix (while the loop was in): a
+  start delay (1 Mohm into 2 pF, about 1.5 us after PD falls) held the loop in its precharged state until the
+  bias was up: 8.5 us at slow.
+- Oscillation 0.61% under the AC centre at typical and slow and 1.10% at fast once the core was extracted,
+  with the lead capacitor at 3.2 pF (selftest, extracted core, amplitude loop in). Cause: the drawn core's
+  wiring on P, W and the sensing nets is not the estimate the capacitor was tuned on. Fix: 4.3 pF (0.77% a
+  pF): +0.15, +0.12 and -0.31% at typical, slow and fast with the loop. The extracted core also raised Q at
   typical from 2.01 to 2.07, so R1 went back from 34.3 to 32.3 kohm: Q 2.006, 2.179 and 1.804 (q bench).
+- The amplitude loop failed its mismatch record and was taken out. Symptom: 30 samples of selftest at
+  typical on the extracted core (make mismatch, commit 5b0e8cc): 7 failed. Four held 0-33 mV, where the
+  slicer lost edges and the count read 0 or 384-391, and two reached 60.3 and 62.3 mV in one period at the
+  start of the count; the held amplitude spread 29.2-57.9 mV (7.5 mV sigma) over the other 25. Cause: the
+  slicer's trip points lay up to 17 mV off BP's mean (its 1/0.5 mirror), and one sample's loop held only
+  2-16 mV whatever was changed in the detector: pairs of 16:1, tails and mirrors of two to four times the
+  area, and LP against its own mean all left that sample's error near the square of the held amplitude, and
+  raising the hold put the fast corner over 60 mV. Fix: none in time. The dead-zone clamp stays, gmX is
+  drawn but idle (VAGC at VSS). The loop's cell and benches are in the history at commit 5b0e8cc, the
+  starting point for L-1.
