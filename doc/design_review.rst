@@ -87,7 +87,7 @@ are in "Design review: status of each case".
      - high
      - Open. A slow amplitude loop (block ``agc``) that trims the in-phase damping of two gmX units was
        built and reviewed (R3-1 to R3-6) and met the targets at the three corners on the extracted core, but
-       over 30 mismatch samples 7 failed their self-test, so the dead-zone clamp stays and gmX is idle.
+       over 30 mismatch samples at typical 7 failed their self-test, so the dead-zone clamp stays and gmX is idle.
        The lead capacitor, re-tuned on the extracted core, takes up part of the clamp's pull.
      - ``selftest`` osc_err_pct, track_err_pct, h2_dbc, h3_dbc at every corner; own rows osc_err,
        track_tight, track_mismatch_tight (pending); ``make mismatch``

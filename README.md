@@ -27,29 +27,51 @@ eqs. 2 and 3) and grows with the reference current.
 
 ## Results
 
-The figures come from `signoff run signoff/cisquad.toml` in CI on a clean clone of commit a12d295, on the
-schematic with estimated wire loads (nothing is drawn yet). Each figure is the worst over the three locked corners (typical: tt, 1.8 V, 27 C; slow: ss, 1.62 V, -20 C,
-R and C high; fast: ff, 1.98 V, 85 C, R and C low) unless the row names fewer.
+The figures come from `.ci/run` on a clean clone of commit e4beaec (CI took 8 minutes on 8 cores). The whole
+circuit runs on the extracted vdga_core (the drawn units and gates, capacitance extracted by Magic) with every
+other block on its schematic with estimated wire loads. Each figure is the worst over the three locked corners
+(typical: tt, 1.8 V, 27 C; slow: ss, 1.62 V, -20 C, R and C high; fast: ff, 1.98 V, 85 C, R and C low) unless
+the row names fewer. signoff labels these figures "on the schematic" because blocks other than the core are not
+drawn (see signoff/pending).
 
 | row | limit | worst | where |
 |---|---|---|---|
 | main_typical, main: whole circuit passes its own self-test | pass = 1 | 1 | every corner |
-| track: counted against BP centre frequency | +-5% | -2.70% | typical |
-| track_mismatch: the same, 10 fixed seeds | +-5% | -4.16% | typical, seed 1 |
-| tune_low: f0 at IREF 3.2 uA | <= 1.5 MHz | 0.77 MHz | fast, -20 C |
-| tune_high: f0 at IREF 32 uA | >= 2.5 MHz | 2.74 MHz | slow, 85 C |
-| q: BP Q at 2.0 MHz | 1.6-2.4 | 1.69 (to 2.08) | fast |
+| track: counted against BP centre frequency | +-5% | -1.84% | slow |
+| track_mismatch: the same, 10 fixed seeds | +-5% | -2.67% | typical, seed 9 |
+| tune_low: f0 at IREF 3.2 uA | <= 1.5 MHz | 0.81 MHz | fast, -20 C |
+| tune_high: f0 at IREF 32 uA | >= 2.5 MHz | 2.57 MHz | slow, 85 C |
+| q: BP Q at 2.0 MHz | 1.6-2.4 | 1.79 (to 2.17) | fast |
 | settle: BP within 1 dB after PD falls | <= 5 us | 1.50 us | slow |
-| thd: 50 mV peak in | <= -34 dBc | -54.3 dBc | slow |
-| power at 2.0 MHz | <= 1.5 mW | 0.58 mW | typical |
+| thd: 50 mV peak in | <= -34 dBc | -49.4 dBc | slow |
+| power at 2.0 MHz | <= 1.5 mW | 0.59 mW | typical |
 | pd_current | <= 1 uA | 0.005 uA (analog only) | fast |
-| filter_stable: ringing decay ratio | <= 0.1 | 0.0028 | slow |
-| vcm_stable: phase margin | >= 45 deg | 58.0 deg | typical |
-| osc_settle (stretch) | <= 20 us | 2.56 us | slow |
+| filter_stable: ringing decay ratio | <= 0.1 | 0.0034 | slow |
+| vcm_stable: phase margin | >= 45 deg | 66.9 deg | typical |
+| osc_settle (stretch) | <= 20 us | 2.54 us | slow |
+| settle_te_high (own): TE high at PD release | <= 20 us | 19.8 us | slow |
+| track_mismatch_tight (own) | +-3.5% | -2.67% | typical, seed 9 |
+| osc_err (own): oscillation against AC centre | +-0.5% | -1.94% (missed) | slow |
+| track_tight (own) | +-1.5% | -1.84% (missed) | slow |
+| osc_h2, osc_h3 (own stretch) | <= -35 dBc | -29.1, -22.6 dBc (missed) | slow |
+| tg_ron (vdga_core.toml, the drawn core alone) | <= 2 kohm | 1.27 kohm | slow |
 | model_f0, dynamic_range, logic rows | | not built yet | see signoff/pending |
 
-The run ends `SIGNOFF OPEN`: every row that fails is a part not built yet and stands in signoff/pending. The
-planted fault `beta_low` (loop gain 0.94) is caught by `main_typical`. CI took 6 minutes on 8 cores.
+`signoff run signoff/vdga_core.toml` ends `SIGNOFF PASS`: zero DRC errors in the kit's KLayout deck and in
+Magic, an LVS match of 116 devices and 22 ports, and its row met at every corner. `signoff run
+signoff/cisquad.toml` ends `SIGNOFF OPEN`: every row that fails stands in signoff/pending, with its reason. The
+planted faults are caught: `beta_low` (gmC's copy into W 9/5 too wide, loop gain about 0.9) by `main_typical`,
+and `gmq_inputs_swapped` (gmQ's inputs crossed in the layout script) by LVS.
+
+The two headroom rows cannot be measured on the extracted core (signoff/pending); `make headroom` runs the
+bench on the schematic in CI: 106 mV at slow with 10 uA, 96 mV at fast with 32 uA.
+
+The test-mode amplitude is still held by the dead-zone clamp. A slow amplitude loop that trims two gmX units
+held the oscillation within 0.31% of the AC centre at every corner on the extracted core, with H2 and H3 of BP
+under -47 dBc, but failed 7 of 30 mismatch samples, so it is not in the design; the gmX units are drawn but
+idle. doc/design-notes.md records both.
+
+![vdga_core layout](doc/vdga_core_layout.png)
 
 ## Use
 

@@ -3,8 +3,9 @@
 The locked corners pair slow transistors with 1.62 V, -20 C and high R and C, and fast transistors with
 1.98 V, 85 C and low R and C. The specification's ranges also allow the crossings below, so each block's
 shortest bench was run once at each of them, outside CI, on the schematic with estimated wire loads. The
-amplitude control (limiter, bpref, the limiter benches and selftest) was left out because it is being
-redesigned; it will be run at the same crossings later.
+amplitude control (limiter, bpref, the limiter benches and selftest) was left out while a replacement was
+being designed, and has not been run at the crossings since (signoff/pending). The configuration now names
+the extracted core and holds the limiter's and selftest's rows, so `make crossings` runs them next time.
 
 | crossing | process | VDDA | temperature | R and C |
 |---|---|---|---|---|

@@ -273,7 +273,7 @@ resistor-ratio reference, a PI filter, and a steered control current that sets t
   pF): +0.15, +0.12 and -0.31% at typical, slow and fast with the loop. The extracted core also raised Q at
   typical from 2.01 to 2.07, so R1 went back from 34.3 to 32.3 kohm: Q 2.006, 2.179 and 1.804 (q bench).
 - The amplitude loop failed its mismatch record and was taken out. Symptom: 30 samples of selftest at
-  typical on the extracted core (make mismatch, commit 5b0e8cc): 7 failed. Four held 0-33 mV, where the
+  typical on the extracted core (make mismatch, commit 1fc8400): 7 failed. Four held 0-33 mV, where the
   slicer lost edges and the count read 0 or 384-391, and two reached 60.3 and 62.3 mV in one period at the
   start of the count; the held amplitude spread 29.2-57.9 mV (7.5 mV sigma) over the other 25. Cause: the
   slicer's trip points lay up to 17 mV off BP's mean (its 1/0.5 mirror), and one sample's loop held only

@@ -12,7 +12,7 @@ make mismatch                        # selftest:typical selftest:slow q:fast
 make mismatch MISMATCH_RUNS=q:fast   # one record
 ```
 
-Each record is `signoff sim -j 2 --samples 30 --corner CORNER mismatch/cisquad.mismatch.toml BENCH`. That
+Each record is `signoff sim -j JOBS --samples 30 --corner CORNER mismatch/cisquad.mismatch.toml BENCH`. That
 configuration includes the locked limits, so the tracking rows are the specification's, and adds the own row
 q_mismatch (Q within 1.6-2.4 in every sample, at fast). The raw output goes to build/records/mismatch_BENCH_CORNER.log
 and the sample folders under build/records/mismatch_BENCH_CORNER/. `tools/mismatch_summary.py` reads each
@@ -20,7 +20,21 @@ sample's printed figures from its folder and writes build/records/mismatch_BENCH
 prints only the spread of a mismatch run, not its samples. Failed samples are those that printed no figure,
 lost one, or printed pass = 0; the rows' verdicts are signoff's own.
 
-## q at fast
+## q at fast, extracted core, Q centred
+
+Made by `make mismatch MISMATCH_RUNS=q:fast JOBS=4` at commit e4beaec, on the extracted core with R1 at
+32.3 kohm and the dead-zone clamp.
+
+| figure | samples | least | mean | sigma | greatest |
+|---|---|---|---|---|---|
+| q | 30 | 1.6919 | 1.7898 | 0.0553 | 1.8861 |
+| f0_mhz (after the AC trim) | 30 | 2.0045 | 2.0076 | 0.00172 | 2.0105 |
+| iref_ua for 2.0 MHz | 30 | 11.213 | 11.775 | 0.368 | 12.54 |
+
+Every sample meets the row (least 1.6919, sample 17) and none failed. The mean less three sigma is 1.624,
+above the limit of 1.6.
+
+## q at fast, first record
 
 Made by `make mismatch MISMATCH_RUNS=q:fast` at commit 665a961, on the schematic with the estimated wire
 loads of the drawn core and the mirror leaf. The nominal (sample-free) run gives Q = 1.734 at fast.
@@ -35,6 +49,25 @@ Every sample meets the row (least 1.6467, sample 13), and no sample failed. The 
 mean less three sigma is 1.568, under the limit of 1.6, so a fast-corner die at -3 sigma would miss. Q is
 still centred low at fast. The first landing's run of the same record gave a sigma of 0.049; the cells have
 changed since, and we have not split the difference between them.
+
+## selftest at typical with the amplitude loop
+
+Made by `make mismatch JOBS=6` at commit 1fc8400, on the extracted core with the slow amplitude loop that was
+then in the design (it is not now; see the design notes, amplitude control). The slow and fast records of that
+run were stopped when this one showed the failures.
+
+| figure | samples | least | mean | sigma | greatest |
+|---|---|---|---|---|---|
+| pass | 30 | 0 | 0.767 | 0.43 | 1 |
+| track_err_pct | 25 | -0.394 | 0.409 | 0.506 | 1.339 |
+| osc_err_pct | 25 | -0.723 | 0.386 | 0.51 | 1.276 |
+| osc_mv | 25 | 29.2 | 47.0 | 7.45 | 57.9 |
+| h2_dbc | 25 | -51.4 | -42.6 | 4.54 | -36.6 |
+| h3_dbc | 25 | -73.3 | -59.8 | 4.24 | -54.7 |
+
+Seven samples failed. Samples 4, 5, 19 and 25 gave too few SLICE edges for a count (held 0-33 mV, or dying),
+so they printed no tracking error; samples 11 and 17 reached 62.3 and 60.4 mV in one period at the start of
+the count, over the 60 mV window, and sample 28 also failed its own pass.
 
 ## selftest at typical and slow
 
