@@ -16,7 +16,7 @@
   floats in PD). Fix: Cc 9 x 9 um, Rz 19.5 kohm: 58-59 deg at every corner.
 - vcm, PM 44.9 deg with slow devices and R and C low (ss, 1.62 V, -20 C, a crossing outside the locked
   corners). Cause: the MIM Miller capacitors 11.5% low raise the UGF towards the output pole, and the lower Rz
-  moves the lead zero up. A longer Rz only raised the UGF further (l = 80: 46.6 deg there, 39.5 deg at ss,
+  moves the compensating zero up. A longer Rz only raised the UGF further (l = 80: 46.6 deg there, 39.5 deg at ss,
   1.98 V). Fix: Cc 10 x 10 um: 54.0 deg there, 62-81 deg at the other crossings, 67-68 deg at the locked
   corners; Zout at 2 MHz rises to 142 ohm at slow (budget 150 ohm).
 - limiter, 1.3 uA drawn at BP = VCM in the first cut. Cause: the fixed PMOS reference (half the tail) came out
