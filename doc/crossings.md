@@ -119,3 +119,23 @@ the amplitude still moves during the count.
 - The amplitude control (limiter, bpref, limiter_df, limiter_off, limiter_tran) and the whole circuit's
   selftest, which depends on it.
 - power and pd, which the specification takes at typical and at fast only.
+
+## Amplitude control and selftest at the crossings
+
+Run at commit e4beaec's circuit, on the extracted core with the dead-zone clamp, by
+`signoff sim -j 3 --samples 0 --corner slow_cold,fast_hot_low,slow_rc_low,fast_rc_high,typical_cold_high
+crossings/cisquad.crossings.toml selftest limiter_df` (the same benches and rows that `make crossings` now runs).
+
+| figure | slow_cold | fast_hot_low | slow_rc_low | fast_rc_high | typical_cold_high | limit |
+|---|---|---|---|---|---|---|
+| selftest pass | 1 | 1 | 1 | 0 | 1 | 1 |
+| track_err_pct | -1.68 | -0.51 | -0.34 | -1.85 | -0.98 | +-5 (own +-1.5) |
+| osc_err_pct | -1.54 | -0.37 | +0.11 | -2.24 | -0.89 | own +-0.5 |
+| osc_mv (held) | 57.1 | 37.9 | 32.6 | 70.8 | 40.4 | 25-60 |
+| h3_dbc | -22.5 | -29.2 | -26.4 | -25.1 | -24.4 | own stretch -35 |
+| limiter_df vth_mv | 26.0 | 23.2 | 20.6 | 28.7 | 23.7 | |
+
+The miss: at fast_rc_high (fast transistors, 1.98 V, 85 C, R and C high) the clamp holds BP at 70.8 mV, over
+the 60 mV window, so the self-test reports pass = 0 although its count reads -1.85%. High R lowers the damping
+(the excess loop gain is largest there) and raises the clamp's threshold drop. The case is listed in
+signoff/pending; a row cannot carry an R and C crossing (the same tool limit as vcm_stable's case).
