@@ -69,7 +69,40 @@ Seven samples failed. Samples 4, 5, 19 and 25 gave too few SLICE edges for a cou
 so they printed no tracking error; samples 11 and 17 reached 62.3 and 60.4 mV in one period at the start of
 the count, over the 60 mV window, and sample 28 also failed its own pass.
 
-## selftest at typical and slow
+## selftest at typical, extracted core, dead-zone clamp
 
-Not run yet. These records wait for the final amplitude control, since the present dead-zone limiter is
-being replaced.
+Made by `signoff sim -j 4 --samples 30 --corner typical --out build/records/mismatch_selftest_typical
+mismatch/cisquad.mismatch.toml selftest` (the command that `make mismatch` runs) and tools/mismatch_summary.py,
+at commit e4beaec.
+
+| figure | samples | least | mean | sigma | greatest |
+|---|---|---|---|---|---|
+| pass | 30 | 1 | 1 | 0 | 1 |
+| track_err_pct | 30 | -4.097 | -1.618 | 1.15 | 0.548 |
+| osc_err_pct | 30 | -4.233 | -1.634 | 1.14 | -0.076 |
+| osc_mv | 30 | 33.1 | 44.4 | 5.32 | 57.2 |
+| h2_dbc | 30 | -49.0 | -27.4 | 8.92 | -16.7 |
+| h3_dbc | 30 | -27.1 | -25.1 | 1.05 | -23.1 |
+
+Every sample passes its self-test and meets the specification's track row (least -4.10%, sample 12). The
+plan's 3.5% over 30 seeds is missed by two samples (the worst -4.10%); the clamp's pull (L-1) is the cause,
+and H2 and H3 of BP stay far above -35 dBc.
+
+## selftest at slow, extracted core, dead-zone clamp
+
+Made the same way with `--corner slow`, at commit e4beaec.
+
+| figure | samples | least | mean | sigma | greatest |
+|---|---|---|---|---|---|
+| pass | 30 | 0 | 0.567 | 0.50 | 1 |
+| track_err_pct | 30 | -6.200 | -2.461 | 1.29 | -0.848 |
+| osc_err_pct | 30 | -6.312 | -2.513 | 1.28 | -0.881 |
+| osc_mv | 30 | 46.6 | 56.9 | 5.43 | 70.1 |
+| h3_dbc | 30 | -25.1 | -23.2 | 0.90 | -21.5 |
+
+Thirteen samples fail their self-test (1, 2, 4, 8, 13, 14, 16, 21, 22, 23, 26, 27 and 29), each because the
+clamp holds BP over the 60 mV window (the nominal slow corner holds 58.2 mV), and sample 21 reads -6.20%,
+outside the specification's 5% (the locked mismatch row runs at typical only, where every sample holds).
+This is L-1 at its worst corner: the clamp's excess loop gain is largest at slow, so are its amplitude and
+its pull. It is the main open item of the amplitude control (signoff/pending: osc_err, track_tight,
+amplitude_loop).
