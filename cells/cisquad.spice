@@ -13,7 +13,7 @@ xbpref BP ref TE PD VDDA VSS bpref
 * C1, C2: 10 pF = gmA/w0 at 2.0 MHz; bottom plate (c1) on VSS so its parasitic is grounded
 xc1 BP VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 xc2 LP VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
-* R1: 34.3 kohm, with gmQ the rest of the BP damping: Q 2.0 at typical (31.8 kohm gave 1.91)
+* R1: 32.3 kohm, with gmQ the rest of the BP damping: Q 2.0 at typical on the extracted core
 xr1 BP vcm VSS sky130_fd_pr__res_high_po w=1 l=98
 * R2: 1/gmA = 8.0 kohm, sets the HP gain
 xr2 HP vcm VSS sky130_fd_pr__res_high_po w=1 l=23.3

@@ -59,8 +59,9 @@ xrb7 tb7 VSS VSS sky130_fd_pr__res_high_po w=0.5 l=68
 
 * TEST-MODE LEAD
 * W = BP (gmB + s Cff)/(gmC + s (CW + Cff)) has no phase when Cff = 4 CW, at any IREF (gmC/gmB = 5/4). P, W
-* and the gmA sensing nets add lag beyond CW, about 0.77% of oscillation frequency for each pF here: 4.3 pF
-* puts the test-mode frequency within 0.31% of the AC centre at every corner on the extracted core (selftest).
+* and the gmA sensing nets add lag beyond CW, about 0.77% of oscillation frequency for each pF here. 4.3 pF was
+* tuned on the extracted core with a linear amplitude loop; with the dead-zone clamp the oscillation still
+* runs 1-2% under the AC centre, which is the clamp's own pull.
 * Filter mode: adds Cff (1 - beta) = 0.86 pF at BP.
 xcff BP W sky130_fd_pr__cap_mim_m3_1 w=46.4 l=46.4
 
