@@ -8,7 +8,7 @@ RTL       := rtl/selftest.sv rtl/selftest_cosim.sv
 # Verilator through ngspice's vlnggen script; -O2, no -march=native
 VL_ARGS := --top-module selftest_cosim --timescale 1ns/1ps -Wall --CFLAGS -O2
 
-.PHONY: all cosim layout plot logic test demo sim headroom signoff crossings mismatch clean
+.PHONY: all cosim layout plot curves logic test demo sim headroom signoff crossings mismatch clean
 
 # klayout.db comes with this interpreter
 PYTHON_EXE ?= python3
@@ -39,6 +39,10 @@ $(BUILD)/gds/vdga_core.gds: layout/vdga_core.py
 # doc/vdga_core_layout.png from the built GDS
 plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py
+
+# the datasheet's curves, doc/*.png, from plots/cisquad.plots.toml; not run by CI (about 10 minutes)
+curves: cosim layout
+	PYTHONPATH=. python3 tools/datasheet_plots.py
 
 # the counter's self-checking Icarus cases
 logic:
