@@ -1,11 +1,13 @@
 #!/bin/sh
-# Builds and runs the self-checking Icarus test of rtl/selftest.sv; prints failures = N.
-# Exits non-zero only when the test cannot be built or run; a failed case is a figure, not an error.
 set -e
+bench="${1:-tb_selftest}"
+figure="${2:-failures}"
 root="$(cd "$(dirname "$0")/../.." && pwd)"
 out="${SIGNOFF_DIR:-$root/build/logic}"
 mkdir -p "$out"
-iverilog -g2012 -Wall -Wno-timescale -o "$out/tb_selftest.vvp" "$root/tests/logic/tb_selftest.sv" "$root/rtl/selftest.sv"
-vvp -n "$out/tb_selftest.vvp" > "$out/tb_selftest.log"
-cat "$out/tb_selftest.log"
-grep -q '^failures = [0-9][0-9]*$' "$out/tb_selftest.log"
+iverilog -g2012 -Wall -Wno-timescale -s "$bench" -o "$out/$bench.vvp" "$root/tests/logic/$bench.sv" "$root"/rtl/*.sv
+
+# A failed case is a figure, not an error: vvp's status is left to the figure line, which comes last.
+vvp -n "$out/$bench.vvp" > "$out/$bench.log" || true
+cat "$out/$bench.log"
+grep -q "^$figure = [0-9][0-9]*\$" "$out/$bench.log"
