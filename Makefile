@@ -40,9 +40,11 @@ $(BUILD)/gds/vdga_core.gds: layout/vdga_core.py
 plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py
 
-# the counter's self-checking Icarus cases
+# the counter's directed cases, its randomised bench against the reference model and its reset test
 logic:
-	sh tests/logic/run.sh | grep -qx 'failures = 0'
+	sh tests/logic/run.sh tb_selftest | grep -qx 'failures = 0'
+	sh tests/logic/run.sh tb_selftest_random | grep -qx 'failures = 0'
+	sh tests/logic/run.sh tb_selftest_reset x_outputs | grep -qx 'x_outputs = 0'
 
 # the measurement code's tests and the counter's cases
 test: logic
