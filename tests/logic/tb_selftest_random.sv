@@ -7,7 +7,7 @@ module tb_selftest_random;
   localparam real CLK_NS        = 62.5;      // 16 MHz
   localparam real CLK_JITTER_NS = 0.3;       // each half period, uniform
   localparam real MIN_HALF_NS   = 70.0;      // SLICE high and low times: over one CLK period, so no pulse is lost
-  localparam int  MAX_RECORDS   = 1 << 21;
+  localparam int  MAX_RECORDS   = 1 << 20;
   localparam int  MAX_REPORTS   = 30;
 
   // REFERENCE MODEL CONSTANTS
@@ -116,9 +116,9 @@ module tb_selftest_random;
   real slice_period_ns = 500.0, slice_duty = 0.5, slice_jitter = 0.0;
 
   function real slice_half(input real fraction);
-    real half_ns;
-    half_ns = slice_period_ns * fraction * (1.0 + uniform(-slice_jitter, slice_jitter));
-    return half_ns < MIN_HALF_NS ? MIN_HALF_NS : half_ns;
+    real length_ns;
+    length_ns = slice_period_ns * fraction * (1.0 + uniform(-slice_jitter, slice_jitter));
+    return length_ns < MIN_HALF_NS ? MIN_HALF_NS : length_ns;
   endfunction
 
   initial forever begin
@@ -182,7 +182,7 @@ module tb_selftest_random;
   // A segment is one stretch of TE high with PD low; each is checked against the model when it ends.
   bit   seg_active = 1'b0, seg_via_pd, seg_bad;
   real  seg_start, seg_end, run_fall_t = 0.0;
-  int   seg_lo, seg_hi, seg_first_rise;
+  int   seg_lo, seg_hi;
   string seg_why;
   bit   obs_done;
   real  obs_t;
@@ -394,7 +394,6 @@ module tb_selftest_random;
     seg_via_pd     = via_pd;
     seg_lo         = WIN_LO;
     seg_hi         = WIN_HI;
-    seg_first_rise = n_rise;
     seg_bad        = 1'b0;
     seg_why        = "";
     obs_done       = 1'b0;
@@ -404,7 +403,7 @@ module tb_selftest_random;
   endtask
 
   task automatic end_segment(input bit by_pd);
-    bit    matched, done_counts;
+    bit    matched;
     int    which, results;
     string list, got;
 
