@@ -6,7 +6,7 @@ module tb_selftest_random;
   localparam int  MEASUREMENTS  = 300;
   localparam real CLK_NS        = 62.5;      // 16 MHz
   localparam real CLK_JITTER_NS = 0.3;       // each half period, uniform
-  localparam real MIN_HALF_NS   = 70.0;      // SLICE high and low times: over one CLK period, so no pulse is lost
+  localparam real MIN_HALF_NS   = 70.0;      // SLICE high and low times, but for the narrow-pulse cases
   localparam int  MAX_RECORDS   = 1 << 20;
   localparam int  MAX_REPORTS   = 30;
 
@@ -113,12 +113,12 @@ module tb_selftest_random;
   // OSCILLATOR STAND-IN
   // A new setting waits for the running half period to end; the sequence waits for slice_ack.
   int  slice_mode = SLICE_LOW, slice_gen = 0, slice_ack = 0;
-  real slice_period_ns = 500.0, slice_duty = 0.5, slice_jitter = 0.0;
+  real slice_period_ns = 500.0, slice_duty = 0.5, slice_jitter = 0.0, slice_min_ns = MIN_HALF_NS;
 
   function real slice_half(input real fraction);
     real length_ns;
     length_ns = slice_period_ns * fraction * (1.0 + uniform(-slice_jitter, slice_jitter));
-    return length_ns < MIN_HALF_NS ? MIN_HALF_NS : length_ns;
+    return length_ns < slice_min_ns ? slice_min_ns : length_ns;
   endfunction
 
   initial forever begin
@@ -150,13 +150,14 @@ module tb_selftest_random;
   endtask
 
   // COVERAGE BINS
-  localparam int BINS = 17;
+  localparam int BINS = 18;
   int    covered[BINS];
   string bin_name[BINS];
   localparam int BIN_FAST = 0, BIN_NEAR_2MHZ = 1, BIN_SATURATED = 2, BIN_SATURATED_PASS = 3,
                  BIN_TIMEOUT = 4, BIN_TIMEOUT_NO_EDGES = 5, BIN_LO_IN = 6, BIN_LO_OUT = 7, BIN_HI_IN = 8,
                  BIN_HI_OUT = 9, BIN_EMPTY_WINDOW = 10, BIN_CUT_BY_TE = 11, BIN_CUT_BY_PD = 12,
-                 BIN_CLEARED_AFTER_DONE = 13, BIN_START_BY_PD = 14, BIN_START_AT_CLK = 15, BIN_TWO_COUNTS = 16;
+                 BIN_CLEARED_AFTER_DONE = 13, BIN_START_BY_PD = 14, BIN_START_AT_CLK = 15, BIN_TWO_COUNTS = 16,
+                 BIN_NARROW = 17;
 
   initial begin
     bin_name[BIN_FAST]               = "count under 64 (over 4 MHz)";
@@ -176,6 +177,7 @@ module tb_selftest_random;
     bin_name[BIN_START_BY_PD]        = "count started by PD low with TE high";
     bin_name[BIN_START_AT_CLK]       = "TE or PD edge within the window of a CLK rise";
     bin_name[BIN_TWO_COUNTS]         = "model leaves two or more results open";
+    bin_name[BIN_NARROW]             = "SLICE high for under one CLK period";
   end
 
   // SEGMENT STATE
@@ -444,6 +446,7 @@ module tb_selftest_random;
       // COVERAGE OF THE MATCHED RESULT
       if (results > 1) covered[BIN_TWO_COUNTS]++;
       if (start_near_clk) covered[BIN_START_AT_CLK]++;
+      if (slice_min_ns < MIN_HALF_NS && slice_mode == SLICE_RUNNING) covered[BIN_NARROW]++;
       if (seg_via_pd) covered[BIN_START_BY_PD]++;
       if (!obs_done) covered[by_pd ? BIN_CUT_BY_PD : BIN_CUT_BY_TE]++;
       if (obs_done) covered[BIN_CLEARED_AFTER_DONE]++;
@@ -516,6 +519,7 @@ module tb_selftest_random;
     mode            = SLICE_RUNNING;
     slice_duty      = uniform(0.35, 0.65);
     slice_jitter    = uniform(0.0, 0.03);
+    slice_min_ns    = MIN_HALF_NS;
     if (u < 0.35)      slice_period_ns = log_uniform(140.0, 4000.0);
     else if (u < 0.65) slice_period_ns = uniform(118.0, 138.0) * CLK_NS / PERIODS;   // near 2 MHz
     else if (u < 0.77) slice_period_ns = uniform(4000.0, 10400.0);                   // saturates
@@ -523,7 +527,12 @@ module tb_selftest_random;
     else if (u < 0.89) slice_period_ns = log_uniform(10900.0, 40000.0);              // times out
     else if (u < 0.92) mode = SLICE_LOW;
     else if (u < 0.95) mode = SLICE_HIGH;
-    else               slice_period_ns = log_uniform(140.0, 40000.0);
+    else if (u < 0.97) slice_period_ns = log_uniform(140.0, 40000.0);
+    else begin                                  // pulses of 3 to 60 ns, which the synchroniser may miss
+      slice_period_ns = uniform(140.0, 1000.0);
+      slice_duty      = uniform(3.0, 60.0) / slice_period_ns;
+      slice_min_ns    = 3.0;
+    end
     nominal_count = mode != SLICE_RUNNING ? COUNT_MAX : $rtoi(PERIODS * slice_period_ns / CLK_NS + 0.5);
     if (nominal_count > COUNT_MAX) nominal_count = COUNT_MAX;
   endtask
