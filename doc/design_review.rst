@@ -48,12 +48,14 @@ are in "Design review: status of each case".
        self-test passes; with no edges the counter never finishes.
      - high
      - IN quiet 5 us before TE; pass needs PASS, DONE and a held amplitude; counter timeout after 4096 CLK.
-     - planted fault ``beta_low`` against ``main_typical``; counter timeout case in ``logic_cases``
+     - planted fault ``beta_low`` against ``main_typical``; counter timeout case in ``logic_cases``;
+       timeouts with SLICE stuck and with SLICE too slow in ``logic_bench``
    * - DR-6
      - Power-down with IREF shunted, the counter clock running and nodes floating draws tens of uA.
      - high
      - IREF path opened and pin pulled to VDDA; clock gated; outputs and VCM clamped; SLICE held at 0.
-     - ``pd`` bench (IREF from a VDDA mirror); ``logic_cases`` (no register toggles while PD is high)
+     - ``pd`` bench (IREF from a VDDA mirror); ``logic_cases`` (no register toggles while PD is high);
+       ``logic_bench`` (outputs cleared throughout every stretch of TE low or PD high)
    * - DR-7
      - The tracking budget summed to 5.4% against 5%: gm compression at the held amplitude, the W-node lag
        and mismatch at 3 sigma.
@@ -73,7 +75,9 @@ are in "Design review: status of each case".
      - high
      - TE low or PD high clears the synchronisers, edge detector and all measurement state at once;
        release is synchronised to the gated clock.
-     - own row ``counter_cases``: two measurements at different frequencies, PD pulses with TE high
+     - own row ``counter_cases``: two measurements at different frequencies, PD pulses with TE high;
+       ``logic_bench``: counts cut short by TE low and by PD high at random times, each followed by a
+       fresh count checked against the reference model
    * - R2-2
      - PD high at fast with the 16 MHz reference running: gates ahead of the clock gate switch about 25 fF,
        0.8 uA, which the pd figure (analog current plus Liberty leakage) leaves out.

@@ -55,13 +55,17 @@ drawn (see signoff/pending).
 | track_tight (own) | +-1.5% | -1.84% (missed) | slow |
 | osc_h2, osc_h3 (own stretch) | <= -35 dBc | -29.1, -22.6 dBc (missed) | slow |
 | tg_ron (vdga_core.toml, the drawn core alone) | <= 2 kohm | 1.27 kohm | slow |
-| model_f0, dynamic_range, logic rows | | not built yet | see signoff/pending |
+| logic_bench: counter against its reference model, 376 checks (seed 1729) | 0 failures | 0 | Icarus, `signoff sim` of this bench alone |
+| logic_reset: outputs unknown after the clear and the first measurement | 0 | 0 | Icarus, `signoff sim` of this bench alone |
+| model_f0, dynamic_range, logic_flow rows | | not built yet | see signoff/pending |
 
 `signoff run signoff/vdga_core.toml` ends `SIGNOFF PASS`: zero DRC errors in the kit's KLayout deck and in
 Magic, an LVS match of 116 devices and 22 ports, and its row met at every corner. `signoff run
 signoff/cisquad.toml` ends `SIGNOFF OPEN`: every row that fails stands in signoff/pending, with its reason. The
 planted faults are caught: `beta_low` (gmC's copy into W 9/5 too wide, loop gain about 0.9) by `main_typical`,
-and `gmq_inputs_swapped` (gmQ's inputs crossed in the layout script) by LVS.
+and `gmq_inputs_swapped` (gmQ's inputs crossed in the layout script) by LVS. The logic fault `win_lo_exclusive`
+(the window's lower bound made exclusive) gives 24 failures in `logic_bench`, applied by hand to a copy; the
+directed cases of `logic_cases` miss it.
 
 The two headroom rows cannot be measured on the extracted core (signoff/pending); `make headroom` runs the
 bench on the schematic in CI: 106 mV at slow with 10 uA, 96 mV at fast with 32 uA.
@@ -82,7 +86,8 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 | command | what it does |
 |---|---|
 | `make demo` | the main job: the whole circuit at typical, filter mode then test mode read by the counter |
-| `make test` | the tests: pytest on the measurement code and the counter's Icarus cases |
+| `make test` | the tests: pytest on the measurement code and the counter's Icarus benches |
+| `make logic` | the counter's directed cases, its randomised bench against the reference model, and its reset test |
 | `make sim BENCH=tune CORNER=slow` | one bench at one corner |
 | `make layout` | the drawn vdga_core, build/gds/vdga_core.gds, from layout/vdga_core.py |
 | `make plot` | doc/vdga_core_layout.png from that GDS |
@@ -101,7 +106,7 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 | rtl/ | the self-test counter (selftest.sv) and its d_cosim wrapper |
 | benches/ | ngspice decks, one a bench; fixture.spice holds the IREF mirror and the next-stage gate load |
 | cisquad/ | Python measurement code: f0, Q, THD, settling and the counter's figures from ngspice output |
-| tests/ | pytest tests, the counter's Icarus cases, planted faults |
+| tests/ | pytest tests, the counter's Icarus benches (directed cases, randomised bench, reset test), planted faults |
 | signoff/ | sign-off configuration, the locked limits' copy, the pending list |
 | crossings/, mismatch/ | configurations of the long runs that CI leaves out |
 | tools/ | the mismatch records' summary |

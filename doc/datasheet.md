@@ -42,7 +42,8 @@ nfet_01v8 of W = 5 um, L = 0.5 um in the benches); none is buffered.
 
 ## Tester procedure
 
-1. Power up with PD high, then set IREF for the filter's intended centre frequency and take PD low.
+1. Power up with PD high, which also clears the counter (its registers start at random), then set IREF for the
+   filter's intended centre frequency and take PD low.
 2. Hold IN at its DC level for at least 5 us, so that no signal remains in the filter.
 3. Set WIN_LO and WIN_HI. COUNT is 256 MHz / f_osc: 128 at 2.0 MHz, one count is 0.8%. For 2.0 MHz +-5%,
    use 122 to 135.

@@ -47,6 +47,19 @@
 - **Flip-flop budget missed: 34 against 25.** Cause: an exact timeout 4096 CLK from TE rise needs a 12-bit timer
   beside the 10-bit COUNT started at the 9th edge (their offset is free), plus 5 edge bits and 5 synchroniser bits.
   Kept at 34: a 24-flop variant whose timer restarts at the 9th edge would end up to 8192 CLK after TE, not 4096.
+- **Randomised counter bench started with unknown outputs.** Its first measurement showed unknown outputs
+  and no DONE. PD was declared high from time 0, and a level held from time 0 is no edge in simulation, so
+  the asynchronous clear never acted. TE and PD now start unknown and take their clear values at 1 ns. In
+  silicon the same start, TE high and PD low from power-up with no clear, leaves the registers at random
+  values, and DONE can read 1 with a random PASS until TE falls or PD rises. The tester procedure powers up
+  with PD high for this reason, and the reset test prints that case without counting it.
+- **Randomised counter bench flagged every result as changed after DONE.** The output check ran 2 ps after
+  DONE rose, before the result it compares against was stored 10 ps after DONE. The result is now stored
+  1 ps after DONE rises and the outputs are checked 2 ps after they change.
+- **Randomised counter bench took 25 s.** The reference model stepped through every CLK rise of a count (up
+  to 4096), and every CLK edge drew its jitter from the random generator. The model now jumps from one SLICE
+  edge's sampling window to the next, and the clock's half periods cycle through a 1024-entry table drawn
+  once from the seed: under 5 s for 300 measurements.
 
 ## vdga_core
 

@@ -11,11 +11,11 @@ themselves are in "Design review of the plan".
 | DR-2 ratios by unit count | `ratios` bench, stretch rows gmq_ratio*, beta* | gmQ/gmA 0.293-0.301 and beta 0.797-0.806 over the corners and both span ends |
 | DR-3 amplitude held | `selftest` osc_mv | 46.0 mV typical, 58.2 mV slow, 35.7 mV fast (selftest at each corner, commit e4beaec); 34.9-52.7 mV over the 10 seeds |
 | DR-4 gate R_on | `switch` rows, and `tg_ron` on the drawn core alone | 1.27 kohm at slow, both gates, schematic and extracted |
-| DR-5 false pass | planted fault `beta_low` against main_typical; counter timeout in `logic_cases` | caught: pass = 0 with loop gain about 0.9; the timeout case passes |
-| DR-6 power-down | `pd` row; `logic_cases` | 0.0051 uA at fast, analog only; the counter's share is pending (pd_counter) |
+| DR-5 false pass | planted fault `beta_low` against main_typical; counter timeout in `logic_cases` and `logic_bench` | caught: pass = 0 with loop gain about 0.9; the timeout case passes; `logic_bench` (seed 1729) met 71 timeouts, 35 of them with SLICE stuck, with no failure |
+| DR-6 power-down | `pd` row; `logic_cases`; `logic_bench` | 0.0051 uA at fast, analog only; the counter's share is pending (pd_counter); outputs cleared in all 376 stretches of TE low or PD high in `logic_bench` |
 | DR-7 tracking budget | `selftest` track_err_pct | -1.07% typical, -1.84% slow, +0.37% fast; -2.67% to +0.55% over the 10 seeds at typical |
 | DR-8 settling from power-down | `settle` row; own row settle_te_high | 1.50 us at every corner; 19.8 us at slow with TE already high at release, against 20 us |
-| R2-1 counter restart | own row counter_cases (Icarus) | 0 failures |
+| R2-1 counter restart | own row counter_cases (Icarus); `logic_bench` | 0 failures; `logic_bench`: 30 counts cut short by TE low and 39 by PD high, every following count as the reference model predicts |
 | R2-2 clock switching in power-down | RTL: CLK first meets a gate that PD holds static | figure pending (pd_counter) |
 | L-1 amplitude clamp pulls the count | own rows osc_err, track_tight, track_mismatch_tight, osc_h2, osc_h3 | open: osc_err -1.94% and track -1.84% at slow, H3 -22.6 dBc; track_mismatch_tight met (-2.67%). The amplitude loop that met osc_err within 0.31% is not in the design (design notes) |
 | L-2 Q centred | `q` row; `make mismatch` q at fast | Q 1.99 at typical (q bench), 1.79 to 2.17 over the corners; 1.692-1.886 over 30 seeds at fast (sigma 0.055) |
