@@ -64,7 +64,7 @@ Magic, an LVS match of 116 devices and 22 ports, and its row met at every corner
 signoff/cisquad.toml` ends `SIGNOFF OPEN`: every row that fails stands in signoff/pending, with its reason. The
 planted faults are caught: `beta_low` (gmC's copy into W 9/5 too wide, loop gain about 0.9) by `main_typical`,
 and `gmq_inputs_swapped` (gmQ's inputs crossed in the layout script) by LVS. The logic fault `win_lo_exclusive`
-(the window's lower bound made exclusive) gives 24 failures in `logic_bench`, applied by hand to a copy; the
+(the window's lower bound made exclusive) gives 29 failures in `logic_bench`, applied by hand to a copy; the
 directed cases of `logic_cases` miss it.
 
 The two headroom rows cannot be measured on the extracted core (signoff/pending); `make headroom` runs the
