@@ -12,20 +12,13 @@ module tb_selftest_reset;
   // Icarus takes a change from X to 0 as a negative edge, so the asynchronous clears act when TE or PD becomes
   // known, as a reset pin does in silicon. A level held from time 0 is no edge in simulation, so every input
   // starts unknown. An unknown CLK leaves the clock gate's latch unknown, which silicon never is; the clears do
-  // not depend on it. Outputs are compared with ===, so no unknown can pass as a 0 or a 1.
+  // not depend on it. An if on an unknown condition takes its else branch, which could hide an unknown in a
+  // register that the clear missed; the outputs are compared with ===, so no unknown passes as a 0 or a 1.
 
   logic [SCENARIOS-1:0] clk, slice, te, pd, done, pass;
   logic [9:0]           win_lo[SCENARIOS], win_hi[SCENARIOS], count[SCENARIOS];
 
   // SCENARIOS
-  //   0  TE low first, clock running
-  //   1  PD high first, TE unknown until it rises under PD
-  //   2  clear applied before the clock starts
-  //   3  clock unknown through the whole clear
-  //   4  SLICE toggling and the window unknown through the clear
-  //   5  clear with CLK held high
-  //   6  TE low and PD high at the same instant
-  //   7  TE high and PD low from power-up, no clear
   function automatic string scenario_name(input int s);
     case (s)
       0: return "TE low first, clock running";
