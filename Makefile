@@ -3,7 +3,7 @@
 BUILD     := build
 COSIM_DIR := $(BUILD)/cosim
 COSIM_LIB := $(COSIM_DIR)/selftest_cosim.so
-RTL       := rtl/selftest.sv rtl/selftest_cosim.sv
+RTL       := rtl/selftest.sv rtl/clock_gate.sv rtl/selftest_cosim.sv
 
 # Verilator through ngspice's vlnggen script; -O2, no -march=native
 VL_ARGS := --top-module selftest_cosim --timescale 1ns/1ps -Wall --CFLAGS -O2
