@@ -8,7 +8,7 @@ RTL       := rtl/selftest.sv rtl/clock_gate.sv rtl/selftest_cosim.sv
 # Verilator through ngspice's vlnggen script; -O2, no -march=native
 VL_ARGS := --top-module selftest_cosim --timescale 1ns/1ps -Wall --CFLAGS -O2
 
-.PHONY: all cosim layout plot logic test demo sim headroom signoff crossings mismatch clean
+.PHONY: all cosim layout plot logic flow test demo sim headroom signoff crossings mismatch clean
 
 # klayout.db comes with this interpreter
 PYTHON_EXE ?= python3
@@ -43,6 +43,10 @@ plot: layout
 # the counter's self-checking Icarus cases
 logic:
 	sh tests/logic/run.sh | grep -qx 'failures = 0'
+
+# the counter through the stock OpenROAD flow, in build/flow; about 2 min on 2 threads
+flow:
+	sh flow/run.sh
 
 # the measurement code's tests and the counter's cases
 test: logic
@@ -100,4 +104,4 @@ mismatch: cosim
 
 # only what this Makefile builds: build/signoff holds other runs
 clean:
-	rm -rf $(COSIM_DIR) $(BUILD)/logic $(BUILD)/gds
+	rm -rf $(COSIM_DIR) $(BUILD)/logic $(BUILD)/gds $(BUILD)/flow

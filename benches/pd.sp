@@ -1,7 +1,8 @@
 cisquad supply current in power-down
 * PD is held high from the operating point on, with the IREF mirror fed by 10 uA; the supply current
 * is averaged over 2-3 us of a transient, not taken from .op. The mirror's output device sits on
-* VDDA, so whatever it still delivers into the IREF pin is counted.
+* VDDA, so whatever it still delivers into the IREF pin is counted. The counter is not in this deck: its
+* leakage and its clock's share are added after the run, from the kit's Liberty (cisquad.post pd).
 .include cells/cisquad.spice
 .include benches/fixture.spice
 .param iref=10u
@@ -30,9 +31,10 @@ save i(vdda) i(vsrc)
 tran 5n 3u 0 10n
 meas tran x_idd avg i(vdda) from=2u to=3u
 meas tran x_iin avg i(vsrc) from=2u to=3u
-let i_ua = -x_idd*1e6
+let i_analog_ua = -x_idd*1e6
 let i_in_ua = -x_iin*1e6
-echo "i_ua = $&i_ua"
+echo "i_analog_ua = $&i_analog_ua"
 echo "i_in_ua = $&i_in_ua"
+echo $&i_analog_ua > pd_analog_ua.txt
 .endc
 .end

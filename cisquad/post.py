@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from cisquad import measure
+from cisquad import counter, measure
+from cisquad.liberty import Library
 from cisquad.waveform import MeasurementError, read_wrdata
 
 # Counter: COUNT is CLK cycles over 16 oscillator periods at 16 MHz.
@@ -20,6 +21,10 @@ COUNTED_PERIODS = 16
 IGNORED_EDGES = 8
 COUNT_FULL = 1023
 COUNT_BITS = 10
+
+# Power-down: the counter's clock runs on with PD high; its edges are the benches' 1.5 ns ramps, 0.9 ns
+# between the Liberty's 20% and 80% points.
+CLOCK_TRANSITION_NS = 0.9
 
 # Isolation: frequencies compared over this part of each test-mode transient.
 ISOLATION_START_S = 6e-6
@@ -154,6 +159,41 @@ def selftest(folder):
         print(f"selftest: osc_settle_us not taken: {error}", file=sys.stderr)
 
 
+def pd(folder):
+    analog_a = _read_value(folder / "pd_analog_ua.txt") * 1e-6
+    corner = {}
+    for key in ("PROCESS", "TEMP", "VDD"):
+        if f"SIGNOFF_{key}" not in os.environ:
+            raise MeasurementError(f"SIGNOFF_{key} is not set")
+        corner[key] = os.environ[f"SIGNOFF_{key}"]
+    liberty = counter.nearest_liberty(counter.liberty_dir(), corner["PROCESS"], float(corner["TEMP"]),
+                                      float(corner["VDD"]))
+    yield from counter_pd(folder, analog_a, liberty, counter.synthesise(liberty, folder))
+
+
+def counter_pd(folder, analog_a, liberty, netlist):
+    """Power-down current: the analog part, the counter's leakage and its PD gate's clock pin."""
+    module = counter.read_netlist(netlist)
+    cells = counter.cell_counts(module)
+    clock_pins = counter.driven_pins(module, "CLK")
+    library = Library.read(liberty, set(cells))
+
+    leakage_a = sum(count * library.leakage_a(cell) for cell, count in cells.items())
+    # the pin's own capacitance is counted too, since the clock's driver shares the supply
+    clock_a = 0.0
+    for cell, pin in clock_pins:
+        energy_j = library.toggle_energy_j(cell, pin, CLOCK_TRANSITION_NS)
+        energy_j += library.pin_capacitance_f(cell, pin) * library.voltage_v ** 2
+        clock_a += energy_j * CLOCK_HZ / library.voltage_v
+
+    print(f"note: estimate of the counter's share from {Path(liberty).name} ({sum(cells.values())} cells "
+          f"of a quick synthesis; clock at {CLOCK_HZ / 1e6:g} MHz into {', '.join(c + '/' + p for c, p in clock_pins)})")
+    yield "i_analog_ua", analog_a * 1e6
+    yield "i_counter_leak_ua", leakage_a * 1e6
+    yield "i_counter_clock_ua", clock_a * 1e6
+    yield "i_ua", (analog_a + leakage_a + clock_a) * 1e6
+
+
 def isolation(folder):
     frequencies = {}
     for case in ("quiet", "tone"):
@@ -192,6 +232,7 @@ BENCHES = {
     "stable": stable,
     "selftest": selftest,
     "isolation": isolation,
+    "pd": pd,
 }
 
 

@@ -2,6 +2,7 @@
 set -eu
 root="$(cd "$(dirname "$0")/.." && pwd)"
 work="${SIGNOFF_DIR:-$root/build/flow}"
+: "${FLOW_HOME:?the stock flow is not installed}"
 mkdir -p "$work"
 
 orfs() {

@@ -1,16 +1,19 @@
-// Latch-based clock gate: GCLK follows CLK while EN, latched with CLK low, is high.
+// Counter clock gate: PD stops the clock at once, EN through a latch that is open while the clock is low.
 module clock_gate (
   input  logic CLK,
+  input  logic PD,
   input  logic EN,
   output logic GCLK
 );
 
-  logic enable_l;
+  logic clk_pd, enable_l;
+
+  assign clk_pd = CLK & ~PD;
 
   always_latch begin
-    if (!CLK) enable_l = EN;
+    if (!clk_pd) enable_l = EN;
   end
 
-  assign GCLK = CLK & enable_l;
+  assign GCLK = clk_pd & enable_l;
 
 endmodule

@@ -17,10 +17,9 @@ module selftest (
   localparam int unsigned TIMEOUT = 4096 - 3;
 
   // clock: PD gate first, then a latch-based clock gate open only with TE high and PD low
-  logic clk_pd, run, gclk;
-  assign clk_pd = CLK & ~PD;
-  assign run    = TE & ~PD;
-  clock_gate u_clock_gate (.CLK(clk_pd), .EN(run), .GCLK(gclk));
+  logic run, gclk;
+  assign run = TE & ~PD;
+  clock_gate u_clock_gate (.CLK(CLK), .PD(PD), .EN(run), .GCLK(gclk));
 
   // reset: asserted at once while TE is low or PD high, released on gclk; doubles as the TE synchroniser
   logic [1:0] te_s;
