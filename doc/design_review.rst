@@ -78,9 +78,10 @@ are in "Design review: status of each case".
      - PD high at fast with the 16 MHz reference running: gates ahead of the clock gate switch about 25 fF,
        0.8 uA, which the pd figure (analog current plus Liberty leakage) leaves out.
      - medium
-     - The first cell on CLK is a gate that PD holds static (CLK and not PD); its input pin's switching
-       current at 16 MHz is to be added to the pd figure from the counter's Liberty and routed netlist.
-     - pending: the counter's netlist and Liberty figures come with its flow
+     - The first cell on CLK is a gate that PD holds static (CLK and not PD), an and2b_1 with CLK on the
+       input that has no inverter of its own; its pin's switching current at 16 MHz and the counter's
+       leakage are added to the pd figure from the kit's Liberty.
+     - ``pd`` (i_counter_clock_ua, i_counter_leak_ua); ``logic_flow``
    * - L-1
      - The dead-zone clamp absorbs an excess loop gain of 0.35-0.67 with a current that leads BP by 7-10 deg:
        the count reads -2.7% at typical and -4.2% in a mismatch sample, H3 of BP -24.6 dBc.
@@ -120,7 +121,7 @@ are in "Design review: status of each case".
      - Two plan budgets set without the design's reasons: 25 flip-flops, 100 ohm for the vcm buffer.
      - low
      - Budgets of 36 flip-flops and 150 ohm.
-     - ``vcm_loop`` zout_ohm_2mhz; the counter's flip-flop count comes with its flow
+     - ``vcm_loop`` zout_ohm_2mhz; the routed counter of ``logic_flow`` (34 flip-flops)
    * - R3-1
      - A PI amplitude loop that starts with g_x near zero must climb 0.23 V on its control node before it
        holds, so the amplitude overshoots into the count; its gain differs 3.4x between slow and fast.

@@ -32,7 +32,8 @@ circuit runs on the extracted vdga_core (the drawn units and gates, capacitance 
 other block on its schematic with estimated wire loads. Each figure is the worst over the three locked corners
 (typical: tt, 1.8 V, 27 C; slow: ss, 1.62 V, -20 C, R and C high; fast: ff, 1.98 V, 85 C, R and C low) unless
 the row names fewer. signoff labels these figures "on the schematic" because blocks other than the core are not
-drawn (see signoff/pending).
+drawn (see signoff/pending). The pd_current and logic rows were taken later from single benches
+(`signoff sim signoff/cisquad.toml pd --corner fast` and `... logic_flow --corner typical`), not from that run.
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -45,7 +46,7 @@ drawn (see signoff/pending).
 | settle: BP within 1 dB after PD falls | <= 5 us | 1.50 us | slow |
 | thd: 50 mV peak in | <= -34 dBc | -49.4 dBc | slow |
 | power at 2.0 MHz | <= 1.5 mW | 0.59 mW | typical |
-| pd_current | <= 1 uA | 0.005 uA (analog only) | fast |
+| pd_current | <= 1 uA | 1.061 uA (missed: the counter's Liberty estimate, see signoff/pending) | fast |
 | filter_stable: ringing decay ratio | <= 0.1 | 0.0034 | slow |
 | vcm_stable: phase margin | >= 45 deg | 66.9 deg | typical |
 | osc_settle (stretch) | <= 20 us | 2.54 us | slow |
@@ -55,7 +56,10 @@ drawn (see signoff/pending).
 | track_tight (own) | +-1.5% | -1.84% (missed) | slow |
 | osc_h2, osc_h3 (own stretch) | <= -35 dBc | -29.1, -22.6 dBc (missed) | slow |
 | tg_ron (vdga_core.toml, the drawn core alone) | <= 2 kohm | 1.27 kohm | slow |
-| model_f0, dynamic_range, logic rows | | not built yet | see signoff/pending |
+| logic_routed: violations after detailed routing | 0 | 0 | flow |
+| logic_setup, logic_hold: worst slack, flow's slow and fast | >= 0 ns | 4.04 ns, 0.159 ns | flow |
+| logic_derate: derate the flow applied | >= 5% | 5% | flow |
+| model_f0, dynamic_range, logic_bench, logic_reset | | not built yet | see signoff/pending |
 
 `signoff run signoff/vdga_core.toml` ends `SIGNOFF PASS`: zero DRC errors in the kit's KLayout deck and in
 Magic, an LVS match of 116 devices and 22 ports, and its row met at every corner. `signoff run
@@ -87,6 +91,7 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 | `make layout` | the drawn vdga_core, build/gds/vdga_core.gds, from layout/vdga_core.py |
 | `make plot` | doc/vdga_core_layout.png from that GDS |
 | `make headroom` | the headroom bench on the schematic at slow and fast, which CI cannot probe on the extracted core |
+| `make flow` | the counter through the stock OpenROAD flow in build/flow, about 2 min (the logic_flow bench) |
 | `make signoff` | the whole sign-off |
 | `make crossings` | each block's shortest bench at the crossings outside the locked corners (not CI; record in doc/) |
 | `make mismatch` | 30-sample mismatch records of selftest at typical and slow and of q at fast (not CI; record in doc/) |
@@ -98,9 +103,10 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 |---|---|
 | cells/ | one SPICE subcircuit a block: bias, vcm, vdga_core, vdga_mirror, limiter, bpref, slicer, and the top level cisquad (vdga joins core and mirror for the block benches) |
 | layout/ | the klayout.db script that draws vdga_core, and its plot |
-| rtl/ | the self-test counter (selftest.sv) and its d_cosim wrapper |
+| rtl/ | the self-test counter (selftest.sv), its clock gate and its d_cosim wrapper |
+| flow/ | the stock OpenROAD flow's configuration, constraints and report script for the counter, and the clock gate it maps onto the kit's cells |
 | benches/ | ngspice decks, one a bench; fixture.spice holds the IREF mirror and the next-stage gate load |
-| cisquad/ | Python measurement code: f0, Q, THD, settling and the counter's figures from ngspice output |
+| cisquad/ | Python measurement code: f0, Q, THD, settling and the counter's figures from ngspice output; the counter's power-down share from the kit's Liberty |
 | tests/ | pytest tests, the counter's Icarus cases, planted faults |
 | signoff/ | sign-off configuration, the locked limits' copy, the pending list |
 | crossings/, mismatch/ | configurations of the long runs that CI leaves out |

@@ -60,3 +60,33 @@ Results in the README for the figures of the current design and the runs that ma
 With PD high the reference path opens and the IREF pin is pulled to VDDA, all bias lines go to their off
 rail, BP, LP, HP and the mid-rail reference are clamped to VSS, SLICE is held at 0 and the counter's clock is
 gated at its first cell.
+
+The reference clock may keep running in power-down. Its first cell is an and2b_1 with CLK on the input that
+has no inverter of its own, and PD holds that cell's output low, so only the pin itself switches. The kit's
+clock-gating cell behind it opens only with TE high and PD low.
+
+| part, pd bench at fast (ff, 1.98 V, 85 C) | current | from |
+|---|---|---|
+| analog blocks, with the IREF mirror | 0.005 uA | transistors, extracted core |
+| counter leakage | 1.001 uA | estimate: 179 cells of a quick synthesis, sky130_fd_sc_hd__ff_100C_1v95 |
+| counter clock pin at 16 MHz | 0.055 uA | estimate: the same file, 0.9 ns edges |
+| total | 1.061 uA | against 1 uA: missed |
+
+The Liberty file is the kit's ff file nearest 85 C and 1.98 V, and it leaks far more than the kit's transistor
+models (the design notes give the cells). The counter as kit transistors drew 0.022 uA at the same corner, in
+one run outside CI.
+
+## Counter implementation
+
+The counter goes through the kit's stock OpenROAD flow for sky130hd (`make flow`), timed at the flow's slow
+(ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% early and late derate at 16 MHz.
+SLICE, TE and PD are bounded to 5 ns and WIN_LO, WIN_HI to one clock period, with no hold check, because
+they are asynchronous or held through the measurement.
+
+| figure (logic_flow) | value |
+|---|---|
+| route violations | 0 |
+| worst setup slack | 4.04 ns (slow, PD into the clock-gating cell) |
+| worst hold slack | 0.159 ns (fast) |
+| cells | 281: 34 flip-flops, one clock-gating cell |
+| core area | 5540 um2 |

@@ -48,6 +48,29 @@
   beside the 10-bit COUNT started at the 9th edge (their offset is free), plus 5 edge bits and 5 synchroniser bits.
   Kept at 34: a 24-flop variant whose timer restarts at the 9th edge would end up to 8192 CLK after TE, not 4096.
 
+## counter flow and power-down
+
+- **The flow's last step never ended.** Symptom: the final report sat for 9 minutes at 1% CPU after
+  "[ERROR GUI-0111] Timing pin clkload1/Y has a null net" and had to be stopped. Cause: the clock tree
+  builder's dummy loads (clock inverters with no output net) stop the final report's image script, and the
+  GUI it runs in then never exits. Fix: the tree is built with -dont_use_dummy_load.
+- **The clock toggled a node inside the PD gate.** Symptom: synthesis mapped CLK & ~PD onto a nor2b_1 with CLK
+  on B_N: 36 fJ a cycle at 0.9 ns edges, 0.30 uA at 16 MHz with PD high (Liberty, ff, 100 C). Cause: B_N
+  drives an inverter inside the cell, which switches although the output is held. Fix: the gate is an
+  and2b_1 placed by hand with CLK on B, a gate in its NAND stack. Its tables net to -0.1 fJ a cycle, so the
+  clock's share is the pin's own 1.8 fF, 0.055 uA.
+- **Power-down current over the limit once the counter is counted.** Symptom: pd at fast gives 1.061 uA
+  against 1 uA: 0.005 uA analog, 1.001 uA leakage of the 179 cells of a quick synthesis and 0.055 uA for the
+  clock pin, both from sky130_fd_sc_hd__ff_100C_1v95, the kit's ff file nearest 85 C and 1.98 V. The first
+  routed counter leaked 1.70 uA on the same file. Cause: the routed netlist added 35 port buffers, a tree of
+  clkbuf_16, half adders and repair buffers, and the file itself is far above the kit's own transistor
+  models. With the kit's cell SPICE in ngspice at ff, 100 C, 1.95 V (one cell, inputs low) dfrtp_1 leaks
+  1.31 nW against the file's 35.4 nW, inv_1 0.079 against 7.63 nW and nand2_1 0.010 against 4.39 nW. The
+  synthesised counter as kit transistors at ff, 1.98 V, 85 C with PD high and the 16 MHz clock running drew
+  0.022 uA (one run outside CI, 15 clock cycles, junction areas left at the cell SPICE's zero). Fix
+  (partial): no port buffers, a clkbuf_4 tree and no half-adder map bring the routed counter to 1.34 uA on
+  that file. The row stays pending until the pd bench can run the counter's cells as transistors.
+
 ## vdga_core
 
 - Mirror pole. Symptom: gmA and gmB lagged 5.3 deg at 2 MHz with pfet_01v8_lvt 4/2 sensing mirrors (a Q rise of
