@@ -96,3 +96,48 @@ def driven_pins(module, port):
     if not pins:
         raise MeasurementError(f"port {port} drives no cell")
     return pins
+
+
+def kit_subckt_pins(path):
+    """{cell: its pins in order} from a SPICE file of the kit's cells."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    pins = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt":
+            pins[words[1]] = words[2:]
+    if not pins:
+        raise MeasurementError(f"{path}: no subcircuit")
+    return pins
+
+
+def spice_instances(module, subckt_pins, supply="vddd", ground="0"):
+    """One SPICE instance line a cell; port nets are named by port and bit (win_lo3), others by number."""
+    names = {}
+    for port, description in module.get("ports", {}).items():
+        bits = description["bits"]
+        for index, bit in enumerate(bits):
+            names[bit] = port.lower() + (str(index) if len(bits) > 1 else "")
+    constants = {"0": ground, "1": supply}
+    lines = []
+    for number, (name, cell) in enumerate(sorted(module.get("cells", {}).items())):
+        kind = cell.get("type", "")
+        if kind not in subckt_pins:
+            raise MeasurementError(f"cell {name}: no subcircuit {kind}")
+        nodes = []
+        for pin in subckt_pins[kind]:
+            if pin in ("VPWR", "VPB"):
+                nodes.append(supply)
+            elif pin in ("VGND", "VNB"):
+                nodes.append(ground)
+            elif pin in cell.get("connections", {}):
+                bit = cell["connections"][pin][0]
+                nodes.append(constants[bit] if bit in constants else names.get(bit, f"n{bit}"))
+            elif cell.get("port_directions", {}).get(pin) == "input":
+                raise MeasurementError(f"cell {name}: input {pin} is not connected")
+            else:
+                nodes.append(f"open{number}_{pin.lower()}")
+        lines.append(f"xcell{number} {' '.join(nodes)} {kind}")
+    return lines

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from cisquad import counter, post
+from cisquad import counter, counter_pd, post
 from cisquad.liberty import Library, parse
 from cisquad.waveform import MeasurementError
 
@@ -158,3 +158,42 @@ def test_toggle_energy_takes_the_larger_conditional_group_in_either_order():
     for first, second in ((group, larger), (larger, group)):
         library = Library(text[:start] + first + second + text[end:])
         assert library.toggle_energy_j(AND2B, "B", 1.0) == pytest.approx(15e-15)
+
+
+# COUNTER ON KIT TRANSISTORS
+
+KIT_PINS = {AND2B: ["A_N", "B", "VGND", "VNB", "VPB", "VPWR", "X"],
+            DFRTP: ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]}
+
+
+def test_kit_subckt_pins(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt sky130_fd_sc_hd__and2b_1 A_N B VGND VNB VPB VPWR X\nX0 a B VPWR VPB p w=1 l=1\n.ends\n")
+    assert counter.kit_subckt_pins(path) == {AND2B: KIT_PINS[AND2B]}
+    path.write_text("* no cells\n")
+    with pytest.raises(MeasurementError):
+        counter.kit_subckt_pins(path)
+    with pytest.raises(MeasurementError):
+        counter.kit_subckt_pins(tmp_path / "none.spice")
+
+
+def test_spice_instances_follow_the_kit_pin_order(tmp_path):
+    netlist = write_netlist(tmp_path / "n.json", {"pd_gate": AND2B})
+    module = counter.read_netlist(netlist)
+    module["cells"]["pd_gate"]["connections"]["A_N"] = ["1"]
+    assert counter.spice_instances(module, KIT_PINS) == ["xcell0 vddd clk 0 0 vddd vddd n3 " + AND2B]
+
+
+def test_spice_instances_without_subcircuit_or_with_an_open_input_fail(tmp_path):
+    module = counter.read_netlist(write_netlist(tmp_path / "n.json", {"pd_gate": AND2B}))
+    with pytest.raises(MeasurementError):
+        counter.spice_instances(module, {DFRTP: KIT_PINS[DFRTP]})
+    del module["cells"]["pd_gate"]["connections"]["A_N"]
+    with pytest.raises(MeasurementError):
+        counter.spice_instances(module, KIT_PINS)
+
+
+def test_counter_pd_without_a_header_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert counter_pd.main() == 1

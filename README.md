@@ -47,6 +47,7 @@ drawn (see signoff/pending). The pd_current and logic rows were taken later from
 | thd: 50 mV peak in | <= -34 dBc | -49.4 dBc | slow |
 | power at 2.0 MHz | <= 1.5 mW | 0.59 mW | typical |
 | pd_current | <= 1 uA | 1.061 uA (missed: the counter's Liberty estimate, see signoff/pending) | fast |
+| counter_pd (own bench, no row): the counter on kit transistors in power-down | | 0.0198 uA | fast |
 | filter_stable: ringing decay ratio | <= 0.1 | 0.0034 | slow |
 | vcm_stable: phase margin | >= 45 deg | 66.9 deg | typical |
 | osc_settle (stretch) | <= 20 us | 2.54 us | slow |

@@ -73,8 +73,8 @@ clock-gating cell behind it opens only with TE high and PD low.
 | total | 1.061 uA | against 1 uA: missed |
 
 The Liberty file is the kit's ff file nearest 85 C and 1.98 V, and it leaks far more than the kit's transistor
-models (the design notes give the cells). The counter as kit transistors drew 0.022 uA at the same corner, in
-one run outside CI.
+models (the design notes give the cells). The counter as kit transistors draws 0.020 uA at the same corner
+(bench counter_pd, with no junction areas in the kit's cell SPICE).
 
 ## Counter implementation
 

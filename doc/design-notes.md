@@ -66,8 +66,8 @@
   clkbuf_16, half adders and repair buffers, and the file itself is far above the kit's own transistor
   models. With the kit's cell SPICE in ngspice at ff, 100 C, 1.95 V (one cell, inputs low) dfrtp_1 leaks
   1.31 nW against the file's 35.4 nW, inv_1 0.079 against 7.63 nW and nand2_1 0.010 against 4.39 nW. The
-  synthesised counter as kit transistors at ff, 1.98 V, 85 C with PD high and the 16 MHz clock running drew
-  0.022 uA (one run outside CI, 15 clock cycles, junction areas left at the cell SPICE's zero). Fix
+  synthesised counter as kit transistors at ff, 1.98 V, 85 C with PD high and the 16 MHz clock running draws
+  0.0198 uA (own bench counter_pd; the kit's cell SPICE carries no junction areas). Fix
   (partial): no port buffers, a clkbuf_4 tree and no half-adder map bring the routed counter to 1.34 uA on
   that file. The row stays pending until the pd bench can run the counter's cells as transistors.
 

@@ -12,7 +12,7 @@ themselves are in "Design review of the plan".
 | DR-3 amplitude held | `selftest` osc_mv | 46.0 mV typical, 58.2 mV slow, 35.7 mV fast (selftest at each corner, commit e4beaec); 34.9-52.7 mV over the 10 seeds |
 | DR-4 gate R_on | `switch` rows, and `tg_ron` on the drawn core alone | 1.27 kohm at slow, both gates, schematic and extracted |
 | DR-5 false pass | planted fault `beta_low` against main_typical; counter timeout in `logic_cases` | caught: pass = 0 with loop gain about 0.9; the timeout case passes |
-| DR-6 power-down | `pd` row; `logic_cases` | 1.061 uA at fast (pd bench, `signoff sim` at fast): 0.005 uA analog, 1.001 uA counter leakage and 0.055 uA for its clock pin, both estimated from sky130_fd_sc_hd__ff_100C_1v95; missed and pending, because that Liberty leaks 27-430 times what the kit's cell SPICE gives (design notes, counter flow and power-down) |
+| DR-6 power-down | `pd` row; `logic_cases` | 1.061 uA at fast (pd bench, `signoff sim` at fast): 0.005 uA analog, 1.001 uA counter leakage and 0.055 uA for its clock pin, both estimated from sky130_fd_sc_hd__ff_100C_1v95; missed and pending, because that Liberty leaks 27-430 times what the kit's cell SPICE gives; the counter as kit transistors draws 0.0198 uA there (`counter_pd`, fast) |
 | DR-7 tracking budget | `selftest` track_err_pct | -1.07% typical, -1.84% slow, +0.37% fast; -2.67% to +0.55% over the 10 seeds at typical |
 | DR-8 settling from power-down | `settle` row; own row settle_te_high | 1.50 us at every corner; 19.8 us at slow with TE already high at release, against 20 us |
 | R2-1 counter restart | own row counter_cases (Icarus) | 0 failures |
