@@ -133,7 +133,7 @@ class Library:
         load = library.complex.get("capacitive_load_unit")
         if not load or len(load[0]) != 2:
             raise MeasurementError("Liberty: no capacitive_load_unit")
-        self.capacitance_f = float(load[0][0]) * _unit("1" + load[0][1], "f")
+        self.capacitance_f = _unit(load[0][0] + load[0][1], "f")
         # internal power tables are energies in capacitance unit times voltage unit squared
         self.energy_j = self.capacitance_f * _unit(library.attributes.get("voltage_unit", ""), "V") ** 2
         self.cells = {}

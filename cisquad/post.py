@@ -179,15 +179,16 @@ def counter_pd(folder, analog_a, liberty, netlist):
     library = Library.read(liberty, set(cells))
 
     leakage_a = sum(count * library.leakage_a(cell) for cell, count in cells.items())
-    # the pin's own capacitance is counted too, since the clock's driver shares the supply
+    # the pin's own capacitance is counted too, as if the clock's driver sat on the counter's supply
     clock_a = 0.0
     for cell, pin in clock_pins:
         energy_j = library.toggle_energy_j(cell, pin, CLOCK_TRANSITION_NS)
         energy_j += library.pin_capacitance_f(cell, pin) * library.voltage_v ** 2
         clock_a += energy_j * CLOCK_HZ / library.voltage_v
 
+    pins = ", ".join(f"{cell}/{pin}" for cell, pin in clock_pins)
     print(f"note: estimate of the counter's share from {Path(liberty).name} ({sum(cells.values())} cells "
-          f"of a quick synthesis; clock at {CLOCK_HZ / 1e6:g} MHz into {', '.join(c + '/' + p for c, p in clock_pins)})")
+          f"of a quick synthesis; clock at {CLOCK_HZ / 1e6:g} MHz into {pins})")
     yield "i_analog_ua", analog_a * 1e6
     yield "i_counter_leak_ua", leakage_a * 1e6
     yield "i_counter_clock_ua", clock_a * 1e6
