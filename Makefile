@@ -3,12 +3,12 @@
 BUILD     := build
 COSIM_DIR := $(BUILD)/cosim
 COSIM_LIB := $(COSIM_DIR)/selftest_cosim.so
-RTL       := rtl/selftest.sv rtl/selftest_cosim.sv
+RTL       := rtl/selftest.sv rtl/clock_gate.sv rtl/selftest_cosim.sv
 
 # Verilator through ngspice's vlnggen script; -O2, no -march=native
 VL_ARGS := --top-module selftest_cosim --timescale 1ns/1ps -Wall --CFLAGS -O2
 
-.PHONY: all cosim layout plot curves logic test demo sim headroom signoff crossings mismatch clean
+.PHONY: all cosim layout plot curves logic flow test demo sim headroom signoff crossings mismatch clean
 
 # klayout.db comes with this interpreter
 PYTHON_EXE ?= python3
@@ -49,6 +49,10 @@ logic:
 	sh tests/logic/run.sh tb_selftest | grep -qx 'failures = 0'
 	sh tests/logic/run.sh tb_selftest_random | grep -qx 'failures = 0'
 	sh tests/logic/run.sh tb_selftest_reset x_outputs | grep -qx 'x_outputs = 0'
+
+# the counter through the stock OpenROAD flow, in build/flow; about 2 min on 2 threads
+flow:
+	sh flow/run.sh
 
 # the measurement code's tests and the counter's cases
 test: logic
@@ -106,4 +110,4 @@ mismatch: cosim
 
 # only what this Makefile builds: build/signoff holds other runs
 clean:
-	rm -rf $(COSIM_DIR) $(BUILD)/logic $(BUILD)/gds
+	rm -rf $(COSIM_DIR) $(BUILD)/logic $(BUILD)/gds $(BUILD)/flow
