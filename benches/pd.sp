@@ -1,8 +1,10 @@
 cisquad supply current in power-down
 * PD is held high from the operating point on, with the IREF mirror fed by 10 uA; the supply current
 * is averaged over 2-3 us of a transient, not taken from .op. The mirror's output device sits on
-* VDDA, so whatever it still delivers into the IREF pin is counted. The counter is not in this deck: its
-* leakage and its clock's share are added after the run, from the kit's Liberty (cisquad.post pd).
+* VDDA, so whatever it still delivers into the IREF pin is counted. The counter is not in this deck: the
+* command cisquad.pd_bench runs it, then synthesises the counter, simulates its cells as the kit's
+* transistors with PD high and the clock running, and adds that current; the kit's Liberty gives the same
+* share again as a printed estimate.
 .include cells/cisquad.spice
 .include benches/fixture.spice
 .param iref=10u

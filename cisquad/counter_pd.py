@@ -39,33 +39,22 @@ def deck(header, kit_spice, instances):
             + STIMULUS + window + CONTROL)
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        for key in ("HEADER", "PROCESS", "TEMP", "VDD"):
-            if not os.environ.get(f"SIGNOFF_{key}"):
-                raise MeasurementError(f"SIGNOFF_{key} is not set")
-        liberty = counter.nearest_liberty(counter.liberty_dir(), os.environ["SIGNOFF_PROCESS"],
-                                          float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
-        module = counter.read_netlist(counter.synthesise(liberty, folder))
-        kit_spice = counter.liberty_dir().parent / "spice" / "sky130_fd_sc_hd.spice"
-        instances = counter.spice_instances(module, counter.kit_subckt_pins(kit_spice))
-        path = folder / "counter_pd.sp"
-        path.write_text(deck(os.environ["SIGNOFF_HEADER"], kit_spice, instances))
-        log = folder / "counter_pd.log"
-        with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", str(path)], stdout=output, stderr=subprocess.STDOUT,
-                                    cwd=folder)
-        text = log.read_text()
-        match = re.search(r"^i_counter_ua = (\S+)$", text, re.M)
-        if result.returncode != 0 or "aborted" in text or not match:
-            raise MeasurementError(f"the counter's simulation failed, see {log}")
-        print(f"i_counter_ua = {float(match.group(1)):.6g}")
-    except MeasurementError as error:
-        print(f"counter_pd: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+def simulate(folder, liberty, netlist):
+    """The counter's power-down supply current in amperes, its synthesised cells simulated as kit transistors."""
+    for key in ("HEADER",):
+        if not os.environ.get(f"SIGNOFF_{key}"):
+            raise MeasurementError(f"SIGNOFF_{key} is not set")
+    module = counter.read_netlist(netlist)
+    kit_spice = counter.liberty_dir().parent / "spice" / "sky130_fd_sc_hd.spice"
+    instances = counter.spice_instances(module, counter.kit_subckt_pins(kit_spice))
+    path = folder / "counter_pd.sp"
+    path.write_text(deck(os.environ["SIGNOFF_HEADER"], kit_spice, instances))
+    log = folder / "counter_pd.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", str(path)], stdout=output, stderr=subprocess.STDOUT,
+                                cwd=folder)
+    text = log.read_text()
+    match = re.search(r"^i_counter_ua = (\S+)$", text, re.M)
+    if result.returncode != 0 or "aborted" in text or not match:
+        raise MeasurementError(f"the counter's simulation failed, see {log}")
+    return float(match.group(1)) * 1e-6

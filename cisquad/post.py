@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cisquad import counter, measure
+from cisquad import counter, counter_pd, measure
 from cisquad.liberty import Library
 from cisquad.waveform import MeasurementError, read_wrdata
 
@@ -168,11 +168,16 @@ def pd(folder):
         corner[key] = os.environ[f"SIGNOFF_{key}"]
     liberty = counter.nearest_liberty(counter.liberty_dir(), corner["PROCESS"], float(corner["TEMP"]),
                                       float(corner["VDD"]))
-    yield from counter_pd(folder, analog_a, liberty, counter.synthesise(liberty, folder))
+    netlist = counter.synthesise(liberty, folder)
+    counter_a = counter_pd.simulate(folder, liberty, netlist)
+    yield from counter_estimate(liberty, netlist)
+    yield "i_analog_ua", analog_a * 1e6
+    yield "i_counter_ua", counter_a * 1e6
+    yield "i_ua", (analog_a + counter_a) * 1e6
 
 
-def counter_pd(folder, analog_a, liberty, netlist):
-    """Power-down current: the analog part, the counter's leakage and its PD gate's clock pin."""
+def counter_estimate(liberty, netlist):
+    """The counter's leakage and its PD gate's clock pin from the kit's Liberty: an estimate."""
     module = counter.read_netlist(netlist)
     cells = counter.cell_counts(module)
     clock_pins = counter.driven_pins(module, "CLK")
@@ -188,11 +193,10 @@ def counter_pd(folder, analog_a, liberty, netlist):
 
     pins = ", ".join(f"{cell}/{pin}" for cell, pin in clock_pins)
     print(f"note: estimate of the counter's share from {Path(liberty).name} ({sum(cells.values())} cells "
-          f"of a quick synthesis; clock at {CLOCK_HZ / 1e6:g} MHz into {pins})")
-    yield "i_analog_ua", analog_a * 1e6
-    yield "i_counter_leak_ua", leakage_a * 1e6
-    yield "i_counter_clock_ua", clock_a * 1e6
-    yield "i_ua", (analog_a + leakage_a + clock_a) * 1e6
+          f"of a quick synthesis; clock at {CLOCK_HZ / 1e6:g} MHz into {pins}); i_ua holds the counter "
+          "simulated as the kit's cell transistors instead")
+    yield "i_counter_leak_est_ua", leakage_a * 1e6
+    yield "i_counter_clock_est_ua", clock_a * 1e6
 
 
 def isolation(folder):

@@ -128,16 +128,30 @@ def test_nearest_liberty_by_temperature_then_supply(tmp_path):
 
 # POWER-DOWN FIGURE
 
-def test_counter_pd_sums_the_parts(tmp_path):
+def test_counter_estimate_sums_the_parts(tmp_path):
     netlist = write_netlist(tmp_path / "n.json", {"pd_gate": AND2B, "r0": DFRTP, "r1": DFRTP})
-    result = dict(post.counter_pd(tmp_path, 0.01e-6, SNIPPET, netlist))
+    result = dict(post.counter_estimate(SNIPPET, netlist))
     # 10 + 2 x 30 nW at 2 V
-    assert result["i_counter_leak_ua"] == pytest.approx(0.035)
+    assert result["i_counter_leak_est_ua"] == pytest.approx(0.035)
     # (2.778 + 5.556 fJ at 0.9 ns, plus 2 fF x (2 V)^2) x 16 MHz / 2 V
     energy_j = (0.001 + 0.002 + 0.8 / 0.9 * 0.006) * 1e-12 + 2e-15 * 4
-    assert result["i_counter_clock_ua"] == pytest.approx(energy_j * 16e6 / 2 * 1e6)
-    assert result["i_ua"] == pytest.approx(0.01 + 0.035 + result["i_counter_clock_ua"])
-    assert result["i_analog_ua"] == pytest.approx(0.01)
+    assert result["i_counter_clock_est_ua"] == pytest.approx(energy_j * 16e6 / 2 * 1e6)
+
+
+def test_pd_sums_analog_and_counter_transistors(tmp_path, monkeypatch):
+    netlist = write_netlist(tmp_path / "n.json", {"pd_gate": AND2B, "r0": DFRTP})
+    (tmp_path / "pd_analog_ua.txt").write_text("0.005\n")
+    for key, value in (("PROCESS", "ff"), ("TEMP", "85"), ("VDD", "1.98")):
+        monkeypatch.setenv(f"SIGNOFF_{key}", value)
+    monkeypatch.setattr(counter, "nearest_liberty", lambda *args: SNIPPET)
+    monkeypatch.setattr(counter, "synthesise", lambda liberty, folder: netlist)
+    monkeypatch.setattr(counter_pd, "simulate", lambda folder, liberty, path: 0.02e-6)
+    result = dict(post.pd(tmp_path))
+    assert result["i_ua"] == pytest.approx(0.025)
+    assert result["i_counter_ua"] == pytest.approx(0.02)
+    assert result["i_analog_ua"] == pytest.approx(0.005)
+    # 10 + 30 nW at 2 V
+    assert result["i_counter_leak_est_ua"] == pytest.approx(0.02)
 
 
 def test_pd_without_its_analog_record_or_corner_fails(tmp_path, monkeypatch):
@@ -193,7 +207,8 @@ def test_spice_instances_without_subcircuit_or_with_an_open_input_fail(tmp_path)
         counter.spice_instances(module, KIT_PINS)
 
 
-def test_counter_pd_without_a_header_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def test_counter_simulation_without_a_header_fails(tmp_path, monkeypatch):
+    netlist = write_netlist(tmp_path / "n.json", {"pd_gate": AND2B})
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    assert counter_pd.main() == 1
+    with pytest.raises(MeasurementError):
+        counter_pd.simulate(tmp_path, SNIPPET, netlist)

@@ -1,0 +1,39 @@
+"""Running the project's ngspice decks from a command bench, on the corner's header and cells."""
+
+import re
+import subprocess
+from pathlib import Path
+
+from cisquad.waveform import MeasurementError
+
+
+def prepare(root, folder, source, header, netlist):
+    """Copy a deck into the run folder with the corner's header and cells after its title line, and
+    every project-relative include made absolute."""
+    root, folder = Path(root), Path(folder)
+    source = root / source
+    if not source.is_file():
+        raise MeasurementError(f"{source}: no such deck")
+    lines = source.read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match and (root / match.group(1)).is_file():
+            line = f".include {root / match.group(1)}"
+        body.append(line)
+    path = folder / source.name
+    path.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n")
+    return path
+
+
+def run(path):
+    """Run a deck in its own folder; return its log, or fail when ngspice fails."""
+    path = Path(path)
+    log = path.with_suffix(".log")
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=output,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "aborted" in text or re.search(r"^Error", text, re.M):
+        raise MeasurementError(f"{path.name} failed, see {log}")
+    return text
