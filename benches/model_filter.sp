@@ -1,0 +1,58 @@
+cisquad model: the transistors' f0, Q and BP noise at a 2.0 MHz centre
+* Run by cisquad.model_bench, which adds the corner's models and cells after this line.
+* IREF is trimmed by AC as in the q bench; the operating point goes to model_operating.spice for the
+* block decks, the last sweep and the BP noise to cisquad.model_bench.
+.include cells/cisquad.spice
+.include benches/fixture.spice
+.param iref=10u
+
+* SUPPLIES AND REFERENCE
+vdda vdda 0 {vdd}
+vref vref 0 {vdd}
+iref g 0 {iref}
+xmirror vdda vref g iref iref_mirror
+
+* CONTROLS AND SOURCE
+vpd pd 0 0
+vte te 0 0
+vsrc src 0 dc {vdd/2} ac 1
+rsrc src in 1k
+
+* CIRCUIT AND LOADS
+xdut vdda 0 in iref pd te lp bp hp slice cisquad
+xload_lp lp 0 gate_load
+xload_bp bp 0 gate_load
+xload_hp hp 0 gate_load
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* TRIM
+let iset = 10e-6
+let step = 0
+while step < 6
+  alterparam iref = $&iset
+  reset
+  ac dec 100 300k 15meg
+  meas ac x_fc when vp(bp)=0
+  let iset = iset * (2e6/x_fc)^1.8
+  let step = step + 1
+end
+
+* SWEEP
+alterparam iref = $&iset
+reset
+ac dec 400 300k 15meg
+meas ac x_fc when vp(bp)=0
+wrdata model_ac.txt vm(bp) vm(lp) vm(hp)
+echo ".param iref=$&iset fop=$&x_fc" > model_operating.spice
+
+* BP NOISE
+noise v(bp) vsrc dec 50 100k 30meg
+* the spectrum is the plot before the integrated noise
+setplot previous
+wrdata model_noise.txt onoise_spectrum
+.endc
+.end

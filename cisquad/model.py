@@ -1,0 +1,316 @@
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy import integrate, optimize
+
+from cisquad import measure
+from cisquad.waveform import MeasurementError, read_wrdata
+
+# DESIGN
+UNITS = {"a": 4, "b": 4, "q": 1, "c": 5}
+BETA_DESIGN = UNITS["b"] / UNITS["c"]
+COUNT_HZ = 256e6                   # 16 oscillator periods of a 16 MHz clock
+THD_LIMIT_DBC = -34.0
+
+# Nodes of the nodal equations, and the ports that the block decks drive.
+NODES = ("bp", "lp", "hp")
+DRIVES = ("in", "bp", "lp", "hp")
+
+# Large-signal fits: odd and even orders up to 11 over +-0.3 V of the +-0.4 V ramps.
+FIT_ORDER = 11
+FIT_SPAN_V = 0.3
+HARMONICS = 9
+POINTS_PER_PERIOD = 128
+
+
+# SMALL-SIGNAL TERMS
+
+@dataclass(frozen=True)
+class Transconductance:
+    """A gm with the transfer error of eq. 18 written as a delay: gm(jw) = gm exp(-jw tau)."""
+
+    gm_s: float
+    delay_s: float = 0.0
+
+    def at(self, s):
+        return self.gm_s * np.exp(-s * self.delay_s)
+
+    @classmethod
+    def from_phasor(cls, value, frequency_hz):
+        return cls(abs(value), -np.angle(value) / (2 * np.pi * frequency_hz))
+
+
+@dataclass(frozen=True)
+class Admittance:
+    """A parasitic conductance and capacitance at a terminal (section 5.2, Fig. 5): Y = G + sC."""
+
+    g_s: float
+    c_f: float = 0.0
+
+    def at(self, s):
+        return self.g_s + s * self.c_f
+
+    @classmethod
+    def from_phasor(cls, value, frequency_hz):
+        return cls(value.real, value.imag / (2 * np.pi * frequency_hz))
+
+
+@dataclass(frozen=True)
+class Passives:
+    c1_f: float
+    c2_f: float
+    r1_ohm: float
+    r2_ohm: float
+
+
+@dataclass
+class Filter:
+    """The biquad as nodal equations: the passives, and the current that the blocks deliver into BP, LP
+    and HP for each volt at IN, BP, LP and HP (terms[(node, drive)], a Transconductance or Admittance)."""
+
+    passives: Passives
+    terms: dict
+    test_terms: dict = field(default_factory=dict)   # test mode, BP driven: (node, "bp") and ("w", "bp")
+    large_signal: dict = field(default_factory=dict)  # (node, drive): polynomial of the DC current, volts in
+
+    def term(self, node, drive, s, test=False):
+        table = self.test_terms if test and (node, drive) in self.test_terms else self.terms
+        return table[(node, drive)].at(s) if (node, drive) in table else 0.0
+
+    def node_matrix(self, s, test=False):
+        p = self.passives
+        own = {"bp": s * p.c1_f + 1 / p.r1_ohm, "lp": s * p.c2_f, "hp": 1 / p.r2_ohm}
+        return np.array([[own[node] * (node == drive) - self.term(node, drive, s, test) for drive in NODES]
+                         for node in NODES], dtype=complex)
+
+    def source_vector(self, s):
+        return np.array([self.term(node, "in", s) for node in NODES], dtype=complex)
+
+    def response(self, frequency_hz):
+        """BP, LP and HP over IN at each frequency: rows in NODES order."""
+        result = []
+        for f in np.atleast_1d(frequency_hz):
+            s = 2j * np.pi * f
+            result.append(np.linalg.solve(self.node_matrix(s), self.source_vector(s)))
+        return np.array(result).T
+
+
+# CLOSED FORMS (sections 3-5)
+
+def omega0_ideal(gm_a, gm_b, c1_f, c2_f):
+    """Eq. 8: w0 = sqrt(gmA gmB / (C1 C2))."""
+    return math.sqrt(gm_a * gm_b / (c1_f * c2_f))
+
+
+def q_ideal(gm_a, gm_b, c1_f, c2_f, g_bp):
+    """Eq. 9 with the damping at BP written as a conductance: Q = sqrt(gmA gmB C1 / C2) / G."""
+    return math.sqrt(gm_a * gm_b * c1_f / c2_f) / g_bp
+
+
+def omega0_parasitic(gm_a, gm_b, c1_f, c2_f, g1_s, gx_s):
+    """Eq. 24: w0^2 = (gmA gmB + G1' Gx') / (C1' C2'), with G1' = 1/R1', Gx' = 1/Rx' and primed C."""
+    return math.sqrt((gm_a * gm_b + g1_s * gx_s) / (c1_f * c2_f))
+
+
+def q_parasitic(gm_a, gm_b, c1_f, c2_f, g1_s, gx_s):
+    """Eq. 25: Q = sqrt((gmA gmB + G1' Gx') C1' C2') / (G1' C2' + Gx' C1')."""
+    return math.sqrt((gm_a * gm_b + g1_s * gx_s) * c1_f * c2_f) / (g1_s * c2_f + gx_s * c1_f)
+
+
+def omega_osc_parasitic(gm_a, gm_b, c1_f, c2_f, g1_s, gx_s):
+    """Eq. 26 holds the loop at its condition, so the total conductance at BP is -Gx' C1'/C2', and
+    w_osc^2 = (gmA gmB - Gx'^2 C1'/C2') / (C1' C2') (eq. 27 written with that conductance)."""
+    return math.sqrt((gm_a * gm_b - gx_s ** 2 * c1_f / c2_f) / (c1_f * c2_f))
+
+
+def excess_gain(beta_gm_a, g_bp):
+    """beta gmA over the damping at BP, less 1: beta Q - 1 at the design point."""
+    return beta_gm_a / g_bp - 1
+
+
+def gm_law(iref_a, gm_s):
+    """Exponent k and prefactor of gm = gm_ref (I / I_ref)^k by a least-squares fit in log-log."""
+    iref_a = np.asarray(iref_a, dtype=float)
+    gm_s = np.asarray(gm_s, dtype=float)
+    if len(iref_a) < 2 or np.any(iref_a <= 0) or np.any(gm_s <= 0):
+        raise MeasurementError("gm law needs two or more positive points")
+    k, log_gm = np.polyfit(np.log(iref_a), np.log(gm_s), 1)
+    return float(k), float(np.exp(log_gm))
+
+
+# FIGURES OF THE MODEL
+
+def centre_and_q(filter_model, frequency_hz):
+    """BP centre frequency and Q by the same extraction as the transistors' sweep."""
+    bp = np.abs(filter_model.response(frequency_hz)[0])
+    return measure.peak_frequency(frequency_hz, bp), measure.quality_factor(frequency_hz, bp)
+
+
+def oscillation(filter_model, f_guess_hz):
+    """Test-mode frequency and the extra conductance at BP that holds the loop at its condition.
+
+    With P tied to W the determinant of the BP-LP equations is linear in a conductance Gx added at BP,
+    det = A(w) + Gx B(w); the loop oscillates where -A/B is real.
+    """
+    def split(f):
+        s = 2j * np.pi * f
+        matrix = filter_model.node_matrix(s, test=True)[:2, :2]
+        a = np.linalg.det(matrix)
+        b = matrix[1, 1]
+        return -a / b
+
+    low, high = 0.5 * f_guess_hz, 2.0 * f_guess_hz
+    if np.sign(split(low).imag) == np.sign(split(high).imag):
+        raise MeasurementError("no test-mode oscillation between half and twice the centre")
+    f_osc = optimize.brentq(lambda f: split(f).imag, low, high, xtol=1e-3)
+    return float(f_osc), float(split(f_osc).real)
+
+
+def count(f_osc_hz):
+    """COUNT read by the self-test: reference cycles over 16 oscillator periods."""
+    return COUNT_HZ / f_osc_hz
+
+
+# LARGE SIGNAL
+
+def fit_large_signal(volts, amps):
+    """Polynomial in volts about the held point of a DC transfer; raises if the fit is poor."""
+    volts = np.asarray(volts, dtype=float)
+    amps = np.asarray(amps, dtype=float)
+    if volts.shape != amps.shape:
+        raise MeasurementError("volts and amps differ in shape")
+    inside = np.abs(volts) <= FIT_SPAN_V
+    volts, amps = volts[inside], amps[inside]
+    if len(volts) < 2 * FIT_ORDER or not (np.all(np.isfinite(volts)) and np.all(np.isfinite(amps))):
+        raise MeasurementError("too few or non-finite points for a large-signal fit")
+    poly = np.polynomial.Polynomial.fit(volts, amps, FIT_ORDER).convert()
+    residual = np.max(np.abs(poly(volts) - amps))
+    if residual > 5e-3 * np.ptp(amps) + 1e-12:
+        raise MeasurementError(f"large-signal fit misses by {residual:.3g} A")
+    return poly
+
+
+def nonlinear_part(poly):
+    """The orders 2 and above: the small-signal terms carry order 1."""
+    coef = poly.coef.copy()
+    coef[:2] = 0.0
+    return np.polynomial.Polynomial(coef)
+
+
+def bp_harmonics(filter_model, amplitude_v, frequency_hz, tolerance_v=1e-9, iterations=400):
+    """Harmonic balance: BP and LP harmonics (rows) with a sine of amplitude_v peak at IN.
+
+    The linear network at each harmonic is solved with the large-signal currents of gmA (on P - LP),
+    gmB (on BP) and the outputs' own currents injected, until the harmonics stop moving.
+    """
+    nonlinear = {key: nonlinear_part(poly) for key, poly in filter_model.large_signal.items()}
+    phase = 2 * np.pi * np.arange(POINTS_PER_PERIOD) / POINTS_PER_PERIOD
+    v_in = amplitude_v * np.cos(phase)
+
+    solvers = []
+    for k in range(HARMONICS + 1):
+        s = 2j * np.pi * k * frequency_hz
+        solvers.append(np.linalg.inv(filter_model.node_matrix(s)[:2, :2]))
+    source = np.zeros((HARMONICS + 1, 2), dtype=complex)
+    source[1] = filter_model.source_vector(2j * np.pi * frequency_hz)[:2] * amplitude_v
+
+    harmonics = np.array([solvers[k] @ source[k] for k in range(HARMONICS + 1)])
+    for _ in range(iterations):
+        bp, lp = (_waveform(harmonics[:, node]) for node in range(2))
+        if max(np.max(np.abs(bp)), np.max(np.abs(lp)), np.max(np.abs(v_in - lp))) > FIT_SPAN_V:
+            raise MeasurementError(f"swing beyond the swept {FIT_SPAN_V} V at {amplitude_v * 1e3:.3g} mV in")
+        current_bp = nonlinear[("bp", "in")](v_in - lp) + nonlinear[("bp", "bp")](bp)
+        current_lp = nonlinear[("lp", "bp")](bp) + nonlinear[("lp", "lp")](lp)
+        injected = np.stack([_harmonics(current_bp), _harmonics(current_lp)], axis=1)
+        updated = np.array([solvers[k] @ (source[k] + injected[k]) for k in range(HARMONICS + 1)])
+        moved = np.max(np.abs(updated - harmonics))
+        harmonics = 0.5 * (harmonics + updated)
+        if moved < tolerance_v:
+            return harmonics.T
+    raise MeasurementError(f"harmonic balance did not settle at {amplitude_v * 1e3:.3g} mV in")
+
+
+def _waveform(harmonics):
+    spectrum = np.zeros(POINTS_PER_PERIOD // 2 + 1, dtype=complex)
+    spectrum[0] = harmonics[0] * POINTS_PER_PERIOD
+    spectrum[1:len(harmonics)] = harmonics[1:] * POINTS_PER_PERIOD / 2
+    return np.fft.irfft(spectrum, POINTS_PER_PERIOD)
+
+
+def _harmonics(signal):
+    spectrum = np.fft.rfft(signal)[:HARMONICS + 1] / POINTS_PER_PERIOD
+    spectrum[1:] *= 2
+    return spectrum
+
+
+def bp_thd(filter_model, amplitude_v, frequency_hz):
+    """THD of BP (dBc) and BP's fundamental (V peak), taken from two periods of the balanced waveform."""
+    bp = bp_harmonics(filter_model, amplitude_v, frequency_hz)[0]
+    periods = 2
+    wave = np.tile(_waveform(bp), periods)
+    time_s = np.arange(len(wave)) / (POINTS_PER_PERIOD * frequency_hz)
+    wave = np.append(wave, wave[0])
+    time_s = np.append(time_s, periods / frequency_hz)
+    thd = measure.thd_dbc(time_s, wave, frequency_hz, periods=periods, harmonics=HARMONICS,
+                          points_per_period=POINTS_PER_PERIOD)
+    return thd, float(abs(bp[1]))
+
+
+def largest_swing(filter_model, frequency_hz, limit_dbc=THD_LIMIT_DBC, start_v=5e-3, ratio=1.25):
+    """BP fundamental (V peak) and IN amplitude where BP's THD reaches limit_dbc."""
+    def excess(log_amplitude):
+        return bp_thd(filter_model, math.exp(log_amplitude), frequency_hz)[0] - limit_dbc
+
+    amplitude = start_v
+    if excess(math.log(amplitude)) >= 0:
+        raise MeasurementError(f"THD over {limit_dbc} dBc already at {start_v * 1e3:.3g} mV in")
+    while True:
+        trial = amplitude * ratio
+        try:
+            above = excess(math.log(trial)) >= 0
+        except MeasurementError:
+            # beyond the fit's span: search down from there
+            above = True
+            if trial - amplitude < 1e-4:
+                raise
+        if above:
+            break
+        amplitude = trial
+    try:
+        root = optimize.brentq(excess, math.log(amplitude), math.log(trial), xtol=1e-4)
+    except (MeasurementError, ValueError) as error:
+        raise MeasurementError(f"THD limit not bracketed: {error}") from error
+    _, swing = bp_thd(filter_model, math.exp(root), frequency_hz)
+    return swing, math.exp(root)
+
+
+# NOISE
+
+def integrated_noise(frequency_hz, density_v, band_hz):
+    """RMS noise of a density (V/rtHz) over band_hz = (low, high), trapezoids on a log grid."""
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    density_v = np.asarray(density_v, dtype=float)
+    low, high = band_hz
+    if low >= high or low < frequency_hz[0] or high > frequency_hz[-1]:
+        raise MeasurementError("noise band outside the swept frequencies")
+    if np.any(density_v < 0) or not np.all(np.isfinite(density_v)):
+        raise MeasurementError("noise density negative or not finite")
+    grid = np.geomspace(low, high, 2001)
+    power = np.interp(np.log(grid), np.log(frequency_hz), density_v ** 2)
+    return float(math.sqrt(integrate.trapezoid(power, grid)))
+
+
+def dynamic_range_db(swing_v_peak, noise_v_rms):
+    return 20 * math.log10(swing_v_peak / math.sqrt(2) / noise_v_rms)
+
+
+# BLOCK-BENCH FILES
+
+def read_phasors(path, names):
+    """{name: complex values at the low frequency and at the centre} from an AC wrdata file of
+    name_re, name_im columns swept from 1 kHz to the centre; and those two frequencies."""
+    columns = [f"{name}_{part}" for name in names for part in ("re", "im")]
+    data = read_wrdata(path, columns)
+    ends = [0, -1]
+    return {name: (data[f"{name}_re"] + 1j * data[f"{name}_im"])[ends] for name in names}, data["scale"][ends]

@@ -1,0 +1,262 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from cisquad import measure, model
+from cisquad.waveform import MeasurementError, read_wrdata
+
+DECKS = ("model_filter", "model_blocks", "model_gm")
+
+# The top cell with its passives taken out, for the block deck.
+PASSIVE_INSTANCES = ("xc1", "xc2", "xr1", "xr2")
+
+# Dynamic range: BP noise over the channel, 1-3 MHz about the 2.0 MHz centre (twice the -3 dB band at Q = 2).
+NOISE_BAND_HZ = (1.0e6, 3.0e6)
+
+
+class SimulationError(Exception):
+    """ngspice failed or wrote what a deck did not ask for."""
+
+
+# DECKS
+
+def prepare(root, folder, name, header, netlist):
+    """Copy a deck into the run folder with the corner's header and cells after its title line, and
+    every project-relative include made absolute."""
+    lines = (root / "benches" / f"{name}.sp").read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match and (root / match.group(1)).is_file():
+            line = f".include {root / match.group(1)}"
+        body.append(line)
+    deck = [lines[0], f".include {header}", f".include {netlist}"] + body
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+def write_active_top(root, folder):
+    """cisquad_active: the top cell less C1, C2, R1 and R2."""
+    kept = []
+    for line in (root / "cells" / "cisquad.spice").read_text().splitlines():
+        first = line.split()[0].lower() if line.split() else ""
+        if first in PASSIVE_INSTANCES:
+            continue
+        kept.append(re.sub(r"^(\.(subckt|ends)\s+)cisquad\b", r"\1cisquad_active", line, flags=re.IGNORECASE))
+    if sum(line.lower().startswith(".subckt cisquad_active") for line in kept) != 1:
+        raise SimulationError("cells/cisquad.spice: no cisquad subcircuit")
+    (folder / "model_active.spice").write_text("\n".join(kept) + "\n")
+
+
+def run(folder, deck):
+    log = deck.with_suffix(".log")
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        raise SimulationError(f"{deck.name}: ngspice exit {result.returncode}; {' / '.join(errors[:3])}")
+
+
+# PARAMETERS FROM THE BLOCK DECKS
+
+def read_filter_model(folder):
+    """The model's parameters at the operating point: (Filter, centre frequency of the block decks, figures)."""
+    figures = {}
+    phasors = {}
+    for drive in model.DRIVES:
+        values, scale = model.read_phasors(folder / f"model_drive_{drive}.txt", model.NODES)
+        phasors[drive] = values
+    f_op = scale[-1]
+    if not 0.5e6 < f_op < 10e6:
+        raise MeasurementError(f"block decks swept to {f_op:.4g} Hz, not near the centre")
+
+    terms = {}
+    transconductances = {("bp", "in"), ("hp", "in"), ("bp", "lp"), ("lp", "bp"), ("hp", "lp")}
+    for drive in model.DRIVES:
+        for node in model.NODES:
+            value = phasors[drive][node][-1]
+            kind = model.Transconductance if (node, drive) in transconductances else model.Admittance
+            if kind is model.Transconductance:
+                # a transconductance's sign is the terminal's: z+ and x positive, n and z- negative
+                sign = np.sign(phasors[drive][node][0].real)
+                if sign == 0:
+                    raise MeasurementError(f"no {node} current for {drive} driven")
+                terms[(node, drive)] = _signed(model.Transconductance.from_phasor(sign * value, f_op), sign)
+            else:
+                terms[(node, drive)] = model.Admittance.from_phasor(value, f_op)
+
+    test, _ = model.read_phasors(folder / "model_drive_test.txt", ("bp", "lp", "w"))
+    test_terms = {("bp", "bp"): model.Admittance.from_phasor(test["bp"][-1], f_op),
+                  ("lp", "bp"): model.Transconductance.from_phasor(test["lp"][-1], f_op)}
+    beta = test["w"][-1]
+
+    large_signal = read_large_signal(folder)
+    passives = read_passives(folder, f_op)
+    filter_model = model.Filter(passives, terms, test_terms, large_signal)
+
+    gm_a = terms[("bp", "in")]
+    gm_b = terms[("lp", "bp")]
+    figures["gm_a_us"] = abs(phasors["in"]["bp"][0]) * 1e6
+    figures["gm_b_us"] = abs(phasors["bp"]["lp"][0]) * 1e6
+    figures["delay_a_ns"] = gm_a.delay_s * 1e9
+    figures["delay_b_ns"] = gm_b.delay_s * 1e9
+    for node in model.NODES:
+        own = terms[(node, node)]
+        figures[f"g_{node}_us"] = -own.g_s * 1e6
+        figures[f"c_{node}_ff"] = -own.c_f * 1e15
+    figures["beta"] = abs(beta)
+    figures["beta_lag_ns"] = -np.angle(beta) / (2 * np.pi * f_op) * 1e9
+    # gmA beta at BP: what test mode adds to BP's own admittance
+    beta_gm_a = (test["bp"][-1] - phasors["bp"]["bp"][-1]).real
+    damping = 1 / passives.r1_ohm - phasors["bp"]["bp"][-1].real
+    figures["excess_gain"] = model.excess_gain(beta_gm_a, damping)
+    return filter_model, f_op, figures
+
+
+# Ramps of model_gm.sp: (start, stop) in s of each input's rising ramp.
+RAMPS_S = {"in": (1.0e-6, 9.0e-6), "bp": (11.0e-6, 19.0e-6), "lp": (21.0e-6, 29.0e-6)}
+
+
+def read_large_signal(folder):
+    """Polynomials of gmA's current into BP against P - LP, gmB's into LP against BP, and BP's and LP's
+    own currents against their voltage, from the ramps."""
+    names = ["v(in)", "v(bp)", "v(lp)", "v(vcm)", "i(vbp)", "i(vlp)"]
+    data = read_wrdata(folder / "model_ramps.txt", names)
+    fits = {}
+    for drive, node, key in (("in", "bp", ("bp", "in")), ("bp", "bp", ("bp", "bp")),
+                             ("bp", "lp", ("lp", "bp")), ("lp", "lp", ("lp", "lp"))):
+        start, stop = RAMPS_S[drive]
+        window = (data["scale"] >= start) & (data["scale"] <= stop)
+        volts = data[f"v({drive})"][window] - data["v(vcm)"][window]
+        fits[key] = model.fit_large_signal(volts, data[f"i(v{node})"][window])
+    return fits
+
+
+def _signed(transconductance, sign):
+    return model.Transconductance(sign * transconductance.gm_s, transconductance.delay_s)
+
+
+def read_passives(folder, f_op):
+    values, _ = model.read_phasors(folder / "model_passives.txt", ("c1", "c2", "r1", "r2"))
+    w = 2 * np.pi * f_op
+    # each device hangs on a held source, so its admittance is minus the source's current
+    passives = model.Passives(c1_f=-values["c1"][-1].imag / w, c2_f=-values["c2"][-1].imag / w,
+                              r1_ohm=-1 / values["r1"][0].real, r2_ohm=-1 / values["r2"][0].real)
+    for name, value in vars(passives).items():
+        if not np.isfinite(value) or value <= 0:
+            raise MeasurementError(f"passive {name} = {value}")
+    return passives
+
+
+def read_gm_law(folder):
+    data = read_wrdata(folder / "model_gm.txt", ["irefs", "gm_a", "gm_b", "gm_bw", "gm_q", "gm_c"])
+    figures = {}
+    for group in ("a", "b", "q", "c"):
+        k, _ = model.gm_law(data["irefs"], data[f"gm_{group}"])
+        figures[f"k_{group}"] = k
+    figures["gm_q_us"] = data["gm_q"][1] * 1e6
+    figures["gm_c_us"] = data["gm_c"][1] * 1e6
+    figures["ratio_q"] = data["gm_q"][1] / data["gm_a"][1]
+    figures["beta_dc"] = data["gm_bw"][1] / data["gm_c"][1]
+    return figures
+
+
+# FIGURES
+
+def figures(folder):
+    ac = read_wrdata(folder / "model_ac.txt", ["vm(bp)"])
+    frequency_hz, bp = ac["scale"], ac["vm(bp)"]
+    f0_tran = measure.peak_frequency(frequency_hz, bp)
+    q_tran = measure.quality_factor(frequency_hz, bp)
+
+    filter_model, f_op, block = read_filter_model(folder)
+    f0_model, q_model = model.centre_and_q(filter_model, frequency_hz)
+    p = filter_model.passives
+
+    yield "iref_ua", _operating_iref(folder) * 1e6
+    yield "f0_tran_mhz", f0_tran / 1e6
+    yield "f0_model_mhz", f0_model / 1e6
+    yield "f0_err_pct", 100 * (f0_model / f0_tran - 1)
+    yield "q_tran", q_tran
+    yield "q_model", q_model
+    yield "q_err_pct", 100 * (q_model / q_tran - 1)
+
+    # closed forms of section 5 with the primed values of eq. 24-25
+    gm_a = filter_model.terms[("bp", "in")].gm_s
+    gm_b = filter_model.terms[("lp", "bp")].gm_s
+    c1 = p.c1_f + block["c_bp_ff"] * 1e-15
+    c2 = p.c2_f + block["c_lp_ff"] * 1e-15
+    g1 = 1 / p.r1_ohm + block["g_bp_us"] * 1e-6
+    gx = block["g_lp_us"] * 1e-6
+    yield "f0_eq24_mhz", model.omega0_parasitic(gm_a, gm_b, c1, c2, g1, gx) / (2 * np.pi * 1e6)
+    yield "q_eq25", model.q_parasitic(gm_a, gm_b, c1, c2, g1, gx)
+
+    f_osc, g_hold = model.oscillation(filter_model, f0_model)
+    yield "f_osc_mhz", f_osc / 1e6
+    yield "osc_err_pct", 100 * (f_osc / f0_model - 1)
+    yield "count", model.count(f_osc)
+    yield "hold_us", g_hold * 1e6
+
+    swing, amplitude_in = model.largest_swing(filter_model, f0_model)
+    noise = read_wrdata(folder / "model_noise.txt", ["onoise_spectrum"])
+    noise_rms = model.integrated_noise(noise["scale"], noise["onoise_spectrum"], NOISE_BAND_HZ)
+    thd_50mv, _ = model.bp_thd(filter_model, 0.05, f0_model)
+    yield "thd_50mv_dbc", thd_50mv
+    yield "swing_mv", swing * 1e3
+    yield "swing_in_mv", amplitude_in * 1e3
+    yield "noise_uv", noise_rms * 1e6
+    yield "dr_db", model.dynamic_range_db(swing, noise_rms)
+
+    yield "c1_pf", p.c1_f * 1e12
+    yield "c2_pf", p.c2_f * 1e12
+    yield "r1_kohm", p.r1_ohm / 1e3
+    yield "r2_kohm", p.r2_ohm / 1e3
+    for name, value in block.items():
+        yield name, value
+    for name, value in read_gm_law(folder).items():
+        yield name, value
+
+
+def _operating_iref(folder):
+    text = (folder / "model_operating.spice").read_text() if (folder / "model_operating.spice").is_file() else ""
+    match = re.search(r"iref=(\S+)", text)
+    if not match:
+        raise MeasurementError("model_operating.spice: no IREF")
+    return float(match.group(1))
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"model_bench: {error} is not set", file=sys.stderr)
+        return 2
+    root = Path.cwd()
+    try:
+        write_active_top(root, folder)
+        for name in DECKS:
+            run(folder, prepare(root, folder, name, header, netlist))
+        results = list(figures(folder))
+    except (SimulationError, MeasurementError, OSError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in results:
+        if not np.isfinite(value):
+            print(f"model_bench: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in results:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
