@@ -8,7 +8,7 @@ RTL       := rtl/selftest.sv rtl/selftest_cosim.sv
 # Verilator through ngspice's vlnggen script; -O2, no -march=native
 VL_ARGS := --top-module selftest_cosim --timescale 1ns/1ps -Wall --CFLAGS -O2
 
-.PHONY: all cosim layout plot logic test demo sim headroom signoff crossings mismatch clean
+.PHONY: all cosim layout plot logic test demo sim headroom signoff crossings mismatch model-records clean
 
 # klayout.db comes with this interpreter
 PYTHON_EXE ?= python3
@@ -97,6 +97,13 @@ mismatch: cosim
 		python3 tools/mismatch_summary.py $$record > $$record.md || status=1; \
 		cat $$record.md; \
 	done; exit $$status
+
+# the model's records at each corner: f0, Q and COUNT against IREF, BP THD against input level, with the
+# transistors' span ends (tune) and THD at slow beside them; one simulation at a time; not run by CI
+model-records: layout
+	mkdir -p $(RECORDS)/model
+	python3 -m cisquad.model_records $(RECORDS)/model > $(RECORDS)/model-records.md; status=$$?; \
+	cat $(RECORDS)/model-records.md; exit $$status
 
 # only what this Makefile builds: build/signoff holds other runs
 clean:

@@ -129,13 +129,13 @@ def excess_gain(beta_gm_a, g_bp):
     return beta_gm_a / g_bp - 1
 
 
-def gm_law(iref_a, gm_s):
-    """Exponent k and prefactor of gm = gm_ref (I / I_ref)^k by a least-squares fit in log-log."""
+def gm_law(iref_a, gm_s, reference_a=10e-6):
+    """k and gm_ref of gm = gm_ref (I / I_ref)^k, by a least-squares fit in log-log, at I_ref = reference_a."""
     iref_a = np.asarray(iref_a, dtype=float)
     gm_s = np.asarray(gm_s, dtype=float)
     if len(iref_a) < 2 or np.any(iref_a <= 0) or np.any(gm_s <= 0):
         raise MeasurementError("gm law needs two or more positive points")
-    k, log_gm = np.polyfit(np.log(iref_a), np.log(gm_s), 1)
+    k, log_gm = np.polyfit(np.log(iref_a / reference_a), np.log(gm_s), 1)
     return float(k), float(np.exp(log_gm))
 
 
