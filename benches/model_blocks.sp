@@ -21,7 +21,8 @@ vsrc src 0 dc {vdd/2} ac 0
 rsrc src in 1k
 
 * BLOCKS AND LOADS, OUTPUTS HELD AT MID-RAIL
-xdut vdda 0 in iref pd te lp bp hp slice cisquad_active
+xdut vdda 0 in iref pd te lp bp hp slice vcm cisquad_active
+ivcm 0 vcm dc 0 ac 0
 xload_lp lp 0 gate_load
 xload_bp bp 0 gate_load
 xload_hp hp 0 gate_load
@@ -43,7 +44,9 @@ let lp_re = real(i(vlp))
 let lp_im = imag(i(vlp))
 let hp_re = real(i(vhp))
 let hp_im = imag(i(vhp))
-wrdata model_drive_in.txt bp_re bp_im lp_re lp_im hp_re hp_im
+let vcm_re = real(v(vcm))
+let vcm_im = imag(v(vcm))
+wrdata model_drive_in.txt bp_re bp_im lp_re lp_im hp_re hp_im vcm_re vcm_im
 alter @vsrc[acmag]=0
 
 * BP DRIVEN: GMB TO LP, BP ADMITTANCE
@@ -55,7 +58,9 @@ let lp_re = real(i(vlp))
 let lp_im = imag(i(vlp))
 let hp_re = real(i(vhp))
 let hp_im = imag(i(vhp))
-wrdata model_drive_bp.txt bp_re bp_im lp_re lp_im hp_re hp_im
+let vcm_re = real(v(vcm))
+let vcm_im = imag(v(vcm))
+wrdata model_drive_bp.txt bp_re bp_im lp_re lp_im hp_re hp_im vcm_re vcm_im
 alter @vbp[acmag]=0
 
 * LP DRIVEN: GMA'S SECOND INPUT, LP ADMITTANCE
@@ -67,7 +72,9 @@ let lp_re = real(i(vlp))
 let lp_im = imag(i(vlp))
 let hp_re = real(i(vhp))
 let hp_im = imag(i(vhp))
-wrdata model_drive_lp.txt bp_re bp_im lp_re lp_im hp_re hp_im
+let vcm_re = real(v(vcm))
+let vcm_im = imag(v(vcm))
+wrdata model_drive_lp.txt bp_re bp_im lp_re lp_im hp_re hp_im vcm_re vcm_im
 alter @vlp[acmag]=0
 
 * HP DRIVEN: HP ADMITTANCE
@@ -79,8 +86,24 @@ let lp_re = real(i(vlp))
 let lp_im = imag(i(vlp))
 let hp_re = real(i(vhp))
 let hp_im = imag(i(vhp))
-wrdata model_drive_hp.txt bp_re bp_im lp_re lp_im hp_re hp_im
+let vcm_re = real(v(vcm))
+let vcm_im = imag(v(vcm))
+wrdata model_drive_hp.txt bp_re bp_im lp_re lp_im hp_re hp_im vcm_re vcm_im
 alter @vhp[acmag]=0
+
+* CURRENT INTO VCM
+alter @ivcm[acmag]=1
+ac lin 3 1k $&fc
+let bp_re = real(i(vbp))
+let bp_im = imag(i(vbp))
+let lp_re = real(i(vlp))
+let lp_im = imag(i(vlp))
+let hp_re = real(i(vhp))
+let hp_im = imag(i(vhp))
+let vcm_re = real(v(vcm))
+let vcm_im = imag(v(vcm))
+wrdata model_drive_vcm.txt bp_re bp_im lp_re lp_im hp_re hp_im vcm_re vcm_im
+alter @ivcm[acmag]=0
 
 * TEST MODE, BP DRIVEN: P FOLLOWS W
 alterparam te_on=1
@@ -93,6 +116,8 @@ let lp_re = real(i(vlp))
 let lp_im = imag(i(vlp))
 let w_re = real(v(xdut.w))
 let w_im = imag(v(xdut.w))
-wrdata model_drive_test.txt bp_re bp_im lp_re lp_im w_re w_im
+let vcm_re = real(v(vcm))
+let vcm_im = imag(v(vcm))
+wrdata model_drive_test.txt bp_re bp_im lp_re lp_im w_re w_im vcm_re vcm_im
 .endc
 .end

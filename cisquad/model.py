@@ -13,8 +13,9 @@ BETA_DESIGN = UNITS["b"] / UNITS["c"]
 COUNT_HZ = 256e6                   # 16 oscillator periods of a 16 MHz clock
 THD_LIMIT_DBC = -34.0
 
-# Nodes of the nodal equations, and the ports that the block decks drive.
-NODES = ("bp", "lp", "hp")
+# Nodes of the nodal equations, and the ports that the block decks drive. VCM is a node because R1 and R2
+# return to the vcm buffer, whose output impedance the outputs share.
+NODES = ("bp", "lp", "hp", "vcm")
 DRIVES = ("in", "bp", "lp", "hp")
 
 # Large-signal fits: odd and even orders up to 11 over +-0.3 V of the +-0.4 V ramps.
@@ -66,8 +67,9 @@ class Passives:
 
 @dataclass
 class Filter:
-    """The biquad as nodal equations: the passives, and the current that the blocks deliver into BP, LP
-    and HP for each volt at IN, BP, LP and HP (terms[(node, drive)], a Transconductance or Admittance)."""
+    """The biquad as nodal equations: the passives, and the current that the blocks deliver into BP, LP,
+    HP and VCM for each volt at IN, BP, LP, HP and VCM (terms[(node, drive)], a Transconductance or
+    Admittance), every other node held."""
 
     passives: Passives
     terms: dict
@@ -80,15 +82,21 @@ class Filter:
 
     def node_matrix(self, s, test=False):
         p = self.passives
-        own = {"bp": s * p.c1_f + 1 / p.r1_ohm, "lp": s * p.c2_f, "hp": 1 / p.r2_ohm}
-        return np.array([[own[node] * (node == drive) - self.term(node, drive, s, test) for drive in NODES]
-                         for node in NODES], dtype=complex)
+        passive = np.zeros((len(NODES), len(NODES)), dtype=complex)
+        for (a, b), y in ((("bp", "vcm"), 1 / p.r1_ohm), (("hp", "vcm"), 1 / p.r2_ohm)):
+            i, j = NODES.index(a), NODES.index(b)
+            passive[[i, j], [i, j]] += y
+            passive[[i, j], [j, i]] -= y
+        passive[0, 0] += s * p.c1_f
+        passive[1, 1] += s * p.c2_f
+        return passive - np.array([[self.term(node, drive, s, test) for drive in NODES] for node in NODES],
+                                  dtype=complex)
 
     def source_vector(self, s):
         return np.array([self.term(node, "in", s) for node in NODES], dtype=complex)
 
     def response(self, frequency_hz):
-        """BP, LP and HP over IN at each frequency: rows in NODES order."""
+        """BP, LP, HP and VCM over IN at each frequency: rows in NODES order."""
         result = []
         for f in np.atleast_1d(frequency_hz):
             s = 2j * np.pi * f
@@ -150,15 +158,12 @@ def centre_and_q(filter_model, frequency_hz):
 def oscillation(filter_model, f_guess_hz):
     """Test-mode frequency and the extra conductance at BP that holds the loop at its condition.
 
-    With P tied to W the determinant of the BP-LP equations is linear in a conductance Gx added at BP,
-    det = A(w) + Gx B(w); the loop oscillates where -A/B is real.
+    With P tied to W the determinant of the nodal equations is linear in a conductance Gx added at BP,
+    det = A(w) + Gx B(w), B the minor without BP; the loop oscillates where -A/B is real.
     """
     def split(f):
-        s = 2j * np.pi * f
-        matrix = filter_model.node_matrix(s, test=True)[:2, :2]
-        a = np.linalg.det(matrix)
-        b = matrix[1, 1]
-        return -a / b
+        matrix = filter_model.node_matrix(2j * np.pi * f, test=True)
+        return -np.linalg.det(matrix) / np.linalg.det(matrix[1:, 1:])
 
     low, high = 0.5 * f_guess_hz, 2.0 * f_guess_hz
     if np.sign(split(low).imag) == np.sign(split(high).imag):
@@ -211,9 +216,9 @@ def bp_harmonics(filter_model, amplitude_v, frequency_hz, tolerance_v=1e-9, iter
     solvers = []
     for k in range(HARMONICS + 1):
         s = 2j * np.pi * k * frequency_hz
-        solvers.append(np.linalg.inv(filter_model.node_matrix(s)[:2, :2]))
-    source = np.zeros((HARMONICS + 1, 2), dtype=complex)
-    source[1] = filter_model.source_vector(2j * np.pi * frequency_hz)[:2] * amplitude_v
+        solvers.append(np.linalg.inv(filter_model.node_matrix(s)))
+    source = np.zeros((HARMONICS + 1, len(NODES)), dtype=complex)
+    source[1] = filter_model.source_vector(2j * np.pi * frequency_hz) * amplitude_v
 
     harmonics = np.array([solvers[k] @ source[k] for k in range(HARMONICS + 1)])
     for _ in range(iterations):
@@ -222,12 +227,14 @@ def bp_harmonics(filter_model, amplitude_v, frequency_hz, tolerance_v=1e-9, iter
             raise MeasurementError(f"swing beyond the swept {FIT_SPAN_V} V at {amplitude_v * 1e3:.3g} mV in")
         current_bp = nonlinear[("bp", "in")](v_in - lp) + nonlinear[("bp", "bp")](bp)
         current_lp = nonlinear[("lp", "bp")](bp) + nonlinear[("lp", "lp")](lp)
-        injected = np.stack([_harmonics(current_bp), _harmonics(current_lp)], axis=1)
+        injected = np.zeros_like(source)
+        injected[:, 0] = _harmonics(current_bp)
+        injected[:, 1] = _harmonics(current_lp)
         updated = np.array([solvers[k] @ (source[k] + injected[k]) for k in range(HARMONICS + 1)])
         moved = np.max(np.abs(updated - harmonics))
         harmonics = 0.5 * (harmonics + updated)
         if moved < tolerance_v:
-            return harmonics.T
+            return harmonics.T[:2]
     raise MeasurementError(f"harmonic balance did not settle at {amplitude_v * 1e3:.3g} mV in")
 
 

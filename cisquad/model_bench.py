@@ -41,12 +41,14 @@ def prepare(root, folder, name, header, netlist):
 
 
 def write_active_top(root, folder):
-    """cisquad_active: the top cell less C1, C2, R1 and R2."""
+    """cisquad_active: the top cell less C1, C2, R1 and R2, with its vcm net as a last port."""
     kept = []
     for line in (root / "cells" / "cisquad.spice").read_text().splitlines():
         first = line.split()[0].lower() if line.split() else ""
         if first in PASSIVE_INSTANCES:
             continue
+        if first == ".subckt":
+            line += " vcm"
         kept.append(re.sub(r"^(\.(subckt|ends)\s+)cisquad\b", r"\1cisquad_active", line, flags=re.IGNORECASE))
     if sum(line.lower().startswith(".subckt cisquad_active") for line in kept) != 1:
         raise SimulationError("cells/cisquad.spice: no cisquad subcircuit")
@@ -69,32 +71,46 @@ def run(folder, deck):
 def read_filter_model(folder):
     """The model's parameters at the operating point: (Filter, centre frequency of the block decks, figures)."""
     figures = {}
-    phasors = {}
-    for drive in model.DRIVES:
+    measured = {}
+    for drive in model.DRIVES + ("vcm",):
         values, scale = model.read_phasors(folder / f"model_drive_{drive}.txt", model.NODES)
-        phasors[drive] = values
+        measured[drive] = values
     f_op = scale[-1]
     if not 0.5e6 < f_op < 10e6:
         raise MeasurementError(f"block decks swept to {f_op:.4g} Hz, not near the centre")
 
+    # The decks hold BP, LP and HP but leave VCM to its buffer, which moves: a current into VCM gives its
+    # impedance and what reaches each output, and every other drive is then referred to VCM held.
+    outputs = model.NODES[:3]
+    z_vcm = measured["vcm"]["vcm"]
+    phasors = {("vcm", "vcm"): -1 / z_vcm}
+    for node in outputs:
+        phasors[(node, "vcm")] = measured["vcm"][node] / z_vcm
+    for drive in model.DRIVES:
+        moved = measured[drive]["vcm"]
+        for node in outputs:
+            phasors[(node, drive)] = measured[drive][node] - phasors[(node, "vcm")] * moved
+        phasors[("vcm", drive)] = moved / z_vcm
+
     terms = {}
     transconductances = {("bp", "in"), ("hp", "in"), ("bp", "lp"), ("lp", "bp"), ("hp", "lp")}
-    for drive in model.DRIVES:
-        for node in model.NODES:
-            value = phasors[drive][node][-1]
-            kind = model.Transconductance if (node, drive) in transconductances else model.Admittance
-            if kind is model.Transconductance:
-                # a transconductance's sign is the terminal's: z+ and x positive, n and z- negative
-                sign = np.sign(phasors[drive][node][0].real)
-                if sign == 0:
-                    raise MeasurementError(f"no {node} current for {drive} driven")
-                terms[(node, drive)] = _signed(model.Transconductance.from_phasor(sign * value, f_op), sign)
-            else:
-                terms[(node, drive)] = model.Admittance.from_phasor(value, f_op)
+    for key, value in phasors.items():
+        if key in transconductances:
+            # a transconductance's sign is the terminal's: z+ and x positive, n and z- negative
+            sign = np.sign(value[0].real)
+            if sign == 0:
+                raise MeasurementError(f"no {key[0]} current for {key[1]} driven")
+            terms[key] = _signed(model.Transconductance.from_phasor(sign * value[-1], f_op), sign)
+        else:
+            terms[key] = model.Admittance.from_phasor(value[-1], f_op)
 
-    test, _ = model.read_phasors(folder / "model_drive_test.txt", ("bp", "lp", "w"))
-    test_terms = {("bp", "bp"): model.Admittance.from_phasor(test["bp"][-1], f_op),
-                  ("lp", "bp"): model.Transconductance.from_phasor(test["lp"][-1], f_op)}
+    test, _ = model.read_phasors(folder / "model_drive_test.txt", ("bp", "lp", "w", "vcm"))
+    moved = test["vcm"][-1]
+    test_bp = test["bp"][-1] - phasors[("bp", "vcm")][-1] * moved
+    test_terms = {("bp", "bp"): model.Admittance.from_phasor(test_bp, f_op),
+                  ("lp", "bp"): model.Transconductance.from_phasor(
+                      test["lp"][-1] - phasors[("lp", "vcm")][-1] * moved, f_op),
+                  ("vcm", "bp"): model.Admittance.from_phasor(moved / z_vcm[-1], f_op)}
     beta = test["w"][-1]
 
     large_signal = read_large_signal(folder)
@@ -103,19 +119,20 @@ def read_filter_model(folder):
 
     gm_a = terms[("bp", "in")]
     gm_b = terms[("lp", "bp")]
-    figures["gm_a_us"] = abs(phasors["in"]["bp"][0]) * 1e6
-    figures["gm_b_us"] = abs(phasors["bp"]["lp"][0]) * 1e6
+    figures["gm_a_us"] = abs(phasors[("bp", "in")][0]) * 1e6
+    figures["gm_b_us"] = abs(phasors[("lp", "bp")][0]) * 1e6
     figures["delay_a_ns"] = gm_a.delay_s * 1e9
     figures["delay_b_ns"] = gm_b.delay_s * 1e9
-    for node in model.NODES:
+    for node in outputs:
         own = terms[(node, node)]
         figures[f"g_{node}_us"] = -own.g_s * 1e6
         figures[f"c_{node}_ff"] = -own.c_f * 1e15
+    figures["zout_vcm_ohm"] = abs(z_vcm[-1])
     figures["beta"] = abs(beta)
     figures["beta_lag_ns"] = -np.angle(beta) / (2 * np.pi * f_op) * 1e9
     # gmA beta at BP: what test mode adds to BP's own admittance
-    beta_gm_a = (test["bp"][-1] - phasors["bp"]["bp"][-1]).real
-    damping = 1 / passives.r1_ohm - phasors["bp"]["bp"][-1].real
+    beta_gm_a = (test_bp - phasors[("bp", "bp")][-1]).real
+    damping = 1 / passives.r1_ohm - phasors[("bp", "bp")][-1].real
     figures["excess_gain"] = model.excess_gain(beta_gm_a, damping)
     return filter_model, f_op, figures
 

@@ -21,7 +21,8 @@ SWEEP_HZ = np.geomspace(0.2e6, 15e6, 3001)
 
 def at_iref(filter_model, law, iref_op_a, iref_a):
     """The operating point's model moved to iref_a: each gm by its own measured law, BP's damping by
-    gmQ's, the output conductances in proportion to the current, and each transfer delay by 1/gm."""
+    gmQ's, the output conductances in proportion to the current, each transfer delay by 1/gm, and the
+    vcm buffer's terms held."""
     ratio = iref_a / iref_op_a
     scale_a = ratio ** law["k_a"]
     scale_b = ratio ** law["k_b"]
@@ -34,7 +35,9 @@ def at_iref(filter_model, law, iref_op_a, iref_a):
 
     terms = {}
     for (node, drive), term in filter_model.terms.items():
-        if (node, drive) == ("lp", "bp"):
+        if "vcm" in (node, drive):
+            terms[(node, drive)] = term
+        elif (node, drive) == ("lp", "bp"):
             terms[(node, drive)] = moved(term, scale_b, ratio)
         elif (node, drive) == ("bp", "bp"):
             terms[(node, drive)] = moved(term, scale_a, scale_q)

@@ -27,6 +27,7 @@ def biquad(gm_a=GM, gm_b=GM, g_bp=G_Q2, g_lp=0.0, c_bp=0.0, c_lp=0.0, c1=C_F, c2
         ("lp", "bp"): Transconductance(gm_b, delay_s),
         ("bp", "bp"): Admittance(-g_bp, -c_bp),
         ("lp", "lp"): Admittance(-g_lp, -c_lp),
+        ("vcm", "vcm"): Admittance(-1e3),
     }
     return Filter(Passives(c1_f=c1, c2_f=c2, r1_ohm=1e15, r2_ohm=r2), terms)
 
@@ -64,13 +65,14 @@ def test_transfer_functions():
     f = np.array([0.7e6, 2.0e6, 5.0e6])
     s = 2j * math.pi * f
     r2 = 8e3
-    bp, lp, hp = biquad(r2=r2).response(f)
+    bp, lp, hp, vcm = biquad(r2=r2).response(f)
     denominator = s ** 2 + s * G_Q2 / C_F + GM * GM / C_F ** 2
-    assert bp == pytest.approx(GM / C_F * s / denominator, rel=1e-9)
-    assert lp == pytest.approx(GM * GM / C_F ** 2 / denominator, rel=1e-9)
+    assert bp == pytest.approx(GM / C_F * s / denominator, rel=1e-6)
+    assert lp == pytest.approx(GM * GM / C_F ** 2 / denominator, rel=1e-6)
     # HP = -gmA R2 (IN - LP): numerator s (s + w0/Q), not s^2
-    assert hp == pytest.approx(-GM * r2 * s * (s + W0 / 2) / denominator, rel=1e-9)
+    assert hp == pytest.approx(-GM * r2 * s * (s + W0 / 2) / denominator, rel=1e-6)
     assert abs(hp[1]) != pytest.approx(abs(GM * r2 * s[1] ** 2 / denominator[1]), rel=1e-2)
+    assert np.max(np.abs(vcm)) < 1e-3 * np.max(np.abs(hp)) / r2
 
 
 # PARASITIC TERMS (eqs. 24-25)
@@ -279,6 +281,7 @@ def test_active_top_drops_only_the_passives(tmp_path):
     instances = {line.split()[0] for line in text.splitlines() if line.strip() and line[0] not in "*."}
     assert not instances & set(model_bench.PASSIVE_INSTANCES)
     assert {"xcore", "xmirror", "xbias", "xvcm"} <= instances
+    assert text.splitlines()[0].split()[-1] == "vcm"
 
 
 def test_deck_gets_header_and_cells_after_its_title(tmp_path):

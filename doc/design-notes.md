@@ -282,3 +282,33 @@ resistor-ratio reference, a PI filter, and a steered control current that sets t
   raising the hold put the fast corner over 60 mV. Fix: none in time. The dead-zone clamp stays, gmX is
   drawn but idle (VAGC at VSS). The loop's cell and benches are in the history at commit 5b0e8cc, the
   starting point for L-1.
+
+## behavioural model
+
+The model (cisquad/model.py) writes the biquad as nodal equations at BP, LP, HP and VCM: the kit's C1, C2,
+R1 and R2 at the design's sizes, and the current that the other blocks deliver into each output for a volt at
+IN, BP, LP and HP, taken at the operating point by the model bench's block decks. Transconductances carry
+the transfer error of eq. 18 as a delay, and each output's own admittance is the parasitic R and C of
+section 5.2. The paper's closed forms (eqs. 24-27) sit beside the nodal solution.
+
+- Q from eq. 25 read 1.858 at typical against 1.992 on the transistors (model bench). Cause: eq. 25 has no
+  transfer phase, and gmA and gmB lag by 1.75 and 1.46 ns at 2 MHz (1.3 and 1.1 deg), which takes about
+  w0 C1 (phiA + phiB) of damping off BP. Fix: the nodal model keeps each gm's measured delay; its Q is
+  within 0.5-1.2% of the transistors at every corner. The closed forms stay as printed figures.
+- Large-signal DC sweeps took 90 s a corner. Cause: every DC point of the VDGA block (extracted core, bias
+  cell, held outputs) starts with dynamic gmin stepping, as every operating point of this circuit does.
+  Fix: each input ramped across +-0.4 V over 8 us in one transient, which starts from the last point; the
+  deck takes 9 s.
+- The first ramps gave gmA a slope of 240 uS where AC gave 135 uS, and 35 uA of offset mid-ramp. Two slips:
+  the deck's operating IREF was read through a .csparam, which a reset evaluates again after the 32 uA
+  alterparam, so the ramps ran at 32 uA; and the BP and LP sources' PWL ran from mid-rail at t = 0 to the
+  start of their own ramps, so BP was moving while gmA was swept. Fix: IREF copied into a control variable
+  before the loop; each source holds mid-rail until its ramp.
+- A polynomial over the whole +-0.4 V ramp missed the slow corner's curves by 1-2% of their range (the pairs
+  limit within 0.3 V). Fix: order 11 over +-0.3 V, within 0.5% of the range, and the harmonic balance stops
+  with an error where a waveform leaves that span.
+- The model's f0 sat 0.7-1.3% above the transistors at every corner, with R1 and R2 returned to ground.
+  Cause: in the circuit they return to the vcm buffer (85 ohm at 2 MHz at typical), which gmB and gmQ use
+  as their reference input, so HP's and BP's currents through R2 and R1 reach LP. Fix: VCM is a node of
+  the model, and the block deck takes the buffer's impedance and what it passes to each output from a
+  current into VCM; f0 is now 0.48% high at typical (model bench).
