@@ -101,7 +101,7 @@ are in "Design review: status of each case".
        square law.
      - low
      - The law as measured goes into the datasheet and the model takes gm from the block benches.
-     - ``core_gm`` k at each corner; ``tune``
+     - ``core_gm`` k at each corner; ``tune``; the ``model`` bench's k of each group at each corner
    * - L-4
      - The drawn core would hold about 280 devices, of which only the units and gates need a common centroid.
      - medium

@@ -55,12 +55,15 @@ drawn (see signoff/pending).
 | track_tight (own) | +-1.5% | -1.84% (missed) | slow |
 | osc_h2, osc_h3 (own stretch) | <= -35 dBc | -29.1, -22.6 dBc (missed) | slow |
 | tg_ron (vdga_core.toml, the drawn core alone) | <= 2 kohm | 1.27 kohm | slow |
-| model_f0, dynamic_range, logic rows | | not built yet | see signoff/pending |
+| model_f0: model's f0 against the transistors' (model bench) | +-5% | +0.54% | slow |
+| dynamic_range (stretch): model THD at -34 dBc over BP noise, 1-3 MHz, an estimate | >= 50 dB | 54.4 dB | fast |
+| logic rows | | not built yet | see signoff/pending |
 
 `signoff run signoff/vdga_core.toml` ends `SIGNOFF PASS`: zero DRC errors in the kit's KLayout deck and in
 Magic, an LVS match of 116 devices and 22 ports, and its row met at every corner. `signoff run
 signoff/cisquad.toml` ends `SIGNOFF OPEN`: every row that fails stands in signoff/pending, with its reason. The
 planted faults are caught: `beta_low` (gmC's copy into W 9/5 too wide, loop gain about 0.9) by `main_typical`,
+`c2_short_side` (C2 drawn 70.5 x 50.5 um, 7.1 pF: the model's f0 then reads -14.5% against the transistors, whose Q stays inside its row) by `model_f0`,
 and `gmq_inputs_swapped` (gmQ's inputs crossed in the layout script) by LVS.
 
 The two headroom rows cannot be measured on the extracted core (signoff/pending); `make headroom` runs the
@@ -90,6 +93,7 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 | `make signoff` | the whole sign-off |
 | `make crossings` | each block's shortest bench at the crossings outside the locked corners (not CI; record in doc/) |
 | `make mismatch` | 30-sample mismatch records of selftest at typical and slow and of q at fast (not CI; record in doc/) |
+| `make model-records` | the model's f0, Q and COUNT against IREF and its THD against input level at each corner (not CI; record in doc/) |
 | `.ci/run` | CI: installs, builds from source, tests, runs `signoff run` on each configuration, prints signoff/pending |
 
 ## Files
@@ -100,7 +104,7 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 | layout/ | the klayout.db script that draws vdga_core, and its plot |
 | rtl/ | the self-test counter (selftest.sv) and its d_cosim wrapper |
 | benches/ | ngspice decks, one a bench; fixture.spice holds the IREF mirror and the next-stage gate load |
-| cisquad/ | Python measurement code: f0, Q, THD, settling and the counter's figures from ngspice output |
+| cisquad/ | Python measurement code: f0, Q, THD, settling and the counter's figures from ngspice output; the behavioural model, its bench and its records |
 | tests/ | pytest tests, the counter's Icarus cases, planted faults |
 | signoff/ | sign-off configuration, the locked limits' copy, the pending list |
 | crossings/, mismatch/ | configurations of the long runs that CI leaves out |

@@ -55,6 +55,34 @@ nfet_01v8 of W = 5 um, L = 0.5 um in the benches); none is buffered.
 The counted frequency agrees with the filter's centre frequency within the specification's 5% (see
 Results in the README for the figures of the current design and the runs that made them).
 
+## Behavioural model
+
+The model (cisquad.model) solves the filter's nodal equations at BP, LP, HP and VCM with every block
+parameter taken at the corner by the model bench's own block decks, at the IREF that its whole-filter AC run
+trims to 2.0 MHz. It carries the reference paper's non-ideal terms (section 5): each transconductance with its
+transfer error as a delay, the conductance and capacitance at each output, the kit's C1, C2, R1 and R2 at the
+design's sizes, and the vcm buffer's impedance. BP distortion comes from polynomial fits of the measured
+large-signal currents by harmonic balance, and BP noise from ngspice .noise of the whole filter.
+
+| figure (model bench) | typical | slow | fast |
+|---|---|---|---|
+| IREF for 2.0 MHz (uA) | 14.10 | 17.30 | 11.67 |
+| f0, transistors (MHz) | 2.0060 | 2.0061 | 2.0082 |
+| f0, model (MHz) | 2.0157 | 2.0169 | 2.0178 |
+| f0 error of the model (%) | +0.48 | +0.54 | +0.47 |
+| Q, transistors / model | 1.992 / 1.984 | 2.166 / 2.141 | 1.790 / 1.791 |
+| gm law k of gmA (gm ~ IREF^k) | 0.777 | 0.803 | 0.767 |
+| test-mode frequency against f0, model (%) | +0.29 | +0.30 | -0.04 |
+| excess loop gain beta Q - 1, model | 0.44 | 0.58 | 0.25 |
+| BP THD with 50 mV in, model (dBc) | -46.9 | -49.7 | -45.7 |
+| BP at -34 dBc THD (mV peak) | 161 | 157 | 143 |
+| BP noise, 1-3 MHz (uV rms) | 186 | 177 | 193 |
+| dynamic range, estimate (dB) | 55.7 | 56.0 | 54.4 |
+
+The dynamic range is an estimate: the largest BP swing at which the model's THD reaches -34 dBc, over the
+BP noise from .noise integrated over 1-3 MHz. The model's test-mode frequency is that of the linear loop,
+without the amplitude clamp, whose own pull on the count (L-1 of the design review) it does not hold.
+
 ## Power-down
 
 With PD high the reference path opens and the IREF pin is pulled to VDDA, all bias lines go to their off

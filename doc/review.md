@@ -19,7 +19,7 @@ themselves are in "Design review of the plan".
 | R2-2 clock switching in power-down | RTL: CLK first meets a gate that PD holds static | figure pending (pd_counter) |
 | L-1 amplitude clamp pulls the count | own rows osc_err, track_tight, track_mismatch_tight, osc_h2, osc_h3 | open: osc_err -1.94% and track -1.84% at slow, H3 -22.6 dBc; track_mismatch_tight met (-2.67%). The amplitude loop that met osc_err within 0.31% is not in the design (design notes) |
 | L-2 Q centred | `q` row; `make mismatch` q at fast | Q 1.99 at typical (q bench), 1.79 to 2.17 over the corners; 1.692-1.886 over 30 seeds at fast (sigma 0.055) |
-| L-3 tuning law | `tune` rows | 0.81 MHz at 3.2 uA (fast, -20 C), 2.57 MHz at 32 uA (slow, 85 C) |
+| L-3 tuning law | `tune` rows; `model` bench (gm of each group at 3.2 uA, the operating point and 32 uA) | 0.81 MHz at 3.2 uA (fast, -20 C), 2.57 MHz at 32 uA (slow, 85 C); gmA ~ IREF^0.777 at typical, 0.803 at slow, 0.767 at fast (model bench, commit 42087ae) |
 | L-4 drawn core | signoff/vdga_core.toml | SIGNOFF PASS: DRC clean in both decks, LVS 116 devices; 215.9 x 74.4 um |
 | L-5 wire loads | estimated loads between leaves and in the mirror, slicer and limiter; extraction in the core | q and selftest above are on the extracted core |
 | L-6 plan budgets | `vcm_loop` zout_ohm_2mhz; the counter's flow | 142 ohm at slow against 150 ohm; flip-flops pending with the flow |
