@@ -8,8 +8,7 @@ from cisquad import measure
 from cisquad.waveform import MeasurementError, read_wrdata
 
 # DESIGN
-UNITS = {"a": 4, "b": 4, "q": 1, "c": 5}
-BETA_DESIGN = UNITS["b"] / UNITS["c"]
+BETA_DESIGN = 4 / 5                # gmB units over gmC units
 COUNT_HZ = 256e6                   # 16 oscillator periods of a 16 MHz clock
 THD_LIMIT_DBC = -34.0
 
@@ -73,7 +72,7 @@ class Filter:
 
     passives: Passives
     terms: dict
-    test_terms: dict = field(default_factory=dict)   # test mode, BP driven: (node, "bp") and ("w", "bp")
+    test_terms: dict = field(default_factory=dict)   # test mode: (node, "bp") with P tied to W
     large_signal: dict = field(default_factory=dict)  # (node, drive): polynomial of the DC current, volts in
 
     def term(self, node, drive, s, test=False):

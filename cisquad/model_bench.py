@@ -182,6 +182,8 @@ def read_gm_law(folder):
     figures["gm_c_us"] = data["gm_c"][1] * 1e6
     figures["ratio_q"] = data["gm_q"][1] / data["gm_a"][1]
     figures["beta_dc"] = data["gm_bw"][1] / data["gm_c"][1]
+    # eq. 18's voltage-transfer error of the VDGA: beta against the design's unit ratio
+    figures["delta"] = figures["beta_dc"] / model.BETA_DESIGN
     return figures
 
 
@@ -197,7 +199,7 @@ def figures(folder):
     f0_model, q_model = model.centre_and_q(filter_model, frequency_hz)
     p = filter_model.passives
 
-    yield "iref_ua", _operating_iref(folder) * 1e6
+    yield "iref_ua", operating_iref(folder) * 1e6
     yield "f0_tran_mhz", f0_tran / 1e6
     yield "f0_model_mhz", f0_model / 1e6
     yield "f0_err_pct", 100 * (f0_model / f0_tran - 1)
@@ -219,7 +221,7 @@ def figures(folder):
     yield "f_osc_mhz", f_osc / 1e6
     yield "osc_err_pct", 100 * (f_osc / f0_model - 1)
     yield "count", model.count(f_osc)
-    yield "hold_us", g_hold * 1e6
+    yield "g_hold_us", g_hold * 1e6
 
     swing, amplitude_in = model.largest_swing(filter_model, f0_model)
     noise = read_wrdata(folder / "model_noise.txt", ["onoise_spectrum"])
@@ -241,7 +243,7 @@ def figures(folder):
         yield name, value
 
 
-def _operating_iref(folder):
+def operating_iref(folder):
     text = (folder / "model_operating.spice").read_text() if (folder / "model_operating.spice").is_file() else ""
     match = re.search(r"iref=(\S+)", text)
     if not match:

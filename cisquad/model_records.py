@@ -61,7 +61,9 @@ def signoff_sim(bench, corner, out, at=()):
     result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
                              "--out", str(out), *at], capture_output=True, text=True)
     figures = {}
-    for match in re.finditer(r"(\w+)=([-+0-9.eE]+)", result.stdout.splitlines()[0] if result.stdout else ""):
+    # the first line lists name=value pairs; a range (a=x..y) is not a figure
+    first = result.stdout.splitlines()[0] if result.stdout else ""
+    for match in re.finditer(r"(\w+)=(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?=,|$| and)", first):
         figures[match.group(1)] = float(match.group(2))
     return result.returncode, figures, result.stdout + result.stderr
 
@@ -97,7 +99,7 @@ def main(argv):
             printed = dict(model_bench.figures(folder))
             filter_model, _, _ = model_bench.read_filter_model(folder)
             law = law_of(folder)
-            iref_op = model_bench._operating_iref(folder)
+            iref_op = model_bench.operating_iref(folder)
             rows = []
             for iref in IREF_A:
                 moved = at_iref(filter_model, law, iref_op, iref)
