@@ -20,9 +20,12 @@ xbias iref vbn vbnc pd vdda 0 bias
 * VDGA, OUTPUTS HELD
 * each input ramped across +-0.4 V in turn for the transient, the others held
 vcm vcm 0 dc {vdd/2} ac 0
-vin in 0 dc {vdd/2} ac 0 pwl(0 {vdd/2} 0.5u {vdd/2-0.4} 1u {vdd/2-0.4} 9u {vdd/2+0.4} 9.5u {vdd/2})
-vbp bp 0 dc {vdd/2} ac 0 pwl(0 {vdd/2} 10u {vdd/2} 10.5u {vdd/2-0.4} 11u {vdd/2-0.4} 19u {vdd/2+0.4} 19.5u {vdd/2})
-vlp lp 0 dc {vdd/2} ac 0 pwl(0 {vdd/2} 20u {vdd/2} 20.5u {vdd/2-0.4} 21u {vdd/2-0.4} 29u {vdd/2+0.4} 29.5u {vdd/2})
+vin in 0 dc {vdd/2} ac 0
++ pwl(0 {vdd/2} 0.5u {vdd/2-0.4} 1u {vdd/2-0.4} 9u {vdd/2+0.4} 9.5u {vdd/2})
+vbp bp 0 dc {vdd/2} ac 0
++ pwl(0 {vdd/2} 10u {vdd/2} 10.5u {vdd/2-0.4} 11u {vdd/2-0.4} 19u {vdd/2+0.4} 19.5u {vdd/2})
+vlp lp 0 dc {vdd/2} ac 0
++ pwl(0 {vdd/2} 20u {vdd/2} 20.5u {vdd/2-0.4} 21u {vdd/2-0.4} 29u {vdd/2+0.4} 29.5u {vdd/2})
 vhp hp 0 dc {vdd/2} ac 0
 vw w 0 dc {vdd/2} ac 0
 xdut in p w bp lp hp vcm vbn 0 0 pd vdda 0 vdga

@@ -137,13 +137,23 @@ def excess_gain(beta_gm_a, g_bp):
 
 
 def gm_law(iref_a, gm_s, reference_a=10e-6):
-    """k and gm_ref of gm = gm_ref (I / I_ref)^k, by a least-squares fit in log-log, at I_ref = reference_a."""
+    """k and gm_ref of gm = gm_ref (I / I_ref)^k with I_ref = reference_a, by least squares in log-log."""
     iref_a = np.asarray(iref_a, dtype=float)
     gm_s = np.asarray(gm_s, dtype=float)
     if len(iref_a) < 2 or np.any(iref_a <= 0) or np.any(gm_s <= 0):
         raise MeasurementError("gm law needs two or more positive points")
     k, log_gm = np.polyfit(np.log(iref_a / reference_a), np.log(gm_s), 1)
     return float(k), float(np.exp(log_gm))
+
+
+def gm_between(iref_a, gm_s, at_a):
+    """gm at at_a from measured points: a parabola in log-log through up to three of them."""
+    iref_a = np.asarray(iref_a, dtype=float)
+    gm_s = np.asarray(gm_s, dtype=float)
+    if len(iref_a) < 2 or np.any(iref_a <= 0) or np.any(gm_s <= 0):
+        raise MeasurementError("gm needs two or more positive points")
+    fit = np.polyfit(np.log(iref_a), np.log(gm_s), min(2, len(iref_a) - 1))
+    return float(np.exp(np.polyval(fit, np.log(at_a))))
 
 
 # FIGURES OF THE MODEL

@@ -69,7 +69,7 @@ def run(folder, deck):
 # PARAMETERS FROM THE BLOCK DECKS
 
 def read_filter_model(folder):
-    """The model's parameters at the operating point: (Filter, centre frequency of the block decks, figures)."""
+    """The model at the operating point: (Filter, centre frequency of the block decks, figures)."""
     figures = {}
     measured = {}
     for drive in model.DRIVES + ("vcm",):
@@ -244,8 +244,8 @@ def figures(folder):
 
 
 def operating_iref(folder):
-    text = (folder / "model_operating.spice").read_text() if (folder / "model_operating.spice").is_file() else ""
-    match = re.search(r"iref=(\S+)", text)
+    path = folder / "model_operating.spice"
+    match = re.search(r"iref=(\S+)", path.read_text()) if path.is_file() else None
     if not match:
         raise MeasurementError("model_operating.spice: no IREF")
     return float(match.group(1))

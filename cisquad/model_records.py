@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from cisquad import measure, model, model_bench
-from cisquad.waveform import MeasurementError
+from cisquad.waveform import MeasurementError, read_wrdata
 
 CONFIG = "signoff/cisquad.toml"
 CORNERS = ("typical", "slow", "fast")
@@ -19,14 +19,18 @@ SWEEP_HZ = np.geomspace(0.2e6, 15e6, 3001)
 
 # THE MODEL AT ANOTHER IREF
 
-def at_iref(filter_model, law, iref_op_a, iref_a):
-    """The operating point's model moved to iref_a: each gm by its own measured law, BP's damping by
-    gmQ's, the output conductances in proportion to the current, each transfer delay by 1/gm, and the
-    vcm buffer's terms held."""
+def at_iref(filter_model, table, iref_op_a, iref_a):
+    """The operating point's model moved to iref_a: each gm by its own measured points against IREF
+    (table from the gm deck), BP's damping by gmQ's, the output conductances in proportion to the
+    current, each transfer delay by 1/gm, and the vcm buffer's terms held."""
     ratio = iref_a / iref_op_a
-    scale_a = ratio ** law["k_a"]
-    scale_b = ratio ** law["k_b"]
-    scale_q = ratio ** law["k_q"]
+
+    def scale(group):
+        points = table[f"gm_{group}"]
+        return (model.gm_between(table["irefs"], points, iref_a)
+                / model.gm_between(table["irefs"], points, iref_op_a))
+
+    scale_a, scale_b, scale_q = scale("a"), scale("b"), scale("q")
 
     def moved(term, gm_scale, g_scale):
         if isinstance(term, model.Transconductance):
@@ -73,6 +77,10 @@ def law_of(folder):
     return {key: figures[key] for key in ("k_a", "k_b", "k_q", "k_c")}
 
 
+def gm_table(folder):
+    return read_wrdata(folder / "model_gm.txt", ["irefs", "gm_a", "gm_b", "gm_bw", "gm_q", "gm_c"])
+
+
 # RECORDS
 
 def main(argv):
@@ -99,10 +107,11 @@ def main(argv):
             printed = dict(model_bench.figures(folder))
             filter_model, _, _ = model_bench.read_filter_model(folder)
             law = law_of(folder)
+            table = gm_table(folder)
             iref_op = model_bench.operating_iref(folder)
             rows = []
             for iref in IREF_A:
-                moved = at_iref(filter_model, law, iref_op, iref)
+                moved = at_iref(filter_model, table, iref_op, iref)
                 f0, q = model.centre_and_q(moved, SWEEP_HZ)
                 f_osc, _ = model.oscillation(moved, f0)
                 rows.append((iref, f0, q, f_osc))
@@ -118,22 +127,26 @@ def main(argv):
             lines.append(f"- {corner}: {error}")
             failures += 1
             continue
-        curves[corner] = rows
+        curves[corner] = {"model": rows}
 
         lines.append(f"### {corner}\n")
-        lines.append(f"Operating point {iref_op * 1e6:.2f} uA: f0 {printed['f0_model_mhz']:.4f} MHz on the model "
-                     f"against {printed['f0_tran_mhz']:.4f} MHz on the transistors ({printed['f0_err_pct']:+.2f}%), "
-                     f"Q {printed['q_model']:.3f} against {printed['q_tran']:.3f}; gm law k = {law['k_a']:.3f} (gmA), "
-                     f"{law['k_b']:.3f} (gmB), {law['k_q']:.3f} (gmQ), {law['k_c']:.3f} (gmC).\n")
-        lines.append("| IREF (uA) | f0 model (MHz) | Q model | f_osc model (MHz) | COUNT | count against f0 (%) |")
+        lines.append(f"Operating point {iref_op * 1e6:.2f} uA: f0 {printed['f0_model_mhz']:.4f} MHz on the "
+                     f"model against {printed['f0_tran_mhz']:.4f} MHz on the transistors "
+                     f"({printed['f0_err_pct']:+.2f}%), Q {printed['q_model']:.3f} against "
+                     f"{printed['q_tran']:.3f}; gm law k = {law['k_a']:.3f} (gmA), {law['k_b']:.3f} (gmB), "
+                     f"{law['k_q']:.3f} (gmQ), {law['k_c']:.3f} (gmC).\n")
+        lines.append("| IREF (uA) | f0 model (MHz) | Q model | f_osc model (MHz) | COUNT "
+                     "| count against f0 (%) |")
         lines.append("|---|---|---|---|---|---|")
         for iref, f0, q, f_osc in rows:
             lines.append(f"| {iref * 1e6:.2f} | {f0 / 1e6:.4f} | {q:.3f} | {f_osc / 1e6:.4f} | "
                          f"{model.count(f_osc):.1f} | {100 * (f_osc / f0 - 1):+.2f} |")
         if status_tune == 0 and "f0_low_mhz" in tune:
+            curves[corner]["transistors"] = [(IREF_A[0], tune["f0_low_mhz"] * 1e6),
+                                             (IREF_A[-1], tune["f0_high_mhz"] * 1e6)]
             low, high = rows[0][1] / 1e6, rows[-1][1] / 1e6
-            lines.append(f"\nSpan ends on the transistors (tune bench): {tune['f0_low_mhz']:.4f} MHz at 3.2 uA "
-                         f"(model {low:.4f}, {100 * (low / tune['f0_low_mhz'] - 1):+.2f}%), "
+            lines.append(f"\nSpan ends on the transistors (tune bench): {tune['f0_low_mhz']:.4f} MHz at "
+                         f"3.2 uA (model {low:.4f}, {100 * (low / tune['f0_low_mhz'] - 1):+.2f}%), "
                          f"{tune['f0_high_mhz']:.4f} MHz at 32 uA (model {high:.4f}, "
                          f"{100 * (high / tune['f0_high_mhz'] - 1):+.2f}%).\n")
         else:
@@ -167,14 +180,19 @@ def plot(curves, path):
         print("model_records: no matplotlib, no plot", file=sys.stderr)
         return
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
-    for corner, rows in curves.items():
-        rows = np.array(rows)
-        axes.loglog(rows[:, 0] * 1e6, rows[:, 1] / 1e6, marker="o", markersize=3, label=corner)
+    for corner, curve in curves.items():
+        rows = np.array(curve["model"])
+        line, = axes.loglog(rows[:, 0] * 1e6, rows[:, 1] / 1e6, marker="o", markersize=3,
+                            label=f"{corner}, model")
+        if "transistors" in curve:
+            ends = np.array(curve["transistors"])
+            axes.loglog(ends[:, 0] * 1e6, ends[:, 1] / 1e6, linestyle="none", marker="x", markersize=8,
+                        color=line.get_color(), label=f"{corner}, transistors")
     axes.axhspan(1.5, 2.5, color="0.92")
     axes.set_xlabel("IREF (uA)")
     axes.set_ylabel("BP f0, model (MHz)")
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend()
+    axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(path)
 

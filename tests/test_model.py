@@ -156,6 +156,18 @@ def test_gm_law():
         model.gm_law([3.2e-6, 32e-6], [1e-4, -1e-4])
 
 
+def test_gm_between_measured_points():
+    iref = np.array([3.2e-6, 14e-6, 32e-6])
+    gm = 120e-6 * (iref / 1e-6) ** 0.78 * (1 - 0.05 * np.log(iref / 14e-6) ** 2)
+    for point, value in zip(iref, gm):
+        assert model.gm_between(iref, gm, point) == pytest.approx(value, rel=1e-9)
+    # a pure power law is kept between and beyond the points
+    power = 120e-6 * (iref / 1e-6) ** 0.78
+    assert model.gm_between(iref, power, 8e-6) == pytest.approx(120e-6 * 8 ** 0.78, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        model.gm_between(iref[:1], gm[:1], 8e-6)
+
+
 # LARGE SIGNAL
 
 def first_order(a3, g1=GM, g=G_Q2):
