@@ -189,8 +189,11 @@ def plot(curves, path):
             axes.loglog(ends[:, 0] * 1e6, ends[:, 1] / 1e6, linestyle="none", marker="x", markersize=8,
                         color=line.get_color(), label=f"{corner}, transistors")
     axes.axhspan(1.5, 2.5, color="0.92")
+    axes.set_xticks([3.2, 5, 10, 20, 32], ["3.2", "5", "10", "20", "32"])
+    axes.set_yticks([0.5, 1, 1.5, 2, 2.5, 3, 4], ["0.5", "1", "1.5", "2", "2.5", "3", "4"])
+    axes.minorticks_off()
     axes.set_xlabel("IREF (uA)")
-    axes.set_ylabel("BP f0, model (MHz)")
+    axes.set_ylabel("BP f0 (MHz)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
