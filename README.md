@@ -79,8 +79,9 @@ idle. doc/design-notes.md records both.
 ## Use
 
 The project needs these tools on the machine: ngspice 45, Verilator, Icarus Verilog, Python 3 with numpy,
-scipy and pytest, and `signoff`, the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is
-signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending.
+scipy and pytest (matplotlib for the model records' plot), and `signoff`, the project's sign-off. Only a
+run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on
+the pending list, signoff/pending.
 
 | command | what it does |
 |---|---|

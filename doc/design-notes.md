@@ -294,7 +294,7 @@ section 5.2. The paper's closed forms (eqs. 24-27) sit beside the nodal solution
 - Q from eq. 25 read 1.858 at typical against 1.992 on the transistors (model bench). Cause: eq. 25 has no
   transfer phase, and gmA and gmB lag by 1.75 and 1.46 ns at 2 MHz (1.3 and 1.1 deg), which takes about
   w0 C1 (phiA + phiB) of damping off BP. Fix: the nodal model keeps each gm's measured delay; its Q is
-  within 0.5-1.2% of the transistors at every corner. The closed forms stay as printed figures.
+  within 1.2% of the transistors at every corner. The closed forms stay as printed figures.
 - Large-signal DC sweeps took 90 s a corner. Cause: every DC point of the VDGA block (extracted core, bias
   cell, held outputs) starts with dynamic gmin stepping, as every operating point of this circuit does.
   Fix: each input ramped across +-0.4 V over 8 us in one transient, which starts from the last point; the
