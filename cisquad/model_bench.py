@@ -19,7 +19,7 @@ NOISE_BAND_HZ = (1.0e6, 3.0e6)
 
 
 class SimulationError(Exception):
-    """ngspice failed or wrote what a deck did not ask for."""
+    """ngspice failed or reported an error."""
 
 
 # DECKS
@@ -43,15 +43,19 @@ def prepare(root, folder, name, header, netlist):
 def write_active_top(root, folder):
     """cisquad_active: the top cell less C1, C2, R1 and R2, with its vcm net as a last port."""
     kept = []
+    dropped = set()
     for line in (root / "cells" / "cisquad.spice").read_text().splitlines():
         first = line.split()[0].lower() if line.split() else ""
         if first in PASSIVE_INSTANCES:
+            dropped.add(first)
             continue
         if first == ".subckt":
             line += " vcm"
         kept.append(re.sub(r"^(\.(subckt|ends)\s+)cisquad\b", r"\1cisquad_active", line, flags=re.IGNORECASE))
     if sum(line.lower().startswith(".subckt cisquad_active") for line in kept) != 1:
         raise SimulationError("cells/cisquad.spice: no cisquad subcircuit")
+    if dropped != set(PASSIVE_INSTANCES):
+        raise SimulationError(f"cells/cisquad.spice: no {', '.join(sorted(set(PASSIVE_INSTANCES) - dropped))}")
     (folder / "model_active.spice").write_text("\n".join(kept) + "\n")
 
 

@@ -296,6 +296,15 @@ def test_active_top_drops_only_the_passives(tmp_path):
     assert text.splitlines()[0].split()[-1] == "vcm"
 
 
+def test_active_top_needs_every_passive(tmp_path):
+    root = tmp_path / "project"
+    (root / "cells").mkdir(parents=True)
+    top = (Path(__file__).resolve().parents[1] / "cells" / "cisquad.spice").read_text()
+    (root / "cells" / "cisquad.spice").write_text(top.replace("xc2 ", "xc2b "))
+    with pytest.raises(model_bench.SimulationError):
+        model_bench.write_active_top(root, tmp_path)
+
+
 def test_deck_gets_header_and_cells_after_its_title(tmp_path):
     root = Path(__file__).resolve().parents[1]
     deck = model_bench.prepare(root, tmp_path, "model_gm", "/h/header.spice", "/h/cells.spice")
