@@ -1,7 +1,8 @@
 cisquad model: the blocks around C1, C2, R1 and R2 at the operating point
 * Run by cisquad.model_bench after model_filter.sp. cisquad_active is the top cell with C1, C2, R1 and R2
-* taken out, so that BP, LP and HP can be held and driven; every other block and wire load stays.
-* AC at 1 kHz and at the centre: gm and admittance seen at each output, filter mode, then test mode.
+* taken out and its vcm net brought out, so that BP, LP and HP can be held and driven; every other block and
+* wire load stays. AC at 1 kHz and at the centre: what each output takes for a volt at each port, and how
+* far VCM moves, in filter mode and then in test mode; a current into VCM gives the buffer's impedance.
 .include benches/fixture.spice
 .include model_operating.spice
 .include model_active.spice
