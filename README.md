@@ -62,12 +62,14 @@ drawn (see signoff/pending). The pd_current and logic rows were taken later from
 | logic_routed: violations after detailed routing | 0 | 0 | flow |
 | logic_setup, logic_hold: worst slack, flow's slow and fast | >= 0 ns | 4.04 ns, 0.159 ns | flow |
 | logic_derate: derate the flow applied | >= 5% | 5% | flow |
-| model_f0, dynamic_range | | not built yet | see signoff/pending |
+| model_f0: model's f0 against the transistors' (model bench) | +-5% | +0.54% | slow |
+| dynamic_range (stretch): model THD at -34 dBc over BP noise, 1-3 MHz, an estimate | >= 50 dB | 54.4 dB | fast |
 
 `signoff run signoff/vdga_core.toml` ends `SIGNOFF PASS`: zero DRC errors in the kit's KLayout deck and in
 Magic, an LVS match of 116 devices and 22 ports, and its row met at every corner. `signoff run
 signoff/cisquad.toml` ends `SIGNOFF OPEN`: every row that fails stands in signoff/pending, with its reason. The
 planted faults are caught: `beta_low` (gmC's copy into W 9/5 too wide, loop gain about 0.9) by `main_typical`,
+`c2_short_side` (C2 drawn 70.5 x 50.5 um, 7.1 pF: the model's f0 then reads -14.5% against the transistors, whose Q stays inside its row) by `model_f0`,
 and `gmq_inputs_swapped` (gmQ's inputs crossed in the layout script) by LVS. The logic fault `win_lo_exclusive`
 (the window's lower bound made exclusive) gives 29 failures in `logic_bench`, applied by hand to a copy; the
 directed cases of `logic_cases` miss it.
@@ -85,8 +87,9 @@ idle. doc/design-notes.md records both.
 ## Use
 
 The project needs these tools on the machine: ngspice 45, Verilator, Icarus Verilog, Python 3 with numpy,
-scipy and pytest, and `signoff`, the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is
-signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending.
+scipy and pytest (matplotlib for the model records' plot), and `signoff`, the project's sign-off. Only a
+run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on
+the pending list, signoff/pending.
 
 | command | what it does |
 |---|---|
@@ -101,6 +104,7 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 | `make signoff` | the whole sign-off |
 | `make crossings` | each block's shortest bench at the crossings outside the locked corners (not CI; record in doc/) |
 | `make mismatch` | 30-sample mismatch records of selftest at typical and slow and of q at fast (not CI; record in doc/) |
+| `make model-records` | the model's f0, Q and COUNT against IREF and its THD against input level at each corner (not CI; record in doc/) |
 | `.ci/run` | CI: installs, builds from source, tests, runs `signoff run` on each configuration, prints signoff/pending |
 
 ## Files
@@ -112,7 +116,7 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 | rtl/ | the self-test counter (selftest.sv), its clock gate and its d_cosim wrapper |
 | flow/ | the stock OpenROAD flow's configuration, constraints and report script for the counter, and the clock gate it maps onto the kit's cells |
 | benches/ | ngspice decks, one a bench; fixture.spice holds the IREF mirror and the next-stage gate load |
-| cisquad/ | Python measurement code: f0, Q, THD, settling and the counter's figures from ngspice output; the counter's power-down share from the kit's Liberty |
+| cisquad/ | Python measurement code: f0, Q, THD, settling and the counter's figures from ngspice output; the counter's power-down share; the behavioural model, its bench and its records |
 | tests/ | pytest tests, the counter's Icarus benches (directed cases, randomised bench, reset test), planted faults |
 | signoff/ | sign-off configuration, the locked limits' copy, the pending list |
 | crossings/, mismatch/ | configurations of the long runs that CI leaves out |
