@@ -282,3 +282,21 @@ resistor-ratio reference, a PI filter, and a steered control current that sets t
   raising the hold put the fast corner over 60 mV. Fix: none in time. The dead-zone clamp stays, gmX is
   drawn but idle (VAGC at VSS). The loop's cell and benches are in the history at commit 5b0e8cc, the
   starting point for L-1.
+
+### Test-mode damping by gm ratios
+
+- Count pulled by the clamp. Symptom: with the dead-zone clamp the oscillation sat -1.01, -1.94 and -0.06%
+  from the AC centre (typical, slow, fast), H3 of BP reached -22.6 dBc at slow, and 13 of 30 mismatch samples
+  at slow held BP over 60 mV (selftest, extracted core, commit e4beaec). Cause: in test mode the damping at BP
+  was R1 with gmQ, so the loop gain beta gmA / (1/R1 + gmQ) followed R1 against the gms over the corners
+  (excess gain 0.35 at fast to 0.67 at slow), and the clamp's current, leading BP by 7-10 deg, grew with the
+  excess. Fix: in test mode a leaf `damping` opens R1 at its VCM end and passes VBN to the two gmX tails, whose
+  copy into BP is cut to 3:4. The loop gain is then beta gmA / (gmQ + gmX), about 0.80 / 0.675 = 1.2 at every
+  corner, so the clamp only absorbs a small and steady excess. osc_err +0.07, -0.37 and +0.33%, track +0.49,
+  -0.30 and +0.38%, held 40, 51 and 30 mV (selftest, extracted core, commit 00f900e); Q in filter mode moved by
+  under 0.5% (q bench: 1.995, 2.174, 1.792). The fast crossing with R and C high held 56.3 mV and passed
+  (selftest on crossings/cisquad.crossings.toml, fast_rc_high), where it had held 70.8 mV.
+- Start with TE already high grew slower. Symptom: settle_te at slow read 21.0 us against the own row's 20 us
+  once the excess gain fell. Cause: REF is precharged only outside test mode, so with TE high at PD release it
+  rose from VSS through the two 1 us sections for most of that time. Fix: a start delay in bpref (2 Mohm into
+  2 pF, RDY about 3 us after PD falls) keeps R3 precharging REF while the bias and VCM come up: 16.5 us.
