@@ -90,7 +90,7 @@ crossings:
 
 # 30 fixed-seed mismatch samples of each BENCH:CORNER; raw output and summary under build/records/
 MISMATCH      := mismatch/cisquad.mismatch.toml
-MISMATCH_RUNS ?= selftest:typical selftest:slow q:fast
+MISMATCH_RUNS ?= selftest:typical selftest:slow selftest:fast q:fast
 
 mismatch: cosim
 	mkdir -p $(RECORDS)

@@ -1,7 +1,7 @@
 .subckt bpref BP REF TE PD VDDA VSS
 
 * START DELAY
-* RDY rises about 3 us after PD falls (2 Mohm into 2 pF): with TE already high at release, R3 still
+* RDY rises 1.8-2.7 us after PD falls (2 Mohm into 2 pF): with TE already high at release, R3 still
 * precharges REF while the bias and VCM come up; PD opens the resistor's rail
 xsdp dtop PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsdr1 dtop dmid VSS sky130_fd_pr__res_high_po w=0.35 l=1080

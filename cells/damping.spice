@@ -12,8 +12,9 @@ xien en enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=
 xiep en enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * R1 SWITCH, CLOSED IN FILTER MODE
-* At VCM's end, so that its capacitance sits on a driven node and not on BP.
-* lvt 20/0.15 and 40/0.35: about 0.5 kohm at slow against R1's 32 kohm; the corners move Q by under 1%
+* At VCM's end: in filter mode its capacitance sits on a driven node. Open in test mode, it and R1's far end
+* still hang 35-44 fF on BP through R1, about -0.2% on the oscillation.
+* lvt 20/0.15 and 40/0.35: 61-396 ohm over VCM +-150 mV and the corners, at most 1.2% of R1
 xsrn R1N enb VCM VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsrp R1N en VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 

@@ -181,19 +181,19 @@ xpcxdp DPX vcp yxdp VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 p
 xrxdn VDDA sxdn VSS sky130_fd_pr__res_high_po w=2 l=20
 xpmxdn yxdn DNX sxdn VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpcxdn DNX vcp yxdn VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* -BP 3:4: copy of DNX up, copy of DPX (through xpx) down; gmX 0.38 gmA, test-mode loop gain about 1.2
+* -BP 2.6:4: copy of DNX up, copy of DPX (through xpx) down; gmX 0.34 gmA, test-mode excess gain about 0.16
 xrxxp VDDA sxxp VSS sky130_fd_pr__res_high_po w=2 l=20
 xpmxxp yxxp DPX sxxp VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpcxxp xpx vcp yxxp VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrnxxp txxp VSS VSS sky130_fd_pr__res_high_po w=1 l=68
 xnmxxp zxxp xpx txxp VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xncxxp xpx vnc zxxp VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrxbp VDDA sxbp VSS sky130_fd_pr__res_high_po w=2 l=26.7
-xpmxbp yxbp DNX sxbp VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpcxbp BP vcp yxbp VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrnxbp txbp VSS VSS sky130_fd_pr__res_high_po w=1 l=90.7
-xnmxbp zxbp xpx txbp VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xncxbp BP vnc zxbp VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrxbp VDDA sxbp VSS sky130_fd_pr__res_high_po w=2 l=30.8
+xpmxbp yxbp DNX sxbp VDDA sky130_fd_pr__pfet_01v8 w=2.6 l=0.25 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xpcxbp BP vcp yxbp VDDA sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xrnxbp txbp VSS VSS sky130_fd_pr__res_high_po w=1 l=104.6
+xnmxbp zxbp xpx txbp VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.5 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xncxbp BP vnc zxbp VSS sky130_fd_pr__nfet_01v8 w=2.6 l=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
 * ESTIMATED WIRE LOADS
 * 0.2 fF/um, leaf about 120 x 180 um. The leaf stays schematic, so these stay.
