@@ -82,7 +82,11 @@ class Filter:
     def node_matrix(self, s, test=False):
         p = self.passives
         passive = np.zeros((len(NODES), len(NODES)), dtype=complex)
-        for (a, b), y in ((("bp", "vcm"), 1 / p.r1_ohm), (("hp", "vcm"), 1 / p.r2_ohm)):
+        resistors = [(("hp", "vcm"), 1 / p.r2_ohm)]
+        # test mode opens R1; gmX's damping, in the test-mode terms, takes its place
+        if not test:
+            resistors.append((("bp", "vcm"), 1 / p.r1_ohm))
+        for (a, b), y in resistors:
             i, j = NODES.index(a), NODES.index(b)
             passive[[i, j], [i, j]] += y
             passive[[i, j], [j, i]] -= y
@@ -131,9 +135,10 @@ def omega_osc_parasitic(gm_a, gm_b, c1_f, c2_f, g1_s, gx_s):
     return math.sqrt((gm_a * gm_b - gx_s ** 2 * c1_f / c2_f) / (c1_f * c2_f))
 
 
-def excess_gain(beta_gm_a, g_bp):
-    """beta gmA over the damping at BP, less 1: beta Q - 1 at the design point."""
-    return beta_gm_a / g_bp - 1
+def excess_gain(g_test_s, g_bp):
+    """Test mode's net negative conductance at BP over the filter's damping at BP; with the damping the same
+    in both modes this is beta Q - 1."""
+    return g_test_s / g_bp
 
 
 def gm_law(iref_a, gm_s, reference_a=10e-6):

@@ -134,10 +134,9 @@ def read_filter_model(folder):
     figures["zout_vcm_ohm"] = abs(z_vcm[-1])
     figures["beta"] = abs(beta)
     figures["beta_lag_ns"] = -np.angle(beta) / (2 * np.pi * f_op) * 1e9
-    # gmA beta at BP: what test mode adds to BP's own admittance
-    beta_gm_a = (test_bp - phasors[("bp", "bp")][-1]).real
+    # test mode: R1 open, so BP's net conductance is the blocks' alone
     damping = 1 / passives.r1_ohm - phasors[("bp", "bp")][-1].real
-    figures["excess_gain"] = model.excess_gain(beta_gm_a, damping)
+    figures["excess_gain"] = model.excess_gain(test_bp.real, damping)
     return filter_model, f_op, figures
 
 

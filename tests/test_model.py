@@ -139,8 +139,19 @@ def test_oscillation_ideal_and_with_lp_conductance():
     assert f_osc == pytest.approx(expected, rel=1e-5)
 
 
+def test_test_mode_leaves_r1_out():
+    # R1 alone damps BP in filter mode; in test mode it is open, so only the test-mode terms hold BP
+    filter_model = biquad(g_bp=0.0)
+    filter_model.passives = Passives(c1_f=C_F, c2_f=C_F, r1_ohm=1 / G_Q2, r2_ohm=8e3)
+    _, q = model.centre_and_q(filter_model, SWEEP)
+    assert q == pytest.approx(2.0, rel=1e-3)
+    filter_model.test_terms = {("bp", "bp"): Admittance(0.1 * GM, 0.0)}
+    _, hold = model.oscillation(filter_model, 2.0e6)
+    assert hold == pytest.approx(0.1 * GM, rel=1e-5)
+
+
 def test_excess_gain_and_count():
-    assert model.excess_gain(0.8 * GM, G_Q2) == pytest.approx(0.6, rel=1e-9)
+    assert model.excess_gain(0.8 * GM - G_Q2, G_Q2) == pytest.approx(0.6, rel=1e-9)
     assert model.count(2.0e6) == pytest.approx(128.0)
     assert model.count(1.0e6) == pytest.approx(256.0)
 
