@@ -366,3 +366,19 @@ section 5.2. The paper's closed forms (eqs. 24-27) sit beside the nodal solution
   once the excess gain fell. Cause: REF is precharged only outside test mode, so with TE high at PD release it
   rose from VSS through the two 1 us sections for most of that time. Fix: a start delay in bpref (2 Mohm into
   2 pF, RDY about 3 us after PD falls) keeps R3 precharging REF while the bias and VCM come up: 16.5 us.
+- Held amplitude at fast under the floor, and a thin start margin. Symptom: with the gmX copy at 3:4 (excess
+  gain beta - (gmQ + gmX)/gmA of 0.11), seven mismatch samples at fast held BP at 20.0-36.6 mV and three gave
+  pass = 0 under the 25 mV floor (selftest, fast); over 30 samples a corner the excess reached 0.026 at its
+  least (sigma 0.042), so a few dies in a thousand would not oscillate at all, and one under 0.045 cannot
+  grow from the slicer's 8 mV hysteresis to the clamp within the 8 ignored edges. Cause: the clamp's knee
+  follows a unit current through res_high_po, so it sits at 20-24 mV at fast against about 45 mV at slow,
+  and a small excess holds BP close to the knee. Fix: the copy to 2.6:4, excess 0.16: fast holds 33.4 mV
+  and slow 52.8 mV (selftest, commit 09e0fa8), the excess is 0.087 at its least over 30 samples at the three
+  corners (loop_gain), and the own row loop_excess holds it over 0.045. The price is the clamp's pull at slow:
+  osc_err reads -0.73% there, against -0.37% with the 3:4 copy and -1.17% with 2.2:4 (excess 0.21). Open: a
+  knee that does not follow IREF R over the corners.
+- A quieter REF made the pull worse. Symptom: with bpref's two capacitors doubled to 2 pF, to halve the BP
+  ripple on REF that puts the clamp's current ahead of BP, the slow corner read osc_err -1.48% with the held
+  amplitude swinging 44.6-50.5 mV and H2 at -22 dBc (selftest, slow, excess 0.16). Cause: when the clamp
+  starts, BP's mean moves, and the slower REF trails it through the count. Fix: none; the capacitors stay at
+  1 pF.
