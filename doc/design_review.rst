@@ -7,7 +7,9 @@ concrete failing case found in the plan, with the change made and the bench, tes
 The first landing (the whole circuit on transistors) was then reviewed by reading and running it from a clean
 clone (L-1 to L-6), and an amplitude loop meant to answer L-1 was reviewed before it was built, by a reviewer
 given only the specification, the architecture and the change (R3-1 to R3-6). That loop is not in the design
-as it stands (L-1), so the R3 cases record the review and the answers the built loop gave. Current figures for each case
+as it stands (L-1), so the R3 cases record the review and the answers the built loop gave. The test-mode
+damping by gm ratios that answers L-1 now was reviewed the same way once its first cut (excess gain 0.11)
+had been simulated on a branch, before it was merged (R4-1 to R4-7). Current figures for each case
 are in "Design review: status of each case".
 
 .. list-table::
@@ -90,12 +92,12 @@ are in "Design review: status of each case".
      - The dead-zone clamp absorbs an excess loop gain of 0.35-0.67 with a current that leads BP by 7-10 deg:
        the count reads -2.7% at typical and -4.2% in a mismatch sample, H3 of BP -24.6 dBc.
      - high
-     - Open. A slow amplitude loop (block ``agc``) that trims the in-phase damping of two gmX units was
-       built and reviewed (R3-1 to R3-6) and met the targets at the three corners on the extracted core, but
-       over 30 mismatch samples at typical 7 failed their self-test, so the dead-zone clamp stays and gmX is idle.
-       The lead capacitor, re-tuned on the extracted core, takes up part of the clamp's pull.
+     - In test mode the leaf ``damping`` opens R1 and turns the two gmX units on, so the loop's excess gain is
+       a ratio of gms alone, 0.16 at every corner, and the clamp absorbs a small, steady excess (R4-1 to
+       R4-7). A slow amplitude loop (block ``agc``) had been built and reviewed first (R3-1 to R3-6); it met the
+       targets at the three corners but failed 7 of 30 mismatch samples at typical, and is not in the design.
      - ``selftest`` osc_err_pct, track_err_pct, h2_dbc, h3_dbc at every corner; own rows osc_err,
-       track_tight, track_mismatch_tight (pending); ``make mismatch``
+       track_tight, track_mismatch_tight, loop_excess; ``make mismatch``
    * - L-2
      - Q 1.90 at typical and 1.69 at fast; a -3 sigma die at fast falls under 1.6.
      - medium
@@ -169,3 +171,47 @@ are in "Design review: status of each case".
      - low
      - Detector tails at a twelfth of a unit and RZ 650 kohm: C_i is 2.6 pF MIM; CP is the steering gates.
      - the loop's own bench ``agc_loop`` while the loop was in the design
+   * - R4-1
+     - Test-mode damping by gm ratios with an excess gain of 0.11: at fast seven mismatch samples held BP at
+       20.0-36.6 mV and three gave pass = 0 under the 25 mV floor, where the landed clamp had held them at
+       27.7-40.6 mV. The clamp's knee follows a unit current through res_high_po, about 20-24 mV at fast.
+     - medium
+     - Excess gain raised to 0.16 (gmX copy 2.6:4): fast holds 33.4 mV at its corner. selftest at fast
+       joined the mismatch record. The knee's spread over the corners is open (signoff/pending).
+     - ``make mismatch`` (selftest at fast)
+   * - R4-2
+     - With an excess gain of 0.11 its spread over 30 samples a corner (sigma 0.042, gmX/gmA and beta
+       anti-correlated) reached 0.026: a few dies in a thousand would not oscillate, and under 0.045 the
+       oscillation cannot grow from the slicer's 8 mV hysteresis to the clamp within the 8 ignored edges.
+     - high
+     - Excess gain 0.16; its least over 30 samples at each corner is 0.087. An own row holds it over 0.045.
+     - own row ``loop_excess`` (bench ``loop_gain``, 10 samples at every corner)
+   * - R4-3
+     - A die at the excess floor takes 20.9 us at slow to reach steady amplitude with TE already high at
+       power-down release, since the regrowth after REF settles scales as 1/excess.
+     - medium
+     - Excess gain 0.16 and REF precharged through the start delay.
+     - own row ``settle_te_high``
+   * - R4-4
+     - Opened, R1 and the switch still hang 35-44 fF on BP in test mode (about -0.2% on the oscillation);
+       the cell's comment said otherwise.
+     - low
+     - Comment corrected; the shift is inside osc_err.
+     - ``selftest`` osc_err_pct
+   * - R4-5
+     - osc_err holds its 0.5% only at the nominal corners: mismatch samples at fast read -0.88 to +1.13%, as
+       they did with the landed clamp.
+     - medium
+     - None: the spread comes from the gms' phase mismatch, not the clamp. The records give it.
+     - ``make mismatch``
+   * - R4-6
+     - VBN dips 42 mV for about 0.3 us when TE rises, as the gmX tails' gates charge.
+     - low
+     - None: it is over well inside the 8 ignored edges (about 4 us).
+     - ``selftest``
+   * - R4-7
+     - H2 and H3 of BP in test mode stay above -35 dBc at slow, because the clamp still sets the amplitude;
+       the start delay's comment gave 3 us where RDY rises at 1.8-2.7 us.
+     - low
+     - Comment corrected; H2, H3 stay stretch rows, listed in signoff/pending.
+     - own stretch rows ``osc_h2``, ``osc_h3``
