@@ -11,11 +11,11 @@ same gmA, gmB, C1 and C2 into the quadrature oscillator that the filter implies,
                   |       | gmA: P - LP  -> +BP, -HP (4 units) |
  W ---[TGw]-------+       | gmB: BP - VCM -> +LP, +W (4 units) |
       (TE)                | gmQ: BP - VCM -> -BP (1 unit)      |
-                          | gmX: BP - VCM -> -BP (2, idle)     |
+                          | gmX: BP - VCM -> -BP (2, TE)       |
                           | gmC: W - VCM  -> -W  (5 units)     |
                           +---BP---------LP---------HP----W----+
                               |          |          |
-                        C1 || R1     C2 (LP)    R2 (HP)
+                        C1 || R1     C2 (LP)    R2 (HP)        damping (TE): R1 open, gmX on
                               +-- REF (BP's mean) --+
                               +-- limiter (TE) -----+-- slicer --> SLICE --> counter (CLK) --> COUNT, PASS, DONE
  IREF --> bias (VBN, VBNC)      vcm buffer (VDDA/2)      PD: everything off, outputs clamped
@@ -23,7 +23,9 @@ same gmA, gmB, C1 and C2 into the quadrature oscillator that the filter implies,
 
 Every transconductor is counted in identical composite series-pair units: two NMOS lvt differential pairs
 of unequal halves with crossed inputs, whose gm is the sum of two series conductances (the paper's section 2,
-eqs. 2 and 3) and grows with the reference current.
+eqs. 2 and 3) and grows with the reference current. In test mode R1 is opened and two gmX units damp BP in
+its place, so the oscillator's excess gain, beta - (gmQ + gmX)/gmA = 0.16, is a ratio of gms at every corner,
+and a dead-zone clamp holds the amplitude.
 
 ## Results
 
@@ -86,8 +88,10 @@ idle. doc/design-notes.md records both.
 
 ## Use
 
-The project needs these tools on the machine: ngspice 45, Verilator, Icarus Verilog, Python 3 with numpy,
-scipy and pytest (matplotlib for the model records' plot), and `signoff`, the project's sign-off. Only a
+The project needs these tools on the machine: ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with
+its stock flow, Magic, netgen, KLayout with its Python module, Python 3 with numpy, scipy, pytest and
+matplotlib (requirements.txt; matplotlib draws the records' and the datasheet's plots), and `signoff`, the
+project's sign-off. Only a
 run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on
 the pending list, signoff/pending.
 
@@ -103,15 +107,16 @@ the pending list, signoff/pending.
 | `make flow` | the counter through the stock OpenROAD flow in build/flow, about 2 min (the logic_flow bench) |
 | `make signoff` | the whole sign-off |
 | `make crossings` | each block's shortest bench at the crossings outside the locked corners (not CI; record in doc/) |
-| `make mismatch` | 30-sample mismatch records of selftest at typical and slow and of q at fast (not CI; record in doc/) |
+| `make mismatch` | 30-sample mismatch records of selftest at typical, slow and fast and of q at fast (not CI; record in doc/) |
 | `make model-records` | the model's f0, Q and COUNT against IREF and its THD against input level at each corner (not CI; record in doc/) |
+| `make curves` | the datasheet's curves, doc/*.png, from plots/cisquad.plots.toml (not CI, about 10 minutes) |
 | `.ci/run` | CI: installs, builds from source, tests, runs `signoff run` on each configuration, prints signoff/pending |
 
 ## Files
 
 | folder | contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: bias, vcm, vdga_core, vdga_mirror, limiter, bpref, slicer, and the top level cisquad (vdga joins core and mirror for the block benches) |
+| cells/ | one SPICE subcircuit a block: bias, vcm, vdga_core, vdga_mirror, limiter, bpref, slicer, damping, and the top level cisquad (vdga joins core and mirror for the block benches) |
 | layout/ | the klayout.db script that draws vdga_core, and its plot |
 | rtl/ | the self-test counter (selftest.sv), its clock gate and its d_cosim wrapper |
 | flow/ | the stock OpenROAD flow's configuration, constraints and report script for the counter, and the clock gate it maps onto the kit's cells |
@@ -119,6 +124,6 @@ the pending list, signoff/pending.
 | cisquad/ | Python measurement code: f0, Q, THD, settling and the counter's figures from ngspice output; the counter's power-down share; the behavioural model, its bench and its records |
 | tests/ | pytest tests, the counter's Icarus benches (directed cases, randomised bench, reset test), planted faults |
 | signoff/ | sign-off configuration, the locked limits' copy, the pending list |
-| crossings/, mismatch/ | configurations of the long runs that CI leaves out |
-| tools/ | the mismatch records' summary |
+| crossings/, mismatch/, plots/ | configurations and decks of the long runs and the datasheet's curves, which CI leaves out |
+| tools/ | the mismatch records' summary and the datasheet's plot generator |
 | doc/ | datasheet, design notes, the plan's design review and its status, crossing and mismatch records |
