@@ -36,18 +36,20 @@ xrd    s1  s2   vss  sky130_fd_pr__res_high_po w=1 l=19.4
 xhr    s2  b    hs   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhb    s1  slice hs  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * input pair, lvt: the lowest VGS in the kit, for tail room at VCM = 0.81 V (slow, -20 C)
-* W = 8, L = 0.5: deep weak inversion, so the tail sits at 0.21 V at slow (W = 4: 0.18 V, sinks under 0.2 V);
-* WL = 4 um2 loads BP with about 20 fF (limit 50 fF)
-xm1    d1  bp   s1   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2    a   vcm  s2   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* W = 8, L = 1: 8 um2 a device against offset; with the 2/2 mirror the trip points spread 3.5 mV sigma over
+* 30 samples, where 8/0.5 and 1/0.5 gave 7.7 mV and one held oscillation of 26 mV made no edge. BP sees
+* 14 fF off and 11 fF on (slicer_off)
+xm1    d1  bp   s1   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2    a   vcm  s2   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * mirror load, lvt: |VGS| 0.3-0.65 V keeps A clear of the pair at 1.62 V
-* W = 1, L = 0.5: small gate area, so A (about 10 fF) moves in a few ns; W = 2, L = 1 took 34 ns
-xm3    d1  d1   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4    a   d1   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W = 2, L = 2: area against offset; A moves slower, 69 ns from a 25 mV input at typical (47 ns at 1/0.5),
+* the same on every edge
+xm3    d1  d1   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4    a   d1   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SECOND STAGE
 * common source, a copy of the mirror diode (5 uA at balance)
-xm5    b   a    vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm5    b   a    vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * its sink: two unit sinks (5 uA), equal to M5 at balance, so B balances with BP = VCM and the static
 * offset stays under 1 mV at every corner;
 * switch as the tail's, half the width for half the current
