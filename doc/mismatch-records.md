@@ -106,3 +106,33 @@ outside the specification's 5% (the locked mismatch row runs at typical only, wh
 This is L-1 at its worst corner: the clamp's excess loop gain is largest at slow, so are its amplitude and
 its pull. It is the main open item of the amplitude control (signoff/pending: osc_err, track_tight,
 amplitude_loop).
+
+## selftest with test mode damped by gm ratios, first slicer
+
+Made by `make mismatch JOBS=4` at commit 09e0fa8 (R1 open and gmX on in test mode, excess gain 0.16, the
+slicer with its 8/0.5 pair and 1/0.5 mirror), on the extracted core. The typical record ran to its end; the
+slow and fast records (run with `MISMATCH_RUNS="selftest:fast q:fast" JOBS=3` at the same commit for fast)
+were stopped after 27 and 26 samples, once sample 21 had shown the slicer's offset, and the slicer was
+changed (next record).
+
+| figure | corner | samples | least | mean | sigma | greatest |
+|---|---|---|---|---|---|---|
+| pass | typical | 30 | 0 | 0.967 | 0.18 | 1 |
+| track_err_pct | typical | 29 | -1.890 | -0.480 | 0.70 | 0.658 |
+| osc_err_pct | typical | 29 | -2.217 | -0.477 | 0.76 | 0.569 |
+| osc_mv | typical | 29 | 31.6 | 40.7 | 4.84 | 53.6 |
+| pass | slow | 27 | 0 | 0.963 | 0.19 | 1 |
+| track_err_pct | slow | 27 | -2.651 | -1.044 | 0.68 | 0.541 |
+| osc_mv | slow | 27 | 40.1 | 51.2 | 5.13 | 63.9 |
+| pass | fast | 26 | 0 | 0.846 | 0.37 | 1 |
+| track_err_pct | fast | 25 | -1.290 | 0.184 | 0.71 | 1.295 |
+| osc_mv | fast | 25 | 21.3 | 31.5 | 5.44 | 46.1 |
+
+The tracking error now stays within 2.7% in every sample that counts, against -6.20% with the clamp alone.
+Six samples fail. Sample 21 made no SLICE edge at typical and at fast, although BP held 26.5 mV at typical:
+replayed with its node voltages, the slicer's node A swung 0.33-1.0 V and never turned the second stage over,
+and a trip-point bench over 30 samples gave the slicer 7.7 mV sigma of offset. At slow, sample 14 held
+63.9 mV, over the 60 mV window; at fast, samples 7, 9 and 17 held 25.0, 21.3 and 24.3 mV, under the 25 mV
+floor, with counts of 126-128 in the window. The clamp's knee, a unit current through res_high_po, follows
+IREF R over the corners, so the held amplitude centres at 51 mV at slow and 31.5 mV at fast (signoff/pending:
+amplitude_knee).
