@@ -1,14 +1,14 @@
 # Mismatch records
 
 The filter's Q and its test-mode tracking both depend on matched pairs, so longer fixed-seed mismatch runs
-are kept as records beside the short ones that CI makes. The records are 30 samples of selftest at typical
-and at slow, for the tracking error, and 30 samples of q at fast, where Q is lowest. They are too long for CI
+are kept as records beside the short ones that CI makes. The records are 30 samples of selftest at typical,
+slow and fast, for the tracking error and the held amplitude, and 30 samples of q at fast, where Q is lowest. They are too long for CI
 and are made by a make target. Every sample is a fixed seed, so a record repeats exactly at the same commit.
 
 ## How it is run
 
 ```
-make mismatch                        # selftest:typical selftest:slow q:fast
+make mismatch                        # selftest:typical selftest:slow selftest:fast q:fast
 make mismatch MISMATCH_RUNS=q:fast   # one record
 ```
 
