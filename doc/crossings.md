@@ -139,3 +139,24 @@ The miss: at fast_rc_high (fast transistors, 1.98 V, 85 C, R and C high) the cla
 the 60 mV window, so the self-test reports pass = 0 although its count reads -1.85%. High R lowers the damping
 (the excess loop gain is largest there) and raises the clamp's threshold drop. The case is listed in
 signoff/pending; a row cannot carry an R and C crossing (the same tool limit as vcm_stable's case).
+
+## selftest and q with test mode damped by gm ratios
+
+Run at commit 09e0fa8 (R1 open and gmX on in test mode, excess gain 0.16; the first slicer) by
+`signoff sim -j 2 --samples 0 --corner slow_cold,fast_hot_low,slow_rc_low,fast_rc_high,typical_cold_high
+--out build/records/crossings_selftest crossings/cisquad.crossings.toml selftest`, and the same for q.
+
+| figure | slow_cold | fast_hot_low | slow_rc_low | fast_rc_high | typical_cold_high | limit |
+|---|---|---|---|---|---|---|
+| selftest pass | 1 | 1 | 1 | 0 | 1 | 1 |
+| track_err_pct | -0.14 | -0.51 | -0.34 | -1.09 | -0.21 | +-5 (own +-1.5) |
+| osc_err_pct | -0.23 | -0.04 | +0.27 | -0.97 | +0.01 | own +-0.5 |
+| osc_mv (held) | 51.7 | 35.3 | 31.9 | 60.1 | 37.2 | 25-60 |
+| h3_dbc | -27.2 | -31.9 | -27.7 | -30.4 | -28.1 | own stretch -35 |
+| q | 2.150 | 1.792 | 1.723 | 2.228 | 1.968 | 1.6-2.4 |
+
+The tracking error is within 1.1% at every crossing. fast_rc_high still fails its self-test, now by
+0.1 mV: the clamp holds BP at 60.1 mV there, because its knee grows with R (signoff/pending:
+crossing_clamp_fast_rc_high and amplitude_knee). Opening R1 in test mode leaves Q in filter mode where it was
+(1.723 at slow_rc_low, the least). The slicer changed after this run (commit 8a93988); the crossings were
+not run again.
