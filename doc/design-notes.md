@@ -382,3 +382,9 @@ section 5.2. The paper's closed forms (eqs. 24-27) sit beside the nodal solution
   amplitude swinging 44.6-50.5 mV and H2 at -22 dBc (selftest, slow, excess 0.16). Cause: when the clamp
   starts, BP's mean moves, and the slower REF trails it through the count. Fix: none; the capacitors stay at
   1 pF.
+- An oscillation with no edges. Symptom: mismatch sample 21 held BP at 26.5 mV at typical and made no SLICE
+  edge, so the counter timed out (make mismatch, commit 09e0fa8); the same seed failed at fast. Cause: the
+  slicer's offset, 7.7 mV sigma over 30 samples of a trip-point bench (its 8/0.5 input pair and 1/0.5 PMOS
+  mirror), put the upper trip point above the held peak; node A swung only 0.33-1.0 V. Fix: input pair 8/1
+  and mirror and second stage 2/2: 3.5 mV sigma, and the same sample makes edges at 26.6 mV (a replay of its
+  deck). A now takes 69 ns from a 25 mV input at typical, against 47 ns, the same on every edge.
