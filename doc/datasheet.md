@@ -9,7 +9,7 @@ counter reports that frequency as a number, so that production test needs no swe
 
 We set the centre frequency with the reference current: the transconductors' gm follows IREF, and
 f0 = sqrt(gmA gmB / (C1 C2)) / 2 pi. The Q follows from the damping at BP, Q = w0 C1 / (1/R1 + gmQ), in which
-gmQ is one unit of the four in gmA, so Q holds at a fixed f0 whatever the current.
+gmQ is counted in the same units as gmA, so Q holds at a fixed f0 whatever the current.
 
 The filter's transfer functions, with D(s) = s^2 + s (1/R1 + gmQ)/C1 + gmA gmB/(C1 C2):
 
@@ -24,6 +24,23 @@ it is taken as the current of gmA's second output into R2.
 
 IN is driven from a source of up to 1 kohm with its DC level at VDDA/2. Each output drives a gate load (an
 nfet_01v8 of W = 5 um, L = 0.5 um in the benches); none is buffered.
+
+![BP, LP and HP responses](response.png)
+
+## Test mode
+
+With TE high the input gate opens, P is tied to W, and the filter becomes the quadrature oscillator of the
+reference paper's section 4 at w0 = sqrt(gmA gmB / (C1 C2)), the filter's own centre frequency. R1 is opened
+and two gmX units damp BP in its place, so the loop's excess gain, beta - (gmQ + gmX)/gmA = 0.80 - 0.64, is a
+ratio of gms: 0.16 at every corner (loop_gain) and 0.09 at its least over 30 mismatch samples at each corner.
+A dead-zone clamp holds BP at 25-60 mV peak, the slicer turns BP into SLICE with trip points about 13 mV
+either side of BP's mean, and the counter times 16 of its periods against CLK after ignoring the first 8.
+
+![Test-mode waveform with SLICE](testmode.png)
+
+COUNT is 256 MHz / f_osc: 128 at 2.0 MHz, and one count is 0.8% there.
+
+![COUNT against the centre frequency](count.png)
 
 ## Pins
 
@@ -40,49 +57,87 @@ nfet_01v8 of W = 5 um, L = 0.5 um in the benches); none is buffered.
 | WIN_LO[9:0], WIN_HI[9:0] | input (counter) | pass window, in counts |
 | COUNT[9:0], PASS, DONE | output (counter) | reference cycles in 16 oscillator periods; COUNT in the window; done |
 
+## Operating conditions
+
+| condition | min | typ | max | unit |
+|---|---|---|---|---|
+| VDDA, and the counter's supply | 1.62 | 1.8 | 1.98 | V |
+| temperature | -20 | 27 | 85 | C |
+| IREF | 3.2 | 14.1 (2.0 MHz) | 32 | uA |
+| IN source resistance | | | 1 | kohm |
+| IN amplitude at the centre, for -34 dBc THD | | 50 | 100 | mV peak |
+| CLK | | 16 | | MHz |
+| load on each output | | one gate, W = 5 um, L = 0.5 um | | |
+
+## Electrical characteristics
+
+Every figure comes from `.ci/run` on a clean clone of commit 39a388a (13 minutes), unless a record is named.
+The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, R and C high) and fast (ff, 1.98 V, 85 C,
+R and C low); min and max are over those three, and over the mismatch samples where the column says so. The
+whole circuit runs on the extracted vdga_core (the drawn units and gates) with every other block on its
+schematic with estimated wire loads; signoff labels these figures "on the schematic" (signoff/pending,
+label_extracted). IREF is trimmed for a 2.0 MHz centre at each corner unless the condition gives it.
+
+| parameter | condition | min | typ | max | unit | from |
+|---|---|---|---|---|---|---|
+| centre frequency at IREF 3.2 uA | -20 and 85 C | 0.44 | 0.55-0.63 | 0.81 | MHz | extracted core, tune |
+| centre frequency at IREF 32 uA | -20 and 85 C | 2.58 | 3.24-3.82 | 4.77 | MHz | extracted core, tune |
+| IREF for 2.0 MHz | | 11.67 (fast) | 14.10 | 17.30 (slow) | uA | extracted core, model bench's AC |
+| BP Q at 2.0 MHz | | 1.79 (fast) | 2.00 | 2.17 (slow) | | extracted core, q |
+| BP Q, 30 mismatch samples at fast | | 1.69 | | 1.89 | | extracted core, record at e4beaec |
+| BP gain within 1 dB after PD falls | tone at the centre | 1.50 | 1.50 | 1.50 | us | extracted core, settle |
+| BP THD | 50 mV in, slow, 1.62 V, -20 C | | -49.3 | | dBc | extracted core, thd |
+| supply power | typical, 2.0 MHz | | 0.59 | | mW | extracted core, power |
+| power-down supply current | fast, 1.98 V, 85 C | | 0.025 | | uA | extracted core and the counter's cells, pd |
+| counted frequency against BP centre | | -1.07 (slow) | -0.30 | -0.30 | % | extracted core, selftest |
+| the same, 10 mismatch samples at typical | | -2.62 | | +0.60 | % | extracted core, selftest |
+| test-mode frequency against the AC centre | | -0.85 (slow) | -0.36 | +0.09 (fast) | % | extracted core, selftest |
+| held BP amplitude in test mode | | 35.2 (fast) | 43.6 | 54.0 (slow) | mV peak | extracted core, selftest |
+| H2, H3 of BP in test mode | | | -30.9, -28.3 | -29.4, -27.4 (slow) | dBc | extracted core, selftest |
+| oscillation steady after TE rises | | 1.99 (fast) | 2.50 | 3.02 (slow) | us | extracted core, selftest |
+| the same, TE already high at PD release | | 11.9 (fast) | 14.0 | 16.1 (slow) | us | extracted core, settle_te |
+| test-mode excess gain, 10 samples at typical | | 0.091 | 0.16 | 0.223 | | vdga leaf with damping, loop_gain |
+| BP ringing after an input step (late over early window) | | | 0.0022 | 0.0035 (slow) | | extracted core, stable |
+| vcm buffer phase margin | | 66.9 | 66.9 | 68.3 | deg | vcm_loop |
+| vcm buffer output impedance at 2 MHz | typical | | 85 | | ohm | vcm_loop |
+| model's f0 against the transistors' | | +0.47 | +0.48 | +0.54 | % | model bench |
+| BP noise, 1-3 MHz | | 177 (slow) | 187 | 193 (fast) | uV rms | .noise, model bench |
+| dynamic range, an estimate | | 54.4 (fast) | 55.7 | 55.9 (slow) | dB | model bench |
+
+The dynamic range is the largest BP swing at which the model's THD reaches -34 dBc (143-161 mV peak over the
+corners), over the BP noise from .noise integrated from 1 to 3 MHz. It is an estimate: ngspice's devices make
+no noise in a transient, so noise and distortion come from separate analyses.
+
+The mismatch records (30 samples of selftest at typical, slow and fast, and of Q at fast) are in "Mismatch
+records", with every failed sample. The clamp's knee follows IREF R over the corners, so a few samples hold
+BP under 25 mV at fast or over 60 mV at slow, while their counts stay in the window (signoff/pending,
+amplitude_knee). The crossings of the supply, temperature and R and C ranges are in "Corner crossings".
+
+![Centre frequency against IREF](tuning.png)
+
 ## Tester procedure
 
 1. Power up with PD high, which also clears the counter (its registers start at random), then set IREF for the
    filter's intended centre frequency and take PD low.
 2. Hold IN at its DC level for at least 5 us, so that no signal remains in the filter.
-3. Set WIN_LO and WIN_HI. COUNT is 256 MHz / f_osc: 128 at 2.0 MHz, one count is 0.8%. For 2.0 MHz +-5%,
-   use 122 to 135.
-4. Raise TE. The counter ignores the first 8 rising SLICE edges while the oscillation settles, then counts CLK
-   cycles over the next 16 periods.
-5. Wait for DONE, at most 4096 CLK cycles (256 us) after TE rises. Read COUNT and PASS while TE is high.
-   A timeout ends with DONE = 1, PASS = 0 and COUNT = 1023; COUNT also saturates at 1023 below 250 kHz.
+3. Set WIN_LO and WIN_HI from the centre frequency f0 and its tolerance t: COUNT = 256 MHz / f_osc, so
+   WIN_LO = ceil(256 MHz / (f0 (1 + t))) and WIN_HI = floor(256 MHz / (f0 (1 - t))). For 2.0 MHz +-5%, use
+   122 to 134; the benches use 122 to 135, which also takes in the count's one-count step at the upper edge.
+4. Raise TE. The counter ignores the first 8 rising SLICE edges while the oscillation settles (it is steady
+   within 3 us, 16 us if TE was already high at PD release), then counts CLK cycles over the next 16 periods.
+5. Wait for DONE: 24 periods after SLICE starts, 13.7 us after TE rises at 2.0 MHz (selftest, typical), and
+   at most 4096 CLK cycles (256 us). Read COUNT and PASS while TE is high.
 6. Take TE low. TE low or PD high clears the counter, so each TE rise starts a fresh measurement.
 
-The counted frequency agrees with the filter's centre frequency within the specification's 5% (see
-Results in the README for the figures of the current design and the runs that made them).
+To trim IREF, read COUNT and move IREF by the ratio of the counts: f0 goes about as IREF^0.77 over the span
+(the curve above), so a count 2% over its target, an f0 2% low, asks for about 2.6% more IREF. One count is 0.8% of f0 at 2.0 MHz, and the count
+itself reads within 1.1% of the filter's centre over the corners (2.7% over mismatch samples), so a trim
+converges within two counts.
 
-## Behavioural model
-
-The model (cisquad.model) solves the filter's nodal equations at BP, LP, HP and VCM with every block
-parameter taken at the corner by the model bench's own block decks, at the IREF that its whole-filter AC run
-trims to 2.0 MHz. It carries the reference paper's non-ideal terms (section 5): each transconductance with its
-transfer error as a delay, the conductance and capacitance at each output, the kit's C1, C2, R1 and R2 at the
-design's sizes, and the vcm buffer's impedance. BP distortion comes from polynomial fits of the measured
-large-signal currents by harmonic balance, and BP noise from ngspice .noise of the whole filter.
-
-| figure (model bench) | typical | slow | fast |
-|---|---|---|---|
-| IREF for 2.0 MHz (uA) | 14.10 | 17.30 | 11.67 |
-| f0, transistors (MHz) | 2.0060 | 2.0061 | 2.0082 |
-| f0, model (MHz) | 2.0157 | 2.0169 | 2.0178 |
-| f0 error of the model (%) | +0.48 | +0.54 | +0.47 |
-| Q, transistors / model | 1.992 / 1.984 | 2.166 / 2.141 | 1.790 / 1.791 |
-| gm law k of gmA (gm ~ IREF^k) | 0.777 | 0.803 | 0.767 |
-| test-mode frequency against f0, model (%) | +0.29 | +0.30 | -0.04 |
-| excess loop gain beta Q - 1, model | 0.44 | 0.58 | 0.25 |
-| BP THD with 50 mV in, model (dBc) | -46.9 | -49.7 | -45.7 |
-| BP at -34 dBc THD (mV peak) | 161 | 157 | 143 |
-| BP noise, 1-3 MHz (uV rms) | 186 | 177 | 193 |
-| dynamic range, estimate (dB) | 55.7 | 56.0 | 54.4 |
-
-The dynamic range is an estimate: the largest BP swing at which the model's THD reaches -34 dBc, over the
-BP noise from .noise integrated over 1-3 MHz. The model's test-mode frequency is that of the linear loop,
-without the amplitude clamp, whose own pull on the count (L-1 of the design review) it does not hold.
+A timeout ends with DONE = 1, PASS = 0 and COUNT = 1023: the filter did not oscillate, or SLICE made no edges
+(a die that fails its test mode, not a filter out of its window). COUNT also saturates at 1023 for an
+oscillation below 250 kHz, which is far below the span. A count of 1023 must therefore never be read as a
+frequency.
 
 ## Power-down
 
@@ -96,14 +151,44 @@ clock-gating cell behind it opens only with TE high and PD low.
 
 | part, pd bench at fast (ff, 1.98 V, 85 C) | current | from |
 |---|---|---|
-| analog blocks, with the IREF mirror | 0.005 uA | transistors, extracted core |
-| counter leakage | 1.001 uA | estimate: 179 cells of a quick synthesis, sky130_fd_sc_hd__ff_100C_1v95 |
-| counter clock pin at 16 MHz | 0.055 uA | estimate: the same file, 0.9 ns edges |
-| total | 1.061 uA | against 1 uA: missed |
+| analog blocks, with the IREF mirror | 0.0052 uA | transistors, extracted core |
+| counter, its clock running | 0.0198 uA | transistors: the synthesised counter's kit cells |
+| total, judged by pd_current | 0.025 uA | |
+| counter leakage, Liberty | 1.001 uA | estimate: 179 cells of a quick synthesis, sky130_fd_sc_hd__ff_100C_1v95 |
+| counter clock pin at 16 MHz, Liberty | 0.055 uA | estimate: the same file, 0.9 ns edges |
 
-The Liberty file is the kit's ff file nearest 85 C and 1.98 V, and it leaks far more than the kit's transistor
-models (the design notes give the cells). The counter as kit transistors draws 0.020 uA at the same corner
-(bench counter_pd, with no junction areas in the kit's cell SPICE).
+The specification takes this current on transistors, so the pd figure holds the counter simulated as the kit's
+cell transistors (whose SPICE carries no junction areas). The kit's Liberty is printed beside it as an
+estimate: its ff file nearest 85 C and 1.98 V is at 100 C, and it leaks 27 to 430 times what the cells'
+transistor models give (the design notes name the cells). On that estimate alone the total would be 1.06 uA.
+
+## Behavioural model
+
+The model (cisquad.model) solves the filter's nodal equations at BP, LP, HP and VCM with every block
+parameter taken at the corner by the model bench's own block decks, at the IREF that its whole-filter AC run
+trims to 2.0 MHz. It carries the reference paper's non-ideal terms (section 5): each transconductance with its
+transfer error as a delay, the conductance and capacitance at each output, the kit's C1, C2, R1 and R2 at the
+design's sizes, and the vcm buffer's impedance. In test mode R1 is left out, as the circuit opens it. BP
+distortion comes from polynomial fits of the measured large-signal currents by harmonic balance, and BP
+noise from ngspice .noise of the whole filter.
+
+| figure (model bench, CI at 39a388a) | typical | slow | fast |
+|---|---|---|---|
+| IREF for 2.0 MHz (uA) | 14.10 | 17.30 | 11.67 |
+| f0, transistors (MHz) | 2.0060 | 2.0061 | 2.0082 |
+| f0, model (MHz) | 2.0157 | 2.0169 | 2.0177 |
+| f0 error of the model (%) | +0.48 | +0.54 | +0.47 |
+| Q, transistors / model | 1.995 / 1.984 | 2.175 / 2.142 | 1.793 / 1.791 |
+| test-mode frequency against f0, model (%) | +0.53 | +0.57 | +0.35 |
+| test-mode net conductance over the filter's damping, model | 0.25 | 0.29 | 0.18 |
+| BP THD with 50 mV in, model (dBc) | -46.9 | -49.7 | -45.7 |
+| BP at -34 dBc THD (mV peak) | 161 | 157 | 143 |
+| BP noise, 1-3 MHz (uV rms) | 187 | 177 | 193 |
+| dynamic range, estimate (dB) | 55.7 | 55.9 | 54.4 |
+
+The model's test-mode frequency is that of the linear loop, without the amplitude clamp, whose own pull on
+the count it does not hold. The long records on the model (f0, Q and COUNT against IREF, THD against input
+level) are in "Model records".
 
 ## Counter implementation
 
@@ -112,10 +197,21 @@ The counter goes through the kit's stock OpenROAD flow for sky130hd (`make flow`
 SLICE, TE and PD are bounded to 5 ns and WIN_LO, WIN_HI to one clock period, with no hold check, because
 they are asynchronous or held through the measurement.
 
-| figure (logic_flow) | value |
+| figure (logic_flow, CI at 39a388a) | value |
 |---|---|
 | route violations | 0 |
 | worst setup slack | 4.04 ns (slow, PD into the clock-gating cell) |
 | worst hold slack | 0.159 ns (fast) |
 | cells | 281: 34 flip-flops, one clock-gating cell |
 | core area | 5540 um2 |
+
+The counter's randomised bench against its reference model (logic_bench, 376 checks) and its reset test in
+Icarus (logic_reset) pass with 0 failures and 0 unknown outputs.
+
+## Layout
+
+The VDGA core (the 20 transconductor units and both transmission gates) is drawn by layout/vdga_core.py in
+four point-symmetric rows with dummies at each end, 215.9 x 74.4 um, DRC-clean in the kit's KLayout deck and
+in Magic and LVS-matched (signoff/vdga_core.toml, SIGNOFF PASS).
+
+![vdga_core layout](vdga_core_layout.png)
