@@ -29,60 +29,58 @@ and a dead-zone clamp holds the amplitude.
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit e4beaec (CI took 8 minutes on 8 cores). The whole
-circuit runs on the extracted vdga_core (the drawn units and gates, capacitance extracted by Magic) with every
-other block on its schematic with estimated wire loads. Each figure is the worst over the three locked corners
-(typical: tt, 1.8 V, 27 C; slow: ss, 1.62 V, -20 C, R and C high; fast: ff, 1.98 V, 85 C, R and C low) unless
-the row names fewer. signoff labels these figures "on the schematic" because blocks other than the core are not
-drawn (see signoff/pending). The pd_current and logic rows were taken later from single benches
-(`signoff sim signoff/cisquad.toml pd --corner fast` and `... logic_flow --corner typical`), not from that run.
+The figures come from `.ci/run` on a clean clone of commit 39a388a (CI took 13 minutes on 8 cores). The
+whole circuit runs on the extracted vdga_core (the drawn units and gates, capacitance extracted by Magic) with
+every other block on its schematic with estimated wire loads; signoff labels these figures "on the
+schematic" because blocks other than the core are not drawn (signoff/pending). Each figure is the worst over
+the three locked corners (typical: tt, 1.8 V, 27 C; slow: ss, 1.62 V, -20 C, R and C high; fast: ff, 1.98 V,
+85 C, R and C low) unless the row names fewer. The datasheet (doc/datasheet.md) gives each figure's minimum,
+typical and maximum.
 
 | row | limit | worst | where |
 |---|---|---|---|
 | main_typical, main: whole circuit passes its own self-test | pass = 1 | 1 | every corner |
-| track: counted against BP centre frequency | +-5% | -1.84% | slow |
-| track_mismatch: the same, 10 fixed seeds | +-5% | -2.67% | typical, seed 9 |
+| track: counted against BP centre frequency | +-5% | -1.07% | slow |
+| track_mismatch: the same, 10 fixed seeds | +-5% | -2.62% | typical, sample 4 |
 | tune_low: f0 at IREF 3.2 uA | <= 1.5 MHz | 0.81 MHz | fast, -20 C |
-| tune_high: f0 at IREF 32 uA | >= 2.5 MHz | 2.57 MHz | slow, 85 C |
+| tune_high: f0 at IREF 32 uA | >= 2.5 MHz | 2.58 MHz | slow, 85 C |
 | q: BP Q at 2.0 MHz | 1.6-2.4 | 1.79 (to 2.17) | fast |
 | settle: BP within 1 dB after PD falls | <= 5 us | 1.50 us | slow |
-| thd: 50 mV peak in | <= -34 dBc | -49.4 dBc | slow |
+| thd: 50 mV peak in | <= -34 dBc | -49.3 dBc | slow |
 | power at 2.0 MHz | <= 1.5 mW | 0.59 mW | typical |
-| pd_current | <= 1 uA | 1.061 uA (missed: the counter's Liberty estimate, see signoff/pending) | fast |
-| counter_pd (own bench, no row): the counter on kit transistors in power-down | | 0.0198 uA | fast |
-| filter_stable: ringing decay ratio | <= 0.1 | 0.0034 | slow |
+| pd_current: analog blocks and the counter's kit cells as transistors | <= 1 uA | 0.025 uA | fast |
+| model_f0: model's f0 against the transistors' (model bench) | +-5% | +0.54% | slow |
+| dynamic_range (stretch): model THD at -34 dBc over BP noise, 1-3 MHz, an estimate | >= 50 dB | 54.4 dB | fast |
+| filter_stable: ringing decay ratio | <= 0.1 | 0.0035 | slow |
 | vcm_stable: phase margin | >= 45 deg | 66.9 deg | typical |
-| osc_settle (stretch) | <= 20 us | 2.54 us | slow |
-| settle_te_high (own): TE high at PD release | <= 20 us | 19.8 us | slow |
-| track_mismatch_tight (own) | +-3.5% | -2.67% | typical, seed 9 |
-| osc_err (own): oscillation against AC centre | +-0.5% | -1.94% (missed) | slow |
-| track_tight (own) | +-1.5% | -1.84% (missed) | slow |
-| osc_h2, osc_h3 (own stretch) | <= -35 dBc | -29.1, -22.6 dBc (missed) | slow |
-| tg_ron (vdga_core.toml, the drawn core alone) | <= 2 kohm | 1.27 kohm | slow |
-| logic_bench: counter against its reference model, 376 checks (seed 1729) | 0 failures | 0 | Icarus, `signoff sim` of this bench alone |
-| logic_reset: outputs unknown after the clear and the first measurement | 0 | 0 | Icarus, `signoff sim` of this bench alone |
+| osc_settle (stretch) | <= 20 us | 3.02 us | slow |
+| logic_bench: counter against its reference model, 376 checks (seed 1729) | 0 failures | 0 | Icarus |
+| logic_reset: outputs unknown after the clear and the first measurement | 0 | 0 | Icarus |
 | logic_routed: violations after detailed routing | 0 | 0 | flow |
 | logic_setup, logic_hold: worst slack, flow's slow and fast | >= 0 ns | 4.04 ns, 0.159 ns | flow |
 | logic_derate: derate the flow applied | >= 5% | 5% | flow |
-| model_f0: model's f0 against the transistors' (model bench) | +-5% | +0.54% | slow |
-| dynamic_range (stretch): model THD at -34 dBc over BP noise, 1-3 MHz, an estimate | >= 50 dB | 54.4 dB | fast |
+| settle_te_high (own): TE high at PD release | <= 20 us | 16.1 us | slow |
+| loop_excess (own): test-mode excess gain, 10 fixed seeds | >= 0.045 | 0.091 | typical, sample 1 |
+| track_tight (own) | +-1.5% | -1.07% | slow |
+| track_mismatch_tight (own) | +-3.5% | -2.62% | typical, sample 4 |
+| osc_err (own): oscillation against AC centre | +-0.5% | -0.85% (missed, pending) | slow |
+| osc_h2, osc_h3 (own stretch) | <= -35 dBc | -29.4, -27.4 dBc (missed) | slow |
+| headroom_cold, headroom_top (own) | >= 0 mV | 106 mV, 96 mV (`make headroom`, schematic) | slow, fast |
+| tg_ron (vdga_core.toml, the drawn core alone) | <= 2 kohm | 1.27 kohm | slow |
 
 `signoff run signoff/vdga_core.toml` ends `SIGNOFF PASS`: zero DRC errors in the kit's KLayout deck and in
 Magic, an LVS match of 116 devices and 22 ports, and its row met at every corner. `signoff run
-signoff/cisquad.toml` ends `SIGNOFF OPEN`: every row that fails stands in signoff/pending, with its reason. The
-planted faults are caught: `beta_low` (gmC's copy into W 9/5 too wide, loop gain about 0.9) by `main_typical`,
-`c2_short_side` (C2 drawn 70.5 x 50.5 um, 7.1 pF: the model's f0 then reads -14.5% against the transistors, whose Q stays inside its row) by `model_f0`,
-and `gmq_inputs_swapped` (gmQ's inputs crossed in the layout script) by LVS. The logic fault `win_lo_exclusive`
-(the window's lower bound made exclusive) gives 29 failures in `logic_bench`, applied by hand to a copy; the
-directed cases of `logic_cases` miss it.
+signoff/cisquad.toml` ends `SIGNOFF OPEN`: every row that fails stands in signoff/pending, with its reason.
+The four planted faults are caught: `beta_low` (gmC's copy into W 9/5 too wide, so the test-mode excess gain
+falls to about -0.2 and the oscillation dies) by `main_typical`; `c2_short_side` (C2 drawn 70.5 x 50.5 um,
+7.1 pF: the model's f0 then reads -14.5% against the transistors, whose Q stays inside its row) by
+`model_f0`; `win_lo_exclusive` (the window's lower bound made exclusive in rtl/selftest.sv) by `logic_bench`;
+and `gmq_inputs_swapped` (gmQ's inputs crossed in the layout script) by LVS.
 
 The two headroom rows cannot be measured on the extracted core (signoff/pending); `make headroom` runs the
-bench on the schematic in CI: 106 mV at slow with 10 uA, 96 mV at fast with 32 uA.
-
-The test-mode amplitude is still held by the dead-zone clamp. A slow amplitude loop that trims two gmX units
-held the oscillation within 0.31% of the AC centre at every corner on the extracted core, with H2 and H3 of BP
-under -47 dBc, but failed 7 of 30 mismatch samples, so it is not in the design; the gmX units are drawn but
-idle. doc/design-notes.md records both.
+bench on the schematic in CI. The test-mode amplitude is held by a dead-zone clamp whose knee follows IREF R
+over the corners, so the oscillation's own frequency misses the project's 0.5% at slow and some mismatch
+samples leave the 25-60 mV window (doc/mismatch-records.md, signoff/pending).
 
 ![vdga_core layout](doc/vdga_core_layout.png)
 
