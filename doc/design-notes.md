@@ -80,9 +80,11 @@
   models. With the kit's cell SPICE in ngspice at ff, 100 C, 1.95 V (one cell, inputs low) dfrtp_1 leaks
   1.31 nW against the file's 35.4 nW, inv_1 0.079 against 7.63 nW and nand2_1 0.010 against 4.39 nW. The
   synthesised counter as kit transistors at ff, 1.98 V, 85 C with PD high and the 16 MHz clock running draws
-  0.0198 uA (own bench counter_pd; the kit's cell SPICE carries no junction areas). Fix
-  (partial): no port buffers, a clkbuf_4 tree and no half-adder map bring the routed counter to 1.34 uA on
-  that file. The row stays pending until the pd bench can run the counter's cells as transistors.
+  0.0198 uA (the kit's cell SPICE carries no junction areas). Fix: no port buffers, a clkbuf_4 tree and no
+  half-adder map bring the routed counter to 1.34 uA on that file; and since the specification takes this
+  current on transistors, the pd bench became a command that runs the analog deck and then simulates the
+  synthesised counter's kit cells at the same corner: 0.025 uA at fast (CI at 39a388a). The Liberty's
+  figures are printed beside it as an estimate.
 
 ## vdga_core
 
