@@ -34,6 +34,7 @@ def run(path):
         result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=output,
                                 stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or "aborted" in text or re.search(r"^Error", text, re.M):
-        raise MeasurementError(f"{path.name} failed, see {log}")
+    errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+    if result.returncode != 0 or "aborted" in text or errors:
+        raise MeasurementError(f"{path.name}: ngspice exit {result.returncode}; {' / '.join(errors[:3])}")
     return text

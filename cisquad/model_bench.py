@@ -1,12 +1,11 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from cisquad import measure, model
+from cisquad import deck, measure, model
 from cisquad.waveform import MeasurementError, read_wrdata
 
 DECKS = ("model_filter", "model_blocks", "model_gm")
@@ -23,22 +22,6 @@ class SimulationError(Exception):
 
 
 # DECKS
-
-def prepare(root, folder, name, header, netlist):
-    """Copy a deck into the run folder with the corner's header and cells after its title line, and
-    every project-relative include made absolute."""
-    lines = (root / "benches" / f"{name}.sp").read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
-        if match and (root / match.group(1)).is_file():
-            line = f".include {root / match.group(1)}"
-        body.append(line)
-    deck = [lines[0], f".include {header}", f".include {netlist}"] + body
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join(deck) + "\n")
-    return path
-
 
 def write_active_top(root, folder):
     """cisquad_active: the top cell less C1, C2, R1 and R2, with its vcm net as a last port."""
@@ -57,17 +40,6 @@ def write_active_top(root, folder):
     if dropped != set(PASSIVE_INSTANCES):
         raise SimulationError(f"cells/cisquad.spice: no {', '.join(sorted(set(PASSIVE_INSTANCES) - dropped))}")
     (folder / "model_active.spice").write_text("\n".join(kept) + "\n")
-
-
-def run(folder, deck):
-    log = deck.with_suffix(".log")
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise SimulationError(f"{deck.name}: ngspice exit {result.returncode}; {' / '.join(errors[:3])}")
 
 
 # PARAMETERS FROM THE BLOCK DECKS
@@ -266,7 +238,7 @@ def main():
     try:
         write_active_top(root, folder)
         for name in DECKS:
-            run(folder, prepare(root, folder, name, header, netlist))
+            deck.run(deck.prepare(root, folder, f"benches/{name}.sp", header, netlist))
         results = list(figures(folder))
     except (SimulationError, MeasurementError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cisquad import model, model_bench
+from cisquad import deck, model, model_bench
 from cisquad.model import Admittance, Filter, Passives, Transconductance
 from cisquad.waveform import MeasurementError
 
@@ -318,8 +318,8 @@ def test_active_top_needs_every_passive(tmp_path):
 
 def test_deck_gets_header_and_cells_after_its_title(tmp_path):
     root = Path(__file__).resolve().parents[1]
-    deck = model_bench.prepare(root, tmp_path, "model_gm", "/h/header.spice", "/h/cells.spice")
-    lines = deck.read_text().splitlines()
+    path = deck.prepare(root, tmp_path, "benches/model_gm.sp", "/h/header.spice", "/h/cells.spice")
+    lines = path.read_text().splitlines()
     assert lines[0].startswith("cisquad model")
     assert lines[1:3] == [".include /h/header.spice", ".include /h/cells.spice"]
     assert f".include {root / 'cells/vdga.spice'}" in lines
