@@ -38,9 +38,14 @@ either side of BP's mean, and the counter times 16 of its periods against CLK af
 
 ![Test-mode waveform with SLICE](testmode.png)
 
-COUNT is 256 MHz / f_osc: 128 at 2.0 MHz, and one count is 0.8% there.
+COUNT is 256 MHz / f_osc: 128 at 2.0 MHz, and one count is 0.8% there. Across the band at typical the
+counted frequency reads +0.98% (1.5 MHz), +0.24%, +0.04% (2.0 MHz), -0.16% and -1.52% (2.5 MHz) of the AC
+centre, the clamp's pull growing with IREF.
 
 ![COUNT against the centre frequency](count.png)
+
+The curves are made by `make curves` (tools/datasheet_plots.py, simulations in plots/), last at commit
+8806423, whose circuit is that of 39a388a: each whole-circuit run on the extracted core.
 
 ## Pins
 
