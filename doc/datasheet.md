@@ -89,13 +89,14 @@ label_extracted). IREF is trimmed for a 2.0 MHz centre at each corner unless the
 | centre frequency at IREF 32 uA | -20 and 85 C | 2.58 | 3.24-3.82 | 4.77 | MHz | extracted core, tune |
 | IREF for 2.0 MHz | | 11.67 (fast) | 14.10 | 17.30 (slow) | uA | extracted core, model bench's AC |
 | BP Q at 2.0 MHz | | 1.79 (fast) | 2.00 | 2.17 (slow) | | extracted core, q |
-| BP Q, 30 mismatch samples at fast | | 1.69 | | 1.89 | | extracted core, record at e4beaec |
+| BP Q, 30 mismatch samples at fast | | 1.69 | 1.79 | 1.89 | | extracted core, record at 39a388a |
 | BP gain within 1 dB after PD falls | tone at the centre | 1.50 | 1.50 | 1.50 | us | extracted core, settle |
 | BP THD | 50 mV in, slow, 1.62 V, -20 C | | -49.3 | | dBc | extracted core, thd |
 | supply power | typical, 2.0 MHz | | 0.59 | | mW | extracted core, power |
 | power-down supply current | fast, 1.98 V, 85 C | | 0.025 | | uA | extracted core and the counter's cells, pd |
 | counted frequency against BP centre | | -1.07 (slow) | -0.30 | -0.30 | % | extracted core, selftest |
 | the same, 10 mismatch samples at typical | | -2.62 | | +0.60 | % | extracted core, selftest |
+| the same, 30 mismatch samples a corner | | -2.65 (slow) | | +1.36 (fast) | % | extracted core, record at 39a388a |
 | test-mode frequency against the AC centre | | -0.85 (slow) | -0.36 | +0.09 (fast) | % | extracted core, selftest |
 | held BP amplitude in test mode | | 35.2 (fast) | 43.6 | 54.0 (slow) | mV peak | extracted core, selftest |
 | H2, H3 of BP in test mode | | | -30.9, -28.3 | -29.4, -27.4 (slow) | dBc | extracted core, selftest |
@@ -113,10 +114,10 @@ The dynamic range is the largest BP swing at which the model's THD reaches -34 d
 corners), over the BP noise from .noise integrated from 1 to 3 MHz. It is an estimate: ngspice's devices make
 no noise in a transient, so noise and distortion come from separate analyses.
 
-The mismatch records (30 samples of selftest at typical, slow and fast, and of Q at fast) are in "Mismatch
-records", with every failed sample. The clamp's knee follows IREF R over the corners, so a few samples hold
-BP under 25 mV at fast or over 60 mV at slow, while their counts stay in the window (signoff/pending,
-amplitude_knee). The crossings of the supply, temperature and R and C ranges are in "Corner crossings".
+The mismatch records (30 samples of selftest at typical, slow and fast, and of Q at fast, at 39a388a) are in
+"Mismatch records", with every failed sample. Every sample makes its count within 2.7% of the centre. The
+clamp's knee follows IREF R over the corners, so 2 of 30 samples hold BP over 60 mV at slow and 2 of 30 under
+25 mV at fast, while their counts stay in the window (signoff/pending, amplitude_knee). The crossings of the supply, temperature and R and C ranges are in "Corner crossings".
 
 ![Centre frequency against IREF](tuning.png)
 

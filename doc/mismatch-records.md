@@ -136,3 +136,33 @@ and a trip-point bench over 30 samples gave the slicer 7.7 mV sigma of offset. A
 floor, with counts of 126-128 in the window. The clamp's knee, a unit current through res_high_po, follows
 IREF R over the corners, so the held amplitude centres at 51 mV at slow and 31.5 mV at fast (signoff/pending:
 amplitude_knee).
+
+## selftest and q with test mode damped by gm ratios, slicer 8/1 and 2/2
+
+Made by `make mismatch JOBS=4` (typical and slow) and `make mismatch MISMATCH_RUNS="selftest:fast q:fast"
+JOBS=3` at commit 39a388a, the commit that CI ran, on the extracted core.
+
+| figure | corner | samples | least | mean | sigma | greatest |
+|---|---|---|---|---|---|---|
+| pass | typical | 30 | 1 | 1 | 0 | 1 |
+| track_err_pct | typical | 30 | -2.623 | -0.525 | 0.84 | 0.657 |
+| osc_err_pct | typical | 30 | -2.401 | -0.617 | 0.80 | 0.490 |
+| osc_mv | typical | 30 | 30.1 | 41.7 | 5.39 | 55.4 |
+| h3_dbc | typical | 30 | -32.0 | -28.9 | 1.78 | -25.7 |
+| pass | slow | 30 | 0 | 0.933 | 0.25 | 1 |
+| track_err_pct | slow | 30 | -2.650 | -1.082 | 0.85 | 0.541 |
+| osc_err_pct | slow | 30 | -2.409 | -1.076 | 0.76 | 0.050 |
+| osc_mv | slow | 30 | 40.9 | 52.3 | 5.22 | 65.4 |
+| pass | fast | 30 | 0 | 0.933 | 0.25 | 1 |
+| track_err_pct | fast | 30 | -1.263 | 0.040 | 0.56 | 1.360 |
+| osc_err_pct | fast | 30 | -1.098 | -0.023 | 0.62 | 0.901 |
+| osc_mv | fast | 30 | 23.1 | 32.8 | 5.42 | 48.2 |
+| q | fast | 30 | 1.695 | 1.794 | 0.056 | 1.888 |
+
+Every sample at every corner makes its count, and the count reads within 2.7% of the filter's centre
+(the specification's 5%, and the plan's 3.5% over 30 seeds, hold at typical and at slow). Sample 21 now makes
+edges at typical and at fast. Four samples fail the self-test's amplitude window while their counts (128-129)
+are in the count window: at slow, samples 2 and 14 hold 60.9 and 65.4 mV, over 60 mV; at fast, samples 9 and
+21 hold 23.1 and 24.9 mV, under 25 mV. Both ends come from the clamp's knee following IREF R over the
+corners (signoff/pending: amplitude_knee). osc_err spreads about 0.8% sigma over mismatch at every corner,
+so the project's 0.5% holds at the nominal corners only. Q at fast stays within 1.695-1.888, inside 1.6-2.4.
