@@ -184,7 +184,7 @@ are in "Design review: status of each case".
        anti-correlated) reached 0.026: a few dies in a thousand would not oscillate, and under 0.045 the
        oscillation cannot grow from the slicer's 8 mV hysteresis to the clamp within the 8 ignored edges.
      - high
-     - Excess gain 0.16; its least over 30 samples at each corner is 0.087. An own row holds it over 0.045.
+     - Excess gain 0.16; its least over 10 samples at each corner is 0.087. An own row holds it over 0.045.
      - own row ``loop_excess`` (bench ``loop_gain``, 10 samples at every corner)
    * - R4-3
      - A die at the excess floor takes 20.9 us at slow to reach steady amplitude with TE already high at

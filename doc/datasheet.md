@@ -32,7 +32,7 @@ nfet_01v8 of W = 5 um, L = 0.5 um in the benches); none is buffered.
 With TE high the input gate opens, P is tied to W, and the filter becomes the quadrature oscillator of the
 reference paper's section 4 at w0 = sqrt(gmA gmB / (C1 C2)), the filter's own centre frequency. R1 is opened
 and two gmX units damp BP in its place, so the loop's excess gain, beta - (gmQ + gmX)/gmA = 0.80 - 0.64, is a
-ratio of gms: 0.16 at every corner (loop_gain) and 0.09 at its least over 30 mismatch samples at each corner.
+ratio of gms: 0.16 at every corner and 0.087 at its least over 10 mismatch samples at each corner (loop_gain).
 A dead-zone clamp holds BP at 25-60 mV peak, the slicer turns BP into SLICE with trip points about 13 mV
 either side of BP's mean, and the counter times 16 of its periods against CLK after ignoring the first 8.
 

@@ -375,7 +375,7 @@ section 5.2. The paper's closed forms (eqs. 24-27) sit beside the nodal solution
   grow from the slicer's 8 mV hysteresis to the clamp within the 8 ignored edges. Cause: the clamp's knee
   follows a unit current through res_high_po, so it sits at 20-24 mV at fast against about 45 mV at slow,
   and a small excess holds BP close to the knee. Fix: the copy to 2.6:4, excess 0.16: fast holds 33.4 mV
-  and slow 52.8 mV (selftest, commit 09e0fa8), the excess is 0.087 at its least over 30 samples at the three
+  and slow 52.8 mV (selftest, commit 09e0fa8), the excess is 0.087 at its least over 10 samples at each of the three
   corners (loop_gain), and the own row loop_excess holds it over 0.045. The price is the clamp's pull at slow:
   osc_err reads -0.73% there, against -0.37% with the 3:4 copy and -1.17% with 2.2:4 (excess 0.21). Open: a
   knee that does not follow IREF R over the corners.
