@@ -1,7 +1,10 @@
 """Running the project's ngspice decks from a command bench, on the corner's header and cells."""
 
+import math
+import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from cisquad.waveform import MeasurementError
@@ -38,3 +41,27 @@ def run(path):
     if result.returncode != 0 or "aborted" in text or errors:
         raise MeasurementError(f"{path.name}: ngspice exit {result.returncode}; {' / '.join(errors[:3])}")
     return text
+
+
+def command(name, figures):
+    """Run a command bench: figures(root, folder, header, netlist) yields (name, value) pairs, printed as
+    `name = value` once every one is taken and finite. Returns the exit status."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"{name}: {error} is not set", file=sys.stderr)
+        return 2
+    try:
+        results = list(figures(Path.cwd(), folder, header, netlist))
+    except (MeasurementError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in results:
+        if not math.isfinite(value):
+            print(f"{name}: {figure} is not finite", file=sys.stderr)
+            return 1
+    for figure, value in results:
+        print(f"{figure} = {value:.6g}")
+    return 0

@@ -1,4 +1,3 @@
-import os
 import re
 import sys
 from pathlib import Path
@@ -17,7 +16,7 @@ PASSIVE_INSTANCES = ("xc1", "xc2", "xr1", "xr2")
 NOISE_BAND_HZ = (1.0e6, 3.0e6)
 
 
-class SimulationError(Exception):
+class SimulationError(MeasurementError):
     """ngspice failed or reported an error."""
 
 
@@ -226,30 +225,15 @@ def operating_iref(folder):
     return float(match.group(1))
 
 
+def bench_figures(root, folder, header, netlist):
+    write_active_top(root, folder)
+    for name in DECKS:
+        deck.run(deck.prepare(root, folder, f"benches/{name}.sp", header, netlist))
+    return list(figures(folder))
+
+
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"model_bench: {error} is not set", file=sys.stderr)
-        return 2
-    root = Path.cwd()
-    try:
-        write_active_top(root, folder)
-        for name in DECKS:
-            deck.run(deck.prepare(root, folder, f"benches/{name}.sp", header, netlist))
-        results = list(figures(folder))
-    except (SimulationError, MeasurementError, OSError) as error:
-        print(f"model_bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in results:
-        if not np.isfinite(value):
-            print(f"model_bench: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in results:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return deck.command("model_bench", bench_figures)
 
 
 if __name__ == "__main__":

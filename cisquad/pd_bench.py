@@ -1,10 +1,8 @@
 """Power-down supply current of the whole chip, as a command bench: the analog circuit from benches/pd.sp and
 the counter's synthesised cells as the kit's transistors, each simulated at the corner."""
 
-import os
 import re
 import sys
-from pathlib import Path
 
 from cisquad import deck, post
 from cisquad.waveform import MeasurementError
@@ -20,21 +18,7 @@ def figures(root, folder, header, netlist):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"pd_bench: {error} is not set", file=sys.stderr)
-        return 2
-    try:
-        results = list(figures(Path.cwd(), folder, header, netlist))
-    except (MeasurementError, OSError) as error:
-        print(f"pd_bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in results:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return deck.command("pd_bench", figures)
 
 
 if __name__ == "__main__":

@@ -34,3 +34,18 @@ def test_pd_bench_without_its_figure_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(deck, "run", lambda path: "i_analog_ua = 0.005\n")
     with pytest.raises(MeasurementError):
         list(pd_bench.figures(tmp_path, tmp_path, "/h.spice", "/n.spice"))
+
+
+def test_command_prints_figures_and_fails_on_a_bad_one(tmp_path, monkeypatch, capsys):
+    for key in ("DIR", "HEADER", "NETLIST"):
+        monkeypatch.setenv(f"SIGNOFF_{key}", str(tmp_path))
+    assert deck.command("b", lambda *args: [("a_us", 1.5), ("b_db", -3.0)]) == 0
+    assert capsys.readouterr().out == "a_us = 1.5\nb_db = -3\n"
+    assert deck.command("b", lambda *args: [("a_us", 1.5), ("b_db", float("nan"))]) == 1
+    assert capsys.readouterr().out == ""
+
+    def broken(*args):
+        raise MeasurementError("no deck")
+    assert deck.command("b", broken) == 1
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    assert deck.command("b", lambda *args: [("a_us", 1.5)]) == 2
