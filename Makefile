@@ -1,5 +1,3 @@
-# CISQUAD top-level build: everything built lands in build/ and is never committed.
-
 BUILD     := build
 COSIM_DIR := $(BUILD)/cosim
 COSIM_LIB := $(COSIM_DIR)/selftest_cosim.so
@@ -8,15 +6,42 @@ RTL       := rtl/selftest.sv rtl/clock_gate.sv rtl/selftest_cosim.sv
 # Verilator through ngspice's vlnggen script; -O2, no -march=native
 VL_ARGS := --top-module selftest_cosim --timescale 1ns/1ps -Wall --CFLAGS -O2
 
-.PHONY: all cosim layout plot curves logic flow test demo sim headroom signoff crossings mismatch model-records clean
+.PHONY: all venv cosim layout plot curves logic flow test demo sim headroom signoff crossings mismatch model-records \
+	clean
 
-# klayout.db comes with this interpreter
-PYTHON_EXE ?= python3
+# the venv's interpreter runs every Python step
+VENV       := $(BUILD)/venv
+VENV_STAMP := $(VENV)/requirements.stamp
+PYTHON     := $(CURDIR)/$(VENV)/bin/python3
+
+# klayout.db: the EDA tools' interpreter, else the venv with klayout from PyPI
+EDA_PYTHON := /opt/eda/bin/python3
+ifndef PYTHON_EXE
+PYTHON_EXE := $(if $(shell $(EDA_PYTHON) -c 'import klayout.db' 2>/dev/null && echo yes),$(EDA_PYTHON),$(PYTHON))
+endif
+KLAYOUT_STAMP := $(if $(filter $(PYTHON),$(PYTHON_EXE)),$(VENV)/klayout.stamp)
+
+# the venv first on PATH: signoff's post steps and command benches run python3
+demo sim headroom signoff crossings mismatch model-records curves test: \
+	private export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 BENCH  ?= selftest
 CORNER ?= typical
 
 all: cosim layout
+
+# build/venv, remade only when requirements.txt changes
+venv: $(VENV_STAMP)
+
+$(VENV_STAMP): requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+$(VENV)/klayout.stamp: $(VENV_STAMP)
+	$(PYTHON) -m pip install -q --disable-pip-version-check klayout
+	touch $@
 
 # the counter as a d_cosim shared library, loaded by benches as $ROOT/build/cosim/selftest_cosim.so
 cosim: $(COSIM_LIB)
@@ -33,7 +58,7 @@ $(COSIM_LIB): $(RTL)
 # the drawn VDGA core, build/gds/vdga_core.gds
 layout: $(BUILD)/gds/vdga_core.gds
 
-$(BUILD)/gds/vdga_core.gds: layout/vdga_core.py
+$(BUILD)/gds/vdga_core.gds: layout/vdga_core.py $(KLAYOUT_STAMP)
 	$(PYTHON_EXE) layout/vdga_core.py $@
 
 # doc/vdga_core_layout.png from the built GDS
@@ -41,8 +66,8 @@ plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py
 
 # the datasheet's curves, doc/*.png, from plots/cisquad.plots.toml; not run by CI (about 10 minutes)
-curves: cosim layout
-	PYTHONPATH=. python3 tools/datasheet_plots.py
+curves: venv cosim layout
+	PYTHONPATH=. $(PYTHON) tools/datasheet_plots.py
 
 # the counter's directed cases, its randomised bench against the reference model and its reset test
 logic:
@@ -55,25 +80,26 @@ flow:
 	sh flow/run.sh
 
 # the measurement code's tests and the counter's cases
-test: logic
-	python3 -m pytest -q tests
+test: venv logic
+	$(PYTHON) -m pytest -q tests
 
 # the whole circuit doing its job at the typical corner
-demo: cosim
+demo: venv cosim layout
 	signoff sim signoff/cisquad.toml selftest --corner typical --samples 0
 
 # one bench at one corner: make sim BENCH=tune CORNER=slow
-sim: cosim
+sim: venv cosim layout
 	signoff sim signoff/cisquad.toml $(BENCH) --corner $(CORNER) --samples 0
 
-# headroom of the core's devices, on the schematic: its @m probes name devices that extraction renumbers
-# The slow run also judges headroom_top, whose row is at fast alone, and so exits 1: read vds_margin_mv there.
-headroom:
-	-signoff sim signoff/cisquad.toml headroom --corner slow --samples 0 --schematic
-	signoff sim signoff/cisquad.toml headroom --corner fast --samples 0 --schematic
+# headroom of the core's units, on the schematic: their @m probes name devices that extraction renumbers;
+# one bench a row, each at its row's corners and temperatures
+headroom: venv cosim layout
+	signoff sim signoff/cisquad.toml headroom --corner slow --samples 0 --schematic
+	signoff sim signoff/cisquad.toml headroom_top --corner typical,slow,fast --at temp=-20,85 --samples 0 \
+		--schematic
 
 # the whole sign-off, as CI runs it
-signoff: cosim
+signoff: venv cosim layout
 	signoff run signoff/cisquad.toml
 
 # each block's shortest bench once at the crossings outside the locked corners; not run by CI
@@ -86,7 +112,7 @@ CROSSING_NAMES  := slow_cold,fast_hot_low,slow_rc_low,fast_rc_high,typical_cold_
 # benches with no row: a run leaves them out, so they are simulated on their own
 CROSSING_BLOCKS := bias_copy core_gm slicer_delay slicer_off
 
-crossings:
+crossings: venv cosim layout
 	mkdir -p $(RECORDS)
 	signoff run -j $(JOBS) --only spec --out $(RECORDS)/crossings $(CROSSINGS) \
 		> $(RECORDS)/crossings.log 2>&1; status=$$?; cat $(RECORDS)/crossings.log; \
@@ -98,21 +124,21 @@ crossings:
 MISMATCH      := mismatch/cisquad.mismatch.toml
 MISMATCH_RUNS ?= selftest:typical selftest:slow selftest:fast q:fast
 
-mismatch: cosim
+mismatch: venv cosim layout
 	mkdir -p $(RECORDS)
 	status=0; for run in $(MISMATCH_RUNS); do \
 		bench=$${run%%:*}; corner=$${run##*:}; record=$(RECORDS)/mismatch_$${bench}_$$corner; \
 		signoff sim -j $(JOBS) --samples 30 --corner $$corner --out $$record $(MISMATCH) $$bench \
 			> $$record.log 2>&1 || status=1; \
-		python3 tools/mismatch_summary.py $$record > $$record.md || status=1; \
+		$(PYTHON) tools/mismatch_summary.py $$record > $$record.md || status=1; \
 		cat $$record.md; \
 	done; exit $$status
 
 # the model's records at each corner: f0, Q and COUNT against IREF, BP THD against input level, with the
 # transistors' span ends (tune) and THD at slow beside them; one simulation at a time; not run by CI
-model-records: layout
+model-records: venv cosim layout
 	mkdir -p $(RECORDS)/model
-	python3 -m cisquad.model_records $(RECORDS)/model > $(RECORDS)/model-records.md; status=$$?; \
+	$(PYTHON) -m cisquad.model_records $(RECORDS)/model > $(RECORDS)/model-records.md; status=$$?; \
 	cat $(RECORDS)/model-records.md; exit $$status
 
 # only what this Makefile builds: build/signoff holds other runs

@@ -1,148 +1,100 @@
-"""Reading Liberty cell data: leakage and the internal energy of an input pin."""
+"""Reading Liberty cell data with the liberty-parser package: leakage and the internal energy of an input pin."""
 
 import re
 from pathlib import Path
 
 import numpy as np
+from liberty.parser import LibertyParser, LibertyParserError
+from liberty.types import EscapedString
 
 from cisquad.waveform import MeasurementError
 
-_BRACE = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|[{}]', re.S)
-_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|\\\n|[{}();:,]|[^\s{}();:,"]+', re.S)
-_CELL = re.compile(r'\bcell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)\s*\{')
 _UNIT = re.compile(r'^([0-9.]+)\s*([a-zA-Z]+)$')
 _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
-class Group:
-    """A Liberty group: its type, its arguments, simple attributes, complex attributes and subgroups."""
-
-    def __init__(self, kind, args):
-        self.kind = kind
-        self.args = args
-        self.attributes = {}
-        self.complex = {}
-        self.groups = []
-
-    def find(self, kind, name=None):
-        return [group for group in self.groups
-                if group.kind == kind and (name is None or (group.args and group.args[0] == name))]
+def _text(value):
+    """An attribute value or group argument as plain text, without its quotes."""
+    return value.value if isinstance(value, EscapedString) else str(value)
 
 
-def _tokens(text):
-    for match in _TOKEN.finditer(text):
-        token = match.group(0)
-        if token.startswith("/*") or token == "\\\n":
-            continue
-        yield token[1:-1] if token.startswith('"') else token
+def parse(text, cells=None):
+    """The library group of Liberty text, keeping only the named cells if given; garbled text raises
+    MeasurementError."""
+    parser = LibertyParser()
+    if cells is not None:
+        parser.set_cell_name_filter(lambda name: _text(name) in cells)
+    try:
+        library = parser.parse_liberty(text)
+    except LibertyParserError as error:
+        raise MeasurementError(f"Liberty: {error}") from error
+    if library.group_name != "library":
+        raise MeasurementError(f"Liberty: no library group, '{library.group_name}' found")
+    return library
 
 
-def parse(text):
-    """Return the top Group of Liberty text; a statement that does not close raises MeasurementError."""
-    tokens = list(_tokens(text))
-    root = Group("", [])
-    stack = [root]
-    position = 0
-
-    def take(expected=None):
-        nonlocal position
-        if position >= len(tokens):
-            raise MeasurementError("Liberty text ends inside a statement")
-        token = tokens[position]
-        if expected is not None and token != expected:
-            raise MeasurementError(f"Liberty: '{expected}' expected, '{token}' found")
-        position += 1
-        return token
-
-    while position < len(tokens):
-        name = take()
-        if name == "}":
-            if len(stack) == 1:
-                raise MeasurementError("Liberty: '}' with no open group")
-            stack.pop()
-            continue
-        if name == ";":
-            continue
-        separator = take()
-        if separator == ":":
-            value = []
-            token = take()
-            while token != ";":
-                value.append(token)
-                token = take()
-            stack[-1].attributes[name] = " ".join(value)
-        elif separator == "(":
-            args = []
-            while True:
-                token = take()
-                if token == ")":
-                    break
-                if token != ",":
-                    args.append(token)
-            if position < len(tokens) and tokens[position] == "{":
-                take("{")
-                group = Group(name, args)
-                stack[-1].groups.append(group)
-                stack.append(group)
-            else:
-                stack[-1].complex.setdefault(name, []).append(args)
-        else:
-            raise MeasurementError(f"Liberty: ':' or '(' expected after '{name}', '{separator}' found")
-    if len(stack) != 1:
-        raise MeasurementError("Liberty text ends inside a group")
-    return root
+def _name(group):
+    return " ".join([group.group_name] + [_text(arg) for arg in group.args])
 
 
-def _unit(text, base):
-    match = _UNIT.match(text.strip().strip('"'))
-    if not match or not match.group(2).endswith(base) or match.group(2)[:-len(base)] not in _SCALE:
-        raise MeasurementError(f"Liberty: unit '{text}' is not in {base}")
-    return float(match.group(1)) * _SCALE[match.group(2)[:-len(base)]]
+def _one(group, kind, name=None):
+    """The one subgroup of a kind (and first argument)."""
+    groups = group.get_groups(kind, name)
+    if len(groups) != 1:
+        label = kind if name is None else f"{kind} {name}"
+        raise MeasurementError(f"Liberty: {_name(group)} has {len(groups)} {label} groups, one expected")
+    return groups[0]
+
+
+def _attribute(group, name):
+    values = group.get_attributes(name)
+    if len(values) != 1:
+        raise MeasurementError(f"Liberty: {_name(group)} has {len(values)} {name}, one expected")
+    return values[0]
 
 
 def _number(group, name):
-    if name not in group.attributes:
-        raise MeasurementError(f"Liberty: {group.kind} {' '.join(group.args)} has no {name}")
     try:
-        return float(group.attributes[name])
+        return float(_text(_attribute(group, name)))
     except ValueError as error:
-        raise MeasurementError(f"Liberty: {name} is not a number") from error
+        raise MeasurementError(f"Liberty: {name} of {_name(group)} is not a number") from error
 
 
-def _numbers(args):
+def _numbers(group, name):
+    """A table's complex attribute, its quoted rows of comma-separated numbers, as one flat array."""
+    args = _attribute(group, name)
+    if not isinstance(args, list):
+        raise MeasurementError(f"Liberty: {name} of {_name(group)} is not a table")
     try:
-        return np.array([float(value) for arg in args for value in arg.split(",") if value.strip()])
+        return np.array([float(value) for arg in args for value in _text(arg).split(",") if value.strip()])
     except ValueError as error:
-        raise MeasurementError(f"Liberty: table entry is not a number: {args}") from error
+        raise MeasurementError(f"Liberty: {name} of {_name(group)} holds an entry that is not a number") \
+            from error
+
+
+def _unit(value, base):
+    text = "".join(_text(part) for part in value) if isinstance(value, list) else _text(value)
+    match = _UNIT.match(text.strip())
+    if not match or not match.group(2).endswith(base) or match.group(2)[:-len(base)] not in _SCALE:
+        raise MeasurementError(f"Liberty: unit '{text}' is not in {base}")
+    try:
+        return float(match.group(1)) * _SCALE[match.group(2)[:-len(base)]]
+    except ValueError as error:
+        raise MeasurementError(f"Liberty: unit '{text}' is not a number") from error
 
 
 class Library:
     """Leakage and input energy of the cells in a Liberty file, with its units and voltage."""
 
     def __init__(self, text, cells=None):
-        first_cell = _CELL.search(text)
-        header_end = first_cell.start() if first_cell else len(text)
-        header = parse(text[:header_end] + "}")
-        libraries = header.find("library")
-        if len(libraries) != 1:
-            raise MeasurementError("Liberty: no library group")
-        library = libraries[0]
-        self.name = library.args[0] if library.args else ""
+        library = parse(text, cells)
+        self.name = _text(library.args[0]) if library.args else ""
         self.voltage_v = _number(library, "nom_voltage")
-        self.leakage_w = _unit(library.attributes.get("leakage_power_unit", ""), "W")
-        load = library.complex.get("capacitive_load_unit")
-        if not load or len(load[0]) != 2:
-            raise MeasurementError("Liberty: no capacitive_load_unit")
-        self.capacitance_f = _unit(load[0][0] + load[0][1], "f")
+        self.leakage_w = _unit(_attribute(library, "leakage_power_unit"), "W")
+        self.capacitance_f = _unit(_attribute(library, "capacitive_load_unit"), "f")
         # internal power tables are energies in capacitance unit times voltage unit squared
-        self.energy_j = self.capacitance_f * _unit(library.attributes.get("voltage_unit", ""), "V") ** 2
-        self.cells = {}
-        for match in _CELL.finditer(text):
-            name = match.group(1)
-            if cells is not None and name not in cells:
-                continue
-            end = _closing_brace(text, match.end())
-            self.cells[name] = parse(text[match.start():end + 1]).groups[0]
+        self.energy_j = self.capacitance_f * _unit(_attribute(library, "voltage_unit"), "V") ** 2
+        self.library = library
 
     @classmethod
     def read(cls, path, cells=None):
@@ -152,9 +104,10 @@ class Library:
         return cls(path.read_text(), cells)
 
     def cell(self, name):
-        if name not in self.cells:
-            raise MeasurementError(f"Liberty {self.name}: no cell {name}")
-        return self.cells[name]
+        return _one(self.library, "cell", name)
+
+    def _pin(self, name, pin):
+        return _one(self.cell(name), "pin", pin)
 
     def leakage_a(self, name):
         """Mean leakage current of a cell over its states, at the library's voltage."""
@@ -166,21 +119,17 @@ class Library:
         The pin's own internal_power tables are interpolated at the input transition; the largest
         of several (conditional) groups is taken.
         """
-        pins = self.cell(name).find("pin", pin)
-        if len(pins) != 1:
-            raise MeasurementError(f"Liberty {self.name}: {name} has no pin {pin}")
         energies = []
-        for group in pins[0].find("internal_power"):
-            if "related_pin" in group.attributes:
+        for group in self._pin(name, pin).get_groups("internal_power"):
+            if "related_pin" in group:
                 continue
             edges = {}
             for edge in ("rise_power", "fall_power"):
-                tables = group.find(edge)
-                if len(tables) != 1:
-                    raise MeasurementError(f"Liberty {self.name}: {name}/{pin} has no {edge}")
-                index = _numbers(tables[0].complex.get("index_1", [[]])[0])
-                values = _numbers(tables[0].complex.get("values", [[]])[0])
-                if len(index) == 0 or len(index) != len(values) or np.any(np.diff(index) <= 0):
+                table = _one(group, edge)
+                index = _numbers(table, "index_1")
+                values = _numbers(table, "values")
+                if ("index_2" in table or len(index) == 0 or len(index) != len(values)
+                        or np.any(np.diff(index) <= 0)):
                     raise MeasurementError(f"Liberty {self.name}: {name}/{pin} {edge} is not a 1-D table")
                 if not index[0] <= transition_ns <= index[-1]:
                     raise MeasurementError(f"{transition_ns} ns is outside the {name}/{pin} table")
@@ -191,20 +140,4 @@ class Library:
         return max(energies)
 
     def pin_capacitance_f(self, name, pin):
-        pins = self.cell(name).find("pin", pin)
-        if len(pins) != 1:
-            raise MeasurementError(f"Liberty {self.name}: {name} has no pin {pin}")
-        return _number(pins[0], "capacitance") * self.capacitance_f
-
-
-def _closing_brace(text, start):
-    depth = 1
-    for match in _BRACE.finditer(text, start):
-        token = match.group(0)
-        if token == "{":
-            depth += 1
-        elif token == "}":
-            depth -= 1
-            if depth == 0:
-                return match.start()
-    raise MeasurementError("Liberty: a cell group does not close")
+        return _number(self._pin(name, pin), "capacitance") * self.capacitance_f

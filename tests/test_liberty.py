@@ -33,24 +33,24 @@ def write_netlist(path, cells, clock_pin=("pd_gate", "B")):
 def test_units_and_voltage():
     library = Library.read(SNIPPET)
     assert library.voltage_v == 2.0
-    assert library.leakage_w == pytest.approx(1e-9)
-    assert library.capacitance_f == pytest.approx(1e-12)
-    assert library.energy_j == pytest.approx(1e-12)
+    assert library.leakage_w == pytest.approx(1e-9, rel=1e-9, abs=0)
+    assert library.capacitance_f == pytest.approx(1e-12, rel=1e-9, abs=0)
+    assert library.energy_j == pytest.approx(1e-12, rel=1e-9, abs=0)
 
 
 def test_leakage_current():
     library = Library.read(SNIPPET)
     # cell_leakage_power, not a single state's leakage_power: 10 nW at 2 V
-    assert library.leakage_a(AND2B) == pytest.approx(5e-9)
-    assert library.leakage_a(DFRTP) == pytest.approx(15e-9)
+    assert library.leakage_a(AND2B) == pytest.approx(5e-9, rel=1e-9, abs=0)
+    assert library.leakage_a(DFRTP) == pytest.approx(15e-9, rel=1e-9, abs=0)
 
 
 def test_toggle_energy_interpolates_and_ignores_output_arcs():
     library = Library.read(SNIPPET)
-    assert library.toggle_energy_j(AND2B, "B", 0.1) == pytest.approx(3e-15)
-    assert library.toggle_energy_j(AND2B, "B", 1.0) == pytest.approx(9e-15)
-    assert library.toggle_energy_j(AND2B, "B", 0.55) == pytest.approx(6e-15)
-    assert library.pin_capacitance_f(AND2B, "B") == pytest.approx(2e-15)
+    assert library.toggle_energy_j(AND2B, "B", 0.1) == pytest.approx(3e-15, rel=1e-9, abs=0)
+    assert library.toggle_energy_j(AND2B, "B", 1.0) == pytest.approx(9e-15, rel=1e-9, abs=0)
+    assert library.toggle_energy_j(AND2B, "B", 0.55) == pytest.approx(6e-15, rel=1e-9, abs=0)
+    assert library.pin_capacitance_f(AND2B, "B") == pytest.approx(2e-15, rel=1e-9, abs=0)
 
 
 def test_toggle_energy_outside_table_or_without_tables_fails():
@@ -132,10 +132,10 @@ def test_counter_estimate_sums_the_parts(tmp_path):
     netlist = write_netlist(tmp_path / "n.json", {"pd_gate": AND2B, "r0": DFRTP, "r1": DFRTP})
     result = dict(post.counter_estimate(SNIPPET, netlist))
     # 10 + 2 x 30 nW at 2 V
-    assert result["i_counter_leak_est_ua"] == pytest.approx(0.035)
+    assert result["i_counter_leak_est_ua"] == pytest.approx(0.035, rel=1e-9, abs=0)
     # (2.778 + 5.556 fJ at 0.9 ns, plus 2 fF x (2 V)^2) x 16 MHz / 2 V
     energy_j = (0.001 + 0.002 + 0.8 / 0.9 * 0.006) * 1e-12 + 2e-15 * 4
-    assert result["i_counter_clock_est_ua"] == pytest.approx(energy_j * 16e6 / 2 * 1e6)
+    assert result["i_counter_clock_est_ua"] == pytest.approx(energy_j * 16e6 / 2 * 1e6, rel=1e-9, abs=0)
 
 
 def test_pd_sums_analog_and_counter_transistors(tmp_path, monkeypatch):
@@ -147,11 +147,11 @@ def test_pd_sums_analog_and_counter_transistors(tmp_path, monkeypatch):
     monkeypatch.setattr(counter, "synthesise", lambda liberty, folder: netlist)
     monkeypatch.setattr(counter_pd, "simulate", lambda folder, liberty, path: 0.02e-6)
     result = dict(post.pd(tmp_path))
-    assert result["i_ua"] == pytest.approx(0.025)
-    assert result["i_counter_ua"] == pytest.approx(0.02)
-    assert result["i_analog_ua"] == pytest.approx(0.005)
+    assert result["i_ua"] == pytest.approx(0.025, rel=1e-9, abs=0)
+    assert result["i_counter_ua"] == pytest.approx(0.02, rel=1e-9, abs=0)
+    assert result["i_analog_ua"] == pytest.approx(0.005, rel=1e-9, abs=0)
     # 10 + 30 nW at 2 V
-    assert result["i_counter_leak_est_ua"] == pytest.approx(0.02)
+    assert result["i_counter_leak_est_ua"] == pytest.approx(0.02, rel=1e-9, abs=0)
 
 
 def test_pd_without_its_analog_record_or_corner_fails(tmp_path, monkeypatch):
@@ -166,12 +166,12 @@ def test_pd_without_its_analog_record_or_corner_fails(tmp_path, monkeypatch):
 def test_toggle_energy_takes_the_larger_conditional_group_in_either_order():
     text = SNIPPET.read_text()
     start = text.index("            internal_power () {\n                fall_power")
-    end = text.index("            }\n", text.index('values("0.0010000000, 0.0030000000");')) + len("            }\n")
+    end = text.index("\n            }\n", text.index('values("0.0010000000, 0.0030000000");')) + len("\n            }\n")
     group = text[start:end]
     larger = group.replace("0.0020000000, 0.0060000000", "0.0040000000, 0.0120000000")
     for first, second in ((group, larger), (larger, group)):
         library = Library(text[:start] + first + second + text[end:])
-        assert library.toggle_energy_j(AND2B, "B", 1.0) == pytest.approx(15e-15)
+        assert library.toggle_energy_j(AND2B, "B", 1.0) == pytest.approx(15e-15, rel=1e-9, abs=0)
 
 
 # COUNTER ON KIT TRANSISTORS

@@ -87,8 +87,9 @@ samples leave the 25-60 mV window (doc/mismatch-records.md, signoff/pending).
 ## Use
 
 The project needs these tools on the machine: ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with
-its stock flow, Magic, netgen, KLayout with its Python module, Python 3 with numpy, scipy, pytest and
-matplotlib (requirements.txt; matplotlib draws the records' and the datasheet's plots), and `signoff`, the
+its stock flow, Magic, netgen, KLayout with its Python module, Python 3 with numpy, scipy, pytest, matplotlib and
+liberty-parser (requirements.txt, which make installs in build/venv; matplotlib draws the records' and the
+datasheet's plots, liberty-parser reads the kit's Liberty), and `signoff`, the
 project's sign-off. Only a
 run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on
 the pending list, signoff/pending.
@@ -108,7 +109,7 @@ the pending list, signoff/pending.
 | `make mismatch` | 30-sample mismatch records of selftest at typical, slow and fast and of q at fast (not CI; record in doc/) |
 | `make model-records` | the model's f0, Q and COUNT against IREF and its THD against input level at each corner (not CI; record in doc/) |
 | `make curves` | the datasheet's curves, doc/*.png, from plots/cisquad.plots.toml (not CI, about 10 minutes) |
-| `.ci/run` | CI: installs, builds from source, tests, runs `signoff run` on each configuration, prints signoff/pending |
+| `.ci/run` | CI: checks the tools, runs `make test`, `make demo` and `make headroom` (which install and build what they need), runs `signoff run` on each configuration, prints signoff/pending |
 
 ## Files
 
