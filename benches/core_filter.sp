@@ -1,5 +1,6 @@
 vdga_core in the biquad: filter f0, Q and test-mode start-up
 .include cells/vdga.spice
+.include benches/fixture.spice
 * Own bench. The core with C1, C2 (cap_mim_m3_1, 10 pF), R1 = 32 kohm (BP-VCM) and R2 = 8 kohm (HP-VCM)
 * (res_high_po), IN from 1 kohm, BP, LP, HP each loaded by an nfet_01v8 W=5 L=0.5 gate.
 * AC: f0_mhz and q of BP/IN at IREF = 10 uA (f0 = sqrt(flo fhi), q = f0/(fhi - flo), -3 dB points); then IREF trimmed to f0 = 2.0 MHz (4 secant steps in
@@ -10,8 +11,8 @@ vdga_core in the biquad: filter f0, Q and test-mode start-up
 vdd vdda 0 {vdd}
 ibn vdda vbn {iref/4}
 xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vcm vcm 0 {vdd/2}
-vsrc src 0 dc {vdd/2} ac 1 pulse({vdd/2} {vdd/2+0.05} 0.1u 1n 1n 20n 1)
+vcm vcm 0 {vmid}
+vsrc src 0 dc {vmid} ac 1 pulse({vmid} {vmid+0.05} 0.1u 1n 1n 20n 1)
 rsrc src in 1k
 vte te 0 pwl(0 0 1u 0 1.001u {te_on*vdd})
 xdut in p w bp lp hp vcm vbn 0 te 0 vdda 0 vdga

@@ -1,5 +1,6 @@
 vdga_core transconductances
 .include cells/vdga.spice
+.include benches/fixture.spice
 * Own bench: gm of each stage, excess phase of gmA and gmB at 2 MHz, BP and LP output resistance,
 * core supply current, and gm against IREF (k in gm ~ IREF^k over 3.2-32 uA). TE = PD = 0.
 * gmA: IN (TGin) to i(BP); gmB: BP to i(LP); gmQ: VCM to i(BP); gmC: VCM to i(W) with W held.
@@ -12,12 +13,12 @@ vdd vdda 0 {vdd}
 vddc vddc 0 {vdd}
 ibn vdda vbn {iref/4}
 xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vcm vcm 0 dc {vdd/2} ac 0
-vin in 0 dc {vdd/2} ac 0
-vbp bp 0 dc {vdd/2} ac 0
-vlp lp 0 dc {vdd/2} ac 0
-vhp hp 0 dc {vdd/2}
-vw w 0 dc {vdd/2}
+vcm vcm 0 dc {vmid} ac 0
+vin in 0 dc {vmid} ac 0
+vbp bp 0 dc {vmid} ac 0
+vlp lp 0 dc {vmid} ac 0
+vhp hp 0 dc {vmid}
+vw w 0 dc {vmid}
 xdut in p w bp lp hp vcm vbn 0 0 0 vddc 0 vdga
 .control
 set num_threads=1

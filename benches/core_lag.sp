@@ -1,5 +1,6 @@
 vdga_core P capacitance and test-mode beta lag
 .include cells/vdga.spice
+.include benches/fixture.spice
 * Own bench (tracking budget, DR-7): cp_ff = capacitance at P with TGin closed (IN fed through 1 Mohm, TE = 0);
 * beta_lag_ns = delay of P behind BP at 2 MHz in test mode (TE = 1: BP -> gmB copy -> W (1/gmC) -> TGw -> P),
 * beta_ac = |P/BP| there. BP driven, LP and HP held at VCM. IREF = 10 uA unless --at iref=...
@@ -7,12 +8,12 @@ vdga_core P capacitance and test-mode beta lag
 vdd vdda 0 {vdd}
 ibn vdda vbn {iref/4}
 xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vcm vcm 0 {vdd/2}
-vsrc src 0 dc {vdd/2} ac 1
+vcm vcm 0 {vmid}
+vsrc src 0 dc {vmid} ac 1
 rsrc src in 1meg
-vbp bp 0 dc {vdd/2} ac 0
-vlp lp 0 {vdd/2}
-vhp hp 0 {vdd/2}
+vbp bp 0 dc {vmid} ac 0
+vlp lp 0 {vmid}
+vhp hp 0 {vmid}
 vte te 0 {te_on*vdd}
 xdut in p w bp lp hp vcm vbn 0 te 0 vdda 0 vdga
 .control

@@ -1,5 +1,6 @@
 vdga_core large-signal linearity of gmA and gmB
 .include cells/vdga.spice
+.include benches/fixture.spice
 * Own bench (THD budget at slow; DR-7 compression). Quasi-static: a 100 kHz sine, one cycle after one cycle
 * of settling; harmonics of the output current by direct Fourier sums over that cycle.
 * gmA: IN (TGin) = VCM + a sin, LP at VCM, i(BP); gmB: BP = VCM + a sin, i(LP). Outputs held at VCM.
@@ -9,11 +10,11 @@ vdga_core large-signal linearity of gmA and gmB
 vdd vdda 0 {vdd}
 ibn vdda vbn {iref/4}
 xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vcm vcm 0 {vdd/2}
-vin in 0 sin({vdd/2} {aa} 100k)
-vbp bp 0 sin({vdd/2} {ab} 100k)
-vlp lp 0 {vdd/2}
-vhp hp 0 {vdd/2}
+vcm vcm 0 {vmid}
+vin in 0 sin({vmid} {aa} 100k)
+vbp bp 0 sin({vmid} {ab} 100k)
+vlp lp 0 {vmid}
+vhp hp 0 {vmid}
 xdut in p w bp lp hp vcm vbn 0 0 0 vdda 0 vdga
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ iref g 0 {iref}
 xmirror vdda vref g iref iref_mirror
 vpd pd 0 0
 vte te 0 0
-vsrc src 0 dc {vdd/2}
+vsrc src 0 dc {vmid}
 rsrc src in 1k
 xdut vdda 0 in iref pd te lp bp hp slice cisquad
 xload_lp lp 0 gate_load

@@ -1,5 +1,6 @@
 vdga_core power-down
 .include cells/vdga.spice
+.include benches/fixture.spice
 * Own bench (DR-6): PD high from t = 0 with VBN and VCM at VSS (as bias and vcm give them in PD), IN held at
 * VDDA/2 by its source, TE low then high. Core supply current from a transient (pd_ua, mean over 4-5 us),
 * and the largest level left on P, W, BP, LP, HP (pd_node_mv), which the clamps must hold at VSS.
@@ -7,7 +8,7 @@ vdd vdda 0 {vdd}
 vddc vddc 0 {vdd}
 vbn vbn 0 0
 vcm vcm 0 0
-vin in 0 {vdd/2}
+vin in 0 {vmid}
 vpd pd 0 {vdd}
 vte te 0 pwl(0 0 2u 0 2.01u {vdd})
 xdut in p w bp lp hp vcm vbn 0 te pd vddc 0 vdga

@@ -1,20 +1,21 @@
 vdga_core transmission gates alone
+.include benches/fixture.spice
 .param iref=10u vx=0 te_on=0
 
 * SUPPLY, BIAS AND INPUTS
 vdd vdda 0 {vdd}
 ibn vdda vbn {iref/4}
 xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vcm vcm 0 {vdd/2}
-vbp bp 0 {vdd/2}
-vlp lp 0 {vdd/2}
+vcm vcm 0 {vmid}
+vbp bp 0 {vmid}
+vlp lp 0 {vmid}
 vte te 0 {te_on*vdd}
 
 * GATE UNDER TEST
 * Both sides forced (IN or W at VCM + vx, P 1 mV lower); the open gate's far side sits at VCM.
-vin in 0 {vdd/2+vx*(1-te_on)}
-vw w 0 {vdd/2+vx*te_on}
-vp p 0 {vdd/2+vx-1m}
+vin in 0 {vmid+vx*(1-te_on)}
+vw w 0 {vmid+vx*te_on}
+vp p 0 {vmid+vx-1m}
 
 * DRAINS HELD BELOW VDDA, AS BY THE MIRROR INPUTS
 vdrain drain 0 {vdd-0.5}

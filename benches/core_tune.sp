@@ -1,5 +1,6 @@
 vdga_core in the biquad: f0 at the ends of the IREF span
 .include cells/vdga.spice
+.include benches/fixture.spice
 * Own bench (tune rows of the whole circuit, seen from the core): the core_filter circuit, AC, BP f0
 * (sqrt(flo fhi) of the -3 dB points) at IREF = 3.2 uA (f0_low_mhz, row: 1.5 MHz or less) and
 * 32 uA (f0_high_mhz, row: 2.5 MHz or more). Run at each corner with --at temp=-20 and temp=85.
@@ -7,8 +8,8 @@ vdga_core in the biquad: f0 at the ends of the IREF span
 vdd vdda 0 {vdd}
 ibn vdda vbn {iref/4}
 xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vcm vcm 0 {vdd/2}
-vsrc src 0 dc {vdd/2} ac 1 pulse({vdd/2} {vdd/2+0.05} 0.1u 1n 1n 20n 1)
+vcm vcm 0 {vmid}
+vsrc src 0 dc {vmid} ac 1 pulse({vmid} {vmid+0.05} 0.1u 1n 1n 20n 1)
 rsrc src in 1k
 vte te 0 pwl(0 0 1u 0 1.001u {te_on*vdd})
 xdut in p w bp lp hp vcm vbn 0 te 0 vdda 0 vdga

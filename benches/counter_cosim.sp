@@ -1,4 +1,5 @@
 counter through d_cosim on the slicer, 2.0 MHz tone
+.include benches/fixture.spice
 * Own bench (no locked row): the slicer on a bench sine (40 mV peak, 2.0 MHz, 1 kohm source) and the
 * self-test counter (rtl/selftest.sv, built by `make cosim`) through d_cosim. TE rises at 1 us.
 * Prints count, pass, done (bridged outputs at the end), f_slice_mhz from SLICE's own crossings (rising
@@ -8,10 +9,10 @@ vdd  vdd  0 {vdd}
 vdd_d vddd 0 {vddd}
 
 * ---- analog: slicer with its stand-ins (VCM source, VBN fixture of 2.5 uA into a unit-sink diode)
-vcm  vcm 0 {vdd/2}
+vcm  vcm 0 {vmid}
 ib   vdd vbn 2.5u
 xbd  vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vs   s 0 sin({vdd/2} {amp} {famp})
+vs   s 0 sin({vmid} {amp} {famp})
 rs   s bp {rsrc}
 xsl  bp vcm slice te pd vbn vdd 0 slicer
 * TE and PD: VDDA logic with 2 ns edges

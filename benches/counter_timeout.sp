@@ -1,4 +1,5 @@
 counter through d_cosim on the slicer, no oscillation: timeout
+.include benches/fixture.spice
 * Own bench (no locked row): as counter_cosim, but BP rests 5 mV below VCM (a dead oscillator), so SLICE
 * never rises; the counter must end 4096 CLK after TE rises (at 1 us) with DONE = 1, PASS = 0, COUNT = 1023.
 * Prints count, pass, done at the end, done_us and done_clk (DONE's rise from TE's, in us and in CLK periods)
@@ -8,10 +9,10 @@ vdd  vdd  0 {vdd}
 vdd_d vddd 0 {vddd}
 
 * ---- analog: slicer with its stand-ins (VCM source, VBN fixture of 2.5 uA into a unit-sink diode)
-vcm  vcm 0 {vdd/2}
+vcm  vcm 0 {vmid}
 ib   vdd vbn 2.5u
 xbd  vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vs   s 0 sin({vdd/2+boff} {amp} {famp})
+vs   s 0 sin({vmid+boff} {amp} {famp})
 rs   s bp {rsrc}
 xsl  bp vcm slice te pd vbn vdd 0 slicer
 * TE and PD: VDDA logic with 2 ns edges

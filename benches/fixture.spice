@@ -1,4 +1,7 @@
-* bench fixtures: the reference-current mirror and the next-stage gate load
+* bench fixtures: the mid-rail level, the reference-current mirror and the next-stage gate load
+
+* IN's DC and the block benches' mid-rail: the vcm cell's divider ratio
+.param vmid = {0.52*vdd}
 
 * IREF source: a pfet_01v8 mirror whose output device sits on VDDA, so that the reference current is
 * counted as supply current; its diode side hangs on the bench supply VREF and is not counted

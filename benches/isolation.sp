@@ -15,7 +15,7 @@ xmirror vdda vref g iref iref_mirror
 * CONTROLS AND SOURCE
 vpd pd 0 0
 vte te 0 pwl(0 0 1u 0 1.002u {vdd})
-vsrc src 0 dc {vdd/2} ac 1 sin({vdd/2} {tone_v} 3.1meg)
+vsrc src 0 dc {vmid} ac 1 sin({vmid} {tone_v} 3.1meg)
 rsrc src in 1k
 
 * CIRCUIT AND LOADS

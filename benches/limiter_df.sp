@@ -1,4 +1,5 @@
 limiter describing function
+.include benches/fixture.spice
 * With BP = REF + A cos(wt), N(A) is the fundamental of the clamp current over A: from a DC sweep of the
 * current drawn from BP, N(A) = (2/(M A)) sum_k i(A cos th_k) cos th_k, th_k = 2 pi (k + 1/2)/M, M = 64.
 * Prints n_us_aXX for A = 20 to 80 mV in 5 mV steps and 28 mV (targets: n_us_a28, n_us_a55); i_ua, the
@@ -13,7 +14,7 @@ vpd pd 0 0
 vte te 0 {vdd}
 ib vdd vbn {iref/4}
 xvb vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vref ref0 0 {vdd/2}
+vref ref0 0 {vmid}
 vrm ref0 ref 0
 vbp bp ref0 0
 vdl vdd vddl 0

@@ -1,4 +1,5 @@
 limiter off state
+.include benches/fixture.spice
 * Off with TE = 0 (PD = 0), and with PD = 1 (TE = 1): leak_na, the worst |current| into BP for BP within
 * REF +- 200 mV; cbp_ff, the capacitance at BP at 2 MHz with BP at REF; ioff_na, the supply current.
 * On (TE = 1, PD = 0), BP at REF: cbp_on_ff (capacitance at BP), cref_ff (capacitance at REF, the larger of
@@ -10,7 +11,7 @@ vpd pd 0 0
 vte te 0 0
 ib vdd vbn {iref/4}
 xvb vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vref ref0 0 {vdd/2}
+vref ref0 0 {vmid}
 vrm ref0 ref dc 0 ac 0
 vbp bp ref0 dc 0 ac 1
 vdl vdd vddl 0

@@ -1,4 +1,5 @@
 limiter at 2 MHz
+.include benches/fixture.spice
 * BP = REF + A cos(wt), f = 2 MHz, limiter on, REF held at VDDA/2, IREF = 10 uA (iref). Over periods 4 to 6,
 * for A = 30, 45 and 60 mV: g_tran_us_aXX, the in-phase fundamental conductance (compare limiter_df's
 * n_us_aXX), lag_deg_aXX, the phase lag of the fundamental clamp current (its quadrature part pulls the
@@ -11,7 +12,7 @@ vpd pd 0 0
 vte te 0 {vdd}
 ib vdd vbn {iref/4}
 xvb vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vref ref 0 {vdd/2}
+vref ref 0 {vmid}
 vbp bp ref sin(0 {amp} {fosc} 0 0 90)
 vdl vdd vddl 0
 xl bp ref te pd vbn vddl 0 limiter

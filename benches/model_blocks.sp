@@ -18,7 +18,7 @@ xmirror vdda vref g iref iref_mirror
 * CONTROLS AND SOURCE
 vpd pd 0 0
 vte te 0 {te_on*vdd}
-vsrc src 0 dc {vdd/2} ac 0
+vsrc src 0 dc {vmid} ac 0
 rsrc src in 1k
 
 * BLOCKS AND LOADS, OUTPUTS HELD AT MID-RAIL
@@ -27,9 +27,9 @@ ivcm 0 vcm dc 0 ac 0
 xload_lp lp 0 gate_load
 xload_bp bp 0 gate_load
 xload_hp hp 0 gate_load
-vbp bp 0 dc {vdd/2} ac 0
-vlp lp 0 dc {vdd/2} ac 0
-vhp hp 0 dc {vdd/2} ac 0
+vbp bp 0 dc {vmid} ac 0
+vlp lp 0 dc {vmid} ac 0
+vhp hp 0 dc {vmid} ac 0
 
 .control
 set num_threads=1

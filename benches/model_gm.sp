@@ -19,26 +19,26 @@ xbias iref vbn vbnc pd vdda 0 bias
 
 * VDGA, OUTPUTS HELD
 * each input ramped across +-0.4 V in turn for the transient, the others held
-vcm vcm 0 dc {vdd/2} ac 0
-vin in 0 dc {vdd/2} ac 0
-+ pwl(0 {vdd/2} 0.5u {vdd/2-0.4} 1u {vdd/2-0.4} 9u {vdd/2+0.4} 9.5u {vdd/2})
-vbp bp 0 dc {vdd/2} ac 0
-+ pwl(0 {vdd/2} 10u {vdd/2} 10.5u {vdd/2-0.4} 11u {vdd/2-0.4} 19u {vdd/2+0.4} 19.5u {vdd/2})
-vlp lp 0 dc {vdd/2} ac 0
-+ pwl(0 {vdd/2} 20u {vdd/2} 20.5u {vdd/2-0.4} 21u {vdd/2-0.4} 29u {vdd/2+0.4} 29.5u {vdd/2})
-vhp hp 0 dc {vdd/2} ac 0
-vw w 0 dc {vdd/2} ac 0
+vcm vcm 0 dc {vmid} ac 0
+vin in 0 dc {vmid} ac 0
++ pwl(0 {vmid} 0.5u {vmid-0.4} 1u {vmid-0.4} 9u {vmid+0.4} 9.5u {vmid})
+vbp bp 0 dc {vmid} ac 0
++ pwl(0 {vmid} 10u {vmid} 10.5u {vmid-0.4} 11u {vmid-0.4} 19u {vmid+0.4} 19.5u {vmid})
+vlp lp 0 dc {vmid} ac 0
++ pwl(0 {vmid} 20u {vmid} 20.5u {vmid-0.4} 21u {vmid-0.4} 29u {vmid+0.4} 29.5u {vmid})
+vhp hp 0 dc {vmid} ac 0
+vw w 0 dc {vmid} ac 0
 xdut in p w bp lp hp vcm vbn 0 0 pd vdda 0 vdga
 
 * PASSIVES AT THE DESIGN'S SIZES
 * C1, C2: 70.5 x 70.5 um MIM; R1: 1 x 98 um and R2: 1 x 23.3 um res_high_po, each to a held node
-vc1 pc1 0 dc {vdd/2} ac 0
+vc1 pc1 0 dc {vmid} ac 0
 xc1 pc1 0 sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
-vc2 pc2 0 dc {vdd/2} ac 0
+vc2 pc2 0 dc {vmid} ac 0
 xc2 pc2 0 sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
-vr1 pr1 0 dc {vdd/2} ac 0
+vr1 pr1 0 dc {vmid} ac 0
 xr1 pr1 vcm 0 sky130_fd_pr__res_high_po w=1 l=98
-vr2 pr2 0 dc {vdd/2} ac 0
+vr2 pr2 0 dc {vmid} ac 0
 xr2 pr2 vcm 0 sky130_fd_pr__res_high_po w=1 l=23.3
 
 .control

@@ -18,7 +18,7 @@ xmirror vdda vref g iref iref_mirror
 * CONTROLS AND SOURCE
 vpd pd 0 {vdd}
 vte te 0 0
-vsrc src 0 dc {vdd/2}
+vsrc src 0 dc {vmid}
 rsrc src in 1k
 
 * CIRCUIT AND LOADS

@@ -3,7 +3,8 @@ cisquad BP Q with the centre frequency trimmed to 2.0 MHz
 * cisquad.post for the centre frequency and the -3 dB bandwidth.
 .include cells/cisquad.spice
 .include benches/fixture.spice
-.param iref=10u
+.param iref=10u ftrim=2meg
+.csparam ftrim_hz = {ftrim}
 
 * SUPPLIES AND REFERENCE
 vdda vdda 0 {vdd}
@@ -14,7 +15,7 @@ xmirror vdda vref g iref iref_mirror
 * CONTROLS AND SOURCE
 vpd pd 0 0
 vte te 0 0
-vsrc src 0 dc {vdd/2} ac 1
+vsrc src 0 dc {vmid} ac 1
 rsrc src in 1k
 
 * CIRCUIT AND LOADS
@@ -28,14 +29,14 @@ set num_threads=1
 
 * TRIM
 * f0 goes as IREF^k with k near 0.55, so each step scales IREF by (2 MHz/f0)^1.8
-let iset = 10e-6
+let iset = 10e-6*(ftrim_hz/2e6)^1.8
 let step = 0
 while step < 6
   alterparam iref = $&iset
   reset
   ac dec 100 300k 15meg
   meas ac x_fc when vp(bp)=0
-  let iset = iset * (2e6/x_fc)^1.8
+  let iset = iset * (ftrim_hz/x_fc)^1.8
   let step = step + 1
 end
 

@@ -5,7 +5,10 @@ cisquad whole circuit: filter mode, then test mode read by the self-test counter
 * window 122..135. cisquad.post takes pass, count, track_err_pct, osc_mv and osc_settle_us.
 .include cells/cisquad.spice
 .include benches/fixture.spice
-.param iref=10u ftone=2meg pdstart=0 tquiet=6u tte=11u win_lo=122 win_hi=135
+.param ftrim=2meg iref=10u ftone=2meg pdstart=0 tquiet=6u tte=11u
+* pass window 122..135 counts at 2.0 MHz, scaled with the trim's target
+.param win_lo={floor(244e6/ftrim)} win_hi={floor(270e6/ftrim)}
+.csparam ftrim_hz = {ftrim}
 
 * SUPPLIES AND REFERENCE
 vdda vdda 0 {vdd}
@@ -18,7 +21,7 @@ xmirror vdda vref g iref iref_mirror
 * the second sine cancels the first from tquiet on, a whole number of periods later
 vpd pd 0 pwl(0 {vdd*pdstart} 1u {vdd*pdstart} 1.002u 0)
 vte te 0 pwl(0 0 {tte} 0 {tte+2n} {vdd})
-vsrc src mid dc {vdd/2} ac 1 sin({vdd/2} 50m {ftone})
+vsrc src mid dc {vmid} ac 1 sin({vmid} 50m {ftone})
 vstop mid 0 dc 0 sin(0 50m {ftone} {tquiet} 0 180)
 rsrc src in 1k
 
@@ -76,14 +79,14 @@ aout [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_pass d_done]
 set num_threads=1
 
 * TRIM
-let iset = 10e-6
+let iset = 10e-6*(ftrim_hz/2e6)^1.8
 let step = 0
 while step < 6
   alterparam iref = $&iset
   reset
   ac dec 100 300k 15meg
   meas ac x_fc when vp(bp)=0
-  let iset = iset * (2e6/x_fc)^1.8
+  let iset = iset * (ftrim_hz/x_fc)^1.8
   let step = step + 1
 end
 alterparam iref = $&iset

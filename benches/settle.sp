@@ -14,7 +14,7 @@ xmirror vdda vref g iref iref_mirror
 * CONTROLS AND SOURCE
 vpd pd 0 pwl(0 {vdd*pdstart} 1u {vdd*pdstart} 1.002u 0)
 vte te 0 0
-vsrc src 0 dc {vdd/2} ac 1 sin({vdd/2} 50m {ftone})
+vsrc src 0 dc {vmid} ac 1 sin({vmid} 50m {ftone})
 rsrc src in 1k
 
 * CIRCUIT AND LOADS

@@ -1,4 +1,5 @@
 slicer delay against amplitude
+.include benches/fixture.spice
 * Own bench (no locked row): the slicer on at 2.0 MHz, 25 mV and 60 mV peak, each from its own supply.
 * Prints delay_25mv_ns, delay_60mv_ns (BP rising through VCM to SLICE rising through VDDA/2, mean of
 * 8 cycles), their difference delay_shift_ns, the falling-edge delays, and each copy's supply current.
@@ -8,15 +9,15 @@ vdd1 vdd1 0 {vdd}
 vdd2 vdd2 0 {vdd}
 vdd  vdd  0 {vdd}
 * VCM stand-in and VBN fixture (2.5 uA into a unit-sink diode)
-vcm  vcm 0 {vdd/2}
+vcm  vcm 0 {vmid}
 ib   vdd vbn 2.5u
 xbd  vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vte  te 0 {vdd}
 vpd  pd 0 0
 * BP from a small source resistance
-vs1  s1 0 sin({vdd/2} 25m {famp})
+vs1  s1 0 sin({vmid} 25m {famp})
 r1   s1 bp1 {rsrc}
-vs2  s2 0 sin({vdd/2} 60m {famp})
+vs2  s2 0 sin({vmid} 60m {famp})
 r2   s2 bp2 {rsrc}
 x1   bp1 vcm slice1 te pd vbn vdd1 0 slicer
 x2   bp2 vcm slice2 te pd vbn vdd2 0 slicer

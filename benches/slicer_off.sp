@@ -1,4 +1,5 @@
 slicer off state and BP load
+.include benches/fixture.spice
 * Own bench (no locked row): three copies, each from its own supply, with a 40 mV, 2.0 MHz tone on BP:
 * on (TE = 1, PD = 0), filter mode (TE = 0, VBN live: the switches alone) and power-down (PD = 1, VBN = VSS
 * as the bias block gives it).
@@ -9,15 +10,15 @@ von  von  0 {vdd}
 vte0 vte0 0 {vdd}
 vpd1 vpd1 0 {vdd}
 * VCM stand-in and VBN fixture (2.5 uA into a unit-sink diode)
-vcm  vcm 0 {vdd/2}
+vcm  vcm 0 {vmid}
 ib   vdd vbn 2.5u
 xbd  vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vhi  hi 0 {vdd}
 vlo  lo 0 0
 * BP: each copy on its own source, so the AC current is that copy's load
-vb1  bp1 0 dc {vdd/2} ac 1 sin({vdd/2} 40m 2e6)
-vb2  bp2 0 dc {vdd/2} ac 1 sin({vdd/2} 40m 2e6)
-vb3  bp3 0 dc {vdd/2} ac 1 sin({vdd/2} 40m 2e6)
+vb1  bp1 0 dc {vmid} ac 1 sin({vmid} 40m 2e6)
+vb2  bp2 0 dc {vmid} ac 1 sin({vmid} 40m 2e6)
+vb3  bp3 0 dc {vmid} ac 1 sin({vmid} 40m 2e6)
 xon  bp1 vcm s_on  hi lo vbn von  0 slicer
 xte0 bp2 vcm s_te0 lo lo vbn vte0 0 slicer
 xpd  bp3 vcm s_pd  hi hi lo  vpd1 0 slicer

@@ -3,7 +3,8 @@ cisquad BP THD with a 50 mV peak tone at the centre frequency
 * cisquad.post takes THD over the last ten periods of BP.
 .include cells/cisquad.spice
 .include benches/fixture.spice
-.param iref=10u ftone=2meg
+.param iref=10u ftone=2meg ftrim=2meg
+.csparam ftrim_hz = {ftrim}
 
 * SUPPLIES AND REFERENCE
 vdda vdda 0 {vdd}
@@ -14,7 +15,7 @@ xmirror vdda vref g iref iref_mirror
 * CONTROLS AND SOURCE
 vpd pd 0 0
 vte te 0 0
-vsrc src 0 dc {vdd/2} ac 1 sin({vdd/2} 50m {ftone})
+vsrc src 0 dc {vmid} ac 1 sin({vmid} 50m {ftone})
 rsrc src in 1k
 
 * CIRCUIT AND LOADS
@@ -27,14 +28,14 @@ xload_hp hp 0 gate_load
 set num_threads=1
 
 * TRIM
-let iset = 10e-6
+let iset = 10e-6*(ftrim_hz/2e6)^1.8
 let step = 0
 while step < 6
   alterparam iref = $&iset
   reset
   ac dec 100 300k 15meg
   meas ac x_fc when vp(bp)=0
-  let iset = iset * (2e6/x_fc)^1.8
+  let iset = iset * (ftrim_hz/x_fc)^1.8
   let step = step + 1
 end
 alterparam iref = $&iset

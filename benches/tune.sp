@@ -13,7 +13,7 @@ xmirror vdda vref g iref iref_mirror
 * CONTROLS AND SOURCE
 vpd pd 0 0
 vte te 0 0
-vsrc src 0 dc {vdd/2} ac 1
+vsrc src 0 dc {vmid} ac 1
 rsrc src in 1k
 
 * CIRCUIT AND LOADS

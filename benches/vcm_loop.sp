@@ -1,4 +1,5 @@
 vcm buffer loop gain, UGF and output impedance
+.include benches/fixture.spice
 * Row vcm_stable: pm_deg. Also ugf_mhz (loop gain crossing), a0_db (loop gain at 100 Hz) and zout_ohm_2mhz.
 * Loop: vcm_amp (the buffer inside vcm) with its output OUT and its inverting input FB apart; a 1 GH choke
 * closes the loop at DC, so the DC point is the closed-loop one, and 1 F feeds the AC test signal into FB,
@@ -8,7 +9,7 @@ vcm buffer loop gain, UGF and output impedance
 * Zout: the whole vcm cell (divider and buffer, loop closed) with the same load, AC current into VCM.
 vdd vdd 0 {vdd}
 vpd pd 0 0
-vref ref 0 {vdd/2}
+vref ref 0 {vmid}
 xa out fb ref pd vdd 0 vcm_amp
 lb out fb 1e9
 cb fb inj 1

@@ -3,22 +3,25 @@
 * BLOCKS
 xbias IREF vbn vbnc PD VDDA VSS bias
 xvcm vcm PD VDDA VSS vcm
-xcore IN p w BP LP vcm vbn vagc TE PD dpa dna dpb dnb dpq dnq dpc dnc dpx dnx VDDA VSS vdga_core
-xmirror dpa dna dpb dnb dpq dnq dpc dnc dpx dnx BP LP HP w vbn PD VDDA VSS vdga_mirror
+xcore IN p w BP LP vcm vbn vbn TE PD dpa dna dpb dnb dpq dnq dpc dnc dpx dnx VDDA VSS vdga_core
+xmirror dpa dna dpb dnb dpq dnq dpc dnc dpx dnx BP LP HP w vbn TE PD VDDA VSS vdga_mirror
 xlimiter BP ref TE PD vbn VDDA VSS limiter
 xslicer BP ref SLICE TE PD vbn VDDA VSS slicer
 * REF: BP's own mean, so that BP's DC offset (gmB's input offset) moves neither slicer nor limiter
 xbpref BP ref TE PD VDDA VSS bpref
-* test mode: R1 open, gmX's damping on in its place, so the loop gain is a ratio of gms alone
-xdamping r1n vcm vbn vagc TE PD VDDA VSS damping
+* test mode: R1 open and a further gmX copy on in its place, so the loop gain is a ratio of gms alone;
+* gmX's tails are on VBN in both modes
+xdamping r1n vcm TE PD VDDA VSS damping
 
-* C1, C2: 10 pF = gmA/w0 at 2.0 MHz; bottom plate (c1) on VSS so its parasitic is grounded
-xc1 BP VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
-xc2 LP VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
-* R1: 32.3 kohm, with gmQ the rest of the BP damping: Q 2.0 at typical on the extracted core
-xr1 BP r1n VSS sky130_fd_pr__res_high_po w=1 l=98
+* C1, C2: 8.0 pF = gmA/w0 at 2.0 MHz; 10 pF needed 30 uA at 2.5 MHz (ss, 1.62 V, 85 C), where the units'
+* tails left saturation; bottom plate (c1) on VSS so its parasitic is grounded
+xc1 BP VSS sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+xc2 LP VSS sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+* R1: 195 kohm, a tenth of BP's damping; gmQ and gmX carry the rest as a gm ratio, so Q holds over the
+* kit's R and C corners and over the tuning range
+xr1 BP r1n VSS sky130_fd_pr__res_high_po w=1 l=600
 * R2: 1/gmA = 8.0 kohm, sets the HP gain
-xr2 HP vcm VSS sky130_fd_pr__res_high_po w=1 l=23.3
+xr2 HP vcm VSS sky130_fd_pr__res_high_po w=1 l=28.3
 
 * ESTIMATED WIRE LOADS
 * 0.2 fF/um over the expected run lengths; the drawn core brings its own wiring from extraction.
@@ -44,7 +47,6 @@ cw_hp HP VSS 20f
 cw_vcm vcm VSS 60f
 cw_vbn vbn VSS 40f
 cw_vbnc vbnc VSS 30f
-cw_vagc vagc VSS 10f
 cw_slice SLICE VSS 10f
 cw_ref ref VSS 20f
 .ends cisquad

@@ -8,9 +8,10 @@ xinvp pdb PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2
 * DIVIDER
 * opened at both ends in PD; under 1 mV across the switch at 3.3 uA
 xdsp dt PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2 x 270 kohm: 3.3 uA at 1.8 V
-xr1 dt ref VSS sky130_fd_pr__res_high_po w=0.35 l=290
-xr2 ref db VSS sky130_fd_pr__res_high_po w=0.35 l=290
+* 260 + 282 kohm, 3.3 uA at 1.8 V: VCM = 0.52 VDDA, for the units' tails at the span's top (ss, 85 C) against
+* the input pairs' VDS at ss, -20 C, where the PMOS diodes hold the pair drains near 0.42 V
+xr1 dt ref VSS sky130_fd_pr__res_high_po w=0.35 l=278.4
+xr2 ref db VSS sky130_fd_pr__res_high_po w=0.35 l=301.6
 xdsn db pdb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * buffer input held in PD
 xdpd ref PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

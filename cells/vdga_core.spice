@@ -78,7 +78,7 @@ xuc3 W VCM DPC DNC VBN VSS vdga_core_unit
 xuc4 W VCM DPC DNC VBN VSS vdga_core_unit
 
 * GMX: 2 UNITS, BP AGAINST VCM, TAILS ON VAGC
-* test-mode damping in R1's place, its tails on VBN through the damping leaf; off in filter mode (VAGC at VSS)
+* BP's damping with gmQ; the top level ties VAGC to VBN
 xux0 BP VCM DPX DNX VAGC VSS vdga_core_unit
 xux1 BP VCM DPX DNX VAGC VSS vdga_core_unit
 .ends vdga_core

@@ -1,4 +1,4 @@
-.subckt vdga_mirror DPA DNA DPB DNB DPQ DNQ DPC DNC DPX DNX BP LP HP W VBN PD VDDA VSS
+.subckt vdga_mirror DPA DNA DPB DNB DPQ DNQ DPC DNC DPX DNX BP LP HP W VBN TE PD VDDA VSS
 
 * CONTROL
 xipdn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -34,17 +34,17 @@ xpd_xpx xpx PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * degeneration resistors grows with IREF (VBNC stays 0.25 V over its sink and left no room for them).
 xrb VDDA sb VSS sky130_fd_pr__res_high_po w=1 l=20
 * b1 lvt 1.5/2 in triode sets the PMOS mirror VSD (core margins: 106 mV at slow, 96 mV at fast and 32 uA)
-xb1 yb vcp sb VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xb1 yb vcp sb VDDA sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xb2 vcp vcp yb VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb3 vcp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * VNC branch fed by a copy of the VCP branch (gates on vcp)
 xrb4 VDDA sb4 VSS sky130_fd_pr__res_high_po w=1 l=20
-xb4 yb4 vcp sb4 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xb4 yb4 vcp sb4 VDDA sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xb5 vnc vcp yb4 VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb6 vnc vnc yb6 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * b7 nfet 0.5/3 in triode sets the NMOS mirror VDS over 100 mV above VDSAT (1/2 left 6-16 mV); resistor replica below
-xb7 yb6 vnc tb7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrb7 tb7 VSS VSS sky130_fd_pr__res_high_po w=0.5 l=68
+xb7 yb6 vnc tb7 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xrb7 tb7 VSS VSS sky130_fd_pr__res_high_po w=1 l=68
 
 * SENSING AND OUTPUT SIZES
 * Per unit current (IREF/4) the same sizes everywhere, scaled by the stage's unit count N:
@@ -77,27 +77,27 @@ xpcadn DNA vcp yadn VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 p
 xraxn VDDA saxn VSS sky130_fd_pr__res_high_po w=4 l=20
 xpmaxn yaxn DNA saxn VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpcaxn xna vcp yaxn VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrnaxn taxn VSS VSS sky130_fd_pr__res_high_po w=2 l=68
-xnmaxn zaxn xna taxn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnaxn taxn VSS VSS sky130_fd_pr__res_high_po w=4 l=68
+xnmaxn zaxn xna taxn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xncaxn xna vnc zaxn VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrabp VDDA sabp VSS sky130_fd_pr__res_high_po w=4 l=20
 xpmabp yabp DPA sabp VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpcabp BP vcp yabp VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrnabp tabp VSS VSS sky130_fd_pr__res_high_po w=2 l=68
-xnmabp zabp xna tabp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnabp tabp VSS VSS sky130_fd_pr__res_high_po w=4 l=68
+xnmabp zabp xna tabp VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xncabp BP vnc zabp VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * -outputs: copy of DNA up, copy of DPA (through xpa) down
 xraxp VDDA saxp VSS sky130_fd_pr__res_high_po w=4 l=20
 xpmaxp yaxp DPA saxp VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpcaxp xpa vcp yaxp VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrnaxp taxp VSS VSS sky130_fd_pr__res_high_po w=2 l=68
-xnmaxp zaxp xpa taxp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnaxp taxp VSS VSS sky130_fd_pr__res_high_po w=4 l=68
+xnmaxp zaxp xpa taxp VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xncaxp xpa vnc zaxp VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrahp VDDA sahp VSS sky130_fd_pr__res_high_po w=4 l=20
 xpmahp yahp DNA sahp VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpcahp HP vcp yahp VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrnahp tahp VSS VSS sky130_fd_pr__res_high_po w=2 l=68
-xnmahp zahp xpa tahp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnahp tahp VSS VSS sky130_fd_pr__res_high_po w=4 l=68
+xnmahp zahp xpa tahp VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xncahp HP vnc zahp VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * GMB SENSING AND OUTPUTS
@@ -112,20 +112,20 @@ xpcbdn DNB vcp ybdn VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 p
 xrbxn VDDA sbxn VSS sky130_fd_pr__res_high_po w=4 l=20
 xpmbxn ybxn DNB sbxn VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpcbxn xnb vcp ybxn VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrnbxn tbxn VSS VSS sky130_fd_pr__res_high_po w=2 l=68
-xnmbxn zbxn xnb tbxn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnbxn tbxn VSS VSS sky130_fd_pr__res_high_po w=4 l=68
+xnmbxn zbxn xnb tbxn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xncbxn xnb vnc zbxn VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrblp VDDA sblp VSS sky130_fd_pr__res_high_po w=4 l=20
 xpmblp yblp DPB sblp VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpcblp LP vcp yblp VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrnblp tblp VSS VSS sky130_fd_pr__res_high_po w=2 l=68
-xnmblp zblp xnb tblp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnblp tblp VSS VSS sky130_fd_pr__res_high_po w=4 l=68
+xnmblp zblp xnb tblp VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xncblp LP vnc zblp VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrbw VDDA sbw VSS sky130_fd_pr__res_high_po w=4 l=20
 xpmbw ybw DPB sbw VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpcbw W vcp ybw VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrnbw tbw VSS VSS sky130_fd_pr__res_high_po w=2 l=68
-xnmbw zbw xnb tbw VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnbw tbw VSS VSS sky130_fd_pr__res_high_po w=4 l=68
+xnmbw zbw xnb tbw VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xncbw W vnc zbw VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * GMQ SENSING AND OUTPUTS
@@ -140,16 +140,18 @@ xpcqdn DNQ vcp yqdn VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 p
 xrqxp VDDA sqxp VSS sky130_fd_pr__res_high_po w=1 l=20
 xpmqxp yqxp DPQ sqxp VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcqxp xpq vcp yqxp VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrnqxp tqxp VSS VSS sky130_fd_pr__res_high_po w=0.5 l=68
-xnmqxp zqxp xpq tqxp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrnqxp tqxp VSS VSS sky130_fd_pr__res_high_po w=1 l=68
+xnmqxp zqxp xpq tqxp VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xncqxp xpq vnc zqxp VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* BP copies 1.2x wide at the same current density: gmQ/gmA = 0.30 puts Q at slow/85 C at 2.17 (1.0x: 2.43)
-xrqbp VDDA sqbp VSS sky130_fd_pr__res_high_po w=1.2 l=20
-xpmqbp yqbp DNQ sqbp VDDA sky130_fd_pr__pfet_01v8 w=2.4 l=0.25 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xpcqbp BP vcp yqbp VDDA sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xrnqbp tqbp VSS VSS sky130_fd_pr__res_high_po w=0.6 l=68
-xnmqbp zqbp xpq tqbp VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xncqbp BP vnc zqbp VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* BP copy 1:1, a third of BP's damping in filter mode; gmX's two units carry the rest, so that no single
+* unit's gm error sets Q (gmQ's copy at 1.96:1 alone gave Q 1.71-2.20 over 30 samples at ss, 1.62 V, -20 C,
+* R and C low)
+xrqbp VDDA sqbp VSS sky130_fd_pr__res_high_po w=1 l=20
+xpmqbp yqbp DNQ sqbp VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcqbp BP vcp yqbp VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrnqbp tqbp VSS VSS sky130_fd_pr__res_high_po w=1 l=68
+xnmqbp zqbp xpq tqbp VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncqbp BP vnc zqbp VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * GMC SENSING AND OUTPUTS
 * sensing diodes on DPC, DNC (N = 5)
@@ -163,14 +165,14 @@ xpccdn DNC vcp ycdn VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd
 xrcxp VDDA scxp VSS sky130_fd_pr__res_high_po w=5 l=20
 xpmcxp ycxp DPC scxp VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpccxp xpc vcp ycxp VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrncxp tcxp VSS VSS sky130_fd_pr__res_high_po w=2.5 l=68
-xnmcxp zcxp xpc tcxp VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrncxp tcxp VSS VSS sky130_fd_pr__res_high_po w=5 l=68
+xnmcxp zcxp xpc tcxp VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnccxp xpc vnc zcxp VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrcw VDDA scw VSS sky130_fd_pr__res_high_po w=5 l=20
 xpmcw ycw DNC scw VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpccw W vcp ycw VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrncw tcw VSS VSS sky130_fd_pr__res_high_po w=2.5 l=68
-xnmcw zcw xpc tcw VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrncw tcw VSS VSS sky130_fd_pr__res_high_po w=5 l=68
+xnmcw zcw xpc tcw VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnccw W vnc zcw VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * GMX SENSING AND OUTPUTS
@@ -185,15 +187,37 @@ xpcxdn DNX vcp yxdn VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 p
 xrxxp VDDA sxxp VSS sky130_fd_pr__res_high_po w=2 l=20
 xpmxxp yxxp DPX sxxp VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpcxxp xpx vcp yxxp VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrnxxp txxp VSS VSS sky130_fd_pr__res_high_po w=1 l=68
-xnmxxp zxxp xpx txxp VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrnxxp txxp VSS VSS sky130_fd_pr__res_high_po w=2 l=68
+xnmxxp zxxp xpx txxp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xncxxp xpx vnc zxxp VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrxbp VDDA sxbp VSS sky130_fd_pr__res_high_po w=2 l=30.8
-xpmxbp yxbp DNX sxbp VDDA sky130_fd_pr__pfet_01v8 w=2.6 l=0.25 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xpcxbp BP vcp yxbp VDDA sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xrnxbp txbp VSS VSS sky130_fd_pr__res_high_po w=1 l=104.6
-xnmxbp zxbp xpx txbp VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.5 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xncxbp BP vnc zxbp VSS sky130_fd_pr__nfet_01v8 w=2.6 l=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+* -BP 1.6:4, always on: with gmQ's copy, BP's damping in filter mode is 0.47 gmA from three units
+xrxbp VDDA sxbp VSS sky130_fd_pr__res_high_po w=0.8 l=20
+xpmxbp yxbp DNX sxbp VDDA sky130_fd_pr__pfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* cascodes twice as wide as their copies: lower VSG, so the copy keeps its VSD at ss, 1.62 V
+xpcxbp BP vcp yxbp VDDA sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xrnxbp txbp VSS VSS sky130_fd_pr__res_high_po w=0.8 l=68
+xnmxbp zxbp xpx txbp VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xncxbp BP vnc zxbp VSS sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* -BP 1.24:4 in test mode alone, its cascodes on VCPT and VNCT: R1 opens and this takes its place, so the
+* test-mode excess gain beta - (gmQ + gmX)/gmA is 0.16 at every corner
+xrxtp VDDA sxtp VSS sky130_fd_pr__res_high_po w=0.62 l=20
+xpmxtp yxtp DNX sxtp VDDA sky130_fd_pr__pfet_01v8 w=1.24 l=0.25 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
+xpcxtp BP vcpt yxtp VDDA sky130_fd_pr__pfet_01v8_lvt w=2.48 l=0.5 ad=0.7192 as=0.7192 pd=5.54 ps=5.54
+xrnxtp txtp VSS VSS sky130_fd_pr__res_high_po w=0.62 l=68
+xnmxtp zxtp xpx txtp VSS sky130_fd_pr__nfet_01v8_lvt w=1.24 l=0.5 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
+xncxtp BP vnct zxtp VSS sky130_fd_pr__nfet_01v8 w=1.24 l=1 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
+
+* TEST-MODE CASCODE GATES
+* VCPT = VCP and VNCT = VNC while TE is high, else VDDA and VSS; the gates carry no DC current, so minimum
+* devices at L = 0.5 (pA off at ff, 85 C)
+xiten teb TE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xitep teb TE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtgpn vcp TE vcpt VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtgpp vcp teb vcpt VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoffp vcpt TE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtgnn vnc TE vnct VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtgnp vnc teb vnct VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoffn vnct teb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ESTIMATED WIRE LOADS
 * 0.2 fF/um, leaf about 120 x 180 um. The leaf stays schematic, so these stay.

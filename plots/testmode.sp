@@ -16,7 +16,7 @@ xmirror vdda vref g iref iref_mirror
 * PD falls at 1 us and TE rises 2 us later, with IN quiet at mid-rail
 vpd pd 0 pwl(0 {vdd*pdstart} 1u {vdd*pdstart} 1.002u 0)
 vte te 0 pwl(0 0 3u 0 3.002u {vdd})
-vsrc src 0 dc {vdd/2} ac 1
+vsrc src 0 dc {vmid} ac 1
 rsrc src in 1k
 
 * CIRCUIT AND LOADS
