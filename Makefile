@@ -122,7 +122,7 @@ crossings: venv cosim layout
 
 # 30 fixed-seed mismatch samples of each BENCH:CORNER; raw output and summary under build/records/
 MISMATCH      := mismatch/cisquad.mismatch.toml
-MISMATCH_RUNS ?= selftest:typical selftest:slow selftest:fast q:fast
+MISMATCH_RUNS ?= selftest:typical selftest:slow selftest:fast q:fast q:slow_rc_low selftest:slow_rc_low
 
 mismatch: venv cosim layout
 	mkdir -p $(RECORDS)

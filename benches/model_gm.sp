@@ -28,18 +28,18 @@ vlp lp 0 dc {vmid} ac 0
 + pwl(0 {vmid} 20u {vmid} 20.5u {vmid-0.4} 21u {vmid-0.4} 29u {vmid+0.4} 29.5u {vmid})
 vhp hp 0 dc {vmid} ac 0
 vw w 0 dc {vmid} ac 0
-xdut in p w bp lp hp vcm vbn 0 0 pd vdda 0 vdga
+xdut in p w bp lp hp vcm vbn vbn 0 pd vdda 0 vdga
 
 * PASSIVES AT THE DESIGN'S SIZES
-* C1, C2: 70.5 x 70.5 um MIM; R1: 1 x 98 um and R2: 1 x 23.3 um res_high_po, each to a held node
+* C1, C2: 63 x 63 um MIM; R1: 1 x 600 um and R2: 1 x 28.3 um res_high_po, each to a held node
 vc1 pc1 0 dc {vmid} ac 0
-xc1 pc1 0 sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+xc1 pc1 0 sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 vc2 pc2 0 dc {vmid} ac 0
-xc2 pc2 0 sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+xc2 pc2 0 sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 vr1 pr1 0 dc {vmid} ac 0
-xr1 pr1 vcm 0 sky130_fd_pr__res_high_po w=1 l=98
+xr1 pr1 vcm 0 sky130_fd_pr__res_high_po w=1 l=600
 vr2 pr2 0 dc {vmid} ac 0
-xr2 pr2 vcm 0 sky130_fd_pr__res_high_po w=1 l=23.3
+xr2 pr2 vcm 0 sky130_fd_pr__res_high_po w=1 l=28.3
 
 .control
 set num_threads=1
@@ -47,7 +47,8 @@ set wr_singlescale
 set wr_vecnames
 
 * GM OF EACH GROUP
-* gmA: IN to BP; gmB: BP to LP, and its copy into W; gmQ: VCM to BP; gmC: VCM to W less gmB's copy
+* gmA: IN to BP; gmB: BP to LP, and its copy into W; gmQ: VCM to BP (with gmX's filter-mode copy); gmC: VCM
+* to W less gmB's copy
 set iop = $&irop
 echo "irefs gm_a gm_b gm_bw gm_q gm_c" > model_gm.txt
 foreach ir 3.2e-6 $iop 32e-6
