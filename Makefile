@@ -108,9 +108,11 @@ RECORDS := $(BUILD)/records
 JOBS    ?= 2
 
 CROSSINGS       := crossings/cisquad.crossings.toml
-CROSSING_NAMES  := slow_cold,fast_hot_low,slow_rc_low,fast_rc_high,typical_cold_high
+CROSSING_NAMES  := slow_cold,fast_hot_low,slow_rc_low,fast_rc_high,slow_hot_rc_high,slow_hot_rc_low,typical_cold_high
 # benches with no row: a run leaves them out, so they are simulated on their own
 CROSSING_BLOCKS := bias_copy core_gm slicer_delay slicer_off
+# the core's headroom, on the schematic (its @m probes name devices that extraction renumbers)
+CROSSING_HEADROOM := headroom headroom_top
 
 crossings: venv cosim layout
 	mkdir -p $(RECORDS)
@@ -118,7 +120,13 @@ crossings: venv cosim layout
 		> $(RECORDS)/crossings.log 2>&1; status=$$?; cat $(RECORDS)/crossings.log; \
 	signoff sim -j $(JOBS) --samples 0 --corner $(CROSSING_NAMES) --out $(RECORDS)/crossings_blocks \
 		$(CROSSINGS) $(CROSSING_BLOCKS) > $(RECORDS)/crossings_blocks.log 2>&1 || status=1; \
-	cat $(RECORDS)/crossings_blocks.log; exit $$status
+	cat $(RECORDS)/crossings_blocks.log; \
+	for bench in $(CROSSING_HEADROOM); do \
+		signoff sim -j $(JOBS) --samples 0 --schematic --corner $(CROSSING_NAMES) \
+			--out $(RECORDS)/crossings_$$bench $(CROSSINGS) $$bench \
+			> $(RECORDS)/crossings_$$bench.log 2>&1 || status=1; \
+		cat $(RECORDS)/crossings_$$bench.log; \
+	done; exit $$status
 
 # 30 fixed-seed mismatch samples of each BENCH:CORNER; raw output and summary under build/records/
 MISMATCH      := mismatch/cisquad.mismatch.toml

@@ -12,9 +12,11 @@ vdd_d vddd 0 {vddd}
 vcm  vcm 0 {vmid}
 ib   vdd vbn 2.5u
 xbd  vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VBK from the test-mode reference, as in the whole circuit
+xk   vbk pd vbn vdd 0 kref
 vs   s 0 sin({vmid+boff} {amp} {famp})
 rs   s bp {rsrc}
-xsl  bp vcm slice te pd vbn vdd 0 slicer
+xsl  bp vcm slice te pd vbn vbk vdd 0 slicer
 * TE and PD: VDDA logic with 2 ns edges
 vte  te 0 pwl(0 0 1u 0 1.002u {vdd})
 vpd  pd 0 0

@@ -6,19 +6,23 @@ limiter describing function
 * supply current (on, BP at REF); ref_na, the DC current drawn from REF; vth_hi_mv and vth_lo_mv, BP - REF
 * where the clamp current has moved 0.5 uA from its value at BP = REF (sinking, sourcing), their half
 * difference vth_mv and mid-point vc_mv; a37_mv, the amplitude where N = 37 uS (mid-range excess).
-* REF is a source at VDDA/2. IREF = 10 uA (iref): VBN from IREF/4 into a unit sink diode. The thresholds
-* scale with IREF; the whole circuit trims IREF to about 13.5 (typical), 15.9 (slow), 11.7 uA (fast).
+* REF is a source at VDDA/2. VBK from kref (I_K = VDDA/(2 R_K)), so the thresholds are VDDA times a ratio
+* of res_high_po lengths; IREF = 10 uA (iref) sets only kref's OTA tail through VBN.
 .param iref=10u
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vte te 0 {vdd}
 ib vdd vbn {iref/4}
 xvb vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VBK from the test-mode reference, held on
+vkon kon 0 {vdd}
+vkoff koff 0 0
+xk vbk koff vbn vdd 0 kref
 vref ref0 0 {vmid}
 vrm ref0 ref 0
 vbp bp ref0 0
 vdl vdd vddl 0
-xl bp ref te pd vbn vddl 0 limiter
+xl bp ref te pd vbk vddl 0 limiter
 .control
 set num_threads=1
 save all

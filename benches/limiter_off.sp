@@ -4,18 +4,22 @@ limiter off state
 * REF +- 200 mV; cbp_ff, the capacitance at BP at 2 MHz with BP at REF; ioff_na, the supply current.
 * On (TE = 1, PD = 0), BP at REF: cbp_on_ff (capacitance at BP), cref_ff (capacitance at REF, the larger of
 * on and off) and ref_na (the largest DC current drawn from REF, on and off). REF is a source at VDDA/2;
-* IREF = 10 uA as in limiter_df (VBN stays biased in PD here: the limiter must block on its own).
+* VBK from kref held on (it stays biased in PD here: the limiter must block on its own).
 .param iref=10u
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vte te 0 0
 ib vdd vbn {iref/4}
 xvb vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VBK from the test-mode reference, held on
+vkon kon 0 {vdd}
+vkoff koff 0 0
+xk vbk koff vbn vdd 0 kref
 vref ref0 0 {vmid}
 vrm ref0 ref dc 0 ac 0
 vbp bp ref0 dc 0 ac 1
 vdl vdd vddl 0
-xl bp ref te pd vbn vddl 0 limiter
+xl bp ref te pd vbk vddl 0 limiter
 .control
 set num_threads=1
 let vnom = @vdd[dc]

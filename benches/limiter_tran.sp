@@ -12,10 +12,14 @@ vpd pd 0 0
 vte te 0 {vdd}
 ib vdd vbn {iref/4}
 xvb vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VBK from the test-mode reference, held on
+vkon kon 0 {vdd}
+vkoff koff 0 0
+xk vbk koff vbn vdd 0 kref
 vref ref 0 {vmid}
 vbp bp ref sin(0 {amp} {fosc} 0 0 90)
 vdl vdd vddl 0
-xl bp ref te pd vbn vddl 0 limiter
+xl bp ref te pd vbk vddl 0 limiter
 .control
 set num_threads=1
 save i(vbp)

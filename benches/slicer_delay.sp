@@ -12,6 +12,8 @@ vdd  vdd  0 {vdd}
 vcm  vcm 0 {vmid}
 ib   vdd vbn 2.5u
 xbd  vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VBK from the test-mode reference, as in the whole circuit
+xk   vbk pd vbn vdd 0 kref
 vte  te 0 {vdd}
 vpd  pd 0 0
 * BP from a small source resistance
@@ -19,8 +21,8 @@ vs1  s1 0 sin({vmid} 25m {famp})
 r1   s1 bp1 {rsrc}
 vs2  s2 0 sin({vmid} 60m {famp})
 r2   s2 bp2 {rsrc}
-x1   bp1 vcm slice1 te pd vbn vdd1 0 slicer
-x2   bp2 vcm slice2 te pd vbn vdd2 0 slicer
+x1   bp1 vcm slice1 te pd vbn vbk vdd1 0 slicer
+x2   bp2 vcm slice2 te pd vbn vbk vdd2 0 slicer
 * next-stage load on SLICE: a counter input and its wire
 c1   slice1 0 10f
 c2   slice2 0 10f

@@ -1,7 +1,7 @@
 slicer off state and BP load
 .include benches/fixture.spice
 * Own bench (no locked row): three copies, each from its own supply, with a 40 mV, 2.0 MHz tone on BP:
-* on (TE = 1, PD = 0), filter mode (TE = 0, VBN live: the switches alone) and power-down (PD = 1, VBN = VSS
+* on (TE = 1, PD = 0), filter mode (TE = 0, VBN and VBK live: the switches alone) and power-down (PD = 1, VBN = VSS
 * as the bias block gives it).
 * Prints the highest SLICE level and the supply current of the two off copies (transient, 2-6 us),
 * the on copy's current, and BP's load capacitance at 2.0 MHz, on and off (AC).
@@ -15,13 +15,15 @@ ib   vdd vbn 2.5u
 xbd  vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vhi  hi 0 {vdd}
 vlo  lo 0 0
+* VBK from the test-mode reference: on while PD is low (filter mode too), VSS in power-down, as kref gives it
+xk   vbk lo vbn vdd 0 kref
 * BP: each copy on its own source, so the AC current is that copy's load
 vb1  bp1 0 dc {vmid} ac 1 sin({vmid} 40m 2e6)
 vb2  bp2 0 dc {vmid} ac 1 sin({vmid} 40m 2e6)
 vb3  bp3 0 dc {vmid} ac 1 sin({vmid} 40m 2e6)
-xon  bp1 vcm s_on  hi lo vbn von  0 slicer
-xte0 bp2 vcm s_te0 lo lo vbn vte0 0 slicer
-xpd  bp3 vcm s_pd  hi hi lo  vpd1 0 slicer
+xon  bp1 vcm s_on  hi lo vbn vbk von  0 slicer
+xte0 bp2 vcm s_te0 lo lo vbn vbk vte0 0 slicer
+xpd  bp3 vcm s_pd  hi hi lo lo vpd1 0 slicer
 c1   s_on  0 10f
 c2   s_te0 0 10f
 c3   s_pd  0 10f

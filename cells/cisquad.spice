@@ -5,8 +5,10 @@ xbias IREF vbn vbnc PD VDDA VSS bias
 xvcm vcm PD VDDA VSS vcm
 xcore IN p w BP LP vcm vbn vbn TE PD dpa dna dpb dnb dpq dnq dpc dnc dpx dnx VDDA VSS vdga_core
 xmirror dpa dna dpb dnb dpq dnq dpc dnc dpx dnx BP LP HP w vbn TE PD VDDA VSS vdga_mirror
-xlimiter BP ref TE PD vbn VDDA VSS limiter
-xslicer BP ref SLICE TE PD vbn VDDA VSS slicer
+* test mode's amplitude reference: the limiter's knee and the slicer's hysteresis from I_K = VDDA/(2 R_K)
+xkref vbk PD vbn VDDA VSS kref
+xlimiter BP ref TE PD vbk VDDA VSS limiter
+xslicer BP ref SLICE TE PD vbn vbk VDDA VSS slicer
 * REF: BP's own mean, so that BP's DC offset (gmB's input offset) moves neither slicer nor limiter
 xbpref BP ref TE PD VDDA VSS bpref
 * test mode: R1 open and a further gmX copy on in its place, so the loop gain is a ratio of gms alone;

@@ -1,4 +1,4 @@
-.subckt limiter BP REF TE PD VBN VDDA VSS
+.subckt limiter BP REF TE PD VBK VDDA VSS
 
 * ENABLE
 * EN = TE and not PD, ENB its complement; l=0.5 for pA off leakage
@@ -10,13 +10,15 @@ xp1 enb TE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.2
 xp2 enb pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xi2n en enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi2p en enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* VBN pass, lvt, no DC current; w/l 1/24: about 0.3 Mohm, with CF a 0.5 us low-pass: the 1.7 mV, 2-8 MHz
-* ripple on the shared VBN cut N by 20% in the whole circuit
-xgn VBN en vbnl VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* VBK: kref's I_K = VDDA/(2 R_K) on a unit-sink diode, so every unit sink here carries I_K and the knee is
+* VDDA times a ratio of res_high_po lengths (RDU, RDL against R_K), not IREF times R.
+* VBK pass, lvt, no DC current; w/l 1/24: about 0.3 Mohm, with CF a 0.5 us low-pass against the clamp's and
+* the slicer's switching on VBK
+xgn VBK en vbnl VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * CF: lvt MOS capacitors, 2 x 100 um2, about 1.7 pF
 xcf1 VSS vbnl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcf2 VSS vbnl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* local VBN to VSS when off
+* local VBK to VSS when off
 xgpd vbnl enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * switched rail for every PMOS: regular pfet, fA off, so no lvt PMOS leaks into BP; w=8: about 50 mV at 26 uA, slow
 xhdr vdl enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -44,12 +46,14 @@ xtq vbq vbnl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 
 xtu1 su2 vbnl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtu2 su2 vbnl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * lvt: tail 0.21 V at slow (regular: 0.13 V); w=6 l=0.5: near weak inversion, 3 um2 per gate keeps REF under
-* 50 fF (w=8: 52 fF), 3.2 mV sigma(Vt) each
+* 50 fF (w=8: 52 fF), 3.2 mV sigma(Vt) each. 12/1 pairs with 4/4 mirrors and four-sink tails halved the held
+* amplitude's spread over 12 samples at fast but coupled more of BP onto REF: fast held 53.2 mV, osc_err -0.81%
 xmu1 du1 BP su1 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmu2 xu REF su2 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 5.8 kohm: 31 mV at IREF 13.5 uA (in-circuit, typical); shorter than RDL by the +4 mV that the mirror's and
-* the pair's VDS differences add to this side
-xrdu su1 su2 VSS sky130_fd_pr__res_high_po w=0.35 l=6.25
+* w=0.35 like kref's R_K, so the knee is VDDA times a ratio of lengths: 9.4 um, about 8.7 kohm, BP held
+* at 37-46 mV over the corners (selftest); shorter than RDL by the offset that the mirror's and the pair's
+* VDS differences add to this side
+xrdu su1 su2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.4
 * mirror of the BP side into XU: XU gets i(BP side) - i(REF side); lvt w=2 l=2: 0.8 deg of lag and, by
 * estimate, 2.7 mV of threshold sigma (l=4 would halve that for about 1 deg more lag)
 xlu1 du1 du1 vdl VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -80,8 +84,8 @@ xtl1 sl1 vbnl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 xtl2 sl1 vbnl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xml1 dl1 BP sl1 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xml2 yl REF sl2 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 7.2 kohm: -31 mV at IREF 13.5 uA
-xrdl sl2 sl1 VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
+* 11.55 um, about 10.7 kohm
+xrdl sl2 sl1 VSS sky130_fd_pr__res_high_po w=0.35 l=11.55
 xll1 dl1 dl1 vdl VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xll2 yl dl1 vdl VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * YL caught: the clamp diode supplies a deficit, the follower dumps an excess. XCL regular pfet: YL then

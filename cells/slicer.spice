@@ -1,4 +1,4 @@
-.subckt slicer bp vcm slice te pd vbn vdda vss
+.subckt slicer bp vcm slice te pd vbn vbk vdda vss
 
 * ENABLE
 * en = TE and not PD, static CMOS
@@ -14,24 +14,27 @@ xen_n2 en  pd   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 
 * FIRST STAGE
 * Degenerated pair with a steered hysteresis current.
-* Each source has its own tail of two unit sinks (2 x 2.5 uA); RD joins the sources. IH (one unit sink)
-* goes to the REF side while SLICE is low and to the BP side while it is high, so the pair balances at
-* BP - REF = +IH RD/2 going up and -IH RD/2 going down: +-8 mV at IREF = 13.5 uA. The oscillation then
-* makes edges only once it has grown past 8 mV, a few periods before its held amplitude, and a tone that
-* rings down in the filter never does.
+* Each source has its own tail of two unit sinks on VBN (2 x IREF/4); RD joins the sources. IH (one unit
+* sink on VBK, I_K = VDDA/(2 R_K) from kref) goes to the REF side while SLICE is low and to the BP side while
+* it is high, so the pair balances at BP - REF = +IH RD/2 going up and -IH RD/2 going down: +-12 to +-16 mV
+* over the corners and the tuning span (slicer_trip), about a third of the held amplitude, and VDDA times
+* a ratio of res_high_po lengths like the limiter's knee. The oscillation then makes edges only once it
+* has grown past the trip points, a few periods before its held amplitude, and a tone that rings down in
+* the filter never does.
 * 10 uA in the pair: its gm sets how fast node A crosses mid-rail; 5 uA was 3 ns slower at typical
 xt1    t1  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt2    t1  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt3    t2  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt4    t2  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xth    th  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xth    th  vbk  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tail switches, opened when off; L = 0.5: at L = 0.15 they leaked 100 nA at fast (85 C) in filter mode;
 * W = 2 a unit pair: about 5 mV drop, so the sinks keep their 0.2 V
 xts1   s1  en   t1   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xts2   s2  en   t2   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtsh   hs  en   th   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* RD 6.4 kohm: IH RD/2 = 8 mV at 2.5 uA; res_high_po so the hysteresis is a current through a resistor
-xrd    s1  s2   vss  sky130_fd_pr__res_high_po w=1 l=19.4
+* RD w=0.35 l=9.6, about 8.9 kohm: w=0.35 like R_K, so IH RD is VDDA times a ratio of lengths; at w=1
+* l=19.4 on IREF/4 the trip points ran from 6-7 mV (1.5 MHz trim, fast) to 28 mV (2.5 MHz trim, slow)
+xrd    s1  s2   vss  sky130_fd_pr__res_high_po w=0.35 l=9.6
 * IH steering: B is SLICE's complement
 xhr    s2  b    hs   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhb    s1  slice hs  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -215,3 +215,56 @@ are in "Design review: status of each case".
      - low
      - Comment corrected; H2, H3 stay stretch rows, listed in signoff/pending.
      - own stretch rows ``osc_h2``, ``osc_h3``
+   * - M-1
+     - Tuning top: at ss, 1.62 V, 85 C, 2.5 MHz needed IREF 30.9 uA, where gmQ's PMOS cascode in the mirror
+       leaf (xpcqxp) sat 287 mV out of saturation; Q at the 2.5 MHz trim read 2.51 there and BP THD -22.6
+       dBc; at the 1.5 MHz trim at fast Q read 1.48 and 1.53.
+     - high
+     - C1 = C2 = 8 pF (2.5 MHz at ss, 1.62 V, 85 C now needs 21.5 uA), VCM at 0.52 VDDA, the NMOS mirrors
+       twice as wide over half the degeneration; BP's damping by gm ratio (C-3).
+     - own rows ``headroom_cold``, ``headroom_top`` (``make headroom``, schematic), ``headroom_mirror_top``
+       (extracted core), ``q_span_low``, ``q_span_high``, ``thd_top``; ``make crossings``
+   * - M-2
+     - The headroom stand-in ran two benches under one target with an ignored failure.
+     - medium
+     - One bench a row (headroom at 2.0 MHz, headroom_top at the 2.5 MHz trim, headroom_mirror), each run of
+       ``make headroom`` gates CI.
+     - ``make headroom`` in ``.ci/run``
+   * - M-3
+     - At ss, 1.62 V, -20 C with R and C low, 30 mismatch samples of Q spanned 1.605-1.829 (sigma 0.059):
+       R1 carried about half of BP's damping.
+     - high
+     - gmQ's BP copy 1:1 (about 0.47 gmA), gmX's always-on copy 1.6:4 and a switched test-mode copy 1.24:4
+       (test-mode excess 0.16), R1 195 kohm (a tenth of the damping).
+     - ``make mismatch`` (q at slow_rc_low, 30 samples); ``q`` at every corner and crossing
+   * - M-4
+     - The clamp's knee followed IREF times R: held 35.2 mV at fast, 54.0 mV at slow, 66.9 mV at ss,
+       1.62 V, 85 C with R and C high (pass = 0), 60.1 mV at ff, 1.98 V, 85 C with R and C high (pass = 0).
+     - high
+     - Leaf ``kref``: I_K = VDDA/(2 R_K) from an OTA holding R_K at VDDA/2; the limiter's tails and catch
+       biases on VBK, so the knee is VDDA times a ratio of res_high_po lengths (R5-1 to R5-5).
+     - ``selftest`` at every corner, crossing and span end; own rows ``osc_held_min``, ``osc_held_max``,
+       ``main_span``, ``osc_held_min_span``, ``osc_held_max_span``; ``make mismatch``
+   * - M-5
+     - In a fresh clone with an empty HOME, ``make demo`` found no drawn core and ``make test`` no pytest.
+     - medium
+     - Each target makes its own venv from requirements.txt, the counter library and the layout.
+     - ``.ci/run`` calls both in a fresh clone
+   * - M-6
+     - A 210-line hand-written Liberty reader.
+     - low
+     - The kit's Liberty read through the liberty-parser package; the figures and their tests kept.
+     - ``tests/test_liberty.py`` (known answers, rel 1e-9)
+   * - C-3
+     - R1's share of BP's damping goes as 1/f0 against gm: Q left 1.6-2.4 at the ends of the tuning span.
+     - high
+     - As M-3.
+     - own rows ``q_span_low``, ``q_span_high`` at both temperature ends; ``make crossings``
+   * - C-4
+     - The slicer's hysteresis was a unit current through RD: about 28 mV at the 2.5 MHz trim at slow, 6-7
+       mV at the 1.5 MHz trim at fast.
+     - medium
+     - The hysteresis current IH from VBK (I_K), RD res_high_po w=0.35 l=9.6: about a third of the held
+       amplitude.
+     - own row ``slicer_hyst`` (bench ``slicer_trip``) at the IREF of both span ends, every corner and
+       crossing
