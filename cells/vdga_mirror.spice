@@ -33,7 +33,8 @@ xpd_xpx xpx PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * bias that sets the mirror VDS, and a diode at cascode density; so the mirror VDS holds while the drop on the
 * degeneration resistors grows with IREF (VBNC stays 0.25 V over its sink and left no room for them).
 xrb VDDA sb VSS sky130_fd_pr__res_high_po w=1 l=20
-* b1 lvt 1.5/2 in triode sets the PMOS mirror VSD (core margins: 106 mV at slow, 96 mV at fast and 32 uA)
+* b1 lvt 2.5/2 in triode sets the PMOS mirror VSD (least VDS - VDSAT in core and mirror: 51.6 mV at slow at the
+* 2.0 MHz trim, 52.6 mV at the 2.5 MHz trim at ss, 1.62 V, 85 C; make headroom, schematic)
 xb1 yb vcp sb VDDA sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xb2 vcp vcp yb VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb3 vcp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -42,7 +43,7 @@ xrb4 VDDA sb4 VSS sky130_fd_pr__res_high_po w=1 l=20
 xb4 yb4 vcp sb4 VDDA sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xb5 vnc vcp yb4 VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb6 vnc vnc yb6 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* b7 nfet 0.5/3 in triode sets the NMOS mirror VDS over 100 mV above VDSAT (1/2 left 6-16 mV); resistor replica below
+* b7 nfet 0.75/3 in triode sets the NMOS mirror VDS over 100 mV above VDSAT (1/2 left 6-16 mV); resistor replica below
 xb7 yb6 vnc tb7 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xrb7 tb7 VSS VSS sky130_fd_pr__res_high_po w=1 l=68
 
@@ -52,8 +53,9 @@ xrb7 tb7 VSS VSS sky130_fd_pr__res_high_po w=1 l=68
 *     only ~50 mV above the input pairs, so degeneration stays small; 2/0.25 and 20 mV take the PMOS share of
 *     BP's offset from 11.9 to 7.6 mV; 1/0.5 (VSG +0.1 V) pushed the input pairs out of saturation (HD3 -26 dBc)
 *   cascode pfet_01v8_lvt 2/0.5 on VCP: output swing to VDDA - 0.5 V
-*   mirror nfet_01v8_lvt 1/0.5 over res_high_po 0.5/68 (44 kohm, 0.13 V at typical): gm R about 2 cuts its
-*     current mismatch 3x with no gate area added (the NMOS share of BP's offset: 11 to 2.3 mV); lvt for room
+*   mirror nfet_01v8_lvt 2/0.5 over res_high_po 1/68 (22 kohm, about 65 mV at typical): twice the width over
+*     half the degeneration of 1/0.5 over 0.5/68, which took the room that the tuning top needs (M-1); gm R
+*     about 1 still cuts its current mismatch with no more gate area than the width; lvt for room
 *   cascode nfet_01v8 2/1 on VNC
 * Diode sides are low-voltage cascoded too, so diode and copy see the same VDS.
 

@@ -9,7 +9,11 @@ clone (L-1 to L-6), and an amplitude loop meant to answer L-1 was reviewed befor
 given only the specification, the architecture and the change (R3-1 to R3-6). That loop is not in the design
 as it stands (L-1), so the R3 cases record the review and the answers the built loop gave. The test-mode
 damping by gm ratios that answers L-1 now was reviewed the same way once its first cut (excess gain 0.11)
-had been simulated on a branch, before it was merged (R4-1 to R4-7). Current figures for each case
+had been simulated on a branch, before it was merged (R4-1 to R4-7). The review of the second and third
+landings (M-1 to M-6) and of the plan for the operating range (C-3, C-4 here) follow; the amplitude knee's
+reference and the slicer's hysteresis were reviewed before they were built by a reviewer given the
+specification, the architecture and the change, with small runs of its own on scaled copies of the limiter
+and a probe of the reference (R5-1 to R5-5; its estimates are marked as such). Current figures for each case
 are in "Design review: status of each case".
 
 .. list-table::
@@ -268,3 +272,37 @@ are in "Design review: status of each case".
        amplitude.
      - own row ``slicer_hyst`` (bench ``slicer_trip``) at the IREF of both span ends, every corner and
        crossing
+   * - R5-1
+     - With the limiter's currents fixed at I_K, the clamp's lag grows where f0 is high and I_K low: 11-15
+       deg with 12/1 pairs and 4/4 mirrors at the 2.5 MHz trim at ss, 1.62 V, 85 C, about +1.5% on the count
+       (estimate).
+     - high
+     - The 6/0.5 pairs and 2/2 mirrors stay (the larger ones also coupled more of BP onto REF, design notes).
+       Measured instead of estimated: osc_err -0.87 to +0.11% at the 2.5 MHz trim and +0.23 to +1.25% at the
+       1.5 MHz trim over 14 corners (selftest); the span's ends miss 0.5% (signoff/pending, osc_err_span).
+     - own rows ``main_span``, ``osc_held_min_span``, ``osc_held_max_span``; ``make crossings``
+   * - R5-2
+     - kref switched on by TE slews for 3-5 us: the oscillation grows with no knee and no hysteresis, the
+       ignored edges are spent while it grows.
+     - high
+     - kref on whenever PD is low; a 0.3 pF Miller capacitor across M_K in place of 0.8 pF to the rail, so
+       I_K settles within 1.9 us of PD falling at slow with the least IREF.
+     - own rows ``kref_start``, ``kref_pm`` (bench ``kref_loop``) at IREF 5 and 22 uA, every corner
+   * - R5-3
+     - The knee still follows VDDA (1.22 over the supply range), and the fixed clamp slope against an excess
+       that follows f0 C: about 53 mV at ff, 1.98 V, 85 C with R and C high at the 2.5 MHz trim, with no room
+       for mismatch.
+     - high
+     - Knee centred so that the least and largest held amplitudes over the 14 corners and both span ends,
+       35.2 and 53.4 mV, sit inside 30-55 mV; the spread over mismatch stays open.
+     - own rows ``osc_held_min``, ``osc_held_max`` and their span rows; ``make mismatch``
+   * - R5-4
+     - M_K's gate, the OTA's output, floats when kref is off: R_K could draw 6.3 uA in power-down.
+     - medium
+     - A pfet_01v8 from the OTA's output to VDDA with its gate on EN, so it conducts only while kref is off.
+     - ``pd`` row at fast
+   * - R5-5
+     - Larger limiter pairs put more gate on BP and REF: BP pin 29 to 72 fF, REF share 5.6 to 9.8%.
+     - low
+     - The pairs stay at 6/0.5 (R5-1).
+     - ``limiter_off`` (cbp_on_ff, cref_ff)

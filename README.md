@@ -11,21 +11,25 @@ same gmA, gmB, C1 and C2 into the quadrature oscillator that the filter implies,
                   |       | gmA: P - LP  -> +BP, -HP (4 units) |
  W ---[TGw]-------+       | gmB: BP - VCM -> +LP, +W (4 units) |
       (TE)                | gmQ: BP - VCM -> -BP (1 unit)      |
-                          | gmX: BP - VCM -> -BP (2, TE)       |
+                          | gmX: BP - VCM -> -BP (2 units)     |
                           | gmC: W - VCM  -> -W  (5 units)     |
                           +---BP---------LP---------HP----W----+
                               |          |          |
-                        C1 || R1     C2 (LP)    R2 (HP)        damping (TE): R1 open, gmX on
+                        C1 || R1     C2 (LP)    R2 (HP)        damping (TE): R1 open, gmX's test copy on
                               +-- REF (BP's mean) --+
                               +-- limiter (TE) -----+-- slicer --> SLICE --> counter (CLK) --> COUNT, PASS, DONE
- IREF --> bias (VBN, VBNC)      vcm buffer (VDDA/2)      PD: everything off, outputs clamped
+                                    ^ knee                ^ hysteresis
+ IREF --> bias (VBN, VBNC)     kref: I_K = VDDA/(2 R_K) on VBK     vcm buffer (0.52 VDDA)
+ PD: everything off, outputs clamped
 ```
 
 Every transconductor is counted in identical composite series-pair units: two NMOS lvt differential pairs
 of unequal halves with crossed inputs, whose gm is the sum of two series conductances (the paper's section 2,
-eqs. 2 and 3) and grows with the reference current. In test mode R1 is opened and two gmX units damp BP in
-its place, so the oscillator's excess gain, beta - (gmQ + gmX)/gmA = 0.16, is a ratio of gms at every corner,
-and a dead-zone clamp holds the amplitude.
+eqs. 2 and 3) and grows with the reference current. gmQ's and gmX's copies into BP carry nine tenths of BP's
+damping as a gm ratio, so Q holds over the R and C corners and the tuning range. In test mode R1 is opened
+and a further copy of gmX takes its place, so the oscillator's excess gain, beta - (gmQ + gmX)/gmA = 0.16, is a ratio of gms at every corner,
+and a dead-zone clamp holds the amplitude. The clamp's knee and the slicer's hysteresis come from one
+reference current, I_K = VDDA/(2 R_K), so both are VDDA times a ratio of res_high_po lengths.
 
 ## Results
 
@@ -102,11 +106,11 @@ the pending list, signoff/pending.
 | `make sim BENCH=tune CORNER=slow` | one bench at one corner |
 | `make layout` | the drawn vdga_core, build/gds/vdga_core.gds, from layout/vdga_core.py |
 | `make plot` | doc/vdga_core_layout.png from that GDS |
-| `make headroom` | the headroom bench on the schematic at slow and fast, which CI cannot probe on the extracted core |
+| `make headroom` | the core's headroom benches on the schematic (2.0 MHz trim at slow; 2.5 MHz trim at the three corners, -20 and 85 C), which CI cannot probe on the extracted core |
 | `make flow` | the counter through the stock OpenROAD flow in build/flow, about 2 min (the logic_flow bench) |
 | `make signoff` | the whole sign-off |
 | `make crossings` | each block's shortest bench at the crossings outside the locked corners (not CI; record in doc/) |
-| `make mismatch` | 30-sample mismatch records of selftest at typical, slow and fast and of q at fast (not CI; record in doc/) |
+| `make mismatch` | 30-sample mismatch records of selftest at typical, slow, fast and ss, 1.62 V, -20 C with R and C low, and of q at fast and that crossing (not CI; record in doc/) |
 | `make model-records` | the model's f0, Q and COUNT against IREF and its THD against input level at each corner (not CI; record in doc/) |
 | `make curves` | the datasheet's curves, doc/*.png, from plots/cisquad.plots.toml (not CI, about 10 minutes) |
 | `.ci/run` | CI: checks the tools, runs `make test`, `make demo` and `make headroom` (which install and build what they need), runs `signoff run` on each configuration, prints signoff/pending |
@@ -115,7 +119,7 @@ the pending list, signoff/pending.
 
 | folder | contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: bias, vcm, vdga_core, vdga_mirror, limiter, bpref, slicer, damping, and the top level cisquad (vdga joins core and mirror for the block benches) |
+| cells/ | one SPICE subcircuit a block: bias, vcm, vdga_core, vdga_mirror, kref, limiter, bpref, slicer, damping, and the top level cisquad (vdga joins core and mirror for the block benches) |
 | layout/ | the klayout.db script that draws vdga_core, and its plot |
 | rtl/ | the self-test counter (selftest.sv), its clock gate and its d_cosim wrapper |
 | flow/ | the stock OpenROAD flow's configuration, constraints and report script for the counter, and the clock gate it maps onto the kit's cells |

@@ -8,8 +8,10 @@ counter reports that frequency as a number, so that production test needs no swe
 ## Operation
 
 We set the centre frequency with the reference current: the transconductors' gm follows IREF, and
-f0 = sqrt(gmA gmB / (C1 C2)) / 2 pi. The Q follows from the damping at BP, Q = w0 C1 / (1/R1 + gmQ), in which
-gmQ is counted in the same units as gmA, so Q holds at a fixed f0 whatever the current.
+f0 = sqrt(gmA gmB / (C1 C2)) / 2 pi. The Q follows from the damping at BP, Q = w0 C1 / (1/R1 + gmQ + gmX'),
+in which gmQ's copy into BP (1:1, about 0.47 gmA) and gmX's always-on copy into BP (1.6:4) are counted in
+the same units as gmA, so nine tenths of the damping is a gm ratio and Q holds over the kit's R and C corners
+and over the tuning range; R1 (195 kohm) carries the last tenth.
 
 The filter's transfer functions, with D(s) = s^2 + s (1/R1 + gmQ)/C1 + gmA gmB/(C1 C2):
 
@@ -22,7 +24,7 @@ The filter's transfer functions, with D(s) = s^2 + s (1/R1 + gmQ)/C1 + gmA gmB/(
 The HP output has the numerator s (s + w0/Q), not the s^2 of the reference paper's eq. 6 (section 3), because
 it is taken as the current of gmA's second output into R2.
 
-IN is driven from a source of up to 1 kohm with its DC level at VDDA/2. Each output drives a gate load (an
+IN is driven from a source of up to 1 kohm with its DC level at the mid-rail reference, 0.52 VDDA. Each output drives a gate load (an
 nfet_01v8 of W = 5 um, L = 0.5 um in the benches); none is buffered.
 
 ![BP, LP and HP responses](response.png)
@@ -31,10 +33,12 @@ nfet_01v8 of W = 5 um, L = 0.5 um in the benches); none is buffered.
 
 With TE high the input gate opens, P is tied to W, and the filter becomes the quadrature oscillator of the
 reference paper's section 4 at w0 = sqrt(gmA gmB / (C1 C2)), the filter's own centre frequency. R1 is opened
-and two gmX units damp BP in its place, so the loop's excess gain, beta - (gmQ + gmX)/gmA = 0.80 - 0.64, is a
-ratio of gms: 0.16 at every corner and 0.087 at its least over 10 mismatch samples at each corner (loop_gain).
-A dead-zone clamp holds BP at 25-60 mV peak, the slicer turns BP into SLICE with trip points about 13 mV
-either side of BP's mean, and the counter times 16 of its periods against CLK after ignoring the first 8.
+and a further gmX copy damps BP in its place, so the loop's excess gain, beta - (gmQ + gmX)/gmA = 0.80 - 0.64,
+is a ratio of gms: 0.16 at every corner (loop_gain). A dead-zone clamp holds BP near 41 mV peak (25-60 mV is
+the pass window), the slicer turns BP into SLICE with trip points 12-16 mV either side of BP's mean, and the
+counter times 16 of its periods against CLK after ignoring the first 8. The clamp's knee and the slicer's
+trip points are both a reference current I_K = VDDA/(2 R_K) through res_high_po of R_K's width, so they are
+VDDA times a ratio of resistor lengths and follow neither IREF nor the kit's R corner.
 
 ![Test-mode waveform with SLICE](testmode.png)
 
@@ -52,7 +56,7 @@ The curves are made by `make curves` (tools/datasheet_plots.py, simulations in p
 | pin | direction | function |
 |---|---|---|
 | VDDA, VSS | supply | 1.62-1.98 V |
-| IN | input | IF input, DC at VDDA/2 |
+| IN | input | IF input, DC at 0.52 VDDA |
 | IREF | input | reference current sunk into the pin; span 3.2-32 uA |
 | PD | input | power-down, active high, VDDA logic |
 | TE | input | test enable, active high, VDDA logic |

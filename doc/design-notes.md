@@ -390,3 +390,72 @@ section 5.2. The paper's closed forms (eqs. 24-27) sit beside the nodal solution
   mirror), put the upper trip point above the held peak; node A swung only 0.33-1.0 V. Fix: input pair 8/1
   and mirror and second stage 2/2: 3.5 mV sigma, and the same sample makes edges at 26.6 mV (a replay of its
   deck). A now takes 69 ns from a 25 mV input at typical, against 47 ns, the same on every edge.
+
+## Operating range
+
+Runs named "explore" below used a scratch configuration of kind models with the sign-off configuration's
+library and benches and 14 corners (the three locked ones, the crossings of crossings/cisquad.crossings.toml
+and ss, 1.62 V, 85 C; tt, 1.62 V, 85 C; ff, 1.98 V, -20 C with R and C high; ss, 1.98 V, 85 C with R and C high),
+on the extracted core; they are not committed.
+
+- No headroom at the tuning top. Symptom: at ss, 1.62 V, 85 C the AC trim for 2.5 MHz set IREF 30.9 uA, where
+  gmQ's PMOS cascode in the mirror leaf (xpcqxp) sat 287 mV out of saturation, Q read 2.51 and BP THD with
+  50 mV in -22.6 dBc; 2.0 MHz there (21.0 uA) left the device at about 0 mV. Cause: C1 = C2 = 10 pF need that
+  current, and the NMOS mirrors' degeneration and VDSAT at that current took the room that the PMOS cascodes
+  needed. Fix: C1 = C2 = 8 pF (2.5 MHz at ss, 1.62 V, 85 C now needs 21.5 uA on the extracted core), the NMOS
+  mirrors twice as wide over half the degeneration, VCM at 0.52 VDDA: least VDS - VDSAT 48 mV or more at the
+  2.0 MHz trim and 52 mV or more at the 2.5 MHz trim at all 14 explore corners (headroom benches on the
+  schematic, commit dc2ec67).
+- A higher mid-rail cost THD cold. Symptom: with VCM at 0.56 VDDA for the PMOS cascodes' room, BP THD at ss,
+  1.98 V, -20 C read about -36 dBc against -40 dBc at 0.50. Cause: the NMOS input pairs' tails lose the room
+  that the PMOS side gains. Fix: 0.52 VDDA with C at 8 pF, which lowered the current instead.
+- Q followed R1 over R, C and the tuning. Symptom: 30 mismatch samples of Q at ss, 1.62 V, -20 C with R and C
+  low spanned 1.605-1.829 (sigma 0.059); at the 1.5 MHz trim at fast Q read 1.48 and 1.53, at the 2.5 MHz trim
+  at slow 2.51. Cause: R1 carried about half of BP's damping, and that share goes as 1/(R1 gmA), which follows
+  the kit's R and, as 1/f0, the tuning. Fix: gmQ's BP copy 1:1 and an always-on gmX copy 1.6:4 carry the
+  damping as a gm ratio, R1 195 kohm (a tenth), and a further gmX copy 1.24:4 switched on in test mode keeps
+  the test-mode excess at 0.16. Q 1.82-2.19 over the 14 explore corners at the 1.5, 2.0 and 2.5 MHz trims
+  (q bench); at the slow crossing with R and C low, 30 samples of q read 1.79-2.15 (sigma 0.088) before the
+  kref change (make mismatch records in "Mismatch records" hold the figure at the recorded commit).
+- A damping copy of one unit spread too far. Symptom: with gmQ's BP copy on a single narrow unit the same 30
+  samples gave a Q sigma of 0.134. Cause: one small copy's mismatch is the whole damping. Fix: the copy on
+  devices of two unit widths (w=2), sigma 0.088.
+- The model read stale passives. Symptom: model_f0 missed its 5% once C and R changed (a whole sign-off run
+  before commit 5d90d48). Cause: benches/model_gm.sp held C1, C2, R1 and R2 at their old sizes. Fix: the
+  design's sizes there; model_f0 now reads +0.66 to +0.90% at the three corners.
+- The clamp's knee followed IREF times R. Symptom: the held test-mode amplitude ran from 35.2 mV (fast) to
+  54.0 mV (slow), 66.9 mV at ss, 1.62 V, 85 C with R and C high (osc_err -1.61%, pass = 0) and 60.1 mV at ff,
+  1.98 V, 85 C with R and C high (pass = 0); the slicer's trip points, a unit current through RD as well,
+  reached about 28 mV at the 2.5 MHz trim at slow and fell to 6-7 mV at the 1.5 MHz trim at fast. Cause: both
+  thresholds were a copy of IREF/4 through res_high_po, and IREF follows C, the kit's gm/I, the trim target and
+  temperature. Fix: a reference leaf, kref, holds R_K (res_high_po, w=0.35) at VDDA/2 with an OTA and gives
+  I_K = VDDA/(2 R_K) on VBK; the limiter's tails and catch biases and the slicer's hysteresis current run from
+  VBK, so the knee and the trip points are VDDA times a ratio of res_high_po lengths of one width. RDU and RDL
+  went to 9.4 and 11.55 um (w=0.35) and the slicer's RD to w=0.35 l=9.6 (+-12 to +-16 mV, slicer_trip at both
+  span ends' IREF). Held amplitude 36.2-49.7 mV with osc_err -0.38 to +0.46% at all 14 explore corners at the
+  2.0 MHz trim (with kref still switched by TE), and 35.2-53.4 mV with pass = 1 at all 14 at both the 1.5 and
+  the 2.5 MHz trims (selftest, explore).
+- The first kref slewed for microseconds, and was switched by TE. Symptom: I_K came within 2% of its final
+  value 1.5-4.4 us after its enable (kref_loop, IREF 5-22 uA); a fresh review of the change found that the
+  oscillation would grow with no knee and no hysteresis for that time after every TE rise. Cause: 0.8 pF from
+  the OTA's output to the rail, charged by a tail of 0.2-0.7 uA (1/8 of a unit sink) over a 0.7 V swing, and
+  an enable on TE. Fix: a 0.3 pF Miller capacitor across M_K (O to VR), phase margin 60-81 deg at IREF 5 and
+  22 uA; kref on whenever PD is low, so VBK stands settled at every TE rise (about 8 uA in filter mode); I_K
+  settles within 1.9 us of PD falling at slow, before bpref's start delay ends (kref_loop, three corners).
+- A longer M_K lost phase margin. Symptom: with M_K and its copy at l=8 (to tighten the copy) the phase
+  margin at IREF 22 uA fell to 36-47 deg, and at l=4 to 48-57 deg (kref_loop). Cause: the larger gate on the
+  OTA's output. Fix: l=2 stays.
+- Larger limiter pairs coupled BP onto REF. Symptom: with 12/1 input pairs, 4/4 mirrors and four-sink tails
+  (for half the offset at the same speed) the held amplitude's spread over 12 samples at fast fell from
+  25.6-51.7 mV (sigma 8.4) to 43.6-58.6 mV (sigma 5.3), but the nominal fast corner held 53.2 mV with osc_err
+  -0.81% and H2 -25 dBc, and ff, 1.98 V, 85 C with R and C high held 55.8 mV (selftest, explore). Cause: four
+  times the gate area on REF's side couples more of BP onto REF through the pair's common source (a fresh
+  review measured the REF share going from 5.7% to 9.8%), which raises the held amplitude and the clamp's
+  pull. Fix: none kept; the 6/0.5 pairs, 2/2 mirrors and two-sink tails stay, and the held amplitude's spread
+  over mismatch stays open (signoff/pending).
+- The test-mode frequency spreads over mismatch with the second harmonic. Symptom: 12 samples at fast gave
+  osc_err -2.51 to +0.80% (sigma 1.04) with H2 of BP up to -19.9 dBc in the worst samples (selftest, explore,
+  kref design); the same seeds gave -3.37 to +0.44% with the larger limiter pairs above, so the limiter's input
+  offset is not its cause, and the excess gain of the same seeds (loop_gain, 0.118-0.233) does not order it
+  either. Cause: not found; an asymmetric swing in the core under mismatch is the candidate that H2 points to.
+  Fix: none yet (signoff/pending).
