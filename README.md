@@ -33,58 +33,68 @@ reference current, I_K = VDDA/(2 R_K), so both are VDDA times a ratio of res_hig
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit 39a388a (CI took 13 minutes on 8 cores). The
-whole circuit runs on the extracted vdga_core (the drawn units and gates, capacitance extracted by Magic) with
-every other block on its schematic with estimated wire loads; signoff labels these figures "on the
-schematic" because blocks other than the core are not drawn (signoff/pending). Each figure is the worst over
-the three locked corners (typical: tt, 1.8 V, 27 C; slow: ss, 1.62 V, -20 C, R and C high; fast: ff, 1.98 V,
-85 C, R and C low) unless the row names fewer. The datasheet (doc/datasheet.md) gives each figure's minimum,
-typical and maximum.
+The figures come from `.ci/run` on a clean clone of commit 836a0bd with an empty HOME (CI took 28 minutes on
+8 cores, beside a mismatch record on 4). The whole circuit runs on the extracted vdga_core (the drawn units
+and gates, capacitance extracted by Magic) with every other block on its schematic with estimated wire loads;
+signoff labels these figures "on the schematic" because blocks other than the core are not drawn
+(signoff/pending). Each figure is the worst over the three locked corners (typical: tt, 1.8 V, 27 C; slow:
+ss, 1.62 V, -20 C, R and C high; fast: ff, 1.98 V, 85 C, R and C low) unless the row names fewer. The
+datasheet (doc/datasheet.md) gives each figure's minimum, typical and maximum.
 
 | row | limit | worst | where |
 |---|---|---|---|
 | main_typical, main: whole circuit passes its own self-test | pass = 1 | 1 | every corner |
-| track: counted against BP centre frequency | +-5% | -1.07% | slow |
-| track_mismatch: the same, 10 fixed seeds | +-5% | -2.62% | typical, sample 4 |
-| tune_low: f0 at IREF 3.2 uA | <= 1.5 MHz | 0.81 MHz | fast, -20 C |
-| tune_high: f0 at IREF 32 uA | >= 2.5 MHz | 2.58 MHz | slow, 85 C |
-| q: BP Q at 2.0 MHz | 1.6-2.4 | 1.79 (to 2.17) | fast |
-| settle: BP within 1 dB after PD falls | <= 5 us | 1.50 us | slow |
-| thd: 50 mV peak in | <= -34 dBc | -49.3 dBc | slow |
-| power at 2.0 MHz | <= 1.5 mW | 0.59 mW | typical |
-| pd_current: analog blocks and the counter's kit cells as transistors | <= 1 uA | 0.025 uA | fast |
-| model_f0: model's f0 against the transistors' (model bench) | +-5% | +0.54% | slow |
-| dynamic_range (stretch): model THD at -34 dBc over BP noise, 1-3 MHz, an estimate | >= 50 dB | 54.4 dB | fast |
-| filter_stable: ringing decay ratio | <= 0.1 | 0.0035 | slow |
+| track: counted against BP centre frequency | +-5% | -0.38% | fast |
+| track_mismatch: the same, 10 fixed seeds | +-5% | -3.34% | typical, sample 4 |
+| tune_low: f0 at IREF 3.2 uA | <= 1.5 MHz | 1.007 MHz | fast, -20 C |
+| tune_high: f0 at IREF 32 uA | >= 2.5 MHz | 3.28 MHz | slow, 85 C |
+| q: BP Q at 2.0 MHz | 1.6-2.4 | 2.01 (to 2.09) | fast |
+| settle: BP within 1 dB after PD falls | <= 5 us | 2.00 us | typical |
+| thd: 50 mV peak in | <= -34 dBc | -46.0 dBc | slow |
+| power at 2.0 MHz | <= 1.5 mW | 0.52 mW | typical |
+| pd_current: analog blocks and the counter's kit cells as transistors | <= 1 uA | 0.026 uA | fast |
+| model_f0: model's f0 against the transistors' (model bench) | +-5% | +0.90% | slow |
+| dynamic_range (stretch): model THD at -34 dBc over BP noise, 1-3 MHz, an estimate | >= 50 dB | 52.8 dB | fast |
+| filter_stable: ringing decay ratio | <= 0.1 | 0.0029 | slow |
 | vcm_stable: phase margin | >= 45 deg | 66.9 deg | typical |
-| osc_settle (stretch) | <= 20 us | 3.02 us | slow |
+| osc_settle (stretch) | <= 20 us | 3.99 us | slow |
 | logic_bench: counter against its reference model, 376 checks (seed 1729) | 0 failures | 0 | Icarus |
 | logic_reset: outputs unknown after the clear and the first measurement | 0 | 0 | Icarus |
 | logic_routed: violations after detailed routing | 0 | 0 | flow |
 | logic_setup, logic_hold: worst slack, flow's slow and fast | >= 0 ns | 4.04 ns, 0.159 ns | flow |
 | logic_derate: derate the flow applied | >= 5% | 5% | flow |
-| settle_te_high (own): TE high at PD release | <= 20 us | 16.1 us | slow |
-| loop_excess (own): test-mode excess gain, 10 fixed seeds | >= 0.045 | 0.091 | typical, sample 1 |
-| track_tight (own) | +-1.5% | -1.07% | slow |
-| track_mismatch_tight (own) | +-3.5% | -2.62% | typical, sample 4 |
-| osc_err (own): oscillation against AC centre | +-0.5% | -0.85% (missed, pending) | slow |
-| osc_h2, osc_h3 (own stretch) | <= -35 dBc | -29.4, -27.4 dBc (missed) | slow |
-| headroom_cold, headroom_top (own) | >= 0 mV | 106 mV, 96 mV (`make headroom`, schematic) | slow, fast |
-| tg_ron (vdga_core.toml, the drawn core alone) | <= 2 kohm | 1.27 kohm | slow |
+| q_span_low, q_span_high (own): Q at the 1.5 and 2.5 MHz trims, -20 and 85 C | 1.6-2.4 | 1.82, 2.19 | fast -20 C, slow 85 C |
+| thd_top (own): 50 mV in at the 2.5 MHz trim, -20 and 85 C | <= -34 dBc | -40.6 dBc | slow, -20 C |
+| headroom_mirror_top (own): mirror leaf at the 2.5 MHz trim, extracted core | >= 30 mV | 57.1 mV | slow, -20 C |
+| headroom_cold, headroom_top (own): core and mirror at the 2.0 and 2.5 MHz trims | >= 30 mV | 51.6 mV, 52.6 mV (`make headroom`, schematic) | slow; slow, 85 C |
+| settle_te_high (own): TE high at PD release | <= 20 us | 15.9 us | slow |
+| loop_excess (own): test-mode excess gain, 10 fixed seeds | >= 0.045 | 0.125 | typical, sample 1 |
+| track_tight (own) | +-1.5% | -0.38% | fast |
+| track_mismatch_tight (own) | +-3.5% | -3.34% | typical, sample 4 |
+| osc_err (own): oscillation against AC centre | +-0.5% | -0.11% | fast |
+| osc_held_min, osc_held_max (own): held BP amplitude | 30-55 mV | 36.6, 46.0 mV | slow, fast |
+| main_span, osc_held_*_span (own): self-test and held amplitude at the 1.5 and 2.5 MHz trims | pass, 30-55 mV | 1; 35.8-49.1 mV | every corner |
+| slicer_hyst (own): half the trip-point difference at IREF 6 and 22 uA | 10-18 mV | 11.8-16.0 mV | slow, fast |
+| kref_pm, kref_start (own): reference loop at IREF 5 and 22 uA | >= 45 deg, <= 2.5 us | 60.3 deg, 1.87 us | fast, slow |
+| osc_h2, osc_h3 (own stretch) | <= -35 dBc | -25.2, -28.4 dBc (missed) | slow |
+| tg_ron (vdga_core.toml, the drawn core alone) | <= 2 kohm | 1.28 kohm | slow |
 
 `signoff run signoff/vdga_core.toml` ends `SIGNOFF PASS`: zero DRC errors in the kit's KLayout deck and in
-Magic, an LVS match of 116 devices and 22 ports, and its row met at every corner. `signoff run
-signoff/cisquad.toml` ends `SIGNOFF OPEN`: every row that fails stands in signoff/pending, with its reason.
-The four planted faults are caught: `beta_low` (gmC's copy into W 9/5 too wide, so the test-mode excess gain
-falls to about -0.2 and the oscillation dies) by `main_typical`; `c2_short_side` (C2 drawn 70.5 x 50.5 um,
-7.1 pF: the model's f0 then reads -14.5% against the transistors, whose Q stays inside its row) by
-`model_f0`; `win_lo_exclusive` (the window's lower bound made exclusive in rtl/selftest.sv) by `logic_bench`;
-and `gmq_inputs_swapped` (gmQ's inputs crossed in the layout script) by LVS.
+Magic, an LVS match, and its row met at every corner. `signoff run signoff/cisquad.toml` ends `SIGNOFF OPEN`:
+the two rows that fail, headroom_cold and headroom_top, cannot probe the extracted core and stand in
+signoff/pending with the figures that `make headroom` takes on the schematic in CI. The four planted faults
+are caught: `beta_low` (gmC's copy into W 9/5 too wide, so the test-mode excess gain
+falls to about -0.2 and the oscillation dies) by `main_typical`; `c2_short_side` (C2 drawn 63 x 45 um where the
+design draws 63 x 63 um: the model's f0 then reads -14.4% against the transistors) by `model_f0`;
+`win_lo_exclusive` (the window's lower bound made exclusive in rtl/selftest.sv) by `logic_bench`; and
+`gmq_inputs_swapped` (gmQ's inputs crossed in the layout script) by LVS in signoff/vdga_core.toml.
 
-The two headroom rows cannot be measured on the extracted core (signoff/pending); `make headroom` runs the
-bench on the schematic in CI. The test-mode amplitude is held by a dead-zone clamp whose knee follows IREF R
-over the corners, so the oscillation's own frequency misses the project's 0.5% at slow and some mismatch
-samples leave the 25-60 mV window (doc/mismatch-records.md, signoff/pending).
+The seven crossings outside the locked corners (ss and ff against the other supply end, temperature and R and
+C, including ss, 1.62 V, 85 C with R and C high and low) meet every row that `make crossings` holds, at the
+2.0 MHz trim and at both ends of the tuning range (doc/crossings.md, commit 0ad2ebc). What is still open is
+in signoff/pending: the held amplitude's spread over mismatch (30 samples at slow hold 19.3-50.7 mV and 3 of
+them give pass = 0 under the 25 mV floor; doc/mismatch-records.md), the test-mode frequency at the tuning
+range's ends (up to +1.25% from the AC centre at the 1.5 MHz trim), and the blocks still to be drawn.
 
 ![vdga_core layout](doc/vdga_core_layout.png)
 

@@ -2,10 +2,8 @@
 
 The locked corners pair slow transistors with 1.62 V, -20 C and high R and C, and fast transistors with
 1.98 V, 85 C and low R and C. The specification's ranges also allow the crossings below, so each block's
-shortest bench was run once at each of them, outside CI, on the schematic with estimated wire loads. The
-amplitude control (limiter, bpref, the limiter benches and selftest) was left out while a replacement was
-being designed, and has not been run at the crossings since (signoff/pending). The configuration now names
-the extracted core and holds the limiter's and selftest's rows, so `make crossings` runs them next time.
+benches and the whole circuit's were run at each of them, outside CI, with the drawn core extracted and the
+other blocks on their schematics with estimated wire loads.
 
 | crossing | process | VDDA | temperature | R and C |
 |---|---|---|---|---|
@@ -13,11 +11,112 @@ the extracted core and holds the limiter's and selftest's rows, so `make crossin
 | fast_hot_low | ff | 1.62 V | 85 C | low |
 | slow_rc_low | ss | 1.62 V | -20 C | low |
 | fast_rc_high | ff | 1.98 V | 85 C | high |
+| slow_hot_rc_high | ss | 1.62 V | 85 C | high |
+| slow_hot_rc_low | ss | 1.62 V | 85 C | low |
 | typical_cold_high | tt | 1.98 V | -20 C | typical |
 
 The locked slow corner is already slow and cold at 1.62 V, so slow_cold takes the top of the supply range.
+slow_hot_rc_high and slow_hot_rc_low are the crossings where the tuning top needs the most IREF.
 
-## How it was run
+## The run at commit 0ad2ebc
+
+```
+make crossings JOBS=3
+```
+
+It runs `signoff run -j 3 --only spec` on `crossings/cisquad.crossings.toml`, then `signoff sim` for the block
+benches that no row uses (bias_copy, core_gm, slicer_delay, slicer_off), then headroom and headroom_top on the
+schematic (their device probes name the core's devices, which extraction renumbers). The circuit is that of
+commit 0ad2ebc (kref; the limiter's and slicer's thresholds from I_K; damping by gm ratio; C1 = C2 = 8 pF).
+The verdict is `SIGNOFF PARTIAL` (only the spec group is run): all 26 rows pass at all 7 crossings, in
+2109 s on 3 cores beside a mismatch record on 4.
+
+Every row and figure of the run, from build/records/crossings/spec/values.csv (rows whose bench runs at one
+IREF trim or temperature name it; q_span_low and q_span_high, main_span and the osc_held span rows are
+trimmed for 1.5 and 2.5 MHz; osc_held_min and osc_held_max are the least and largest held BP amplitude over
+the count, in mV; slicer_hyst is in mV at the IREF given; kref_pm in deg):
+
+| row | slow_cold | fast_hot_low | slow_rc_low | fast_rc_high | slow_hot_rc_high | slow_hot_rc_low | typical_cold_high |
+|---|---|---|---|---|---|---|---|
+| vcm_stable | 61.89 | 62.9 | 54.53 | 80.33 | 71.1 | 55.89 | 63.46 |
+| switch_ron_in | 0.4517 | 0.4912 | 1.276 | 0.2556 | 0.8182 | 0.8182 | 0.3133 |
+| switch_ron_w | 0.4517 | 0.4912 | 1.276 | 0.2556 | 0.8182 | 0.8182 | 0.3133 |
+| headroom_mirror_top | 63.02 | 98.53 | 52.15 | 111.6 | 84.87 | 76.58 | 73.67 |
+| gmq_ratio | 0.4651 | 0.4665 | 0.4681 | 0.464 | 0.4618 | 0.462 | 0.4681 |
+| gmq_ratio_low | 0.4843 | 0.4791 | 0.4887 | 0.4761 | 0.4688 | 0.4688 | 0.4919 |
+| gmq_ratio_high | 0.4561 | 0.4576 | 0.4596 | 0.4558 | 0.4565 | 0.4567 | 0.4564 |
+| beta | 0.7974 | 0.7971 | 0.7966 | 0.7976 | 0.7971 | 0.7969 | 0.7977 |
+| beta_low | 0.7964 | 0.7962 | 0.7952 | 0.7969 | 0.796 | 0.7959 | 0.7967 |
+| beta_high | 0.798 | 0.796 | 0.7979 | 0.7977 | 0.7974 | 0.7969 | 0.7981 |
+| slicer_hyst (iref=6u) | 15.94 | 12.92 | 12.72 | 16.05 | 12.92 | 12.83 | 15.91 |
+| slicer_hyst (iref=22u) | 15.55 | 12.19 | 11.84 | 15.63 | 11.75 | 11.72 | 15.59 |
+| kref_pm (iref=5u) | 81.67 | 79.7 | 81.7 | 79.45 | 81.64 | 82.17 | 80.46 |
+| kref_pm (iref=22u) | 64.73 | 58.26 | 65.46 | 56.56 | 62.59 | 65.65 | 61.89 |
+| q | 2.077 | 2.001 | 1.969 | 2.113 | 2.119 | 2.011 | 2.03 |
+| q_span_low (ftrim=1.5meg) | 1.978 | 1.886 | 1.842 | 2.024 | 2.026 | 1.891 | 1.915 |
+| q_span_high (ftrim=2.5meg) | 2.148 | 2.081 | 2.062 | 2.175 | 2.189 | 2.097 | 2.112 |
+| tune_low (temp=-20) | 0.6463 | 0.9643 | 0.7718 | 0.8042 | 0.6171 | 0.7718 | 0.807 |
+| tune_low (temp=85) | 0.5692 | 0.8382 | 0.6841 | 0.6947 | 0.5475 | 0.6841 | 0.7041 |
+| tune_high (temp=-20) | 3.929 | 5.532 | 4.737 | 4.655 | 3.706 | 4.737 | 4.805 |
+| tune_high (temp=85) | 3.365 | 4.799 | 4.16 | 3.947 | 3.285 | 4.16 | 4.094 |
+| tune_span | 10 | 10 | 10 | 10 | 10 | 10 | 10 |
+| filter_stable | 0.002867 | 0.002238 | 0.002113 | 0.003033 | 0.003072 | 0.002358 | 0.002492 |
+| settle | 2.001 | 1.5 | 1.5 | 2 | 1.5 | 1.501 | 2 |
+| thd | -54.94 |  | -49.21 |  |  |  |  |
+| thd_top (ftrim=2.5meg) | -52.05 |  | -46.87 |  | -45.07 | -48.78 |  |
+| main | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| main_span (ftrim=1.5meg) | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| main_span (ftrim=2.5meg) | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| osc_held_min | 43.34 | 39.48 | 36.33 | 49.45 | 39.39 | 37.58 | 42.6 |
+| osc_held_max | 45.19 | 39.66 | 37.15 | 49.7 | 40.24 | 37.92 | 44.23 |
+| osc_held_min_span (ftrim=1.5meg) | 42.29 | 35.9 | 35.15 | 45.22 | 37.23 | 35.54 | 41.08 |
+| osc_held_min_span (ftrim=2.5meg) | 44.74 | 42.42 | 37.43 | 53.21 | 41.24 | 39.08 | 43.81 |
+| osc_held_max_span (ftrim=1.5meg) | 43.36 | 35.98 | 35.39 | 45.63 | 37.74 | 35.65 | 42.04 |
+| osc_held_max_span (ftrim=2.5meg) | 46.85 | 42.71 | 38.6 | 53.38 | 42.45 | 39.81 | 45.77 |
+| track | 0.7203 | 0.3387 | 0.4449 | 0.5409 | 0.4809 | 0.48 | -0.2067 |
+| osc_err | 0.3748 | 0.04931 | 0.4216 | 0.06237 | 0.4204 | 0.4645 | 0.09009 |
+| track_tight | 0.7203 | 0.3387 | 0.4449 | 0.5409 | 0.4809 | 0.48 | -0.2067 |
+| settle_te_high | 17.83 | 11.45 | 9.408 | 16.45 | 15.86 | 10.42 | 15.89 |
+
+THD runs only at the crossings with slow transistors. The least Q is 1.842 (slow_rc_low, 1.5 MHz trim) and
+the greatest 2.189 (slow_hot_rc_high, 2.5 MHz trim); the held amplitude runs from 35.2 mV (slow_rc_low,
+1.5 MHz trim) to 53.4 mV (fast_rc_high, 2.5 MHz trim), and every crossing passes its self-test at all three
+trims.
+
+Headroom on the schematic (least VDS - VDSAT in the core's units and the mirror leaf, filter and test mode):
+
+| figure | slow_cold | fast_hot_low | slow_rc_low | fast_rc_high | slow_hot_rc_high | slow_hot_rc_low | typical_cold_high |
+|---|---|---|---|---|---|---|---|
+| headroom, 2.0 MHz trim (mV) | 58.6 | 93.4 | 48.0 | 105.5 | 74.8 | 69.2 | 70.0 |
+| IREF for 2.0 MHz (uA) | 12.30 | 9.71 | 9.82 | 12.51 | 14.91 | 11.06 | 9.92 |
+| headroom_top, 2.5 MHz trim (mV) | 62.6 | 99.6 | 51.7 | 105.6 | 52.6 | 75.1 | 74.1 |
+| IREF for 2.5 MHz (uA) | 16.40 | 12.96 | 12.99 | 16.91 | 20.31 | 14.79 | 13.15 |
+
+The least margin lies in xpmahp in test mode everywhere but at fast_rc_high (xpmadn, and at 2.5 MHz the NMOS
+cascode xncaxp) and, at 2.5 MHz, at slow_hot_rc_high (the gmA unit's tail xua2.xta in filter mode).
+
+Block benches without a row:
+
+| figure | slow_cold | fast_hot_low | slow_rc_low | fast_rc_high | slow_hot_rc_high | slow_hot_rc_low | typical_cold_high |
+|---|---|---|---|---|---|---|---|
+| bias_copy copy_err_pct | 0.28 | 0.38 | 0.28 | 0.38 | 0.24 | 0.24 | 0.35 |
+| core_gm gm_a_us (10 uA) | 97.5 | 100.8 | 94.3 | 103.4 | 84.3 | 84.4 | 107.9 |
+| core_gm phase_a_deg at 2 MHz | -1.15 | -1.38 | -1.29 | -1.39 | -1.47 | -1.39 | -1.13 |
+| core_gm k (gm ~ IREF^k) | 0.814 | 0.788 | 0.823 | 0.783 | 0.807 | 0.808 | 0.806 |
+| slicer_delay delay_25mv_ns | 99.2 | 84.1 | 77.0 | 108.2 | 83.0 | 80.6 | 99.2 |
+| slicer_delay delay_60mv_ns | 51.9 | 46.6 | 42.1 | 57.3 | 45.9 | 44.3 | 52.0 |
+| slicer_off i_on_ua | 14.9 | 14.9 | 14.6 | 15.3 | 14.2 | 14.8 | 15.2 |
+
+The slicer is slower from 25 mV than before (77-108 ns against 39-63 ns) because its trip points are now
+about 14 mV rather than 8 mV, so a 25 mV input crosses them with less overdrive; a fixed delay does not move
+the count.
+
+No row misses at any crossing. The cases that the earlier runs below left open are closed here:
+headroom_top (xpcqxp out of saturation at 32 uA) and the fast_rc_high self-test (BP held at 60.1 mV, pass = 0).
+
+# Earlier runs
+
+## How the first runs were made
 
 The configuration is `crossings/cisquad.crossings.toml` (kind models, the same kit and cells as the sign-off
 configuration, its own corners). Each row in it keeps the bound of the specification's row or of the

@@ -43,13 +43,15 @@ VDDA times a ratio of resistor lengths and follow neither IREF nor the kit's R c
 ![Test-mode waveform with SLICE](testmode.png)
 
 COUNT is 256 MHz / f_osc: 128 at 2.0 MHz, and one count is 0.8% there. Across the band at typical the
-counted frequency reads +0.98% (1.5 MHz), +0.24%, +0.04% (2.0 MHz), -0.16% and -1.52% (2.5 MHz) of the AC
-centre, the clamp's pull growing with IREF.
+counted frequency reads +0.81% (1.5 MHz), +0.16%, +0.80% (2.0 MHz, COUNT 127), -0.16% and -0.55% (2.5 MHz) of
+the AC centre; the oscillation itself runs from about +0.6% over the AC centre at the 1.5 MHz trim to -0.35%
+under it at the 2.5 MHz trim (selftest osc_err at typical), which is open at the span's ends
+(signoff/pending, osc_err_span).
 
 ![COUNT against the centre frequency](count.png)
 
-The curves are made by `make curves` (tools/datasheet_plots.py, simulations in plots/), last at commit
-8806423, whose circuit is that of 39a388a: each whole-circuit run on the extracted core.
+The curves are made by `make curves` (tools/datasheet_plots.py, simulations in plots/), last on the circuit
+of commit 836a0bd (the same as 0ad2ebc's): each whole-circuit run on the extracted core.
 
 ## Pins
 
@@ -72,15 +74,31 @@ The curves are made by `make curves` (tools/datasheet_plots.py, simulations in p
 |---|---|---|---|---|
 | VDDA, and the counter's supply | 1.62 | 1.8 | 1.98 | V |
 | temperature | -20 | 27 | 85 | C |
-| IREF | 3.2 | 14.1 (2.0 MHz) | 32 | uA |
+| IREF | 3.2 | 10.65 (2.0 MHz) | 32 | uA |
 | IN source resistance | | | 1 | kohm |
 | IN amplitude at the centre, for -34 dBc THD | | 50 | 100 | mV peak |
 | CLK | | 16 | | MHz |
 | load on each output | | one gate, W = 5 um, L = 0.5 um | | |
 
+At the ends of the tuning range (IREF trimmed by AC for a 1.5 or a 2.5 MHz centre; `.ci/run` at commit
+836a0bd over the three corners at -20 and 85 C, and `make crossings` at commit 0ad2ebc over seven crossings):
+
+| at the end of the tuning range | 1.5 MHz trim | 2.5 MHz trim | unit | from |
+|---|---|---|---|---|
+| IREF needed | 6.1-9.2 | 11.8-17.9 | uA | selftest's AC trim at the three corners; 5.2-10.7 and 9.7-21.5 over 14 corners and crossings (design notes, operating range) |
+| BP Q | 1.82-2.03 | 2.05-2.19 | | q_span_low, q_span_high; crossings 1.84-2.03, 2.06-2.19 |
+| least VDS - VDSAT in the core and the mirror leaf | | 52.6 (ss, 1.62 V, 85 C) | mV | make headroom (schematic); 51.7 at the crossing ss, 1.62 V, -20 C with R and C low |
+| least VDS - VDSAT in the mirror leaf, extracted core | | 57.1 (slow, -20 C) | mV | headroom_mirror_top |
+| BP THD, 50 mV in, slow | | -40.6 (-20 C), -45.1 (85 C) | dBc | thd_top |
+| held BP amplitude in test mode | 35.8-42.4 | 37.9-49.1 | mV peak | osc_held span rows; crossings 35.2-45.6, 37.4-53.4 |
+| self-test | passes | passes | | main_span, every corner and crossing |
+
+The least VDS - VDSAT at the 2.0 MHz trim is 51.6 mV at slow (make headroom) and 48.0 mV at the crossing ss,
+1.62 V, -20 C with R and C low (make crossings).
+
 ## Electrical characteristics
 
-Every figure comes from `.ci/run` on a clean clone of commit 39a388a (13 minutes), unless a record is named.
+Every figure comes from `.ci/run` on a clean clone of commit 836a0bd (28 minutes), unless a record is named.
 The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, R and C high) and fast (ff, 1.98 V, 85 C,
 R and C low); min and max are over those three, and over the mismatch samples where the column says so. The
 whole circuit runs on the extracted vdga_core (the drawn units and gates) with every other block on its
@@ -89,39 +107,45 @@ label_extracted). IREF is trimmed for a 2.0 MHz centre at each corner unless the
 
 | parameter | condition | min | typ | max | unit | from |
 |---|---|---|---|---|---|---|
-| centre frequency at IREF 3.2 uA | -20 and 85 C | 0.44 | 0.55-0.63 | 0.81 | MHz | extracted core, tune |
-| centre frequency at IREF 32 uA | -20 and 85 C | 2.58 | 3.24-3.82 | 4.77 | MHz | extracted core, tune |
-| IREF for 2.0 MHz | | 11.67 (fast) | 14.10 | 17.30 (slow) | uA | extracted core, model bench's AC |
-| BP Q at 2.0 MHz | | 1.79 (fast) | 2.00 | 2.17 (slow) | | extracted core, q |
-| BP Q, 30 mismatch samples at fast | | 1.69 | 1.79 | 1.89 | | extracted core, record at 39a388a |
-| BP gain within 1 dB after PD falls | tone at the centre | 1.50 | 1.50 | 1.50 | us | extracted core, settle |
-| BP THD | 50 mV in, slow, 1.62 V, -20 C | | -49.3 | | dBc | extracted core, thd |
-| supply power | typical, 2.0 MHz | | 0.59 | | mW | extracted core, power |
-| power-down supply current | fast, 1.98 V, 85 C | | 0.025 | | uA | extracted core and the counter's cells, pd |
-| counted frequency against BP centre | | -1.07 (slow) | -0.30 | -0.30 | % | extracted core, selftest |
-| the same, 10 mismatch samples at typical | | -2.62 | | +0.60 | % | extracted core, selftest |
-| the same, 30 mismatch samples a corner | | -2.65 (slow) | | +1.36 (fast) | % | extracted core, record at 39a388a |
-| test-mode frequency against the AC centre | | -0.85 (slow) | -0.36 | +0.09 (fast) | % | extracted core, selftest |
-| held BP amplitude in test mode | | 35.2 (fast) | 43.6 | 54.0 (slow) | mV peak | extracted core, selftest |
-| H2, H3 of BP in test mode | | | -30.9, -28.3 | -29.4, -27.4 (slow) | dBc | extracted core, selftest |
-| oscillation steady after TE rises | | 1.99 (fast) | 2.50 | 3.02 (slow) | us | extracted core, selftest |
-| the same, TE already high at PD release | | 11.9 (fast) | 14.0 | 16.1 (slow) | us | extracted core, settle_te |
-| test-mode excess gain, 10 samples at typical | | 0.091 | 0.16 | 0.223 | | vdga leaf with damping, loop_gain |
-| BP ringing after an input step (late over early window) | | | 0.0022 | 0.0035 (slow) | | extracted core, stable |
-| vcm buffer phase margin | | 66.9 | 66.9 | 68.3 | deg | vcm_loop |
+| centre frequency at IREF 3.2 uA | -20 and 85 C | 0.55 | 0.69-0.79 | 1.01 | MHz | extracted core, tune |
+| centre frequency at IREF 32 uA | -20 and 85 C | 3.28 | 4.03-4.69 | 5.88 | MHz | extracted core, tune |
+| IREF for 2.0 MHz | | 8.82 (fast) | 10.65 | 13.25 (slow) | uA | extracted core, selftest's AC trim |
+| BP Q at 2.0 MHz | | 2.01 (fast) | 2.05 | 2.09 (slow) | | extracted core, q |
+| BP Q, 30 mismatch samples | fast; ss, 1.62 V, -20 C, R and C low | 1.87; 1.79 | 2.02; 1.99 | 2.17; 2.15 | | extracted core, records at 0ad2ebc |
+| BP gain within 1 dB after PD falls | tone at the centre | 1.50 | 2.00 | 2.00 | us | extracted core, settle |
+| BP THD | 50 mV in, slow, 1.62 V, -20 C | | -46.0 | | dBc | extracted core, thd |
+| supply power | typical, 2.0 MHz | | 0.52 | | mW | extracted core, power |
+| power-down supply current | fast, 1.98 V, 85 C | | 0.026 | | uA | extracted core and the counter's cells, pd |
+| counted frequency against BP centre | | -0.38 (fast) | -0.24 | -0.24 | % | extracted core, selftest |
+| the same, 10 mismatch samples at typical | | -3.34 | | +0.70 | % | extracted core, selftest |
+| the same, 30 mismatch samples a corner | | -3.34 (typical) | | +1.58 (typical) | % | extracted core, records at 0ad2ebc |
+| test-mode frequency against the AC centre | | -0.11 (fast) | +0.07 | +0.07 (slow) | % | extracted core, selftest |
+| held BP amplitude in test mode | | 36.6 (slow) | 41.2 | 46.0 (fast) | mV peak | extracted core, selftest |
+| the same, 30 mismatch samples a corner | | 19.3 (slow) | | 57.0 (fast) | mV peak | extracted core, records at 0ad2ebc |
+| slicer trip points, either side of BP's mean | IREF 6 and 22 uA | 11.8 (slow) | 14.0-14.4 | 16.0 (fast) | mV | slicer_trip |
+| H2, H3 of BP in test mode | | | -27.1, -28.4 | -25.2, -28.2 (slow) | dBc | extracted core, selftest |
+| oscillation steady after TE rises | | 1.99 (fast) | 2.99 | 3.99 (slow) | us | extracted core, selftest |
+| the same, TE already high at PD release | | 11.0 (fast) | 13.9 | 15.9 (slow) | us | extracted core, settle_te |
+| test-mode excess gain, 10 samples at typical | | 0.125 | 0.16 | 0.235 | | vdga leaf with damping, loop_gain |
+| test-mode reference loop phase margin | IREF 5 and 22 uA | 60.3 (fast, 22 uA) | | 81.2 | deg | kref_loop |
+| BP ringing after an input step (late over early window) | | | 0.0026 | 0.0029 (slow) | | extracted core, stable |
+| vcm buffer phase margin | | 66.9 | 66.9 | 68.6 | deg | vcm_loop |
 | vcm buffer output impedance at 2 MHz | typical | | 85 | | ohm | vcm_loop |
-| model's f0 against the transistors' | | +0.47 | +0.48 | +0.54 | % | model bench |
-| BP noise, 1-3 MHz | | 177 (slow) | 187 | 193 (fast) | uV rms | .noise, model bench |
-| dynamic range, an estimate | | 54.4 (fast) | 55.7 | 55.9 (slow) | dB | model bench |
+| model's f0 against the transistors' | | +0.66 | +0.74 | +0.90 | % | model bench |
+| BP noise, 1-3 MHz | | 191 (slow) | 208 | 226 (fast) | uV rms | .noise, model bench |
+| dynamic range, an estimate | | 52.8 (fast) | 54.3 | 55.0 (slow) | dB | model bench |
 
-The dynamic range is the largest BP swing at which the model's THD reaches -34 dBc (143-161 mV peak over the
+The dynamic range is the largest BP swing at which the model's THD reaches -34 dBc (139-152 mV peak over the
 corners), over the BP noise from .noise integrated from 1 to 3 MHz. It is an estimate: ngspice's devices make
 no noise in a transient, so noise and distortion come from separate analyses.
 
-The mismatch records (30 samples of selftest at typical, slow and fast, and of Q at fast, at 39a388a) are in
-"Mismatch records", with every failed sample. Every sample makes its count within 2.7% of the centre. The
-clamp's knee follows IREF R over the corners, so 2 of 30 samples hold BP over 60 mV at slow and 2 of 30 under
-25 mV at fast, while their counts stay in the window (signoff/pending, amplitude_knee). The crossings of the supply, temperature and R and C ranges are in "Corner crossings".
+The mismatch records (30 samples of selftest at typical, slow, fast and ss, 1.62 V, -20 C with R and C low,
+and of Q at fast and that crossing, at 0ad2ebc) are in "Mismatch records", with every failed sample. Every
+sample makes its count within 3.4% of the centre. The held amplitude's spread over mismatch comes from the
+limiter's input offsets (its knee spreads 5.6-6.6 mV sigma over 30 samples of limiter_df at typical): 1 of 30
+samples at typical and 3 of 30 at slow hold BP under the 25 mV floor, and the self-test then gives pass = 0
+although the count is in the window (signoff/pending, amplitude_mismatch). The crossings of the supply,
+temperature and R and C ranges are in "Corner crossings".
 
 ![Centre frequency against IREF](tuning.png)
 
@@ -134,15 +158,15 @@ clamp's knee follows IREF R over the corners, so 2 of 30 samples hold BP over 60
    WIN_LO = ceil(256 MHz / (f0 (1 + t))) and WIN_HI = floor(256 MHz / (f0 (1 - t))). For 2.0 MHz +-5%, use
    122 to 134; the benches use 122 to 135, which also takes in the count's one-count step at the upper edge.
 4. Raise TE. The counter ignores the first 8 rising SLICE edges while the oscillation settles (it is steady
-   within 3 us, 16 us if TE was already high at PD release), then counts CLK cycles over the next 16 periods.
-5. Wait for DONE: 24 periods after SLICE starts, 13.7 us after TE rises at 2.0 MHz (selftest, typical), and
+   within 4 us, 16 us if TE was already high at PD release), then counts CLK cycles over the next 16 periods.
+5. Wait for DONE: 24 periods after SLICE starts, about 14 us after TE rises at 2.0 MHz, and
    at most 4096 CLK cycles (256 us). Read COUNT and PASS while TE is high.
 6. Take TE low. TE low or PD high clears the counter, so each TE rise starts a fresh measurement.
 
-To trim IREF, read COUNT and move IREF by the ratio of the counts: f0 goes about as IREF^0.77 over the span
-(the curve above), so a count 2% over its target, an f0 2% low, asks for about 2.6% more IREF. One count is 0.8% of f0 at 2.0 MHz, and the count
-itself reads within 1.1% of the filter's centre over the corners (2.7% over mismatch samples), so a trim
-converges within two counts.
+To trim IREF, read COUNT and move IREF by the ratio of the counts: f0 goes about as IREF^0.8 over the span (k 0.78-0.82 in core_gm at the crossings)
+(the curve above), so a count 2% over its target, an f0 2% low, asks for about 2.5% more IREF. One count is 0.8% of f0 at 2.0 MHz, and the count
+itself reads within 0.4% of the filter's centre over the corners and within 0.8% at the crossings (4.9% over
+mismatch samples), so a trim converges within two counts.
 
 A timeout ends with DONE = 1, PASS = 0 and COUNT = 1023: the filter did not oscillate, or SLICE made no edges
 (a die that fails its test mode, not a filter out of its window). COUNT also saturates at 1023 for an
@@ -182,19 +206,18 @@ design's sizes, and the vcm buffer's impedance. In test mode R1 is left out, as 
 distortion comes from polynomial fits of the measured large-signal currents by harmonic balance, and BP
 noise from ngspice .noise of the whole filter.
 
-| figure (model bench, CI at 39a388a) | typical | slow | fast |
+| figure (model bench, CI at 836a0bd) | typical | slow | fast |
 |---|---|---|---|
-| IREF for 2.0 MHz (uA) | 14.10 | 17.30 | 11.67 |
-| f0, transistors (MHz) | 2.0060 | 2.0061 | 2.0082 |
-| f0, model (MHz) | 2.0157 | 2.0169 | 2.0177 |
-| f0 error of the model (%) | +0.48 | +0.54 | +0.47 |
-| Q, transistors / model | 1.995 / 1.984 | 2.175 / 2.142 | 1.793 / 1.791 |
-| test-mode frequency against f0, model (%) | +0.53 | +0.57 | +0.35 |
-| test-mode net conductance over the filter's damping, model | 0.25 | 0.29 | 0.18 |
-| BP THD with 50 mV in, model (dBc) | -46.9 | -49.7 | -45.7 |
-| BP at -34 dBc THD (mV peak) | 161 | 157 | 143 |
-| BP noise, 1-3 MHz (uV rms) | 187 | 177 | 193 |
-| dynamic range, estimate (dB) | 55.7 | 55.9 | 54.4 |
+| IREF for 2.0 MHz (uA) | 10.65 | 13.25 | 8.82 |
+| f0, transistors (MHz) | 2.0048 | 2.0054 | 2.0077 |
+| f0, model (MHz) | 2.0195 | 2.0234 | 2.0210 |
+| f0 error of the model (%) | +0.74 | +0.90 | +0.66 |
+| Q, transistors / model | 2.052 / 2.050 | 2.087 / 2.072 | 2.009 / 2.018 |
+| test-mode frequency against f0, model (%) | +0.49 | +0.52 | +0.17 |
+| BP THD with 50 mV in, model (dBc) | -47.1 | -53.1 | -44.0 |
+| BP at -34 dBc THD (mV peak) | 152 | 152 | 139 |
+| BP noise, 1-3 MHz (uV rms) | 208 | 191 | 226 |
+| dynamic range, estimate (dB) | 54.3 | 55.0 | 52.8 |
 
 The model's test-mode frequency is that of the linear loop, without the amplitude clamp, whose own pull on
 the count it does not hold. The long records on the model (f0, Q and COUNT against IREF, THD against input
@@ -207,7 +230,7 @@ The counter goes through the kit's stock OpenROAD flow for sky130hd (`make flow`
 SLICE, TE and PD are bounded to 5 ns and WIN_LO, WIN_HI to one clock period, with no hold check, because
 they are asynchronous or held through the measurement.
 
-| figure (logic_flow, CI at 39a388a) | value |
+| figure (logic_flow: slacks from CI at 836a0bd; cells and area from CI at 39a388a, the same RTL) | value |
 |---|---|
 | route violations | 0 |
 | worst setup slack | 4.04 ns (slow, PD into the clock-gating cell) |

@@ -459,3 +459,11 @@ on the extracted core; they are not committed.
   offset is not its cause, and the excess gain of the same seeds (loop_gain, 0.118-0.233) does not order it
   either. Cause: not found; an asymmetric swing in the core under mismatch is the candidate that H2 points to.
   Fix: none yet (signoff/pending).
+- Dies that hold under the floor. Symptom: over 30 mismatch samples the self-test fails in 1 at typical, 3 at
+  slow and 4 at ss, 1.62 V, -20 C with R and C low, each with BP held at 19.3-23.4 mV, one of them making a
+  single SLICE edge at 22 mV and no count (make mismatch, commit 0ad2ebc); the held amplitude's sigma is
+  7.1-8.1 mV at each corner. Cause: the limiter's input offsets: 30 samples of limiter_df at typical spread
+  the upper knee by 5.6 mV and the lower by 6.6 mV sigma, and the held amplitude follows the nearer knee; the
+  slicer's trip points (about 13 mV at slow) then sit close to a low held peak. Fix: not yet; larger pairs
+  cut the spread but couple BP onto REF (above). A buffered REF for the limiter's REF-side gates, so that
+  their gate area no longer loads REF, is the next candidate (signoff/pending, amplitude_mismatch).

@@ -2,25 +2,205 @@
 
 The filter's Q and its test-mode tracking both depend on matched pairs, so longer fixed-seed mismatch runs
 are kept as records beside the short ones that CI makes. The records are 30 samples of selftest at typical,
-slow and fast, for the tracking error and the held amplitude, and 30 samples of q at fast, where Q is lowest. They are too long for CI
-and are made by a make target. Every sample is a fixed seed, so a record repeats exactly at the same commit.
+slow, fast and the crossing ss, 1.62 V, -20 C with R and C low (slow_rc_low), for the tracking error and the
+held amplitude, and 30 samples of q at fast and at that crossing, where Q was lowest. They are too long for
+CI and are made by a make target. Every sample is a fixed seed, so a record repeats exactly at the same commit.
 
 ## How it is run
 
 ```
-make mismatch                        # selftest:typical selftest:slow selftest:fast q:fast
+make mismatch JOBS=4                 # selftest:typical selftest:slow selftest:fast q:fast q:slow_rc_low selftest:slow_rc_low
 make mismatch MISMATCH_RUNS=q:fast   # one record
 ```
 
 Each record is `signoff sim -j JOBS --samples 30 --corner CORNER mismatch/cisquad.mismatch.toml BENCH`. That
-configuration includes the locked limits, so the tracking rows are the specification's, and adds the own row
-q_mismatch (Q within 1.6-2.4 in every sample, at fast). The raw output goes to build/records/mismatch_BENCH_CORNER.log
-and the sample folders under build/records/mismatch_BENCH_CORNER/. `tools/mismatch_summary.py` reads each
-sample's printed figures from its folder and writes build/records/mismatch_BENCH_CORNER.md, because signoff
-prints only the spread of a mismatch run, not its samples. Failed samples are those that printed no figure,
-lost one, or printed pass = 0; the rows' verdicts are signoff's own.
+configuration includes the locked limits, so the tracking rows are the specification's, adds the crossing
+slow_rc_low as a corner, and adds the own row q_mismatch (Q within 1.6-2.4 in every sample, at fast and at
+slow_rc_low). The raw output goes to build/records/mismatch_BENCH_CORNER.log and the sample folders under
+build/records/mismatch_BENCH_CORNER/. `tools/mismatch_summary.py` reads each sample's printed figures from its
+folder and writes build/records/mismatch_BENCH_CORNER.md, because signoff prints only the spread of a mismatch
+run, not its samples. Failed samples are those that printed no figure, lost one, or printed pass = 0; the
+rows' verdicts are signoff's own.
 
-## q at fast, extracted core, Q centred
+## Records at commit 0ad2ebc
+
+Made by `make mismatch JOBS=4` at commit 0ad2ebc: the test-mode reference kref sets the limiter's knee and the
+slicer's hysteresis, BP's damping is a gm ratio, C1 = C2 = 8 pF; the drawn core extracted, the other blocks on
+their schematics. The nominal (sample-free) run of each record is the corner's own figure.
+
+Summary: every q sample meets 1.6-2.4 at both corners (least 1.79 at slow_rc_low, mean less three sigma
+1.73 there: M-3 met). The self-test fails in 0 of 30 samples at fast, 1 of 30 at typical, 3 of 30 at slow
+and 4 of 30 at slow_rc_low, each time because the held amplitude falls under the 25 mV floor (19.3-23.4 mV);
+in slow_rc_low's sample 29 BP held about 22 mV peak and the slicer made one edge, so no count. Every sample
+that counts stays within 5% of the centre (least -4.89%, slow_rc_low sample 4; -3.34% at typical, sample 4).
+The held amplitude's sigma is 7.1-8.1 mV at each corner, where 30 samples of limiter_df at typical spread the
+clamp's upper and lower knees by 5.6 and 6.6 mV sigma (signoff sim signoff/cisquad.toml limiter_df --corner
+typical --samples 30, same commit): the limiter's input offsets set most of it (signoff/pending,
+amplitude_mismatch).
+
+### selftest at typical, 30 mismatch samples
+
+| figure | samples | least | mean | sigma | greatest |
+|---|---|---|---|---|---|
+| count | 30 | 126 | 128 | 1.41 | 132 |
+| f0_mhz | 30 | 2.0001 | 2.004 | 0.00213 | 2.0071 |
+| f_osc_mhz | 30 | 1.9331 | 2.0009 | 0.0217 | 2.0314 |
+| h2_dbc | 30 | -50.828 | -28.915 | 8.38 | -17.354 |
+| h3_dbc | 30 | -34.486 | -29.229 | 2.12 | -25.654 |
+| iref_ua | 30 | 10.138 | 10.728 | 0.378 | 11.455 |
+| osc_err_pct | 30 | -3.6483 | -0.15752 | 1.15 | 1.5614 |
+| osc_max_mv | 30 | 23.928 | 39.148 | 7.21 | 52.8 |
+| osc_min_mv | 30 | 22.354 | 37.883 | 7.57 | 51.984 |
+| osc_mv | 30 | 23.443 | 38.664 | 7.39 | 52.579 |
+| osc_settle_us | 30 | 1.5104 | 3.7052 | 1.41 | 6.5138 |
+| pass | 30 | 0 | 0.96667 | 0.183 | 1 |
+| track_err_pct | 30 | -3.3367 | -0.18904 | 1.16 | 1.5769 |
+
+#### Rows, as signoff judged them
+
+- row main_typical, met on the schematic: 1 (at least 1) at typical
+- row main, met on the schematic: 1 (at least 1) at typical
+- row track, met on the schematic: -0.238345 % (at least -5, at most 5) at typical
+- row track_mismatch, met on the schematic: -3.33668 % (at least -5, at most 5) at typical sample 4; 30 values from -3.3367 to 1.5769
+- row osc_settle, met on the schematic: 2.99085 us (at most 20) at typical
+
+#### Failed samples
+
+- sample 10: pass = 0
+
+### selftest at slow, 30 mismatch samples
+
+| figure | samples | least | mean | sigma | greatest |
+|---|---|---|---|---|---|
+| count | 30 | 126 | 127.97 | 1.22 | 132 |
+| f0_mhz | 30 | 1.9999 | 2.0046 | 0.00223 | 2.008 |
+| f_osc_mhz | 30 | 1.9379 | 2.0015 | 0.0201 | 2.0286 |
+| h2_dbc | 30 | -52.414 | -27.767 | 8.04 | -17.016 |
+| h3_dbc | 30 | -32.06 | -28.424 | 1.62 | -25.347 |
+| iref_ua | 30 | 12.666 | 13.282 | 0.43 | 14.087 |
+| osc_err_pct | 30 | -3.3886 | -0.1545 | 1.06 | 1.4152 |
+| osc_max_mv | 30 | 19.876 | 36.235 | 7.58 | 51.044 |
+| osc_min_mv | 30 | 18.164 | 34.597 | 7.95 | 49.692 |
+| osc_mv | 30 | 19.264 | 35.621 | 7.77 | 50.685 |
+| osc_settle_us | 30 | 2.0004 | 4.441 | 1.88 | 8.5456 |
+| pass | 30 | 0 | 0.9 | 0.305 | 1 |
+| track_err_pct | 30 | -3.3161 | -0.19586 | 0.991 | 1.5715 |
+
+#### Rows, as signoff judged them
+
+- row main_typical, met on the schematic: 1 (at least 1) at slow
+- row main, met on the schematic: 1 (at least 1) at slow
+- row track, met on the schematic: -0.268203 % (at least -5, at most 5) at slow
+- row track_mismatch, met on the schematic: -3.31607 % (at least -5, at most 5) at slow sample 4; 30 values from -3.3161 to 1.5715
+- row osc_settle, met on the schematic: 3.98658 us (at most 20) at slow
+
+#### Failed samples
+
+- sample 3: pass = 0
+- sample 6: pass = 0
+- sample 10: pass = 0
+
+### selftest at fast, 30 mismatch samples
+
+| figure | samples | least | mean | sigma | greatest |
+|---|---|---|---|---|---|
+| count | 30 | 126 | 127.93 | 1.23 | 130 |
+| f0_mhz | 30 | 2.0035 | 2.007 | 0.00202 | 2.0101 |
+| f_osc_mhz | 30 | 1.959 | 2.0006 | 0.0183 | 2.0246 |
+| h2_dbc | 30 | -46.727 | -31.153 | 7.36 | -19.887 |
+| h3_dbc | 30 | -39.487 | -32.436 | 3.19 | -27.803 |
+| iref_ua | 30 | 8.3923 | 8.9121 | 0.325 | 9.5646 |
+| osc_err_pct | 30 | -2.5059 | -0.31856 | 0.997 | 1.0321 |
+| osc_max_mv | 30 | 26.626 | 43.162 | 7.9 | 57.346 |
+| osc_min_mv | 30 | 25.052 | 41.899 | 8.24 | 56.821 |
+| osc_mv | 30 | 25.568 | 42.549 | 8.07 | 56.994 |
+| osc_settle_us | 30 | 0.99954 | 2.4491 | 1.06 | 4.506 |
+| pass | 30 | 1 | 1 | 0 | 1 |
+| track_err_pct | 30 | -2.033 | -0.28637 | 1.04 | 1.3412 |
+
+#### Rows, as signoff judged them
+
+- row main_typical, met on the schematic: 1 (at least 1) at fast
+- row main, met on the schematic: 1 (at least 1) at fast
+- row track, met on the schematic: -0.383668 % (at least -5, at most 5) at fast
+- row track_mismatch, met on the schematic: -2.03303 % (at least -5, at most 5) at fast sample 3; 30 values from -2.033 to 1.3412
+- row osc_settle, met on the schematic: 1.99451 us (at most 20) at fast
+
+#### Failed samples
+
+none printed pass = 0 or lost a figure
+
+### selftest at slow_rc_low, 30 mismatch samples
+
+| figure | samples | least | mean | sigma | greatest |
+|---|---|---|---|---|---|
+| count | 30 | 0 | 123.63 | 23.4 | 134 |
+| f0_mhz | 30 | 2.0004 | 2.0059 | 0.00271 | 2.0096 |
+| f_osc_mhz | 29 | 1.9123 | 2.0032 | 0.0281 | 2.0371 |
+| h2_dbc | 29 | -40.943 | -26.888 | 6.74 | -16.288 |
+| h3_dbc | 29 | -32.579 | -28.407 | 2.22 | -24.748 |
+| iref_ua | 30 | 9.3221 | 9.9679 | 0.403 | 10.703 |
+| osc_err_pct | 29 | -4.7987 | -0.14518 | 1.47 | 1.8368 |
+| osc_max_mv | 29 | 20.072 | 34.853 | 6.97 | 47.897 |
+| osc_min_mv | 29 | 19.42 | 34.014 | 7.19 | 47.135 |
+| osc_mv | 29 | 19.893 | 34.521 | 7.12 | 47.745 |
+| osc_settle_us | 29 | 1.9917 | 3.7256 | 1.19 | 6.0052 |
+| pass | 30 | 0 | 0.86667 | 0.346 | 1 |
+| track_err_pct | 29 | -4.8894 | -0.20196 | 1.5 | 2.2163 |
+
+#### Rows, as signoff judged them
+
+- row main_typical, met on the schematic: 1 (at least 1) at slow_rc_low
+- row main, met on the schematic: 1 (at least 1) at slow_rc_low
+- row track, met on the schematic: 0.444877 % (at least -5, at most 5) at slow_rc_low
+- row track_mismatch, not measured: 1 of 30 runs gave no value: at slow_rc_low sample 29, no line 'track_err_pct = number' was printed (only: x_fc, iref_ua, f0_mhz, count, pass); see build/records/mismatch_selftest_slow_rc_low/spec/selftest/slow_rc_low_sample_29/run.log
+- row osc_settle, met on the schematic: 3.47346 us (at most 20) at slow_rc_low
+
+#### Failed samples
+
+- sample 6: pass = 0
+- sample 10: pass = 0
+- sample 16: pass = 0
+- sample 29: no f_osc_mhz, h2_dbc, h3_dbc, osc_err_pct, osc_max_mv, osc_min_mv, osc_mv, osc_settle_us, track_err_pct
+- sample 29: pass = 0
+
+### q at fast, 30 mismatch samples
+
+| figure | samples | least | mean | sigma | greatest |
+|---|---|---|---|---|---|
+| f0_mhz | 30 | 2.0035 | 2.007 | 0.00202 | 2.0101 |
+| iref_ua | 30 | 8.3923 | 8.9121 | 0.325 | 9.5646 |
+| q | 30 | 1.8695 | 2.0192 | 0.082 | 2.1686 |
+
+#### Rows, as signoff judged them
+
+- row q, met on the schematic: 2.00888 (at least 1.6, at most 2.4) at fast
+- row q_mismatch, met on the schematic: 2.16865 (at least 1.6, at most 2.4) at fast sample 4; 30 values from 1.8695 to 2.1686
+
+#### Failed samples
+
+none printed pass = 0 or lost a figure
+
+### q at slow_rc_low, 30 mismatch samples
+
+| figure | samples | least | mean | sigma | greatest |
+|---|---|---|---|---|---|
+| f0_mhz | 30 | 2.0004 | 2.0059 | 0.00271 | 2.0096 |
+| iref_ua | 30 | 9.3221 | 9.9679 | 0.403 | 10.703 |
+| q | 30 | 1.7925 | 1.9929 | 0.0882 | 2.1512 |
+
+#### Rows, as signoff judged them
+
+- row q, met on the schematic: 1.96949 (at least 1.6, at most 2.4) at slow_rc_low
+- row q_mismatch, met on the schematic: 1.79254 (at least 1.6, at most 2.4) at slow_rc_low sample 17; 30 values from 1.7925 to 2.1512
+
+#### Failed samples
+
+none printed pass = 0 or lost a figure
+
+## Earlier records
+
+### q at fast, extracted core, Q centred
 
 Made by `make mismatch MISMATCH_RUNS=q:fast JOBS=4` at commit e4beaec, on the extracted core with R1 at
 32.3 kohm and the dead-zone clamp.
@@ -34,7 +214,7 @@ Made by `make mismatch MISMATCH_RUNS=q:fast JOBS=4` at commit e4beaec, on the ex
 Every sample meets the row (least 1.6919, sample 17) and none failed. The mean less three sigma is 1.624,
 above the limit of 1.6.
 
-## q at fast, first record
+### q at fast, first record
 
 Made by `make mismatch MISMATCH_RUNS=q:fast` at commit 665a961, on the schematic with the estimated wire
 loads of the drawn core and the mirror leaf. The nominal (sample-free) run gives Q = 1.734 at fast.
@@ -50,7 +230,7 @@ mean less three sigma is 1.568, under the limit of 1.6, so a fast-corner die at 
 still centred low at fast. The first landing's run of the same record gave a sigma of 0.049; the cells have
 changed since, and we have not split the difference between them.
 
-## selftest at typical with the amplitude loop
+### selftest at typical with the amplitude loop
 
 Made by `make mismatch JOBS=6` at commit 1fc8400, on the extracted core with the slow amplitude loop that was
 then in the design (it is not now; see the design notes, amplitude control). The slow and fast records of that
@@ -69,7 +249,7 @@ Seven samples failed. Samples 4, 5, 19 and 25 gave too few SLICE edges for a cou
 so they printed no tracking error; samples 11 and 17 reached 62.3 and 60.4 mV in one period at the start of
 the count, over the 60 mV window, and sample 28 also failed its own pass.
 
-## selftest at typical, extracted core, dead-zone clamp
+### selftest at typical, extracted core, dead-zone clamp
 
 Made by `signoff sim -j 4 --samples 30 --corner typical --out build/records/mismatch_selftest_typical
 mismatch/cisquad.mismatch.toml selftest` (the command that `make mismatch` runs) and tools/mismatch_summary.py,
@@ -88,7 +268,7 @@ Every sample passes its self-test and meets the specification's track row (least
 plan's 3.5% over 30 seeds is missed by two samples (the worst -4.10%); the clamp's pull (L-1) is the cause,
 and H2 and H3 of BP stay far above -35 dBc.
 
-## selftest at slow, extracted core, dead-zone clamp
+### selftest at slow, extracted core, dead-zone clamp
 
 Made the same way with `--corner slow`, at commit e4beaec.
 
@@ -107,7 +287,7 @@ This is L-1 at its worst corner: the clamp's excess loop gain is largest at slow
 its pull. It is the main open item of the amplitude control (signoff/pending: osc_err, track_tight,
 amplitude_loop).
 
-## selftest with test mode damped by gm ratios, first slicer
+### selftest with test mode damped by gm ratios, first slicer
 
 Made by `make mismatch JOBS=4` at commit 09e0fa8 (R1 open and gmX on in test mode, excess gain 0.16, the
 slicer with its 8/0.5 pair and 1/0.5 mirror), on the extracted core. The typical record ran to its end; the
@@ -137,7 +317,7 @@ floor, with counts of 126-128 in the window. The clamp's knee, a unit current th
 IREF R over the corners, so the held amplitude centres at 51 mV at slow and 31.5 mV at fast (signoff/pending:
 amplitude_knee).
 
-## selftest and q with test mode damped by gm ratios, slicer 8/1 and 2/2
+### selftest and q with test mode damped by gm ratios, slicer 8/1 and 2/2
 
 Made by `make mismatch JOBS=4` (typical and slow) and `make mismatch MISMATCH_RUNS="selftest:fast q:fast"
 JOBS=3` at commit 39a388a, the commit that CI ran, on the extracted core.

@@ -1,34 +1,43 @@
 # Design review: status of each case
 
-Every figure below is from `.ci/run` on a clean clone of commit 39a388a (the whole circuit on the extracted
+Every figure below is from `.ci/run` on a clean clone of commit 836a0bd (the whole circuit on the extracted
 vdga_core, other blocks on their schematics with estimated wire loads), unless a record or a block bench is
 named. Block benches were run with `signoff sim signoff/cisquad.toml BENCH --corner CORNER`. The cases
 themselves are in "Design review of the plan".
 
 | case | answered by | figure now |
 |---|---|---|
-| DR-1 headroom | `make headroom` on the schematic (the own rows headroom_cold and headroom_top cannot probe the extracted core, see signoff/pending) | least VDS - VDSAT 106 mV at slow (IREF 10 uA), 96 mV at fast with 32 uA. At 32 uA with 1.62 V the mirror leaf's xpcqxp leaves saturation (crossings, pending) |
-| DR-2 ratios by unit count | `ratios` bench, stretch rows gmq_ratio*, beta* | gmQ/gmA 0.293-0.301 and beta 0.797-0.806 over the corners and both span ends |
-| DR-3 amplitude held | `selftest` osc_mv | 43.6 mV typical, 54.0 mV slow, 35.2 mV fast; 32.9-50.8 mV over the 10 seeds at typical; the 30-sample records in "Mismatch records" |
-| DR-4 gate R_on | `switch` rows, and `tg_ron` on the drawn core alone | 1.27 kohm at slow, both gates, schematic and extracted |
-| DR-5 false pass | planted fault `beta_low` against main_typical; counter timeout in `logic_cases` and `logic_bench` | caught: pass = 0 with the test-mode excess gain about -0.2; `logic_bench` (seed 1729) met 71 timeouts, 35 of them with SLICE stuck, with no failure |
-| DR-6 power-down | `pd` row; `logic_cases`; `logic_bench` | 0.025 uA at fast: 0.0052 uA analog and 0.0198 uA for the counter's kit cells as transistors; the Liberty's estimate of the counter, 1.06 uA with its clock pin, is printed beside it (datasheet, power-down); outputs cleared in all 376 stretches of TE low or PD high in `logic_bench` |
-| DR-7 tracking budget | `selftest` track_err_pct | -0.30% typical, -1.07% slow, -0.41% fast; -2.62% to +0.60% over the 10 seeds at typical |
-| DR-8 settling from power-down | `settle` row; own row settle_te_high | 1.50 us at every corner; 16.1 us at slow with TE already high at release, against 20 us |
-| R2-1 counter restart | own row counter_cases (Icarus); `logic_bench` | 0 failures; `logic_bench`: 30 counts cut short by TE low and 39 by PD high, every following count as the reference model predicts |
-| R2-2 clock switching in power-down | RTL: CLK first meets an and2b_1 that PD holds static | its switching is inside the pd figure's counter current (0.0198 uA, transistors); Liberty estimate 0.055 uA |
-| L-1 amplitude clamp pulls the count | damping leaf (R1 open, gmX on in test mode); own rows osc_err, track_tight, track_mismatch_tight, loop_excess, osc_h2, osc_h3 | osc_err -0.36% typical, -0.85% slow, +0.09% fast (slow missed, pending); track within 1.07%; excess gain 0.16 at every corner, 0.091 at least over 10 seeds; H3 -27.4 dBc at slow (stretch, missed) |
-| L-2 Q centred | `q` row; `make mismatch` q at fast | Q 2.00 at typical, 1.79 to 2.17 over the corners; 30 seeds at fast in "Mismatch records" |
-| L-3 tuning law | `tune` rows; the model bench's gm law | 0.81 MHz at 3.2 uA (fast, -20 C), 2.58 MHz at 32 uA (slow, 85 C); gm ~ IREF^0.77-0.80 |
-| L-4 drawn core | signoff/vdga_core.toml | SIGNOFF PASS: DRC clean in both decks, LVS 116 devices; 215.9 x 74.4 um |
-| L-5 wire loads | estimated loads between leaves and in the mirror, slicer and limiter; extraction in the core | q and selftest above are on the extracted core |
-| L-6 plan budgets | `vcm_loop` zout_ohm_2mhz; the counter's flow (`logic_flow`) | 142 ohm at slow against 150 ohm; 34 flip-flops and one clock-gating cell in the routed counter |
-| R3-1 to R3-6 amplitude loop | the loop's benches while it was in the design | see design notes, amplitude control: the loop is not in the design |
-| R4-1 to R4-7 damping by gm ratios | `loop_gain` (own row loop_excess), `selftest`, `settle_te`, `make mismatch` with selftest at fast | excess 0.16 at every corner; fast holds 35.2 mV; settle_te_high 16.1 us at slow; the fast floor and slow ceiling over mismatch stay open (amplitude_knee) |
+| DR-1 headroom | `make headroom` on the schematic (the own rows headroom_cold and headroom_top cannot probe the extracted core, see signoff/pending); headroom_mirror_top on the extracted core | least VDS - VDSAT 51.6 mV at slow (2.0 MHz trim), 52.6 mV at slow, 85 C (2.5 MHz trim); mirror leaf 57.1 mV; 48.0 mV at the worst crossing (make crossings) |
+| DR-2 ratios by unit count | `ratios` bench, stretch rows gmq_ratio*, beta* | gmQ/gmA 0.457-0.487 and beta 0.795-0.799 over the corners and both span ends |
+| DR-3 amplitude held | `selftest` osc_mv; own rows osc_held_min, osc_held_max and their span rows | 36.6 mV at slow to 46.0 mV at fast; 35.8-49.1 mV at the span's ends; over 30 samples a corner 19.3-57.0 mV ("Mismatch records", pending) |
+| DR-4 gate R_on | `switch` rows, and `tg_ron` on the drawn core alone | 1.28 kohm at slow, both gates, schematic and extracted |
+| DR-5 false pass | planted fault `beta_low` against main_typical; counter timeout in `logic_cases` and `logic_bench` | caught: pass = 0 with the test-mode excess gain about -0.2 |
+| DR-6 power-down | `pd` row; `logic_cases`; `logic_bench` | 0.026 uA at fast |
+| DR-7 tracking budget | `selftest` track_err_pct | -0.38% at fast at worst; -3.34% to +0.70% over the 10 seeds at typical; within 3.4% over 30 samples at each corner |
+| DR-8 settling from power-down | `settle` row; own row settle_te_high | 2.00 us at worst; 15.9 us at slow with TE already high at release, against 20 us |
+| R2-1 counter restart | own row counter_cases (Icarus); `logic_bench` | 0 failures |
+| R2-2 clock switching in power-down | RTL: CLK first meets an and2b_1 that PD holds static | inside the pd figure |
+| L-1 amplitude clamp pulls the count | damping leaf; kref; own rows osc_err, track_tight, track_mismatch_tight, loop_excess, osc_h2, osc_h3 | osc_err +0.07% typical, +0.07% slow, -0.11% fast, and within 0.47% at the seven crossings; the span's ends and mismatch spread further (pending); H2 -25.2 dBc at slow (stretch, missed) |
+| L-2 Q centred | `q` row; `make mismatch` q at fast and slow_rc_low | Q 2.01-2.09 over the corners; 1.79-2.17 over 30 seeds at fast and at slow_rc_low |
+| L-3 tuning law | `tune` rows; the model bench's gm law | 1.007 MHz at 3.2 uA (fast, -20 C), 3.28 MHz at 32 uA (slow, 85 C) |
+| L-4 drawn core | signoff/vdga_core.toml | SIGNOFF PASS: DRC clean in both decks, LVS match; 215.9 x 74.4 um |
+| L-5 wire loads | estimated loads between leaves and in the mirror, slicer, limiter and kref; extraction in the core | q and selftest above are on the extracted core |
+| L-6 plan budgets | `vcm_loop` zout_ohm_2mhz; the counter's flow (`logic_flow`) | 85 ohm at typical; 34 flip-flops in the routed counter |
+| R3-1 to R3-6 amplitude loop | the loop's benches while it was in the design | the loop is not in the design |
+| R4-1 to R4-7 damping by gm ratios | `loop_gain` (own row loop_excess), `selftest`, `settle_te`, `make mismatch` | excess 0.16 at every corner, 0.125 at least over 10 seeds; settle_te_high 15.9 us at slow |
+| M-1 tuning top | own rows headroom_cold, headroom_top, headroom_mirror_top, q_span_low, q_span_high, thd_top; `make crossings` | headroom as DR-1; Q 1.82-2.19 at the 1.5 and 2.5 MHz trims at -20 and 85 C; THD -40.6 dBc at the 2.5 MHz trim at slow, -20 C |
+| M-2 headroom stand-in | `make headroom` in `.ci/run`, one bench a row | both runs gate CI |
+| M-3 Q at the slow crossing with R and C low | `make mismatch` q at slow_rc_low | 1.79-2.15 over 30 samples, sigma 0.088: mean less three sigma 1.73 |
+| M-4 knee follows IREF R | kref; own rows osc_held_*; `make crossings`; `make mismatch` | held 35.2-53.4 mV over the corners, seven crossings and both span ends; the spread over mismatch is open (pending, amplitude_mismatch) |
+| M-5 two commands on a fresh machine | `.ci/run` on a clean clone with an empty HOME, which calls `make test` and `make demo` | both pass |
+| M-6 Liberty reader | liberty-parser | tests/test_liberty.py: 118 tests pass with the known answers |
+| C-3 Q at the span's ends | own rows q_span_low, q_span_high | as M-1 |
+| C-4 slicer hysteresis | own row slicer_hyst (bench slicer_trip) | 11.80-15.95 mV at IREF 6 and 22 uA at the corners; 11.72-16.05 mV at the crossings |
+| R5-1 to R5-5 the reference and the limiter | kref_loop (own rows kref_pm, kref_start), selftest at the span's ends, limiter_off, pd | phase margin 60.3 deg at least, I_K settled 1.87 us after PD falls at worst; osc_err at the span's ends -0.87 to +1.25% (pending, osc_err_span) |
 
 Budget notes from the block benches:
 
 - BP offset over 30 seeds at typical: sigma 7.6 mV (`core_offset`, run with a 30-sample row in a
   configuration that is not committed, on the first landing). The slicer and limiter follow BP's own mean (REF).
-- IREF for 2.0 MHz: 14.1 uA at typical (q bench, extracted core), about 17.3 uA at slow and 11.7 uA at fast
-  (selftest iref_ua).
+- IREF for 2.0 MHz: 10.65 uA at typical, 13.25 uA at slow and 8.82 uA at fast (selftest iref_ua, extracted
+  core).
