@@ -91,9 +91,9 @@ design draws 63 x 63 um: the model's f0 then reads -14.4% against the transistor
 
 The seven crossings outside the locked corners (ss and ff against the other supply end, temperature and R and
 C, including ss, 1.62 V, 85 C with R and C high and low) meet every row that `make crossings` holds, at the
-2.0 MHz trim and at both ends of the tuning range (doc/crossings.md, commit 0ad2ebc). What is still open is
+2.0 MHz trim and at both ends of the tuning range ("Corner crossings", commit 0ad2ebc). What is still open is
 in signoff/pending: the held amplitude's spread over mismatch (30 samples at slow hold 19.3-50.7 mV and 3 of
-them give pass = 0 under the 25 mV floor; doc/mismatch-records.md), the test-mode frequency at the tuning
+them give pass = 0 under the 25 mV floor; "Mismatch records"), the test-mode frequency at the tuning
 range's ends (up to +1.25% from the AC centre at the 1.5 MHz trim), and the blocks still to be drawn.
 
 ![vdga_core layout](doc/vdga_core_layout.png)
