@@ -467,3 +467,11 @@ on the extracted core; they are not committed.
   slicer's trip points (about 13 mV at slow) then sit close to a low held peak. Fix: not yet; larger pairs
   cut the spread but couple BP onto REF (above). A buffered REF for the limiter's REF-side gates, so that
   their gate area no longer loads REF, is the next candidate (signoff/pending, amplitude_mismatch).
+- A buffered REF for larger limiter pairs, tried at block level. Symptom: with the 12/1 pairs, 4/4 mirrors and
+  four-sink tails above and a unity-gain follower (lvt 20/2 pair, lvt 4/4 mirror, two unit sinks on VBK)
+  driving their REF-side gates, the knees at fast sat at +46.5 and -32.7 mV (vc_mv 6.9) against +35.7 and
+  -32.8 mV with the landed limiter, and REF still saw 58-87 fF (limiter_df, limiter_off at the three corners,
+  schematic). Cause: at 1.98 V and 85 C the larger pairs alone put the knees 4.3 mV off centre (the mirror's
+  and pairs' VDS differences), and the follower's own systematic offset (its diode and output branches at
+  different VDS) adds 2.6 mV; the held amplitude follows the nearer knee. Fix: none kept; the follower would
+  need matched branch voltages (a cascoded or replica-biased mirror) before the whole circuit is worth a run.
