@@ -7,7 +7,7 @@
 * limiter and the slicer gate it with TE themselves. In power-down no current and VBK at VSS.
 
 * ENABLE
-* EN = not PD, ENB = PD; l=0.5 for pA off leakage
+* EN = not PD; PD itself opens the rail and clamps VBK; l=0.5 for pA off leakage
 xi1n en PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi1p en PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * switched rail for the OTA and M_K: regular pfet, fA off; w=4: under 10 mV at about 7 uA
@@ -35,9 +35,10 @@ xm2 o vk ts VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 * lvt mirror load w=1 l=2: O sits near D1 (1.1-1.3 V), under M_K's gate level
 xm3 d1 d1 vdk VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm4 o d1 vdk VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* CC 12 x 12 um MIM, about 0.3 pF from O to VR across M_K (Miller): phase margin 59-63 deg at IREF 22 uA,
-* 79-82 deg at 5 uA (kref_loop); 0.8 pF from O to the rail gave as much margin but slewed for 2-4 us at TE's
-* rise, since the tail is 0.2-0.7 uA; the Miller capacitor swings VR with O and starts in under 0.6 us
+* CC 12 x 12 um MIM, about 0.3 pF from O to VR across M_K (Miller): phase margin 56-66 deg at IREF 22 uA and
+* 79-82 deg at 5 uA over the corners and crossings (kref_loop); 0.8 pF from O to the rail gave as much margin
+* but slewed for 2-4 us after the enable, since the tail is 0.2-0.7 uA; the Miller capacitor swings VR with O
+* and settles within 1.9 us of PD falling at slow with IREF 5 uA
 xcc vr o sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * O to the rail when off, so M_K and its copy stay off
 xoff o en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
