@@ -31,7 +31,7 @@ xrb1c vr1 vr1 vdl VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd
 xrb2a vbp vbp vr1 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrb2b vbp vbp vr1 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrb2c vbp vbp vr1 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* w/l 1/20 of a unit sink: about 0.15 uA
+* w/l 1/20 of a unit sink on VBK: about 0.1 uA
 xtr vbp vbnl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * YL catch bias: the same for XCL (regular pfet) and XFL (body on its source, as in XFL)
 xrl1a vq1 vq1 vdl VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -51,7 +51,7 @@ xtu2 su2 vbnl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 xmu1 du1 BP su1 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmu2 xu REF su2 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * w=0.35 like kref's R_K, so the knee is VDDA times a ratio of lengths: 9.4 um, about 8.7 kohm, BP held
-* at 37-46 mV over the corners (selftest); shorter than RDL by the offset that the mirror's and the pair's
+* at 36.6-46.0 mV over the three corners (selftest); shorter than RDL by the offset that the mirror's and the pair's
 * VDS differences add to this side
 xrdu su1 su2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.4
 * mirror of the BP side into XU: XU gets i(BP side) - i(REF side); lvt w=2 l=2: 0.8 deg of lag and, by
