@@ -128,15 +128,17 @@ crossings: venv cosim layout
 		cat $(RECORDS)/crossings_$$bench.log; \
 	done; exit $$status
 
-# 30 fixed-seed mismatch samples of each BENCH:CORNER; raw output and summary under build/records/
+# fixed-seed mismatch samples of each BENCH:CORNER:SAMPLES; raw output and summary under build/records/
 MISMATCH      := mismatch/cisquad.mismatch.toml
-MISMATCH_RUNS ?= selftest:typical selftest:slow selftest:fast q:fast q:slow_rc_low selftest:slow_rc_low
+MISMATCH_RUNS ?= selftest:typical:60 selftest:slow_rc_low:60 selftest:slow:30 selftest:fast:30 q:slow_rc_low:30 \
+	q:fast:30
 
 mismatch: venv cosim layout
 	mkdir -p $(RECORDS)
 	status=0; for run in $(MISMATCH_RUNS); do \
-		bench=$${run%%:*}; corner=$${run##*:}; record=$(RECORDS)/mismatch_$${bench}_$$corner; \
-		signoff sim -j $(JOBS) --samples 30 --corner $$corner --out $$record $(MISMATCH) $$bench \
+		bench=$${run%%:*}; rest=$${run#*:}; corner=$${rest%%:*}; samples=$${rest#*:}; \
+		record=$(RECORDS)/mismatch_$${bench}_$$corner; \
+		signoff sim -j $(JOBS) --samples $$samples --corner $$corner --out $$record $(MISMATCH) $$bench \
 			> $$record.log 2>&1 || status=1; \
 		$(PYTHON) tools/mismatch_summary.py $$record > $$record.md || status=1; \
 		cat $$record.md; \

@@ -4,7 +4,7 @@ test-mode reference: loop, current and start
 * The OTA holds VR, the top of R_K, at V_K = VDDA/2 with unity feedback, so V(VR)/V(VK) = A/(1 + A); an AC
 * current into VK (kref's internal node xk.vk) gives A = H/(1 - H) without opening the loop. Prints pm_deg,
 * 180 deg plus A's phase where |A| = 1, ugf_mhz, a0_db (A at 1 kHz), ik_ua (a unit sink on VBK at
-* VDS = 0.5 V, as the limiter's tails sit) and t_on_us, from PD falling at 1 us (VBN already up) until a second
+* VDS = 0.5 V, near the reference taps' sinks) and t_on_us, from PD falling at 1 us (VBN already up) until a second
 * copy's unit sink current stays within 2% of its final value.
 .param iref=10u
 vdd vdda 0 {vdd}

@@ -3,16 +3,16 @@
 * BLOCKS
 xbias IREF vbn vbnc PD VDDA VSS bias
 xvcm vcm PD VDDA VSS vcm
-xcore IN p w BP LP vcm vbn vbn TE PD dpa dna dpb dnb dpq dnq dpc dnc dpx dnx VDDA VSS vdga_core
+xcore IN p w BP LP vcm vbn vagc TE PD dpa dna dpb dnb dpq dnq dpc dnc dpx dnx VDDA VSS vdga_core
 xmirror dpa dna dpb dnb dpq dnq dpc dnc dpx dnx BP LP HP w vbn TE PD VDDA VSS vdga_mirror
-* test mode's amplitude reference: the limiter's knee and the slicer's hysteresis from I_K = VDDA/(2 R_K)
+* test mode's amplitude reference: the loop's reference and the slicer's hysteresis from I_K = VDDA/(2 R_K)
 xkref vbk PD vbn VDDA VSS kref
-xlimiter BP ref TE PD vbk VDDA VSS limiter
+* test mode's amplitude loop: BP and LP against a reference from I_K, trimming gmX's tails through VAGC
+xagc BP LP vcm vagc vbn vbk TE PD VDDA VSS agc
 xslicer BP ref SLICE TE PD vbn vbk VDDA VSS slicer
-* REF: BP's own mean, so that BP's DC offset (gmB's input offset) moves neither slicer nor limiter
+* REF: BP's own mean, so that BP's DC offset (gmB's input offset) does not move the slicer
 xbpref BP ref TE PD VDDA VSS bpref
-* test mode: R1 open and a further gmX copy on in its place, so the loop gain is a ratio of gms alone;
-* gmX's tails are on VBN in both modes
+* test mode: R1 open and a further gmX copy on in its place, so the loop gain is a ratio of gms alone
 xdamping r1n vcm TE PD VDDA VSS damping
 
 * C1, C2: 8.0 pF = gmA/w0 at 2.0 MHz; 10 pF needed 30 uA at 2.5 MHz (ss, 1.62 V, 85 C), where the units'
@@ -51,4 +51,6 @@ cw_vbn vbn VSS 40f
 cw_vbnc vbnc VSS 30f
 cw_slice SLICE VSS 10f
 cw_ref ref VSS 20f
+* VAGC: across the core array to gmX's tails, 100 um met2
+cw_vagc vagc VSS 20f
 .ends cisquad

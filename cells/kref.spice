@@ -1,10 +1,10 @@
 .subckt kref VBK PD VBN VDDA VSS
 
 * Test-mode reference current I_K = VDDA/(2 R_K), about 2.3 uA at 1.8 V (typical), on VBK as the gate of a
-* unit-sink diode. The limiter's knee and the slicer's hysteresis are I_K times a res_high_po of the same
-* width, so both are VDDA times a ratio of like resistors: neither follows IREF nor the kit's R corner.
+* unit-sink diode. The amplitude loop's reference and the slicer's hysteresis are I_K times a res_high_po of
+* the same width, so both are VDDA times a ratio of like resistors: neither follows the kit's R corner.
 * On whenever PD is low, filter mode too (about 8 uA), so that VBK stands settled at every TE rise: the
-* limiter and the slicer gate it with TE themselves. In power-down no current and VBK at VSS.
+* slicer gates it with TE itself. In power-down no current and VBK at VSS.
 
 * ENABLE
 * EN = not PD; PD itself opens the rail and clamps VBK; l=0.5 for pA off leakage
@@ -20,12 +20,12 @@ xra VDDA vk VSS sky130_fd_pr__res_high_po w=0.35 l=388
 xrb vk vkb VSS sky130_fd_pr__res_high_po w=0.35 l=388
 xsa vkb en VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* R_K: w=0.35, the width of the limiter's and slicer's resistors, so that their ratio is one of lengths
+* R_K: w=0.35, the width of the loop's and slicer's resistors, so that their ratio is one of lengths
 xrk vr vrb VSS sky130_fd_pr__res_high_po w=0.35 l=388
 xsk vrb en VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OTA: holds V(VR) at V_K
-* tail w=0.5 l=4: 1/8 of a unit sink, 0.2-0.7 uA over the tuning span; its switch as the limiter's
+* tail w=0.5 l=4: 1/8 of a unit sink, 0.2-0.7 uA over the tuning span, with a series switch
 xtl t VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xts ts en t VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * lvt pair w=2 l=1: VGS under 0.55 V leaves the tail 0.3 V at V_K = 0.81 V; offset (a few mV) is under
@@ -53,6 +53,6 @@ xdk VBK VBK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 xvpd VBK PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ESTIMATED WIRE LOADS
-* 0.2 fF/um; VBK runs to the limiter and the slicer, 150 um met1
+* 0.2 fF/um; VBK runs to the amplitude loop and the slicer, 150 um met1
 cw_vbk VBK VSS 30f
 .ends kref

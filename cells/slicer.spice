@@ -18,7 +18,7 @@ xen_n2 en  pd   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * sink on VBK, I_K = VDDA/(2 R_K) from kref) goes to the REF side while SLICE is low and to the BP side while
 * it is high, so the pair balances at BP - REF = +IH RD/2 going up and -IH RD/2 going down: +-12 to +-16 mV
 * over the corners and the tuning span (slicer_trip), about a third of the held amplitude, and VDDA times
-* a ratio of res_high_po lengths like the limiter's knee. The oscillation then makes edges only once it
+* a ratio of res_high_po lengths like the amplitude loop's reference. The oscillation then makes edges only once it
 * has grown past the trip points, a few periods before its held amplitude, and a tone that rings down in
 * the filter never does.
 * 10 uA in the pair: its gm sets how fast node A crosses mid-rail; 5 uA was 3 ns slower at typical

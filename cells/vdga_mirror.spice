@@ -65,7 +65,7 @@ xrb7 tb7 VSS VSS sky130_fd_pr__res_high_po w=1 l=68
 * tuned on the extracted core with a linear amplitude loop; with the dead-zone clamp the oscillation still
 * runs 1-2% under the AC centre, which is the clamp's own pull.
 * Filter mode: adds Cff (1 - beta) = 0.86 pF at BP.
-xcff BP W sky130_fd_pr__cap_mim_m3_1 w=46.4 l=46.4
+xcff BP W sky130_fd_pr__cap_mim_m3_1 w=45.3 l=45.3
 
 * GMA SENSING AND OUTPUTS
 * sensing diodes on DPA, DNA (N = 4)
@@ -200,14 +200,15 @@ xpcxbp BP vcp yxbp VDDA sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.5 ad=0.928 as=0.92
 xrnxbp txbp VSS VSS sky130_fd_pr__res_high_po w=0.8 l=68
 xnmxbp zxbp xpx txbp VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xncxbp BP vnc zxbp VSS sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-* -BP 1.24:4 in test mode alone, its cascodes on VCPT and VNCT: R1 opens and this takes its place, so the
-* test-mode excess gain beta - (gmQ + gmX)/gmA is 0.16 at every corner
-xrxtp VDDA sxtp VSS sky130_fd_pr__res_high_po w=0.62 l=20
-xpmxtp yxtp DNX sxtp VDDA sky130_fd_pr__pfet_01v8 w=1.24 l=0.25 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
-xpcxtp BP vcpt yxtp VDDA sky130_fd_pr__pfet_01v8_lvt w=2.48 l=0.5 ad=0.7192 as=0.7192 pd=5.54 ps=5.54
-xrnxtp txtp VSS VSS sky130_fd_pr__res_high_po w=0.62 l=68
-xnmxtp zxtp xpx txtp VSS sky130_fd_pr__nfet_01v8_lvt w=1.24 l=0.5 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
-xncxtp BP vnct zxtp VSS sky130_fd_pr__nfet_01v8 w=1.24 l=1 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
+* -BP 3.3:4 in test mode alone, its cascodes on VCPT and VNCT: R1 opens and this takes its place. With
+* gmX's tails at a unit the test-mode excess gain beta - (gmQ + gmX)/gmA is about -0.1, so the amplitude
+* loop holds every sample at or under a unit; at 0.3 of a unit it is about +0.25, the start
+xrxtp VDDA sxtp VSS sky130_fd_pr__res_high_po w=1.65 l=20
+xpmxtp yxtp DNX sxtp VDDA sky130_fd_pr__pfet_01v8 w=3.3 l=0.25 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xpcxtp BP vcpt yxtp VDDA sky130_fd_pr__pfet_01v8_lvt w=6.6 l=0.5 ad=1.914 as=1.914 pd=13.78 ps=13.78
+xrnxtp txtp VSS VSS sky130_fd_pr__res_high_po w=1.65 l=68
+xnmxtp zxtp xpx txtp VSS sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.5 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xncxtp BP vnct zxtp VSS sky130_fd_pr__nfet_01v8 w=3.3 l=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
 
 * TEST-MODE CASCODE GATES
 * VCPT = VCP and VNCT = VNC while TE is high, else VDDA and VSS; the gates carry no DC current, so minimum

@@ -201,3 +201,138 @@ def decay_ratio(time_s, signal, early, late):
     if first <= 0:
         raise MeasurementError("no swing in the early window")
     return float(swing(late) / first)
+
+
+# FREE RING-DOWN
+
+def _lobe_extremum(time_s, x, begin, end, crest=0.7):
+    """Vertex of a parabola fitted to one half-cycle where |x| is above crest times its largest sample,
+    with the fitted span; None for a half-cycle with no peak.
+
+    Every half-cycle of a damped sine is a scaled, shifted copy of the one before, so the parabola's
+    error is the same fraction and the same delay for each, and drops out of their ratios and spacing.
+    """
+    peak = begin + int(np.argmax(np.abs(x[begin:end])))
+    level = crest * abs(x[peak])
+    low, high = peak, peak
+    while low > begin and abs(x[low - 1]) >= level:
+        low -= 1
+    while high < end - 1 and abs(x[high + 1]) >= level:
+        high += 1
+    if high - low < 2:
+        low, high = peak - 1, peak + 1
+    t = time_s[low:high + 1] - time_s[peak]
+    scale = max(abs(t[0]), abs(t[-1]))
+    curvature, slope, value = np.polyfit(t / scale, x[low:high + 1], 2)
+    if curvature * x[peak] >= 0:
+        return None
+    offset = -slope / (2 * curvature)
+    return time_s[peak] + offset * scale, value - slope**2 / (4 * curvature), (low, high)
+
+
+def ringdown_q(time_s, signal, start_s, stop_s, floor=0.02, settled=0.2):
+    """(f0_hz, q) of a second-order band-pass ringing down freely between start_s and stop_s.
+
+    The final level is the mean over the window's last `settled` fraction, so the window must reach
+    it. Each half-cycle between crossings of that level holds one extremum; from the first above
+    `floor` times the largest, the successive ones above it are kept. For x(t) = A exp(-alpha t)
+    sin(wd t) the extrema lie pi/wd apart and their magnitudes fall by exp(-alpha pi/wd) each, so
+    wd and alpha are straight-line fits, and w0 = sqrt(wd^2 + alpha^2), q = w0 / (2 alpha).
+    """
+    time_s, signal = _as_arrays(time_s, signal)
+    if not (time_s[0] <= start_s < stop_s <= time_s[-1]):
+        raise MeasurementError(f"window {start_s:.4g}..{stop_s:.4g} s lies outside the record")
+    inside = (time_s >= start_s) & (time_s <= stop_s)
+    t, v = time_s[inside], signal[inside]
+    if len(t) < 16:
+        raise MeasurementError(f"{len(t)} samples in the window, at least 16 needed")
+
+    tail = t >= stop_s - settled * (stop_s - start_s)
+    if np.count_nonzero(tail) < 2:
+        raise MeasurementError("too few samples for the final level")
+    final = np.trapezoid(v[tail], t[tail]) / (t[tail][-1] - t[tail][0])
+    x = v - final
+
+    # half-cycles: runs of one sign; a run cut by the window's edge counts only if its crest is whole
+    sign = np.sign(x)
+    bounds = np.concatenate([[0], np.nonzero(sign[1:] != sign[:-1])[0] + 1, [len(x)]])
+    times, magnitudes, signs = [], [], []
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        index = begin + int(np.argmax(np.abs(x[begin:end])))
+        if index == 0 or index == len(x) - 1 or x[index] == 0:
+            continue
+        extremum = _lobe_extremum(t, x, begin, end)
+        if extremum is None:
+            continue
+        t_peak, x_peak, (low, high) = extremum
+        if low == 0 or high == len(x) - 1:
+            continue
+        times.append(t_peak)
+        magnitudes.append(abs(x_peak))
+        signs.append(np.sign(x[index]))
+    if len(magnitudes) < 3:
+        raise MeasurementError(f"{len(magnitudes)} extrema in the window, at least 3 needed")
+
+    # from the first extremum above the floor, successive ones above it
+    magnitudes = np.array(magnitudes)
+    above = np.nonzero(magnitudes >= floor * np.max(magnitudes))[0]
+    first = int(above[0])
+    last = first
+    while last + 1 < len(magnitudes) and magnitudes[last + 1] >= floor * np.max(magnitudes):
+        last += 1
+    times = np.array(times[first:last + 1])
+    magnitudes = magnitudes[first:last + 1]
+    signs = np.array(signs[first:last + 1])
+    if len(magnitudes) < 3:
+        raise MeasurementError(f"{len(magnitudes)} extrema above the floor, at least 3 needed")
+    if np.any(signs[1:] == signs[:-1]):
+        raise MeasurementError("successive extrema of the same sign")
+    if np.any(magnitudes[1:] >= magnitudes[:-1]):
+        raise MeasurementError("the extremum magnitudes do not decay")
+
+    half_period_s, _ = np.polyfit(np.arange(len(times)), times, 1)
+    decay, _ = np.polyfit(times, np.log(magnitudes), 1)
+    wd = np.pi / half_period_s
+    alpha = -decay
+    if alpha <= 0 or half_period_s <= 0:
+        raise MeasurementError("the extremum magnitudes do not decay")
+    w0 = np.sqrt(wd**2 + alpha**2)
+    return float(w0 / (2 * np.pi)), float(w0 / (2 * alpha))
+
+
+def step_overshoot(time_s, values, step_s, before_s, after_s):
+    """Overshoot of a step response as a fraction of the step.
+
+    The initial level is the mean of values over before_s up to step_s, the final level their mean over the
+    record's last after_s; the overshoot is the farthest excursion past the final level, in the step's
+    direction, over the whole time after step_s.
+    """
+    time_s, values = _as_arrays(time_s, values, least=3)
+    if not (time_s[0] <= step_s - before_s and step_s < time_s[-1] - after_s):
+        raise MeasurementError("the record does not hold both levels around the step")
+    initial = values[(time_s >= step_s - before_s) & (time_s < step_s)]
+    final = values[time_s >= time_s[-1] - after_s]
+    if len(initial) < 2 or len(final) < 2:
+        raise MeasurementError("too few points for a level")
+    step = final.mean() - initial.mean()
+    if step == 0:
+        raise MeasurementError("no step")
+    response = values[time_s > step_s]
+    excursion = np.max((response - final.mean()) * np.sign(step))
+    return float(max(excursion, 0.0) / abs(step))
+
+
+def phase_margin_deg(overshoot):
+    """Phase margin of the loop whose closed-loop step overshoots by this fraction, read as second order.
+
+    Damping zeta = -ln(OS)/sqrt(pi^2 + ln(OS)^2), and a loop L = wn^2 / (s (s + 2 zeta wn)) has the margin
+    atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)). An overshoot under 0.1% is read as zeta = 1.
+    """
+    if not 0 <= overshoot < 1:
+        raise MeasurementError(f"overshoot {overshoot:.3g} is outside 0..1")
+    if overshoot < 1e-3:
+        zeta = 1.0
+    else:
+        log_os = np.log(overshoot)
+        zeta = -log_os / np.sqrt(np.pi**2 + log_os**2)
+    return float(np.degrees(np.arctan(2 * zeta / np.sqrt(np.sqrt(1 + 4 * zeta**4) - 2 * zeta**2))))

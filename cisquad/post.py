@@ -159,6 +159,30 @@ def selftest(folder):
         print(f"selftest: osc_settle_us not taken: {error}", file=sys.stderr)
 
 
+# Amplitude loop's step: levels over the last 3 us before the step and of the record.
+AGC_STEP_LEVEL_S = 3e-6
+
+
+def agc_step(folder):
+    step_s = _read_value(folder / "agc_step_time.txt")
+    data = read_wrdata(folder / "agc_step_tran.txt", ["v(bp)", "v(xdut.vcm)"])
+    time_s = data["scale"]
+    bp = data["v(bp)"] - data["v(xdut.vcm)"]
+    stop = time_s[-1]
+    f_osc_hz = measure.crossing_frequency(time_s, bp, 0.0, stop - 2 * AGC_STEP_LEVEL_S, stop)
+    start = step_s - 2 * AGC_STEP_LEVEL_S
+    ends, amplitudes = measure.cycle_amplitudes(time_s, bp, f_osc_hz, start, stop)
+    if np.mean(amplitudes) < HELD_MIN_V:
+        raise MeasurementError(f"BP holds {np.mean(amplitudes) * 1e3:.3g} mV peak, no oscillation")
+    overshoot = measure.step_overshoot(ends, amplitudes, step_s, AGC_STEP_LEVEL_S, AGC_STEP_LEVEL_S)
+    before = amplitudes[(ends >= step_s - AGC_STEP_LEVEL_S) & (ends < step_s)]
+    after = amplitudes[ends >= stop - AGC_STEP_LEVEL_S]
+    yield "osc_mv", float(np.mean(before)) * 1e3
+    yield "osc_step_mv", float(np.mean(after)) * 1e3
+    yield "overshoot_pct", 100 * overshoot
+    yield "pm_deg", measure.phase_margin_deg(overshoot)
+
+
 def pd(folder):
     analog_a = _read_value(folder / "pd_analog_ua.txt") * 1e-6
     corner = {}
@@ -214,6 +238,20 @@ def isolation(folder):
     yield "count_shift", -128 * shift
 
 
+def q_te(folder):
+    ringdown_s = 3e-6
+    data = read_wrdata(folder / "q_te_tran.txt", ["v(bp)"])
+    time_s, bp = data["scale"], data["v(bp)"]
+    before = _read_value(folder / "q_te_step_before.txt")
+    after = _read_value(folder / "q_te_step_after.txt")
+    _, q_before = measure.ringdown_q(time_s, bp, before, before + ringdown_s)
+    f0_after_hz, q_after = measure.ringdown_q(time_s, bp, after, after + ringdown_s)
+    yield "q_before", q_before
+    yield "q_after", q_after
+    yield "q_shift_pct", 100 * (q_after / q_before - 1)
+    yield "f0_after_mhz", f0_after_hz / 1e6
+
+
 def _read_value(path):
     path = Path(path)
     if not path.is_file():
@@ -230,6 +268,7 @@ def _read_value(path):
 
 BENCHES = {
     "q": q,
+    "q_te": q_te,
     "tune": tune,
     "thd": thd,
     "settle": settle,
@@ -238,6 +277,7 @@ BENCHES = {
     "selftest": selftest,
     "isolation": isolation,
     "pd": pd,
+    "agc_step": agc_step,
 }
 
 

@@ -13,8 +13,11 @@ had been simulated on a branch, before it was merged (R4-1 to R4-7). The review 
 landings (M-1 to M-6) and of the plan for the operating range (C-3, C-4 here) follow; the amplitude knee's
 reference and the slicer's hysteresis were reviewed before they were built by a reviewer given the
 specification, the architecture and the change, with small runs of its own on scaled copies of the limiter
-and a probe of the reference (R5-1 to R5-5; its estimates are marked as such). Current figures for each case
-are in "Design review: status of each case".
+and a probe of the reference (R5-1 to R5-5; its estimates are marked as such). The review of the test mode
+over mismatch (N-1 to N-3) and of the plan for its amplitude loop (T-1 to T-5) came next; the loop's first
+cuts were then reviewed while they were being simulated, by a reviewer given the specification, the
+architecture and the circuit, who ran its own test-mode transients on a frozen copy (R6-1 to R6-5). Current
+figures for each case are in "Design review: status of each case".
 
 .. list-table::
    :header-rows: 1
@@ -306,3 +309,79 @@ are in "Design review: status of each case".
      - low
      - The pairs stay at 6/0.5 (R5-1).
      - ``limiter_off`` (cbp_on_ff, cref_ff)
+   * - N-1
+     - The clamp clips BP on one side under mismatch and its harmonics pull the count: -6.42% at ss, 1.62 V,
+       -20 C with R and C low; one slow sample makes no count.
+     - high
+     - The clamp is replaced by an amplitude loop that trims gmX's tails (leaf ``agc``); nothing conducts
+       on a peak.
+     - own rows ``osc_h2``, ``osc_h3`` (-40 dBc, every corner), ``osc_err``; ``make mismatch`` with the fit
+       of osc_err against h2^2 and h3^2
+   * - N-2
+     - The held amplitude (40 mV) is small against the offsets that set it; samples under the 25 mV floor.
+     - high
+     - The hold is set by square-law cells against a tap from I_K and a quarter unit of IREF; the plan's
+       60-90 mV hold was not kept, since the units' gm sags 0.9% at fast at 60 mV and the count reads it
+       (R6-1). The spread over mismatch stays open.
+     - own rows ``osc_held_min``, ``osc_held_max`` and their span rows; ``make mismatch``;
+       signoff/pending (amplitude_mismatch, held_amplitude_plan)
+   * - N-3
+     - The span's ends carry the clamp's cancellation: osc_err +0.23 to +1.25% at the 1.5 MHz trim.
+     - medium
+     - The lead capacitor re-tuned with the loop in (4.1 pF). The linear oscillation still reads high at the
+       1.5 MHz trim and low at 2.5 MHz, so the span's error is the core's own, not the clamp's.
+     - selftest at ``ftrim`` 1.5 and 2.5 MHz; signoff/pending (osc_err_span)
+   * - T-1
+     - A slow loop cannot take back the start excess before the count: BP peaks near 350 mV.
+     - high
+     - A fast one-sided path into VAGC beside the PI integrator; a floor and a ceiling on the integrator.
+     - own rows ``osc_held_*`` (the envelope over the count), ``osc_settle``; own row ``agc_pm`` at both
+       span ends (bench ``agc_step``)
+   * - T-2
+     - Holding zero excess needs gmX at about twice its current.
+     - high
+     - gmX's test-mode copy 3.3:4, so a unit on the tails damps every sample; the start at 0.3 of a unit.
+     - own rows ``loop_excess`` (start) and ``loop_ceiling`` (1.3 units), 10 samples
+   * - T-3
+     - VAGC also sets the filter's Q.
+     - high
+     - VAGC switched to VBN whenever TE is low or PD is high; the integrator precharged on its own node.
+     - own row ``q_after_te`` (bench ``q_te``: Q from a ring-down before and after a TE cycle)
+   * - T-4
+     - At 90 mV the count follows the large-signal gm.
+     - high
+     - The units' describing-function gm measured at each corner (bench ``core_df``); the hold chosen near
+       45 mV from it (N-2).
+     - ``core_df``; own row ``osc_err``
+   * - T-5
+     - The pull budget did not add up, and the lead capacitor was set against the clamp.
+     - medium
+     - The lead capacitor re-tuned with the loop in, at the held amplitude, at the three corners (4.1 pF).
+     - own row ``osc_err``
+   * - R6-1
+     - No one lead capacitor brings osc_err within 0.5% at all three corners: +0.56% at slow and -1.06% at
+       fast with the hold at 56-72 mV, which follows VDDA.
+     - high
+     - A quarter unit of IREF in the tap flattens the hold over the corners, and the hold is lowered to
+       about 45 mV.
+     - own row ``osc_err``
+   * - R6-2
+     - The self-test's pass window still held the clamp's 25-60 mV while the loop held 65-72 mV.
+     - high
+     - The hold moved inside the window (R6-1).
+     - rows ``main``, ``main_typical``; own rows ``osc_held_*``
+   * - R6-3
+     - The envelope moves 53-59 mV during the count at slow.
+     - medium
+     - RZ 1 Mohm, CI 0.7 pF, the steering tail a unit (design notes).
+     - own rows ``osc_held_min``, ``osc_held_max``; ``agc_pm``
+   * - R6-4
+     - Two slow samples hold with the steering pair near its ceiling.
+     - medium
+     - The steering tail from 0.8 to 1.0 unit: ceiling 1.3 units.
+     - own row ``loop_ceiling``; ``make mismatch``
+   * - R6-5
+     - A comment gave RT's length and reference voltage from an earlier cut.
+     - low
+     - Comments restated with the final sizes.
+     - reading

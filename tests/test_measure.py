@@ -8,9 +8,12 @@ from cisquad.measure import (
     cycle_amplitudes,
     decay_ratio,
     harmonics_dbc,
+    phase_margin_deg,
     peak_frequency,
     quality_factor,
+    ringdown_q,
     settling_time,
+    step_overshoot,
     thd_dbc,
 )
 from cisquad.waveform import MeasurementError
@@ -211,3 +214,133 @@ def test_harmonics_of_garbled_signal_are_refused():
     signal[100] = np.nan
     with pytest.raises(MeasurementError):
         harmonics_dbc(time_s, signal, 5 / f_hz, 21 / f_hz, 16)
+
+
+# FREE RING-DOWN
+
+def band_pass_step(time_s, f0_hz, q, step_at_s, step_v=0.02, gain=1.0, level_v=0.9):
+    """BP after a step at IN: gain step (w0/q)/wd exp(-alpha t) sin(wd t), about level_v."""
+    w0 = 2 * np.pi * f0_hz
+    alpha = w0 / (2 * q)
+    wd = np.sqrt(w0**2 - alpha**2)
+    t = np.clip(time_s - step_at_s, 0.0, None)
+    return level_v + gain * step_v * (w0 / q) / wd * np.exp(-alpha * t) * np.sin(wd * t)
+
+
+NGSPICE_TIME = np.arange(0, 8e-6, 1e-9)
+STEP_S = 4.001e-6
+RINGDOWN_S = 3e-6
+
+
+@pytest.mark.parametrize("f0_hz", [1.5e6, 2.0e6, 2.5e6])
+@pytest.mark.parametrize("q", [1.6, 2.0, 2.4])
+def test_ringdown_of_known_biquad(f0_hz, q):
+    signal = band_pass_step(NGSPICE_TIME, f0_hz, q, STEP_S)
+    f0_found, q_found = ringdown_q(NGSPICE_TIME, signal, STEP_S, STEP_S + RINGDOWN_S)
+    assert f0_found == pytest.approx(f0_hz, rel=5e-3)
+    assert q_found == pytest.approx(q, rel=2e-2)
+
+
+def test_ringdown_on_uneven_steps():
+    time_s = uneven_time(8e-6, 2e-9)
+    signal = band_pass_step(time_s, 2.0e6, 2.0, STEP_S, gain=1.3)
+    f0_found, q_found = ringdown_q(time_s, signal, STEP_S, STEP_S + RINGDOWN_S)
+    assert f0_found == pytest.approx(2.0e6, rel=5e-3)
+    assert q_found == pytest.approx(2.0, rel=2e-2)
+
+
+def test_ringdown_tells_q_from_twice_q():
+    # Q 2 and 4 at one f0: each found within 2%, so a factor of 2 anywhere in alpha shows
+    for q in (2.0, 4.0):
+        signal = band_pass_step(NGSPICE_TIME, 2.0e6, q, STEP_S)
+        assert ringdown_q(NGSPICE_TIME, signal, STEP_S, STEP_S + RINGDOWN_S)[1] == pytest.approx(q, rel=2e-2)
+
+
+def test_ringdown_of_a_falling_step_is_the_same():
+    rising = band_pass_step(NGSPICE_TIME, 2.0e6, 2.0, STEP_S, step_v=0.02)
+    falling = band_pass_step(NGSPICE_TIME, 2.0e6, 2.0, STEP_S, step_v=-0.02)
+    found_rising = ringdown_q(NGSPICE_TIME, rising, STEP_S, STEP_S + RINGDOWN_S)
+    found_falling = ringdown_q(NGSPICE_TIME, falling, STEP_S, STEP_S + RINGDOWN_S)
+    assert found_falling == pytest.approx(found_rising, rel=1e-6)
+    assert found_falling[1] == pytest.approx(2.0, rel=2e-2)
+
+
+def test_ringdown_refuses_a_short_record():
+    signal = band_pass_step(NGSPICE_TIME, 2.0e6, 2.0, STEP_S)
+    with pytest.raises(MeasurementError):
+        ringdown_q(NGSPICE_TIME, signal, STEP_S, STEP_S + 0.5e-6)
+
+
+def test_ringdown_refuses_a_flat_record():
+    with pytest.raises(MeasurementError):
+        ringdown_q(NGSPICE_TIME, np.full_like(NGSPICE_TIME, 0.9), STEP_S, STEP_S + RINGDOWN_S)
+
+
+@pytest.mark.parametrize("growth_per_s", [0.0, 1.0e6])
+def test_ringdown_refuses_a_record_that_does_not_decay(growth_per_s):
+    signal = 0.9 + 1e-3 * np.exp(growth_per_s * NGSPICE_TIME) * np.sin(2 * np.pi * 2.0e6 * NGSPICE_TIME)
+    with pytest.raises(MeasurementError):
+        ringdown_q(NGSPICE_TIME, signal, 1e-6, 1e-6 + RINGDOWN_S)
+
+
+def test_ringdown_window_outside_the_record_is_refused():
+    signal = band_pass_step(NGSPICE_TIME, 2.0e6, 2.0, STEP_S)
+    with pytest.raises(MeasurementError):
+        ringdown_q(NGSPICE_TIME, signal, STEP_S, 9e-6)
+    with pytest.raises(MeasurementError):
+        ringdown_q(NGSPICE_TIME, signal, STEP_S, STEP_S)
+
+
+# AMPLITUDE LOOP'S STEP
+
+def second_order_step(time_s, step_s, zeta, wn, before=1.0, after=1.1):
+    """Closed-loop step of a second-order loop from `before` to `after` at step_s."""
+    t = np.clip(time_s - step_s, 0, None)
+    wd = wn * np.sqrt(1 - zeta**2)
+    phase = np.arccos(zeta)
+    unit = 1 - np.exp(-zeta * wn * t) * np.sin(wd * t + phase) / np.sqrt(1 - zeta**2)
+    return before + (after - before) * unit
+
+
+@pytest.mark.parametrize("zeta, overshoot, margin_deg", [(0.3, 0.3723, 33.3), (0.5, 0.1630, 51.8),
+                                                         (0.7, 0.0460, 65.2)])
+def test_step_overshoot_and_margin_of_known_loops(zeta, overshoot, margin_deg):
+    time_s = np.linspace(0, 30e-6, 3001)
+    values = second_order_step(time_s, 16e-6, zeta, 2e6)
+    measured = step_overshoot(time_s, values, 16e-6, 3e-6, 3e-6)
+    assert measured == pytest.approx(overshoot, rel=0.03)
+    assert phase_margin_deg(measured) == pytest.approx(margin_deg, abs=0.6)
+
+
+def test_step_overshoot_downwards_equals_upwards():
+    time_s = np.linspace(0, 30e-6, 3001)
+    up = second_order_step(time_s, 16e-6, 0.5, 2e6, 1.0, 1.1)
+    down = second_order_step(time_s, 16e-6, 0.5, 2e6, 1.1, 1.0)
+    assert step_overshoot(time_s, down, 16e-6, 3e-6, 3e-6) == pytest.approx(
+        step_overshoot(time_s, up, 16e-6, 3e-6, 3e-6), rel=1e-6)
+
+
+def test_no_overshoot_reads_as_critical_damping():
+    time_s = np.linspace(0, 30e-6, 3001)
+    values = 1.0 + 0.1 * (1 - np.exp(-np.clip(time_s - 16e-6, 0, None) / 1e-6))
+    assert step_overshoot(time_s, values, 16e-6, 3e-6, 3e-6) < 1e-3
+    assert phase_margin_deg(0.0) == pytest.approx(76.3, abs=0.1)
+
+
+def test_less_damping_reads_less_margin():
+    assert phase_margin_deg(0.30) < phase_margin_deg(0.10) < phase_margin_deg(0.02)
+
+
+def test_step_without_levels_or_step_is_refused():
+    time_s = np.linspace(0, 30e-6, 3001)
+    values = second_order_step(time_s, 16e-6, 0.5, 2e6)
+    with pytest.raises(MeasurementError):
+        step_overshoot(time_s, values, 1e-6, 3e-6, 3e-6)
+    with pytest.raises(MeasurementError):
+        step_overshoot(time_s, values, 29e-6, 3e-6, 3e-6)
+    with pytest.raises(MeasurementError):
+        step_overshoot(time_s, np.ones_like(time_s), 16e-6, 3e-6, 3e-6)
+    with pytest.raises(MeasurementError):
+        phase_margin_deg(1.5)
+    with pytest.raises(MeasurementError):
+        step_overshoot(time_s[:2], values[:2], 16e-6, 3e-6, 3e-6)

@@ -2,7 +2,9 @@
 
 Reads each sample's printed figures from RECORD/spec/BENCH/C_sample_K/ (run.log and post.log) and signoff's
 row lines from RECORD.log, and prints as Markdown the least, mean, sigma and greatest of each figure, the
-rows' verdicts as signoff gave them, and every sample that printed no figure, lacks one, or printed pass = 0.
+rows' verdicts as signoff gave them, every sample that printed no figure, lacks one, printed pass = 0 or
+counted more than 1.5% off the AC centre (with its figures), and, for a selftest record, the fit of the
+oscillation's error against the squared second and third harmonics of BP.
 """
 
 import re
@@ -41,6 +43,28 @@ def read_record(record):
     return benches.pop(), corners.pop(), samples
 
 
+# a sample whose oscillation reads further than this from the AC centre is listed with its figures
+LISTED_OSC_ERR_PCT = 1.5
+LISTED_FIGURES = ("count", "osc_err_pct", "track_err_pct", "osc_mv", "osc_min_mv", "osc_max_mv", "h2_dbc", "h3_dbc")
+
+
+def harmonic_fit(osc_err_pct, h2_dbc, h3_dbc):
+    """(c, a2, a3, r2) of osc_err_pct = c + a2 h2^2 + a3 h3^2, with h2 and h3 as amplitude ratios."""
+    osc_err_pct = np.asarray(osc_err_pct, dtype=float)
+    h2 = 10 ** (np.asarray(h2_dbc, dtype=float) / 20)
+    h3 = 10 ** (np.asarray(h3_dbc, dtype=float) / 20)
+    if not (osc_err_pct.shape == h2.shape == h3.shape) or osc_err_pct.ndim != 1:
+        raise ValueError("the fit needs three figures of equal length")
+    if len(osc_err_pct) < 4:
+        raise ValueError(f"{len(osc_err_pct)} samples, at least 4 needed for the fit")
+    basis = np.column_stack([np.ones_like(h2), h2**2, h3**2])
+    coefficients, *_ = np.linalg.lstsq(basis, osc_err_pct, rcond=None)
+    residual = osc_err_pct - basis @ coefficients
+    spread = np.sum((osc_err_pct - osc_err_pct.mean()) ** 2)
+    r2 = 1 - np.sum(residual**2) / spread if spread > 0 else float("nan")
+    return float(coefficients[0]), float(coefficients[1]), float(coefficients[2]), float(r2)
+
+
 def row_lines(record):
     log = record.parent / f"{record.name}.log"
     if not log.is_file():
@@ -65,13 +89,31 @@ def summary(record):
         if not figures:
             failed.append(f"- sample {number}: printed no figure")
             continue
+        reasons = []
         missing = [name for name in names if name not in figures]
         if missing:
-            failed.append(f"- sample {number}: no {', '.join(missing)}")
+            reasons.append(f"no {', '.join(missing)}")
         if figures.get("pass") == 0:
-            failed.append(f"- sample {number}: pass = 0")
+            reasons.append("pass = 0")
+        if abs(figures.get("osc_err_pct", 0.0)) > LISTED_OSC_ERR_PCT:
+            reasons.append(f"oscillation more than {LISTED_OSC_ERR_PCT}% off the AC centre")
+        if reasons:
+            shown = ", ".join(f"{name} {figures[name]:.4g}" for name in LISTED_FIGURES if name in figures)
+            failed.append(f"- sample {number}: {'; '.join(reasons)}" + (f" ({shown})" if shown else ""))
+
+    fit = []
+    if bench == "selftest":
+        points = [figures for figures in samples.values()
+                  if all(name in figures for name in ("osc_err_pct", "h2_dbc", "h3_dbc"))]
+        c, a2, a3, r2 = harmonic_fit([f["osc_err_pct"] for f in points], [f["h2_dbc"] for f in points],
+                                     [f["h3_dbc"] for f in points])
+        fit = ["", "## Oscillation against BP's harmonics", "",
+               f"osc_err_pct = {c:+.3g} {a2:+.4g} h2^2 {a3:+.4g} h3^2 (h2, h3 as ratios; {len(points)} samples; "
+               f"R^2 {r2:.2f})"]
     lines += ["", "## Rows, as signoff judged them", ""] + [f"- {row}" for row in rows or ["no row line"]]
-    lines += ["", "## Failed samples", ""] + (failed or ["none printed pass = 0 or lost a figure"])
+    lines += fit
+    lines += ["", "## Failed and listed samples", ""] + (failed or ["none printed pass = 0, lost a figure or read "
+                                                                     f"more than {LISTED_OSC_ERR_PCT}% off"])
     return "\n".join(lines) + "\n"
 
 

@@ -16,9 +16,9 @@ same gmA, gmB, C1 and C2 into the quadrature oscillator that the filter implies,
                           +---BP---------LP---------HP----W----+
                               |          |          |
                         C1 || R1     C2 (LP)    R2 (HP)        damping (TE): R1 open, gmX's test copy on
-                              +-- REF (BP's mean) --+
-                              +-- limiter (TE) -----+-- slicer --> SLICE --> counter (CLK) --> COUNT, PASS, DONE
-                                    ^ knee                ^ hysteresis
+                              +-- REF (BP's mean) --+-- slicer --> SLICE --> counter (CLK) --> COUNT, PASS, DONE
+                              |                          ^ hysteresis
+                              +-- agc: BP, LP against a reference --> VAGC (gmX's tails, test mode)
  IREF --> bias (VBN, VBNC)     kref: I_K = VDDA/(2 R_K) on VBK     vcm buffer (0.52 VDDA)
  PD: everything off, outputs clamped
 ```
@@ -27,9 +27,12 @@ Every transconductor is counted in identical composite series-pair units: two NM
 of unequal halves with crossed inputs, whose gm is the sum of two series conductances (the paper's section 2,
 eqs. 2 and 3) and grows with the reference current. gmQ's and gmX's copies into BP carry nine tenths of BP's
 damping as a gm ratio, so Q holds over the R and C corners and the tuning range. In test mode R1 is opened
-and a further copy of gmX takes its place, so the oscillator's excess gain, beta - (gmQ + gmX)/gmA = 0.16, is a ratio of gms at every corner,
-and a dead-zone clamp holds the amplitude. The clamp's knee and the slicer's hysteresis come from one
-reference current, I_K = VDDA/(2 R_K), so both are VDDA times a ratio of res_high_po lengths.
+and a further copy of gmX takes its place. An amplitude loop (`agc`) then holds the oscillation linear: square-law
+cells on BP and LP are compared with cells on a reference tap, and a PI integrator with a one-sided fast path sets
+the current in gmX's tails, so the excess gain beta - (gmQ + gmX)/gmA starts near +0.28 and is held at zero.
+Nothing conducts only on a peak, so BP carries only the core's own distortion and the count no harmonic pull.
+The loop's reference and the slicer's hysteresis come from one reference current, I_K = VDDA/(2 R_K), through
+res_high_po of one width.
 
 ## Results
 
@@ -120,7 +123,7 @@ the pending list, signoff/pending.
 | `make flow` | the counter through the stock OpenROAD flow in build/flow, about 2 min (the logic_flow bench) |
 | `make signoff` | the whole sign-off |
 | `make crossings` | each block's shortest bench at the crossings outside the locked corners (not CI; record in doc/) |
-| `make mismatch` | 30-sample mismatch records of selftest at typical, slow, fast and ss, 1.62 V, -20 C with R and C low, and of q at fast and that crossing (not CI; record in doc/) |
+| `make mismatch` | mismatch records of selftest (60 samples at typical and at ss, 1.62 V, -20 C with R and C low, 30 at slow and fast) and of q (30 at fast and that crossing), each failing sample listed and the oscillation's error fitted against BP's harmonics (not CI; record in doc/) |
 | `make model-records` | the model's f0, Q and COUNT against IREF and its THD against input level at each corner (not CI; record in doc/) |
 | `make curves` | the datasheet's curves, doc/*.png, from plots/cisquad.plots.toml (not CI, about 10 minutes) |
 | `.ci/run` | CI: checks the tools, runs `make test`, `make demo` and `make headroom` (which install and build what they need), runs `signoff run` on each configuration, prints signoff/pending |
@@ -129,7 +132,7 @@ the pending list, signoff/pending.
 
 | folder | contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: bias, vcm, vdga_core, vdga_mirror, kref, limiter, bpref, slicer, damping, and the top level cisquad (vdga joins core and mirror for the block benches) |
+| cells/ | one SPICE subcircuit a block: bias, vcm, vdga_core, vdga_mirror, kref, agc, bpref, slicer, damping, and the top level cisquad (vdga joins core and mirror for the block benches) |
 | layout/ | the klayout.db script that draws vdga_core, and its plot |
 | rtl/ | the self-test counter (selftest.sv), its clock gate and its d_cosim wrapper |
 | flow/ | the stock OpenROAD flow's configuration, constraints and report script for the counter, and the clock gate it maps onto the kit's cells |

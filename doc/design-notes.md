@@ -475,3 +475,67 @@ on the extracted core; they are not committed.
   and pairs' VDS differences), and the follower's own systematic offset (its diode and output branches at
   different VDS) adds 2.6 mV; the held amplitude follows the nearer knee. Fix: none kept; the follower would
   need matched branch voltages (a cascoded or replica-biased mirror) before the whole circuit is worth a run.
+
+## Test mode over mismatch: the amplitude loop
+
+The dead-zone clamp is replaced by leaf `agc`. Square-law cells on BP and LP, each against that output's own
+mean, are compared with two cells on a DC tap VTAP under VCM. Their difference drives a PI integrator (RZ
+2 Mohm, CI 1 pF) and a steering pair that sets the control current IC into a diode on VAGC, the tails of
+gmX. gmX's test-mode copy into BP went from 1.24:4 to 3.3:4, so a unit on the tails damps every sample
+(excess about -0.1) and 0.3 of a unit starts it (+0.28, loop_gain). A one-sided fast path adds ten times
+the detector's excess over 1.1 times its reference straight into VAGC. Outside test mode VAGC is VBN. The
+runs below are `signoff sim` of selftest, or of a fixed-IREF test-mode transient and a linear AC probe kept
+outside the project, at the corner named.
+
+- Every unit's bias sagged in filter mode. Symptom: IREF for 2.0 MHz rose from 10.64 to 11.09 uA at
+  typical and from 8.80 to 9.78 uA at fast with the first loop in, and the oscillation then read +2.6% and
+  +7.6% against the AC centre. Cause: with the control rail open in filter mode, the VAGC copy's gate sat low
+  and it conducted backwards from VAGC, which is VBN then, into the steering tail. Fix: the tail and floor
+  sinks switched at their sources and the copy's gate held at VDDA outside test mode; IREF back to 10.70
+  and 8.86 uA.
+- The linear oscillation ran high. Symptom: with VAGC forced near the hold, the test-mode resonance sat 1.1%
+  over the AC centre at typical and fast. Cause: the lead capacitor (4.3 pF) was tuned against the clamp's
+  pull. Fix: 4.1 pF, set with the loop in at the held amplitude at the three corners.
+- The fast path wound the integrator up. Symptom: at slow the first cut's fast path drove VG 330 mV over
+  VCM, BP fell to 27 mV inside the count, and the envelope rang for 15 us. Cause: it fed VG, so it charged
+  CI far past the hold. Fix: it feeds the VAGC diode directly, proportional and one-sided.
+- The envelope rang at slow. Symptom: with RZ 0.5 Mohm (CI 0.7 or 1.4 pF) the held amplitude swung 38-46 mV
+  with a 4 us period for 10 us after TE. Cause: the PI zero sat above the crossover. Fix: RZ 1 Mohm with CI
+  0.7 pF and 0.1 pF on VG; held within 5 us of TE. The steering tail went from 0.8 to 1.0 unit at the same
+  time, since at slow the pair held with f near 0.9, where the loop's gain halves.
+- Too little phase margin at the span's ends. Symptom: after a step in the reference the envelope overshot
+  47% at the 1.5 MHz trim and 39% at 2.5 MHz (agc_step, typical: 26 and 32 deg read on the second-order
+  relation). Cause: the zero still sat near the crossover, and the 0.1 pF on VG with RZ added a pole near it.
+  Fix: RZ 2 Mohm, CI 1 pF and nothing added on VG: 47.6 and 46.6 deg. RZ 1.5 Mohm with CI 1.5 pF gave 50 and
+  56 deg, but the envelope was still moving 8 mV over the count at fast.
+- H2 of BP reached -40 dBc. Symptom: H2 -40.2 to -46 dBc at the corners and span ends with RZ 1 Mohm.
+  Cause: the cells compared BP and LP with VCM, so LP's DC offset (9 mV at typical) left an f0 term in the
+  detector's current, which the proportional path put on VAGC. Fix: each cell compares its output with the
+  output's own mean (1.08 Mohm into a capacitor); H2 -55 to -64 dBc.
+- The fast path fired at TE. Symptom: with 2 pF on the means the oscillation started from a 300 mV
+  excursion and died (a 4 us TE in the test-mode transient). Cause: the means took 10 us to follow BP and
+  LP up from power-down, so the cells saw a large DC input. Fix: 0.22 pF (0.24 us): the mean's own f0
+  ripple only scales the cell's input, and it follows power-up within about a microsecond.
+- A mismatch sample died after TE. Symptom: sample 4 at typical made seven SLICE edges and no count; BP
+  peaked at 70 mV and fell to a DC level. Cause: at TE its LP stepped about 150 mV, the detector wound VC
+  0.7 V past VCM, IC sat at its ceiling and took 25 us to come back. Fix: VC held within a diode over VCM.
+- The first ceiling would not converge. Symptom: every slow run stopped at 1.2-1.4 us, just after PD falls,
+  with "timestep too small" at the IREF pin (selftest, settle_te). Cause: the ceiling was a PMOS follower on
+  a replica at VCM + 120 mV, with an I_K copy and the replica's bodies on the switched rail; removing those
+  seven devices alone let the run through, and bodies on their sources made the operating point fail. Fix:
+  an lvt diode from VC to VCM, which clamps about 0.3 V over VCM, where the steering pair passes all of IT.
+- The hold was chosen under the planned 60-90 mV. Symptom: the units' describing-function gm (core_df, at
+  each corner's 2.0 MHz IREF) sags 0.34% at typical, 0.90% at fast and rises 0.15% at slow at 60 mV on BP,
+  and the count reads that sag. Over the corners the oscillation read +0.13, +0.36 and -1.02% (typical,
+  slow, fast) at a 60 mV hold, +0.42, +0.49 and -0.40% near 50 mV, and +0.29, +0.32 and -0.24% near 40 mV,
+  against the own row's 0.5%. Cause: the fast corner's units compress most, and a hold from I_K alone follows
+  VDDA (42, 50 and 57 mV at slow, typical and fast). Fix: a quarter unit of IREF beside I_K in the tap, which
+  flattens the hold over the corners, and a hold near 45 mV at typical. The plan's 60-90 mV stays on the
+  pending list.
+- The hold spreads over mismatch. Symptom: over eight samples at typical the hold spread 30-66 mV with 4/4
+  and 1/4 cells, 29-59 mV with 8/8 and 2/8, 17-45 mV with the signal cells sinking straight from VG and one
+  degenerated reference mirror, and 35-58 mV with 16/8 and 4/8 cells (test-mode transient, fixed IREF).
+  Cause: each pair's offset moves its cell's standing current to first order, and at this hold the standing
+  current is about five times the part that grows with the amplitude. Over the same samples the hold falls
+  about 0.6 mV for each mV of LP's DC offset, which the detector should not see; that part is not explained.
+  Fix: the 16/8 and 4/8 cells; the spread stays on the pending list.
