@@ -74,21 +74,31 @@ def settle(folder):
     yield "t_us", measure.settling_time(data["scale"], data["v(bp)"], tone, release) * 1e6
 
 
+def _test_mode_record(folder, name):
+    """(time, BP less VCM) of a test-mode transient."""
+    data = read_wrdata(folder / name, ["v(bp)", "v(xdut.vcm)"])
+    return data["scale"], data["v(bp)"] - data["v(xdut.vcm)"]
+
+
+def _held_oscillation(time_s, bp, frequency_from_s, amplitude_from_s):
+    """(f_osc_hz, period ends, amplitudes): the frequency from frequency_from_s to the record's end, the
+    amplitude of each period from amplitude_from_s; a record that never oscillated raises."""
+    stop = time_s[-1]
+    f_osc_hz = measure.crossing_frequency(time_s, bp, 0.0, frequency_from_s, stop)
+    ends, amplitudes = measure.cycle_amplitudes(time_s, bp, f_osc_hz, amplitude_from_s, stop)
+    if np.mean(amplitudes) < HELD_MIN_V:
+        raise MeasurementError(f"BP holds {np.mean(amplitudes) * 1e3:.3g} mV peak, no oscillation")
+    return f_osc_hz, ends, amplitudes
+
+
 def settle_te(folder):
     release = _read_value(folder / "settle_te_release.txt")
-    data = read_wrdata(folder / "settle_te_tran.txt", ["v(bp)", "v(xdut.vcm)"])
-    time_s = data["scale"]
-    bp = data["v(bp)"] - data["v(xdut.vcm)"]
-
-    stop = time_s[-1]
-    f_osc_hz = measure.crossing_frequency(time_s, bp, 0.0, stop - SETTLE_TE_FREQUENCY_WINDOW_S, stop)
-    _, amplitudes = measure.cycle_amplitudes(time_s, bp, f_osc_hz, stop - SETTLE_TE_FREQUENCY_WINDOW_S, stop)
-    held_v = float(np.mean(amplitudes))
+    time_s, bp = _test_mode_record(folder, "settle_te_tran.txt")
     # a record that never oscillated would settle at once on its own quiet level
-    if held_v < HELD_MIN_V:
-        raise MeasurementError(f"BP holds {held_v * 1e3:.3g} mV peak, no oscillation")
+    window_start = time_s[-1] - SETTLE_TE_FREQUENCY_WINDOW_S
+    f_osc_hz, _, amplitudes = _held_oscillation(time_s, bp, window_start, window_start)
     yield "f_osc_mhz", f_osc_hz / 1e6
-    yield "osc_mv", held_v * 1e3
+    yield "osc_mv", float(np.mean(amplitudes)) * 1e3
     yield "t_us", measure.settling_time(time_s, bp, f_osc_hz, release) * 1e6
 
 
@@ -165,18 +175,12 @@ AGC_STEP_LEVEL_S = 3e-6
 
 def agc_step(folder):
     step_s = _read_value(folder / "agc_step_time.txt")
-    data = read_wrdata(folder / "agc_step_tran.txt", ["v(bp)", "v(xdut.vcm)"])
-    time_s = data["scale"]
-    bp = data["v(bp)"] - data["v(xdut.vcm)"]
-    stop = time_s[-1]
-    f_osc_hz = measure.crossing_frequency(time_s, bp, 0.0, stop - 2 * AGC_STEP_LEVEL_S, stop)
-    start = step_s - 2 * AGC_STEP_LEVEL_S
-    ends, amplitudes = measure.cycle_amplitudes(time_s, bp, f_osc_hz, start, stop)
-    if np.mean(amplitudes) < HELD_MIN_V:
-        raise MeasurementError(f"BP holds {np.mean(amplitudes) * 1e3:.3g} mV peak, no oscillation")
+    time_s, bp = _test_mode_record(folder, "agc_step_tran.txt")
+    _, ends, amplitudes = _held_oscillation(time_s, bp, time_s[-1] - 2 * AGC_STEP_LEVEL_S,
+                                            step_s - 2 * AGC_STEP_LEVEL_S)
     overshoot = measure.step_overshoot(ends, amplitudes, step_s, AGC_STEP_LEVEL_S, AGC_STEP_LEVEL_S)
     before = amplitudes[(ends >= step_s - AGC_STEP_LEVEL_S) & (ends < step_s)]
-    after = amplitudes[ends >= stop - AGC_STEP_LEVEL_S]
+    after = amplitudes[ends >= time_s[-1] - AGC_STEP_LEVEL_S]
     yield "osc_mv", float(np.mean(before)) * 1e3
     yield "osc_step_mv", float(np.mean(after)) * 1e3
     yield "overshoot_pct", 100 * overshoot

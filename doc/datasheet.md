@@ -33,12 +33,17 @@ nfet_01v8 of W = 5 um, L = 0.5 um in the benches); none is buffered.
 
 With TE high the input gate opens, P is tied to W, and the filter becomes the quadrature oscillator of the
 reference paper's section 4 at w0 = sqrt(gmA gmB / (C1 C2)), the filter's own centre frequency. R1 is opened
-and a further gmX copy damps BP in its place, so the loop's excess gain, beta - (gmQ + gmX)/gmA = 0.80 - 0.64,
-is a ratio of gms: 0.16 at every corner (loop_gain). A dead-zone clamp holds BP near 41 mV peak (25-60 mV is
-the pass window), the slicer turns BP into SLICE with trip points 12-16 mV either side of BP's mean, and the
-counter times 16 of its periods against CLK after ignoring the first 8. The clamp's knee and the slicer's
-trip points are both a reference current I_K = VDDA/(2 R_K) through res_high_po of R_K's width, so they are
-VDDA times a ratio of resistor lengths and follow neither IREF nor the kit's R corner.
+and a further gmX copy damps BP in its place. An amplitude loop then holds the oscillation linear. Square-law
+cells on BP and LP, each against its own mean, are compared with cells on a reference tap; the difference
+sets the current in gmX's tails through a PI integrator, and a one-sided fast path takes back the start's
+overshoot. The excess gain beta - (gmQ + gmX)/gmA starts near +0.28 and is held at zero, so BP carries only
+the core's own distortion (H2 and H3 of BP under -44 dBc) and the count no harmonic pull. The loop holds BP
+near 43 mV peak at typical (25-60 mV is the pass window). The slicer turns BP into SLICE with trip points
+12-16 mV either side of BP's mean, and the counter times 16 of its periods against CLK after ignoring the
+first 8. The loop's reference and the slicer's trip points come from a reference current I_K = VDDA/(2 R_K)
+through res_high_po of R_K's width; the loop's tap also carries a quarter of a bias unit, which keeps the
+hold flat over the corners. In filter mode and power-down gmX's tails are returned to the bias, so Q after a
+test-mode cycle is Q before it.
 
 ![Test-mode waveform with SLICE](testmode.png)
 
@@ -219,8 +224,8 @@ noise from ngspice .noise of the whole filter.
 | BP noise, 1-3 MHz (uV rms) | 208 | 191 | 226 |
 | dynamic range, estimate (dB) | 54.3 | 55.0 | 52.8 |
 
-The model's test-mode frequency is that of the linear loop, without the amplitude clamp, whose own pull on
-the count it does not hold. The long records on the model (f0, Q and COUNT against IREF, THD against input
+The model's test-mode frequency is that of the linear loop at small amplitude; the units' gm at the held
+amplitude (core_df: 0.15% over to 0.9% under the small-signal gm at 60 mV over the corners) is not in it. The long records on the model (f0, Q and COUNT against IREF, THD against input
 level) are in "Model records".
 
 ## Counter implementation
