@@ -1,13 +1,17 @@
 * Shared by the headroom decks, which set ftrim and the control variables figure and with_units: the whole circuit
 * trimmed by AC to ftrim, then the least VDS - VDSAT over the saturated devices of vdga_mirror, and of
-* vdga_core's units where with_units = 1, at the operating point in filter mode and in test mode (gmX's test-mode
-* copy only there, since it is off in filter mode). Read from the model's own vds and vdsat. The drawn core's devices are
+* vdga_core's units where with_units = 1, at the operating point in filter mode, in test mode (gmX's test-mode
+* copy only there, since it is off in filter mode). Test mode is taken with gmX's tails over the amplitude
+* loop's largest hold current over mismatch, about 1.07 units at slow (T-2): an operating point has no
+* amplitude for the loop's integrator to settle on, so the bench holds the steering input VG at VCM + 90 mV
+* through 1 ohm (1 Tohm in filter mode). At the hold or under it the excess gain is zero or positive and the
+* operating point latches BP 70-100 mV off VCM, which the oscillation never holds. Read from the model's own vds and vdsat. The drawn core's devices are
 * renumbered once it is extracted, so its units' probes need the schematic netlist (--schematic); the mirror
 * leaf's work on the extracted core too. Left out: the VCP and VNC replicas in triode (b1, b4, b7), the feed
 * b5, the logic and the clamps.
 .include cells/cisquad.spice
 .include benches/fixture.spice
-.param iref=10u te_on=0
+.param iref=10u te_on=0 dvg=0 rvg=1e12
 .csparam ftrim_hz = {ftrim}
 
 * SUPPLIES AND REFERENCE
@@ -24,6 +28,9 @@ rsrc src in 1k
 
 * CIRCUIT AND LOADS
 xdut vdda 0 in iref pd te lp bp hp slice cisquad
+evg vgcm 0 xdut.vcm 0 1
+vvg vgf vgcm dc {dvg}
+rvg vgf xdut.xagc.vg {rvg}
 xload_lp lp 0 gate_load
 xload_bp bp 0 gate_load
 xload_hp hp 0 gate_load
@@ -69,8 +76,17 @@ set spl = ".msky130_fd_pr__pfet_01v8_lvt"
 * op makes a new plot each time, so the least margin is carried in a variable
 set least_v = 10
 set worst = none
-foreach te 0 1
+foreach mode 0 2
+  set te = 1
+  if $mode eq '0'
+    set te = 0
+  end
   alterparam te_on = $te
+  alterparam rvg = 1
+  if $mode eq '0'
+    alterparam rvg = 1e12
+  end
+  alterparam dvg = 0.09
   reset
   op
   let least = $least_v
@@ -93,14 +109,14 @@ foreach te 0 1
         let margin = @m.xdut.xcore.$u$dot$m$snl$kd - @m.xdut.xcore.$u$dot$m$snl$ks
         if margin < least
           let least = margin
-          set worst = "$u$dot$m te=$te"
+          set worst = "$u$dot$m mode=$mode"
         end
       end
       foreach m xta xtb
         let margin = @m.xdut.xcore.$u$dot$m$snr$kd - @m.xdut.xcore.$u$dot$m$snr$ks
         if margin < least
           let least = margin
-          set worst = "$u$dot$m te=$te"
+          set worst = "$u$dot$m mode=$mode"
         end
       end
     end
@@ -109,28 +125,28 @@ foreach te 0 1
     let margin = @m.xdut.xmirror.$m$snl$kd - @m.xdut.xmirror.$m$snl$ks
     if margin < least
       let least = margin
-      set worst = "$m te=$te"
+      set worst = "$m mode=$mode"
     end
   end
   foreach m $nreg_now
     let margin = @m.xdut.xmirror.$m$snr$kd - @m.xdut.xmirror.$m$snr$ks
     if margin < least
       let least = margin
-      set worst = "$m te=$te"
+      set worst = "$m mode=$mode"
     end
   end
   foreach m $preg_now
     let margin = @m.xdut.xmirror.$m$spr$kd - @m.xdut.xmirror.$m$spr$ks
     if margin < least
       let least = margin
-      set worst = "$m te=$te"
+      set worst = "$m mode=$mode"
     end
   end
   foreach m $plvt_now
     let margin = @m.xdut.xmirror.$m$spl$kd - @m.xdut.xmirror.$m$spl$ks
     if margin < least
       let least = margin
-      set worst = "$m te=$te"
+      set worst = "$m mode=$mode"
     end
   end
   set least_v = $&least
