@@ -76,8 +76,10 @@ xdr1 vtap VCM yr vdd VBN VSS agc_cell
 xdr2 vtap VCM yr vdd VBN VSS agc_cell
 
 * MIRRORS
-* lvt w=4 l=8 at about 0.8 uA: out of weak inversion, under 1% a pair; signal and reference diodes alike,
-* so their Y nodes sit at the same VDS
+* lvt w=4 l=8 at about 0.6 uA, near weak inversion: ys and yr differed by 1-6 mV at the hold over eight
+* samples, a few percent of the standing current; signal and reference diodes alike, so their Y nodes sit at
+* the same VDS. One degenerated reference mirror into VG, with the signal cells on VG itself, spread the hold
+* no less (design notes).
 xmsd ys ys vdd VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrd yr yr vdd VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * signal into VG
