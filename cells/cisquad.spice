@@ -8,10 +8,10 @@ xmirror dpa dna dpb dnb dpq dnq dpc dnc dpx dnx BP LP HP w vbn TE PD VDDA VSS vd
 * test mode's amplitude reference: the loop's reference and the slicer's hysteresis from I_K = VDDA/(2 R_K)
 xkref vbk PD vbn VDDA VSS kref
 * test mode's amplitude loop: BP and LP against a reference from I_K, trimming gmX's tails through VAGC
-xagc BP LP vcm vagc vbn vbk TE PD VDDA VSS agc
+xagc BP LP vcm vagc vbn vbk TE PD rdy VDDA VSS agc
 xslicer BP ref SLICE TE PD vbn vbk VDDA VSS slicer
 * REF: BP's own mean, so that BP's DC offset (gmB's input offset) does not move the slicer
-xbpref BP ref TE PD VDDA VSS bpref
+xbpref BP ref rdy TE PD VDDA VSS bpref
 * test mode: R1 open and a further gmX copy on in its place, so the loop gain is a ratio of gms alone
 xdamping r1n vcm TE PD VDDA VSS damping
 
@@ -51,6 +51,8 @@ cw_vbn vbn VSS 40f
 cw_vbnc vbnc VSS 30f
 cw_slice SLICE VSS 10f
 cw_ref ref VSS 20f
+* rdy: bpref to the amplitude loop, 50 um met1
+cw_rdy rdy VSS 10f
 * VAGC: across the core array to gmX's tails, 100 um met2
 cw_vagc vagc VSS 20f
 .ends cisquad
