@@ -36,68 +36,72 @@ res_high_po of one width.
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit 836a0bd with an empty HOME (CI took 28 minutes on
-8 cores, beside a mismatch record on 4). The whole circuit runs on the extracted vdga_core (the drawn units
-and gates, capacitance extracted by Magic) with every other block on its schematic with estimated wire loads;
-signoff labels these figures "on the schematic" because blocks other than the core are not drawn
-(signoff/pending). Each figure is the worst over the three locked corners (typical: tt, 1.8 V, 27 C; slow:
-ss, 1.62 V, -20 C, R and C high; fast: ff, 1.98 V, 85 C, R and C low) unless the row names fewer. The
-datasheet (doc/datasheet.md) gives each figure's minimum, typical and maximum.
+The figures come from `.ci/run` on a clean clone of commit abd0f43 with an empty HOME; the commit after it
+enables the amplitude loop on bpref's start delay, which moves only settle_te_high (9.5 us at fast on
+`signoff sim`, against 21.9 us there in that run). The whole circuit runs on the extracted vdga_core (the
+drawn units and gates, capacitance extracted by Magic) with every other block on its schematic with
+estimated wire loads; signoff labels these figures "on the schematic" because blocks other than the core are
+not drawn (signoff/pending). Each figure is the worst over the three locked corners (typical: tt, 1.8 V,
+27 C; slow: ss, 1.62 V, -20 C, R and C high; fast: ff, 1.98 V, 85 C, R and C low) unless the row names
+fewer. The datasheet (doc/datasheet.md) gives each figure's minimum, typical and maximum.
 
 | row | limit | worst | where |
 |---|---|---|---|
 | main_typical, main: whole circuit passes its own self-test | pass = 1 | 1 | every corner |
-| track: counted against BP centre frequency | +-5% | -0.38% | fast |
-| track_mismatch: the same, 10 fixed seeds | +-5% | -3.34% | typical, sample 4 |
-| tune_low: f0 at IREF 3.2 uA | <= 1.5 MHz | 1.007 MHz | fast, -20 C |
-| tune_high: f0 at IREF 32 uA | >= 2.5 MHz | 3.28 MHz | slow, 85 C |
-| q: BP Q at 2.0 MHz | 1.6-2.4 | 2.01 (to 2.09) | fast |
-| settle: BP within 1 dB after PD falls | <= 5 us | 2.00 us | typical |
-| thd: 50 mV peak in | <= -34 dBc | -46.0 dBc | slow |
-| power at 2.0 MHz | <= 1.5 mW | 0.52 mW | typical |
-| pd_current: analog blocks and the counter's kit cells as transistors | <= 1 uA | 0.026 uA | fast |
-| model_f0: model's f0 against the transistors' (model bench) | +-5% | +0.90% | slow |
-| dynamic_range (stretch): model THD at -34 dBc over BP noise, 1-3 MHz, an estimate | >= 50 dB | 52.8 dB | fast |
-| filter_stable: ringing decay ratio | <= 0.1 | 0.0029 | slow |
+| track: counted against BP centre frequency | +-5% | -0.56% | fast |
+| track_mismatch: the same, 10 fixed seeds | +-5% | -1.27% | typical, sample 9 |
+| tune_low: f0 at IREF 3.2 uA | <= 1.5 MHz | 0.969 MHz | fast, -20 C |
+| tune_high: f0 at IREF 32 uA | >= 2.5 MHz | 3.18 MHz | slow, 85 C |
+| q: BP Q at 2.0 MHz | 1.6-2.4 | 2.08 (1.99 to 2.08) | slow |
+| settle: BP within 1 dB after PD falls | <= 5 us | 2.00 us | slow |
+| thd: 50 mV peak in | <= -34 dBc | -46.1 dBc | slow |
+| power at 2.0 MHz | <= 1.5 mW | 0.57 mW | typical |
+| pd_current: analog blocks and the counter's kit cells as transistors | <= 1 uA | 0.032 uA | fast |
+| model_f0: model's f0 against the transistors' (model bench) | +-5% | +0.78% | slow |
+| dynamic_range (stretch): model THD at -34 dBc over BP noise, 1-3 MHz, an estimate | >= 50 dB | 53.1 dB | fast |
+| filter_stable: ringing decay ratio | <= 0.1 | 0.0027 | slow |
 | vcm_stable: phase margin | >= 45 deg | 66.9 deg | typical |
-| osc_settle (stretch) | <= 20 us | 3.99 us | slow |
+| osc_settle (stretch) | <= 20 us | 5.96 us | typical |
 | logic_bench: counter against its reference model, 376 checks (seed 1729) | 0 failures | 0 | Icarus |
 | logic_reset: outputs unknown after the clear and the first measurement | 0 | 0 | Icarus |
 | logic_routed: violations after detailed routing | 0 | 0 | flow |
 | logic_setup, logic_hold: worst slack, flow's slow and fast | >= 0 ns | 4.04 ns, 0.159 ns | flow |
 | logic_derate: derate the flow applied | >= 5% | 5% | flow |
-| q_span_low, q_span_high (own): Q at the 1.5 and 2.5 MHz trims, -20 and 85 C | 1.6-2.4 | 1.82, 2.19 | fast -20 C, slow 85 C |
-| thd_top (own): 50 mV in at the 2.5 MHz trim, -20 and 85 C | <= -34 dBc | -40.6 dBc | slow, -20 C |
-| headroom_mirror_top (own): mirror leaf at the 2.5 MHz trim, extracted core | >= 30 mV | 57.1 mV | slow, -20 C |
-| headroom_cold, headroom_top (own): core and mirror at the 2.0 and 2.5 MHz trims | >= 30 mV | 51.6 mV, 52.6 mV (`make headroom`, schematic) | slow; slow, 85 C |
-| settle_te_high (own): TE high at PD release | <= 20 us | 15.9 us | slow |
-| loop_excess (own): test-mode excess gain, 10 fixed seeds | >= 0.045 | 0.125 | typical, sample 1 |
-| track_tight (own) | +-1.5% | -0.38% | fast |
-| track_mismatch_tight (own) | +-3.5% | -3.34% | typical, sample 4 |
-| osc_err (own): oscillation against AC centre | +-0.5% | -0.11% | fast |
-| osc_held_min, osc_held_max (own): held BP amplitude | 30-55 mV | 36.6, 46.0 mV | slow, fast |
-| main_span, osc_held_*_span (own): self-test and held amplitude at the 1.5 and 2.5 MHz trims | pass, 30-55 mV | 1; 35.8-49.1 mV | every corner |
+| q_span_low, q_span_high (own): Q at the 1.5 and 2.5 MHz trims, -20 and 85 C | 1.6-2.4 | 1.80, 2.19 | fast -20 C, slow 85 C |
+| thd_top (own): 50 mV in at the 2.5 MHz trim, -20 and 85 C | <= -34 dBc | -40.8 dBc | slow, -20 C |
+| headroom_mirror_top (own): mirror leaf at the 2.5 MHz trim, extracted core | >= 30 mV | 59.9 mV | slow, -20 C |
+| headroom_cold, headroom_top (own): core and mirror at the 2.0 and 2.5 MHz trims, test mode over the largest hold current | >= 30 mV | 53.2 mV, 45.5 mV (`make headroom`, schematic) | slow; slow, 85 C |
+| settle_te_high (own): TE high at PD release | <= 20 us | 9.5 us (signoff sim, commit 45c6f93) | fast |
+| loop_excess, loop_ceiling (own): test-mode excess gain at the loop's start and ceiling currents, 10 fixed seeds | >= 0.045, <= 0 | 0.151, -0.148 | typical, samples 6 and 5 |
+| agc_pm (own): amplitude loop's phase margin from the envelope's step, at the span's ends | >= 45 deg | 46.5 deg | slow, 2.5 MHz |
+| q_after_te (own): Q from a ring-down after a TE cycle | 1.6-2.4 | 2.09 | slow |
+| track_tight (own) | +-1.5% | -0.56% | fast |
+| track_mismatch_tight (own) | +-3.5% | -1.27% | typical, sample 9 |
+| osc_err (own): oscillation against AC centre | +-0.5% | -0.30% | fast |
+| osc_h2, osc_h3 (own): BP in test mode | <= -40 dBc | -47.4, -58.7 dBc | slow, fast |
+| osc_held_min, osc_held_max (own): held BP amplitude over the count | 30-55 mV | 39.2, 50.0 mV | slow, fast |
+| main_span, osc_held_*_span (own): self-test and held amplitude at the 1.5 and 2.5 MHz trims | pass, 30-55 mV | 1; 36.5-52.6 mV | every corner |
 | slicer_hyst (own): half the trip-point difference at IREF 6 and 22 uA | 10-18 mV | 11.8-16.0 mV | slow, fast |
 | kref_pm, kref_start (own): reference loop at IREF 5 and 22 uA | >= 45 deg, <= 2.5 us | 60.3 deg, 1.87 us | fast, slow |
-| osc_h2, osc_h3 (own stretch) | <= -35 dBc | -25.2, -28.4 dBc (missed) | slow |
 | tg_ron (vdga_core.toml, the drawn core alone) | <= 2 kohm | 1.28 kohm | slow |
 
 `signoff run signoff/vdga_core.toml` ends `SIGNOFF PASS`: zero DRC errors in the kit's KLayout deck and in
 Magic, an LVS match, and its row met at every corner. `signoff run signoff/cisquad.toml` ends `SIGNOFF OPEN`:
 the two rows that fail, headroom_cold and headroom_top, cannot probe the extracted core and stand in
-signoff/pending with the figures that `make headroom` takes on the schematic in CI. The four planted faults
-are caught: `beta_low` (gmC's copy into W 9/5 too wide, so the test-mode excess gain
-falls to about -0.2 and the oscillation dies) by `main_typical`; `c2_short_side` (C2 drawn 63 x 45 um where the
-design draws 63 x 63 um: the model's f0 then reads -14.4% against the transistors) by `model_f0`;
+signoff/pending with the figures that `make headroom` takes on the schematic in CI. The five planted faults
+are caught: `beta_low` (gmC's copy into W 9/5 too wide, so the test-mode excess gain at the loop's start falls
+to about -0.08 and the oscillation never starts) by `main_typical`; `agc_ref_doubled` (the amplitude loop's
+reference resistor drawn at twice its length) by `osc_held_max`; `c2_short_side` (C2 drawn 63 x 45 um where
+the design draws 63 x 63 um: the model's f0 then reads -14.4% against the transistors) by `model_f0`;
 `win_lo_exclusive` (the window's lower bound made exclusive in rtl/selftest.sv) by `logic_bench`; and
 `gmq_inputs_swapped` (gmQ's inputs crossed in the layout script) by LVS in signoff/vdga_core.toml.
 
-The seven crossings outside the locked corners (ss and ff against the other supply end, temperature and R and
-C, including ss, 1.62 V, 85 C with R and C high and low) meet every row that `make crossings` holds, at the
-2.0 MHz trim and at both ends of the tuning range ("Corner crossings", commit 0ad2ebc). What is still open is
-in signoff/pending: the held amplitude's spread over mismatch (30 samples at slow hold 19.3-50.7 mV and 3 of
-them give pass = 0 under the 25 mV floor; "Mismatch records"), the test-mode frequency at the tuning
-range's ends (up to +1.25% from the AC centre at the 1.5 MHz trim), and the blocks still to be drawn.
+The test mode is held by an amplitude loop: BP carries H2 and H3 under -47 dBc at every corner, and the
+oscillation sits within 0.3% of the AC centre (osc_err), where the dead-zone clamp pulled it by up to 6%
+over mismatch. What is still open is in signoff/pending: the held amplitude's spread over mismatch (60 samples
+at typical hold 27-63 mV; 13 give pass = 0, 6 of them with no count; "Mismatch records"), the hold being under
+the planned 60-90 mV, the oscillation's error at the tuning range's ends (up to +1.15% at the 1.5 MHz trim)
+and at the crossing ss, 1.98 V, -20 C (+1.10%), the fourth-order cascade, and the blocks still to be drawn.
 
 ![vdga_core layout](doc/vdga_core_layout.png)
 

@@ -47,11 +47,11 @@ test-mode cycle is Q before it.
 
 ![Test-mode waveform with SLICE](testmode.png)
 
-COUNT is 256 MHz / f_osc: 128 at 2.0 MHz, and one count is 0.8% there. Across the band at typical the
-counted frequency reads +0.81% (1.5 MHz), +0.16%, +0.80% (2.0 MHz, COUNT 127), -0.16% and -0.55% (2.5 MHz) of
-the AC centre; the oscillation itself runs from about +0.6% over the AC centre at the 1.5 MHz trim to -0.35%
-under it at the 2.5 MHz trim (selftest osc_err at typical), which is open at the span's ends
-(signoff/pending, osc_err_span).
+COUNT is 256 MHz / f_osc: 128 at 2.0 MHz, and one count is 0.8% there. At typical the oscillation runs
++0.82% over the AC centre at the 1.5 MHz trim, +0.19% at 2.0 MHz and -0.39% at the 2.5 MHz trim, and over the
+corners +0.11 to +1.15% and -0.39 to -0.98% at the span's ends (selftest, CI at abd0f43), which is open
+(signoff/pending, osc_err_span). The waveform above and the COUNT curve below were drawn at commit 8806423,
+with the dead-zone clamp, and have not been drawn again with the amplitude loop.
 
 ![COUNT against the centre frequency](count.png)
 
@@ -90,20 +90,20 @@ At the ends of the tuning range (IREF trimmed by AC for a 1.5 or a 2.5 MHz centr
 
 | at the end of the tuning range | 1.5 MHz trim | 2.5 MHz trim | unit | from |
 |---|---|---|---|---|
-| IREF needed | 6.1-9.2 | 11.8-17.9 | uA | selftest's AC trim at the three corners; 5.2-10.7 and 9.7-21.5 over 14 corners and crossings (design notes, operating range) |
-| BP Q | 1.82-2.03 | 2.05-2.19 | | q_span_low, q_span_high; crossings 1.84-2.03, 2.06-2.19 |
-| least VDS - VDSAT in the core and the mirror leaf | | 52.6 (ss, 1.62 V, 85 C) | mV | make headroom (schematic); 51.7 at the crossing ss, 1.62 V, -20 C with R and C low |
-| least VDS - VDSAT in the mirror leaf, extracted core | | 57.1 (slow, -20 C) | mV | headroom_mirror_top |
-| BP THD, 50 mV in, slow | | -40.6 (-20 C), -45.1 (85 C) | dBc | thd_top |
-| held BP amplitude in test mode | 35.8-42.4 | 37.9-49.1 | mV peak | osc_held span rows; crossings 35.2-45.6, 37.4-53.4 |
-| self-test | passes | passes | | main_span, every corner and crossing |
+| IREF needed | 6.4-9.5 | 12.4-18.8 | uA | selftest's AC trim at the three corners (CI at abd0f43) |
+| BP Q | 1.80-2.01 | 2.04-2.19 | | q_span_low, q_span_high, -20 and 85 C |
+| least VDS - VDSAT in the core and the mirror leaf | | 45.5 (ss, 1.62 V, 85 C) | mV | make headroom (schematic), test mode over the amplitude loop's largest hold current |
+| least VDS - VDSAT in the mirror leaf, extracted core | | 59.9 (slow, -20 C) | mV | headroom_mirror_top |
+| BP THD, 50 mV in, slow | | -40.8 (-20 C), -43.7 (85 C) | dBc | thd_top |
+| held BP amplitude in test mode | 36.5-44.7 | 41.1-52.6 | mV peak | osc_held span rows (CI at abd0f43); the crossings not run with the amplitude loop |
+| self-test | passes | passes | | main_span, every corner |
 
 The least VDS - VDSAT at the 2.0 MHz trim is 51.6 mV at slow (make headroom) and 48.0 mV at the crossing ss,
 1.62 V, -20 C with R and C low (make crossings).
 
 ## Electrical characteristics
 
-Every figure comes from `.ci/run` on a clean clone of commit 836a0bd (28 minutes), unless a record is named.
+Every figure comes from `.ci/run` on a clean clone of commit abd0f43, unless a record or another run is named.
 The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, R and C high) and fast (ff, 1.98 V, 85 C,
 R and C low); min and max are over those three, and over the mismatch samples where the column says so. The
 whole circuit runs on the extracted vdga_core (the drawn units and gates) with every other block on its
@@ -114,29 +114,31 @@ label_extracted). IREF is trimmed for a 2.0 MHz centre at each corner unless the
 |---|---|---|---|---|---|---|
 | centre frequency at IREF 3.2 uA | -20 and 85 C | 0.55 | 0.69-0.79 | 1.01 | MHz | extracted core, tune |
 | centre frequency at IREF 32 uA | -20 and 85 C | 3.28 | 4.03-4.69 | 5.88 | MHz | extracted core, tune |
-| IREF for 2.0 MHz | | 8.82 (fast) | 10.65 | 13.25 (slow) | uA | extracted core, selftest's AC trim |
-| BP Q at 2.0 MHz | | 2.01 (fast) | 2.05 | 2.09 (slow) | | extracted core, q |
+| IREF for 2.0 MHz | | 9.26 (fast) | 11.16 | 13.84 (slow) | uA | extracted core, selftest's AC trim |
+| BP Q at 2.0 MHz | | 1.99 (fast) | 2.05 | 2.08 (slow) | | extracted core, q |
 | BP Q, 30 mismatch samples | fast; ss, 1.62 V, -20 C, R and C low | 1.87; 1.79 | 2.02; 1.99 | 2.17; 2.15 | | extracted core, records at 0ad2ebc |
 | BP gain within 1 dB after PD falls | tone at the centre | 1.50 | 2.00 | 2.00 | us | extracted core, settle |
-| BP THD | 50 mV in, slow, 1.62 V, -20 C | | -46.0 | | dBc | extracted core, thd |
-| supply power | typical, 2.0 MHz | | 0.52 | | mW | extracted core, power |
-| power-down supply current | fast, 1.98 V, 85 C | | 0.026 | | uA | extracted core and the counter's cells, pd |
-| counted frequency against BP centre | | -0.38 (fast) | -0.24 | -0.24 | % | extracted core, selftest |
-| the same, 10 mismatch samples at typical | | -3.34 | | +0.70 | % | extracted core, selftest |
-| the same, 30 mismatch samples a corner | | -3.34 (typical) | | +1.58 (typical) | % | extracted core, records at 0ad2ebc |
-| test-mode frequency against the AC centre | | -0.11 (fast) | +0.07 | +0.07 (slow) | % | extracted core, selftest |
-| held BP amplitude in test mode | | 36.6 (slow) | 41.2 | 46.0 (fast) | mV peak | extracted core, selftest |
-| the same, 30 mismatch samples a corner | | 19.3 (slow) | | 57.0 (fast) | mV peak | extracted core, records at 0ad2ebc |
+| BP THD | 50 mV in, slow, 1.62 V, -20 C | | -46.1 | | dBc | extracted core, thd |
+| supply power | typical, 2.0 MHz | | 0.57 | | mW | extracted core, power |
+| power-down supply current | fast, 1.98 V, 85 C | | 0.032 | | uA | extracted core and the counter's cells, pd |
+| counted frequency against BP centre | | -0.56 (fast) | +0.38 | +0.38 | % | extracted core, selftest |
+| the same, 10 mismatch samples at typical | | -1.27 | | +1.26 | % | extracted core, selftest |
+| the same, 60 mismatch samples at typical, every sample that counts | | -1.39 | +0.10 | +1.38 | % | extracted core, record at 61397c0 |
+| test-mode frequency against the AC centre | | -0.30 (fast) | +0.19 | +0.13 (slow) | % | extracted core, selftest |
+| held BP amplitude in test mode | | 40.7 (slow) | 44.6 | 46.9 (fast) | mV peak | extracted core, selftest |
+| the same, 60 mismatch samples at typical | | 27.3 | 45.6 | 63.2 | mV peak | extracted core, record at 61397c0 |
 | slicer trip points, either side of BP's mean | IREF 6 and 22 uA | 11.8 (slow) | 14.0-14.4 | 16.0 (fast) | mV | slicer_trip |
-| H2, H3 of BP in test mode | | | -27.1, -28.4 | -25.2, -28.2 (slow) | dBc | extracted core, selftest |
-| oscillation steady after TE rises | | 1.99 (fast) | 2.99 | 3.99 (slow) | us | extracted core, selftest |
-| the same, TE already high at PD release | | 11.0 (fast) | 13.9 | 15.9 (slow) | us | extracted core, settle_te |
-| test-mode excess gain, 10 samples at typical | | 0.125 | 0.16 | 0.235 | | vdga leaf with damping, loop_gain |
+| H2, H3 of BP in test mode | | | -51.9, -82.3 | -47.4 (slow), -58.7 (fast) | dBc | extracted core, selftest |
+| oscillation steady after TE rises | | 4.99 (fast) | 5.96 | 5.96 (typical) | us | extracted core, selftest |
+| the same, TE already high at PD release | | 5.96 (slow) | 6.45 | 9.47 (fast) | us | extracted core, settle_te, signoff sim at 45c6f93 |
+| test-mode excess gain at the amplitude loop's start, 10 samples at typical | | 0.151 | 0.28 | 0.354 | | vdga leaf with damping, loop_gain |
+| amplitude loop's phase margin from the envelope's step | 1.5 and 2.5 MHz trims | 46.5 (slow, 2.5 MHz) | 47.6 | 51.0 | deg | extracted core, agc_step |
+| BP Q after a test-mode cycle | | 1.99 (fast) | 2.05 | 2.09 (slow) | | extracted core, q_te (-0.18 to -0.23% from Q before it) |
 | test-mode reference loop phase margin | IREF 5 and 22 uA | 60.3 (fast, 22 uA) | | 81.2 | deg | kref_loop |
 | BP ringing after an input step (late over early window) | | | 0.0026 | 0.0029 (slow) | | extracted core, stable |
 | vcm buffer phase margin | | 66.9 | 66.9 | 68.6 | deg | vcm_loop |
 | vcm buffer output impedance at 2 MHz | typical | | 85 | | ohm | vcm_loop |
-| model's f0 against the transistors' | | +0.66 | +0.74 | +0.90 | % | model bench |
+| model's f0 against the transistors' | | +0.57 | | +0.78 | % | model bench |
 | BP noise, 1-3 MHz | | 191 (slow) | 208 | 226 (fast) | uV rms | .noise, model bench |
 | dynamic range, an estimate | | 52.8 (fast) | 54.3 | 55.0 (slow) | dB | model bench |
 
@@ -144,13 +146,13 @@ The dynamic range is the largest BP swing at which the model's THD reaches -34 d
 corners), over the BP noise from .noise integrated from 1 to 3 MHz. It is an estimate: ngspice's devices make
 no noise in a transient, so noise and distortion come from separate analyses.
 
-The mismatch records (30 samples of selftest at typical, slow, fast and ss, 1.62 V, -20 C with R and C low,
-and of Q at fast and that crossing, at 0ad2ebc) are in "Mismatch records", with every failed sample. Every
-sample makes its count within 3.4% of the centre. The held amplitude's spread over mismatch comes from the
-limiter's input offsets (its knee spreads 5.6-6.6 mV sigma over 30 samples of limiter_df at typical): 1 of 30
-samples at typical and 3 of 30 at slow hold BP under the 25 mV floor, and the self-test then gives pass = 0
-although the count is in the window (signoff/pending, amplitude_mismatch). The crossings of the supply,
-temperature and R and C ranges are in "Corner crossings".
+The mismatch records are in "Mismatch records". Over 60 samples at typical (commit 61397c0) every sample
+that counts reads within 1.4% of the centre, and the oscillation itself within 1.2% of the AC centre, where
+the dead-zone clamp had pulled single samples by 4-6%. The held amplitude spreads 27-63 mV (sigma 9.1 mV): 7
+samples hold over the 60 mV ceiling and 6 lose the oscillation or hold it near 20 mV and make no count, so 13
+of 60 give pass = 0 (signoff/pending, amplitude_mismatch). The crossings of the supply, temperature and R and
+C ranges are in "Corner crossings"; the amplitude loop has been run at two of them so far (ss, 1.98 V, -20 C
+with R and C high reads +1.10%, signoff/pending).
 
 ![Centre frequency against IREF](tuning.png)
 
@@ -162,16 +164,17 @@ temperature and R and C ranges are in "Corner crossings".
 3. Set WIN_LO and WIN_HI from the centre frequency f0 and its tolerance t: COUNT = 256 MHz / f_osc, so
    WIN_LO = ceil(256 MHz / (f0 (1 + t))) and WIN_HI = floor(256 MHz / (f0 (1 - t))). For 2.0 MHz +-5%, use
    122 to 134; the benches use 122 to 135, which also takes in the count's one-count step at the upper edge.
-4. Raise TE. The counter ignores the first 8 rising SLICE edges while the oscillation settles (it is steady
-   within 4 us, 16 us if TE was already high at PD release), then counts CLK cycles over the next 16 periods.
+4. Raise TE. The counter ignores the first 8 rising SLICE edges while the oscillation settles (its amplitude
+   loop holds BP near 45 mV peak within 6 us, 10 us if TE was already high at PD release; SLICE trips 12-16 mV
+   either side of BP's mean), then counts CLK cycles over the next 16 periods.
 5. Wait for DONE: 24 periods after SLICE starts, about 14 us after TE rises at 2.0 MHz, and
    at most 4096 CLK cycles (256 us). Read COUNT and PASS while TE is high.
 6. Take TE low. TE low or PD high clears the counter, so each TE rise starts a fresh measurement.
 
 To trim IREF, read COUNT and move IREF by the ratio of the counts: f0 goes about as IREF^0.8 over the span (k 0.78-0.82 in core_gm at the crossings)
 (the curve above), so a count 2% over its target, an f0 2% low, asks for about 2.5% more IREF. One count is 0.8% of f0 at 2.0 MHz, and the count
-itself reads within 0.4% of the filter's centre over the corners and within 0.8% at the crossings (4.9% over
-mismatch samples), so a trim converges within two counts.
+itself reads within 0.6% of the filter's centre over the corners (1.4% over 60 mismatch samples at typical),
+so a trim converges within two counts.
 
 A timeout ends with DONE = 1, PASS = 0 and COUNT = 1023: the filter did not oscillate, or SLICE made no edges
 (a die that fails its test mode, not a filter out of its window). COUNT also saturates at 1023 for an

@@ -539,3 +539,15 @@ outside the project, at the corner named.
   current is about five times the part that grows with the amplitude. Over the same samples the hold falls
   about 0.6 mV for each mV of LP's DC offset, which the detector should not see; that part is not explained.
   Fix: the 16/8 and 4/8 cells; the spread stays on the pending list.
+- The oscillation died after power-up with TE high. Symptom: settle_te at fast read 21.9 us against the own
+  row's 20 us (CI at commit abd0f43): BP swung 0.7 V as the circuit powered up, the oscillation decayed to
+  nothing by 6 us and grew again from noise after 15 us. Cause: the loop was enabled by TE alone, so the
+  power-up swing read as a huge amplitude and wound the integrator to its ceiling. Fix: the loop waits for
+  bpref's start delay (RDY, 1.8-2.7 us after PD falls) with VAGC on VBN; settle_te 6.5, 6.0 and 9.5 us at
+  typical, slow and fast (signoff sim at commit 45c6f93).
+- Dies that lose the oscillation. Symptom: 6 of 60 samples at typical made no count (make mismatch at commit
+  61397c0): BP rose to 20-40 mV after TE and then decayed to nothing or held near 20 mV. Cause: in those
+  samples the detector, at the hold's small reference (about 19 mV), reads its reference at zero or small
+  amplitude, so the integrator holds the damping up; the fast path is not the cause, since raising its
+  threshold from 1.1 to 1.3 times the reference left sample 29 dead (test-mode transient, 30 samples).
+  Fix: none kept; it is the same spread as the hold's (signoff/pending, amplitude_mismatch).

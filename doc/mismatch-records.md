@@ -1,26 +1,92 @@
 # Mismatch records
 
 The filter's Q and its test-mode tracking both depend on matched pairs, so longer fixed-seed mismatch runs
-are kept as records beside the short ones that CI makes. The records are 30 samples of selftest at typical,
-slow, fast and the crossing ss, 1.62 V, -20 C with R and C low (slow_rc_low), for the tracking error and the
-held amplitude, and 30 samples of q at fast and at that crossing, where Q was lowest. They are too long for
-CI and are made by a make target. Every sample is a fixed seed, so a record repeats exactly at the same commit.
+are kept as records beside the short ones that CI makes. `make mismatch` takes 60 samples of selftest at
+typical and at the crossing ss, 1.62 V, -20 C with R and C low (slow_rc_low), 30 at slow and at fast, for the
+tracking error, the oscillation's own error and the held amplitude, and 30 samples of q at fast and at that
+crossing, where Q was lowest. They are too long for CI. Every sample is a fixed seed, so a record repeats
+exactly at the same commit.
 
 ## How it is run
 
 ```
-make mismatch JOBS=4                 # selftest:typical selftest:slow selftest:fast q:fast q:slow_rc_low selftest:slow_rc_low
-make mismatch MISMATCH_RUNS=q:fast   # one record
+make mismatch JOBS=7                                 # every record of MISMATCH_RUNS in the Makefile
+make mismatch MISMATCH_RUNS=selftest:slow_rc_low:30  # one record, BENCH:CORNER:SAMPLES
 ```
 
-Each record is `signoff sim -j JOBS --samples 30 --corner CORNER mismatch/cisquad.mismatch.toml BENCH`. That
+Each record is `signoff sim -j JOBS --samples N --corner CORNER mismatch/cisquad.mismatch.toml BENCH`. That
 configuration includes the locked limits, so the tracking rows are the specification's, adds the crossing
 slow_rc_low as a corner, and adds the own row q_mismatch (Q within 1.6-2.4 in every sample, at fast and at
 slow_rc_low). The raw output goes to build/records/mismatch_BENCH_CORNER.log and the sample folders under
 build/records/mismatch_BENCH_CORNER/. `tools/mismatch_summary.py` reads each sample's printed figures from its
 folder and writes build/records/mismatch_BENCH_CORNER.md, because signoff prints only the spread of a mismatch
-run, not its samples. Failed samples are those that printed no figure, lost one, or printed pass = 0; the
-rows' verdicts are signoff's own.
+run, not its samples. It lists every sample that printed no figure, lost one, printed pass = 0 or counted its
+oscillation more than 1.5% off the AC centre, with its figures, and fits the oscillation's error against the
+squared second and third harmonics of BP (osc_err = c + a2 h2^2 + a3 h3^2, h2 and h3 as ratios). The rows'
+verdicts are signoff's own.
+
+## Records at commit 61397c0, the amplitude loop
+
+Made by `make mismatch JOBS=7` at commit 61397c0: the test mode held by the amplitude loop (leaf agc); the
+drawn core extracted, the other blocks on their schematics. The later commits change the loop's enable (it
+waits for bpref's start delay, which ends within 3 us of PD falling, while selftest raises TE 10 us after
+it), comments and benches other than selftest, so the record stands for the design as it is. Only the record
+at typical was run to the end; the records at slow_rc_low, slow and fast and the q records were not made at
+this commit (the figures of the dead-zone clamp's design below are from commit 0ad2ebc).
+
+Summary: every sample that counts reads within 1.4% of the centre (-1.39 to +1.38%, sigma 0.70%), and the
+oscillation itself lies within 1.2% of the AC centre (sigma 0.56%), against a sigma of 1.04% and a worst of
+-6.3% with the dead-zone clamp (L-1). H2 and H3 of BP are -39.4 dBc and -56.6 dBc at their worst, and the
+error no longer follows them (R^2 0.07, where the clamp's fit had 0.83-0.86). The held amplitude spreads
+27-63 mV (sigma 9.1 mV), so 13 of 60 samples give pass = 0: 7 hold 57-68 mV, over the 60 mV ceiling, and 6
+lose the oscillation after TE or hold it near 20 mV, where the slicer makes too few edges (signoff/pending,
+amplitude_mismatch; design notes).
+
+### selftest at typical, 60 mismatch samples
+
+| figure | samples | least | mean | sigma | greatest |
+|---|---|---|---|---|---|
+| count | 60 | 0 | 133.42 | 62.6 | 391 |
+| f0_mhz | 60 | 2.0037 | 2.0078 | 0.00184 | 2.0125 |
+| f_osc_mhz | 54 | 1.9891 | 2.011 | 0.00971 | 2.0273 |
+| h2_dbc | 54 | -65.812 | -49.17 | 4.19 | -39.377 |
+| h3_dbc | 54 | -81.628 | -66.868 | 6.21 | -56.585 |
+| iref_ua | 60 | 10.326 | 11.167 | 0.392 | 12.151 |
+| osc_err_pct | 54 | -1.1626 | 0.16336 | 0.56 | 1.1043 |
+| osc_max_mv | 54 | 32.502 | 49.371 | 8.83 | 67.996 |
+| osc_min_mv | 54 | 25.684 | 44.219 | 9.22 | 61.817 |
+| osc_mv | 54 | 27.279 | 45.554 | 9.13 | 63.199 |
+| osc_settle_us | 54 | 2.9668 | 4.8625 | 0.921 | 7.4318 |
+| pass | 60 | 0 | 0.78333 | 0.415 | 1 |
+| track_err_pct | 54 | -1.3916 | 0.096792 | 0.704 | 1.3844 |
+
+#### Rows, as signoff judged them
+
+- row main_typical, met on the schematic: 1 (at least 1) at typical
+- row main, met on the schematic: 1 (at least 1) at typical
+- row track, met on the schematic: 0.378029 % (at least -5, at most 5) at typical
+- row track_mismatch, not measured: 6 of 60 runs gave no value: at typical sample 29, no line 'track_err_pct = number' was printed (only: x_fc, iref_ua, f0_mhz, count, pass); see build/records/mismatch_selftest_typical/spec/selftest/typical_sample_29/run.log
+- row osc_settle, met on the schematic: 5.96441 us (at most 20) at typical
+
+#### Oscillation against BP's harmonics
+
+osc_err_pct = +0.234 +4828 h2^2 -3.561e+05 h3^2 (h2, h3 as ratios; 54 samples; R^2 0.07)
+
+#### Failed and listed samples
+
+- sample 9: pass = 0 (count 129, osc_err_pct -0.7708, track_err_pct -1.275, osc_mv 62.02, osc_min_mv 60.7, osc_max_mv 65.57, h2_dbc -49.87, h3_dbc -59.24)
+- sample 11: pass = 0 (count 128, osc_err_pct 0.3764, track_err_pct -0.2747, osc_mv 61.01, osc_min_mv 59.07, osc_max_mv 65.86, h2_dbc -52.89, h3_dbc -58.96)
+- sample 20: pass = 0 (count 128, osc_err_pct 0.1968, track_err_pct -0.2811, osc_mv 60.01, osc_min_mv 59.62, osc_max_mv 61.4, h2_dbc -39.38, h3_dbc -56.59)
+- sample 25: pass = 0 (count 128, osc_err_pct 0.2358, track_err_pct -0.3207, osc_mv 63.2, osc_min_mv 61.82, osc_max_mv 68, h2_dbc -48.17, h3_dbc -59)
+- sample 29: no f_osc_mhz, h2_dbc, h3_dbc, osc_err_pct, osc_max_mv, osc_min_mv, osc_mv, osc_settle_us, track_err_pct; pass = 0 (count 0)
+- sample 30: pass = 0 (count 128, osc_err_pct -0.7816, track_err_pct -0.4934, osc_mv 62.02, osc_min_mv 60.74, osc_max_mv 65.08, h2_dbc -49.56, h3_dbc -61.25)
+- sample 43: pass = 0 (count 128, osc_err_pct 0.05342, track_err_pct -0.3936, osc_mv 57.08, osc_min_mv 55.89, osc_max_mv 60.32, h2_dbc -65.81, h3_dbc -59.44)
+- sample 46: no f_osc_mhz, h2_dbc, h3_dbc, osc_err_pct, osc_max_mv, osc_min_mv, osc_mv, osc_settle_us, track_err_pct; pass = 0 (count 0)
+- sample 50: no f_osc_mhz, h2_dbc, h3_dbc, osc_err_pct, osc_max_mv, osc_min_mv, osc_mv, osc_settle_us, track_err_pct; pass = 0 (count 375)
+- sample 53: pass = 0 (count 128, osc_err_pct -0.5639, track_err_pct -0.4724, osc_mv 57.45, osc_min_mv 55.81, osc_max_mv 62.49, h2_dbc -44.85, h3_dbc -60.3)
+- sample 54: no f_osc_mhz, h2_dbc, h3_dbc, osc_err_pct, osc_max_mv, osc_min_mv, osc_mv, osc_settle_us, track_err_pct; pass = 0 (count 0)
+- sample 58: no f_osc_mhz, h2_dbc, h3_dbc, osc_err_pct, osc_max_mv, osc_min_mv, osc_mv, osc_settle_us, track_err_pct; pass = 0 (count 391)
+- sample 59: no f_osc_mhz, h2_dbc, h3_dbc, osc_err_pct, osc_max_mv, osc_min_mv, osc_mv, osc_settle_us, track_err_pct; pass = 0 (count 360)
 
 ## Records at commit 0ad2ebc
 
