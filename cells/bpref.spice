@@ -25,8 +25,9 @@ xp2 byp RDY VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.
 
 * FILTER
 * Test mode: two sections of about 1 us leave about 2% of BP's swing on REF at 2 MHz, where one section left
-* 7% in quadrature, which pulled the count 1-2% through the dead-zone clamp that preceded the amplitude loop. Their Elmore delay, 3 us, is too slow to
-* follow BP up from power-down, so outside test mode R3 also feeds REF.
+* 7% in quadrature, which pulled the count 1-2% through the dead-zone clamp that preceded the amplitude
+* loop. Their Elmore delay, 3 us, is too slow to follow BP up from power-down, so outside test mode R3 also
+* feeds REF.
 * R1 1.08 Mohm: loads BP with about 1 uS at 2 MHz
 xr1 BP refa VSS sky130_fd_pr__res_high_po w=0.35 l=1080
 xc1 refa VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4

@@ -61,10 +61,11 @@ xrb7 tb7 VSS VSS sky130_fd_pr__res_high_po w=1 l=68
 
 * TEST-MODE LEAD
 * W = BP (gmB + s Cff)/(gmC + s (CW + Cff)) has no phase when Cff = 4 CW, at any IREF (gmC/gmB = 5/4). P, W
-* and the gmA sensing nets add lag beyond CW, about 0.77% of oscillation frequency for each pF here. 4.3 pF was
-* tuned on the extracted core with a linear amplitude loop; with the dead-zone clamp the oscillation still
-* runs 1-2% under the AC centre, which is the clamp's own pull.
-* Filter mode: adds Cff (1 - beta) = 0.86 pF at BP.
+* and the gmA sensing nets add lag beyond CW, about 0.77% of oscillation frequency for each pF here. 4.1 pF set
+* on the extracted core with the amplitude loop in, at its held amplitude, at the three corners (osc_err
+* -0.30 to +0.19%); 4.3 pF had been set against the dead-zone clamp's pull and read 1.1% high once the
+* oscillation was linear.
+* Filter mode: adds Cff (1 - beta) = 0.82 pF at BP.
 xcff BP W sky130_fd_pr__cap_mim_m3_1 w=45.3 l=45.3
 
 * GMA SENSING AND OUTPUTS
