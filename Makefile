@@ -131,7 +131,7 @@ crossings: venv cosim layout
 # fixed-seed mismatch samples of each BENCH:CORNER:SAMPLES; raw output and summary under build/records/
 MISMATCH      := mismatch/cisquad.mismatch.toml
 MISMATCH_RUNS ?= selftest:typical:60 selftest:slow_rc_low:60 selftest:slow:30 selftest:fast:30 q:slow_rc_low:30 \
-	q:fast:30
+	q:fast:30 agc_det:typical:60
 
 mismatch: venv cosim layout
 	mkdir -p $(RECORDS)
