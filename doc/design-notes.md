@@ -551,3 +551,23 @@ outside the project, at the corner named.
   amplitude, so the integrator holds the damping up; the fast path is not the cause, since raising its
   threshold from 1.1 to 1.3 times the reference left sample 29 dead (test-mode transient, 30 samples).
   Fix: none kept; it is the same spread as the hold's (signoff/pending, amplitude_mismatch).
+- What spreads the hold. Symptom: the detector alone, driven open with BP and LP in quadrature and VG held
+  (agc_det, here at a fixed 11 uA and VG 0.948 V), holds 15.5-64.5 mV over 24 samples at typical (sigma 10.7 mV,
+  one sample never changing sign), with its net current at zero amplitude at -39.6 nA (sigma 17.8 nA) against a
+  slope of about 1.5 nA a mV at the hold. Cause: found by cutting one group's mismatch by four at a time with
+  the kit's mult parameter, which scales only the mismatch term, in copies of the cell kept outside the project:
+  the three weak-inversion mirrors (ys to VG, yr to yrn, yrn to VG) carry about 16 of the 17.8 nA, since a
+  mirror near weak inversion matches its current only to about 2.7% (sigma 17.8 to 8.4 nA, hold 5.3 mV); the
+  pairs at four times the area, the tails and the tap's sinks moved nothing. Tried (recorded attempt five): a
+  width ratio of 16 in the cells (16/8 and 2/16, which lowers the standing current to 0.12 of a tail against
+  0.40 and raises the part that grows with the amplitude from 0.17 to 0.33 of it) with the mirrors in strong
+  inversion at 1/20, about 1% a pair: sigma 6.3 mV over the same 24 samples, no sample without a sign change;
+  but the mirrors' pole fell to about 0.5 MHz by estimate (about 1.3 uS into 0.4 pF of long gates), the loop's
+  phase margin to 32-49 deg over the span's ends (agc_step, own row 45 deg) and the envelope over the count at
+  slow, 2.5 MHz reached 58.3 mV (osc_held_max_span, 55 mV). Twice the copy into VG for the gain that the ratio
+  took gave 21 deg at typical, 1.5 MHz, and with the weak-inversion mirrors the ratio of 16 with twice the copy
+  gave 24-36 deg and sigma 9.6 mV over 10 samples. Fix: none kept. The mirrors must carry the standing current
+  both to a fraction of a percent and with a pole well over the loop's crossover, which no size does at 0.2-0.6
+  uA. A gain of about two ahead of the cells (AC-coupled, so that each cell's own mean removes its offset)
+  would, by the square law, cut every standing-current error's effect on the hold by about four; it is not
+  built.
