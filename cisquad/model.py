@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 from scipy import integrate, optimize
@@ -68,7 +68,8 @@ class Passives:
 class Filter:
     """The biquad as nodal equations: the passives, and the current that the blocks deliver into BP, LP,
     HP and VCM for each volt at IN, BP, LP, HP and VCM (terms[(node, drive)], a Transconductance or
-    Admittance), every other node held."""
+    Admittance), every other node held. A section driven by another may also carry its input admittance as
+    the current into its own IN, terms[("in", "in")]; the section's own equations leave it to the source."""
 
     passives: Passives
     terms: dict
@@ -189,6 +190,237 @@ def oscillation(filter_model, f_guess_hz):
 def count(f_osc_hz):
     """COUNT read by the self-test: reference cycles over 16 oscillator periods."""
     return COUNT_HZ / f_osc_hz
+
+
+# FOURTH-ORDER CASCADE (CISQUAD architecture, "Fourth-order cascade")
+
+CENTRE_HZ = 2.0e6
+STOPBAND_HZ = (1.0e6, 4.0e6)
+# The current that a section's input (TGin and gmA's gates) delivers into its IN for a volt there: -Y_in(s).
+INPUT_LOAD = ("in", "in")
+
+
+def _plus(term, extra):
+    return Admittance(term.g_s + extra.g_s, term.c_f + extra.c_f)
+
+
+def with_bp_load(filter_model, load):
+    """The section with a further term at BP, in filter mode and in test mode: Y_bp(s) + load(s), load being
+    the current delivered into BP per volt there (-Y_in of the input that BP drives)."""
+    if load is None:
+        return filter_model
+    terms = dict(filter_model.terms)
+    terms[("bp", "bp")] = _plus(terms.get(("bp", "bp"), Admittance(0.0)), load)
+    test_terms = dict(filter_model.test_terms)
+    if ("bp", "bp") in test_terms:
+        test_terms[("bp", "bp")] = _plus(test_terms[("bp", "bp")], load)
+    return replace(filter_model, terms=terms, test_terms=test_terms)
+
+
+@dataclass
+class Cascade:
+    """Two sections in series, each a Filter with its own passives, block terms and VCM node (each has its
+    own vcm buffer): B's IN is A's BP, and B's input admittance, its term (in, in), loads A's BP. Nothing
+    else of B reaches A, so with H_A(s) A's BP over IN, its BP loaded by Y_in(s), and H_B(s) B's BP over
+    its own IN,
+
+        H(s) = BP_B / IN = H_A(s) H_B(s).
+
+    Ideal sections with gmA = gmB = gm, C1 = C2 = C_i and damping G_i at BP give (eqs. 4-9)
+
+        H_i(s) = (gm/C_i) s / (s^2 + s G_i/C_i + gm^2/C_i^2),   w_i = gm/C_i,   Q_i = gm/G_i,
+
+    with Y_in's capacitance C_in added to C1 of A: w_A = gm / sqrt((C_A + C_in) C_A).
+    """
+
+    a: Filter
+    b: Filter
+
+    def __post_init__(self):
+        coupled = sorted(key for key in self.b.terms if key[0] == INPUT_LOAD[0] and key != INPUT_LOAD)
+        if coupled:
+            raise ValueError(f"section B's input carries {coupled}; only its own admittance (in, in) is solved")
+
+    @property
+    def a_loaded(self):
+        """Section A with B's input at its BP."""
+        return with_bp_load(self.a, self.b.terms.get(INPUT_LOAD))
+
+    def response(self, frequency_hz):
+        """A's BP, LP, HP and VCM, then B's, over IN at each frequency: rows in NODES order, A then B."""
+        a = self.a_loaded.response(frequency_hz)
+        b = self.b.response(frequency_hz) * a[0]
+        return np.vstack([a, b])
+
+    def sections(self, frequency_hz):
+        """H_A, A's BP over IN with B's input on it, and H_B, B's BP over its own IN, at each frequency."""
+        return self.a_loaded.response(frequency_hz)[0], self.b.response(frequency_hz)[0]
+
+    def output(self, frequency_hz):
+        """H = BP_B / IN at each frequency."""
+        h_a, h_b = self.sections(frequency_hz)
+        return h_a * h_b
+
+
+def _centre_and_q(frequency_hz, bp):
+    magnitude = np.abs(bp)
+    return measure.peak_frequency(frequency_hz, magnitude), measure.quality_factor(frequency_hz, magnitude)
+
+
+def section_centres_and_q(cascade, frequency_hz):
+    """((f0, Q) of A, (f0, Q) of B), each from its own input to its own BP by centre_and_q's extraction: A's
+    BP over IN loaded by B's input, B's BP over A's BP."""
+    return tuple(_centre_and_q(frequency_hz, h) for h in cascade.sections(frequency_hz))
+
+
+def passband_peak(cascade, frequency_hz, magnitude=None):
+    """Frequency and |H| of the passband's maximum, refined between the sweep's points beside it; magnitude
+    is |H| over frequency_hz where it is already taken."""
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    if magnitude is None:
+        magnitude = np.abs(cascade.output(frequency_hz))
+    index = int(np.argmax(magnitude))
+    if index == 0 or index == len(magnitude) - 1:
+        raise MeasurementError("the passband's maximum lies at the edge of the sweep")
+    found = optimize.minimize_scalar(lambda log_f: -abs(cascade.output(math.exp(log_f))[0]),
+                                     bounds=(math.log(frequency_hz[index - 1]), math.log(frequency_hz[index + 1])),
+                                     method="bounded", options={"xatol": 1e-9})
+    return float(math.exp(found.x)), float(max(-found.fun, magnitude[index]))
+
+
+def gain_db(cascade, frequency_hz):
+    """20 log10 |H(j 2 pi f)| at one frequency."""
+    return 20 * math.log10(abs(cascade.output(frequency_hz)[0]))
+
+
+def band_edges(cascade, frequency_hz):
+    """The cascade's -3 dB edges (low, high) by the transistors' extraction."""
+    return measure.band_edges(frequency_hz, np.abs(cascade.output(frequency_hz)))
+
+
+def geometric_centre(low_hz, high_hz):
+    """f_c = sqrt(f_low f_high), the centre of a band-pass that is symmetric in log frequency."""
+    return math.sqrt(low_hz * high_hz)
+
+
+def section_oscillations(cascade, f_a_hz, f_b_hz):
+    """Test-mode frequencies of A and B by oscillation(), from guesses near each section's centre. With SEL
+    = 0 A's TGin opens and its BP still drives B's input, so A's loop carries Y_in; with SEL = 1 B's TGin
+    opens, so A does not reach B's loop."""
+    return oscillation(cascade.a_loaded, f_a_hz)[0], oscillation(cascade.b, f_b_hz)[0]
+
+
+@dataclass(frozen=True)
+class CascadeFigures:
+    f0_a_hz: float
+    q_a: float
+    f0_b_hz: float
+    q_b: float
+    low_hz: float
+    high_hz: float
+    centre_hz: float            # sqrt(f_low f_high)
+    bandwidth_hz: float         # f_high - f_low
+    gain_db: float              # at CENTRE_HZ
+    gain_to_peak_db: float      # at CENTRE_HZ, against the passband's maximum
+    attenuation_low_db: float   # at STOPBAND_HZ[0], under the passband's maximum
+    attenuation_high_db: float  # at STOPBAND_HZ[1], under the passband's maximum
+    f_osc_a_hz: float
+    count_a: float
+    f_osc_b_hz: float
+    count_b: float
+
+
+def cascade_figures(cascade, frequency_hz):
+    h_a, h_b = cascade.sections(frequency_hz)
+    (f0_a, q_a), (f0_b, q_b) = _centre_and_q(frequency_hz, h_a), _centre_and_q(frequency_hz, h_b)
+    magnitude = np.abs(h_a * h_b)
+    low, high = measure.band_edges(frequency_hz, magnitude)
+    _, peak = passband_peak(cascade, frequency_hz, magnitude)
+    peak_db = 20 * math.log10(peak)
+    centre_db = gain_db(cascade, CENTRE_HZ)
+    f_osc_a, f_osc_b = section_oscillations(cascade, f0_a, f0_b)
+    return CascadeFigures(
+        f0_a_hz=f0_a, q_a=q_a, f0_b_hz=f0_b, q_b=q_b,
+        low_hz=low, high_hz=high, centre_hz=geometric_centre(low, high), bandwidth_hz=high - low,
+        gain_db=centre_db, gain_to_peak_db=centre_db - peak_db,
+        attenuation_low_db=peak_db - gain_db(cascade, STOPBAND_HZ[0]),
+        attenuation_high_db=peak_db - gain_db(cascade, STOPBAND_HZ[1]),
+        f_osc_a_hz=f_osc_a, count_a=count(f_osc_a), f_osc_b_hz=f_osc_b, count_b=count(f_osc_b))
+
+
+# A SECTION AT ANOTHER STAGGER
+
+@dataclass(frozen=True)
+class SectionSizes:
+    c_node_f: float     # C' = C1 + C_bp + C_load = C2 + C_lp
+    c1_f: float         # MIM at BP
+    c2_f: float         # MIM at LP
+    r1_ohm: float
+    g_damping_s: float  # G_d, BP's conductance from the blocks in filter mode
+    gm_a_s: float
+
+    @property
+    def damping_ratio(self):
+        """G_d / gmA: what gmQ's own copy and the rest of the blocks at BP come to as a gm ratio."""
+        return self.g_damping_s / self.gm_a_s
+
+
+def stagger(built, f0_hz, q, load=None, r1_ohm=None, tolerance=1e-6, iterations=60):
+    """A cascade section at f0_hz and q from the built section's terms at the operating IREF, with its sizes
+    (CISQUAD architecture, "Fourth-order cascade"; CISQUAD design review of the architecture, C-5). load is
+    the next section's input term (in, in) on this section's BP (section A), or None (section B); the
+    section returned leaves it out, as the Cascade adds it.
+
+    Held, since the sections share one IREF and one bias and use the same cells: every transconductance
+    with its delay, the vcm buffer's terms, R2, the test-mode terms (gmX's test copy keeps the excess gain),
+    and the blocks' parasitic admittances, which do not scale with C: about 1.2 pF at BP and 0.2 pF at LP,
+    HP's, and the output conductances at LP and HP.
+    Sized: the MIM capacitors, so that the node totals are equal,
+
+        C' = C1 + C_bp + C_load = C2 + C_lp,
+
+    and BP's damping G = 1/R1 + G_d, with R1 given (the built section's if None) and G_d BP's conductance
+    from the blocks, gmQ's own copy as a ratio of gmA. The copies take VCM as their reference, so a change
+    dG_d enters as -dG_d (BP - VCM). With gmA = gmB = gm and no lag, eqs. 8 and 9 give
+
+        w0 = gm / C',   Q = gm / G.
+
+    The lags take about w0 C' (phiA + phiB) of damping off BP and the output conductances move w0 (eq. 24),
+    so C' and G_d are found on the nodal equations: each step scales C' by the found centre over f0_hz and
+    moves G by what the found Q asks for, G <- G + w0 C'_new / q - w_found C'_old / Q_found.
+    """
+    gm_a = built.terms[("bp", "in")].gm_s
+    gm = math.sqrt(abs(gm_a * built.terms[("lp", "bp")].gm_s))
+    own_bp = built.terms[("bp", "bp")]
+    c_bp = -own_bp.c_f
+    c_lp = -built.terms[("lp", "lp")].c_f if ("lp", "lp") in built.terms else 0.0
+    c_load = -load.c_f if load is not None else 0.0
+    r1 = built.passives.r1_ohm if r1_ohm is None else r1_ohm
+    sweep_hz = np.geomspace(f0_hz / 2, 2 * f0_hz, 2001)
+
+    def section(c_node, g_d):
+        c1, c2 = c_node - c_bp - c_load, c_node - c_lp
+        if c1 <= 0 or c2 <= 0:
+            raise MeasurementError(f"no room for C1, C2 at {c_node * 1e12:.3g} pF a node")
+        terms = dict(built.terms)
+        terms[("bp", "bp")] = Admittance(-g_d, own_bp.c_f)
+        terms[("bp", "vcm")] = _plus(terms.get(("bp", "vcm"), Admittance(0.0)), Admittance(g_d + own_bp.g_s))
+        passives = Passives(c1_f=c1, c2_f=c2, r1_ohm=r1, r2_ohm=built.passives.r2_ohm)
+        sizes = SectionSizes(float(c_node), float(c1), float(c2), float(r1), float(g_d), float(gm_a))
+        return replace(built, passives=passives, terms=terms), sizes
+
+    w0 = 2 * math.pi * f0_hz
+    c_node = gm / w0
+    g_d = gm / q - 1 / r1
+    for _ in range(iterations):
+        result, sizes = section(c_node, g_d)
+        f_found, q_found = centre_and_q(with_bp_load(result, load), sweep_hz)
+        if abs(f_found / f0_hz - 1) < tolerance and abs(q_found / q - 1) < tolerance:
+            return result, sizes
+        c_next = c_node * f_found / f0_hz
+        g_d += w0 * c_next / q - 2 * math.pi * f_found * c_node / q_found
+        c_node = c_next
+    raise MeasurementError(f"no section at {f0_hz / 1e6:.4g} MHz, Q = {q:.3g} within {iterations} steps")
 
 
 # LARGE SIGNAL
