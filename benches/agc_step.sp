@@ -28,7 +28,7 @@ xload_bp bp 0 gate_load
 xload_hp hp 0 gate_load
 
 * REFERENCE STEP
-istep xdut.xagc.vtap 0 pwl(0 0 {tstep} 0 {tstep+10n} {istep})
+istep xdut.xsection.xagc.vtap 0 pwl(0 0 {tstep} 0 {tstep+10n} {istep})
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 * Shared by the headroom decks, which set ftrim and the control variables figure and with_units: the whole circuit
-* trimmed by AC to ftrim, then the least VDS - VDSAT over the saturated devices of vdga_mirror, and of
+* trimmed by AC to ftrim, then the least VDS - VDSAT over the saturated devices of vdga_mirror and gmQ's BP copy, and of
 * vdga_core's units where with_units = 1, at the operating point in filter mode, in test mode (gmX's test-mode
 * copy only there, since it is off in filter mode). Test mode is taken with gmX's tails over the amplitude
 * loop's largest hold current over mismatch, about 1.07 units at slow (T-2): an operating point has no
@@ -30,7 +30,7 @@ rsrc src in 1k
 xdut vdda 0 in iref pd te lp bp hp slice cisquad
 evg vgcm 0 xdut.vcm 0 1
 vvg vgf vgcm dc {dvg}
-rvg vgf xdut.xagc.vg {rvg}
+rvg vgf xdut.xsection.xagc.vg {rvg}
 xload_lp lp 0 gate_load
 xload_bp bp 0 gate_load
 xload_hp hp 0 gate_load
@@ -54,10 +54,15 @@ alterparam iref = $&iset
 * DEVICE GROUPS
 * the units' pairs (nfet_01v8_lvt) and tails (nfet_01v8); the mirror leaf by device type
 set units = ( xua0 xua1 xua2 xua3 xub0 xub1 xub2 xub3 xuq0 xuc0 xuc1 xuc2 xuc3 xuc4 xux0 xux1 )
-set nlvt = ( xnmaxn xnmabp xnmaxp xnmahp xnmbxn xnmblp xnmbw xnmqxp xnmqbp xnmcxp xnmcw xnmxxp xnmxbp )
-set nreg = ( xncaxn xncabp xncaxp xncahp xncbxn xncblp xncbw xncqxp xncqbp xnccxp xnccw xncxxp xncxbp xb3 xb6 )
-set preg = ( xpmadp xpmadn xpmaxn xpmabp xpmaxp xpmahp xpmbdp xpmbdn xpmbxn xpmblp xpmbw xpmqdp xpmqdn xpmqxp xpmqbp xpmcdp xpmcdn xpmcxp xpmcw xpmxdp xpmxdn xpmxxp xpmxbp )
-set plvt = ( xb2 xpcadp xpcadn xpcaxn xpcabp xpcaxp xpcahp xpcbdp xpcbdn xpcbxn xpcblp xpcbw xpcqdp xpcqdn xpcqxp xpcqbp xpccdp xpccdn xpccxp xpccw xpcxdp xpcxdn xpcxxp xpcxbp )
+set nlvt = ( xnmaxn xnmabp xnmaxp xnmahp xnmbxn xnmblp xnmbw xnmqxp xnmcxp xnmcw xnmxxp xnmxbp )
+set nreg = ( xncaxn xncabp xncaxp xncahp xncbxn xncblp xncbw xncqxp xnccxp xnccw xncxxp xncxbp xb3 xb6 )
+set preg = ( xpmadp xpmadn xpmaxn xpmabp xpmaxp xpmahp xpmbdp xpmbdn xpmbxn xpmblp xpmbw xpmqdp xpmqdn xpmqxp xpmcdp xpmcdn xpmcxp xpmcw xpmxdp xpmxdn xpmxxp xpmxbp )
+set plvt = ( xb2 xpcadp xpcadn xpcaxn xpcabp xpcaxp xpcahp xpcbdp xpcbdn xpcbxn xpcblp xpcbw xpcqdp xpcqdn xpcqxp xpccdp xpccdn xpccxp xpccw xpcxdp xpcxdn xpcxxp xpcxbp )
+* gmQ's BP copy, in the top cell
+set nlvt_top = ( xnmqbp )
+set nreg_top = ( xncqbp )
+set preg_top = ( xpmqbp )
+set plvt_top = ( xpcqbp )
 * test mode: all of the above and gmX's test-mode copy
 set units_x = ( $units )
 set nlvt_x = ( $nlvt xnmxtp )
@@ -106,14 +111,14 @@ foreach mode 0 2
   if $with_units eq '1'
     foreach u $units_now
       foreach m xm1 xm2 xm3 xm4
-        let margin = @m.xdut.xcore.$u$dot$m$snl$kd - @m.xdut.xcore.$u$dot$m$snl$ks
+        let margin = @m.xdut.xsection.xcore.$u$dot$m$snl$kd - @m.xdut.xsection.xcore.$u$dot$m$snl$ks
         if margin < least
           let least = margin
           set worst = "$u$dot$m mode=$mode"
         end
       end
       foreach m xta xtb
-        let margin = @m.xdut.xcore.$u$dot$m$snr$kd - @m.xdut.xcore.$u$dot$m$snr$ks
+        let margin = @m.xdut.xsection.xcore.$u$dot$m$snr$kd - @m.xdut.xsection.xcore.$u$dot$m$snr$ks
         if margin < least
           let least = margin
           set worst = "$u$dot$m mode=$mode"
@@ -122,28 +127,56 @@ foreach mode 0 2
     end
   end
   foreach m $nlvt_now
-    let margin = @m.xdut.xmirror.$m$snl$kd - @m.xdut.xmirror.$m$snl$ks
+    let margin = @m.xdut.xsection.xmirror.$m$snl$kd - @m.xdut.xsection.xmirror.$m$snl$ks
     if margin < least
       let least = margin
       set worst = "$m mode=$mode"
     end
   end
   foreach m $nreg_now
-    let margin = @m.xdut.xmirror.$m$snr$kd - @m.xdut.xmirror.$m$snr$ks
+    let margin = @m.xdut.xsection.xmirror.$m$snr$kd - @m.xdut.xsection.xmirror.$m$snr$ks
     if margin < least
       let least = margin
       set worst = "$m mode=$mode"
     end
   end
   foreach m $preg_now
-    let margin = @m.xdut.xmirror.$m$spr$kd - @m.xdut.xmirror.$m$spr$ks
+    let margin = @m.xdut.xsection.xmirror.$m$spr$kd - @m.xdut.xsection.xmirror.$m$spr$ks
     if margin < least
       let least = margin
       set worst = "$m mode=$mode"
     end
   end
   foreach m $plvt_now
-    let margin = @m.xdut.xmirror.$m$spl$kd - @m.xdut.xmirror.$m$spl$ks
+    let margin = @m.xdut.xsection.xmirror.$m$spl$kd - @m.xdut.xsection.xmirror.$m$spl$ks
+    if margin < least
+      let least = margin
+      set worst = "$m mode=$mode"
+    end
+  end
+  foreach m $nlvt_top
+    let margin = @m.xdut.$m$snl$kd - @m.xdut.$m$snl$ks
+    if margin < least
+      let least = margin
+      set worst = "$m mode=$mode"
+    end
+  end
+  foreach m $nreg_top
+    let margin = @m.xdut.$m$snr$kd - @m.xdut.$m$snr$ks
+    if margin < least
+      let least = margin
+      set worst = "$m mode=$mode"
+    end
+  end
+  foreach m $preg_top
+    let margin = @m.xdut.$m$spr$kd - @m.xdut.$m$spr$ks
+    if margin < least
+      let least = margin
+      set worst = "$m mode=$mode"
+    end
+  end
+  foreach m $plvt_top
+    let margin = @m.xdut.$m$spl$kd - @m.xdut.$m$spl$ks
     if margin < least
       let least = margin
       set worst = "$m mode=$mode"

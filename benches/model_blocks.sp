@@ -115,8 +115,8 @@ let bp_re = real(i(vbp))
 let bp_im = imag(i(vbp))
 let lp_re = real(i(vlp))
 let lp_im = imag(i(vlp))
-let w_re = real(v(xdut.w))
-let w_im = imag(v(xdut.w))
+let w_re = real(v(xdut.xsection.w))
+let w_im = imag(v(xdut.xsection.w))
 let vcm_re = real(v(vcm))
 let vcm_im = imag(v(vcm))
 wrdata model_drive_test.txt bp_re bp_im lp_re lp_im w_re w_im vcm_re vcm_im

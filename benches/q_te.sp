@@ -52,11 +52,11 @@ alterparam iref = $&iset
 * STEP, TEST-MODE CYCLE, STEP
 alterparam pdstart = 1
 reset
-save v(bp) v(xdut.vagc)
+save v(bp) v(xdut.xsection.vagc)
 tran 1n 44u 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata q_te_tran.txt v(bp) v(xdut.vagc)
+wrdata q_te_tran.txt v(bp) v(xdut.xsection.vagc)
 * each step's edge midpoint
 let before_s = tstep1_s + 1e-9
 let after_s = tstep2_s + 1e-9

@@ -2,19 +2,20 @@
 
 * BLOCKS
 xbias IREF vbn vbnc PD VDDA VSS bias
-xvcm vcm PD VDDA VSS vcm
-xcore IN p w BP LP vcm vbn vagc TE PD dpa dna dpb dnb dpq dnq dpc dnc dpx dnx VDDA VSS vdga_core
-xmirror dpa dna dpb dnb dpq dnq dpc dnc dpx dnx BP LP HP w vbn TE PD VDDA VSS vdga_mirror
-* test mode's amplitude reference: the loop's reference and the slicer's hysteresis from I_K = VDDA/(2 R_K)
-xkref vbk PD vbn VDDA VSS kref
-* test mode's amplitude loop: BP and LP against a reference from I_K, trimming gmX's tails through VAGC
-xagc BP LP vcm vagc vbn vbk TE PD rdy VDDA VSS agc
-xslicer BP ref SLICE TE PD vbn vbk VDDA VSS slicer
-* REF: BP's own mean, so that BP's DC offset (gmB's input offset) does not move the slicer
-xbpref BP ref rdy TE PD VDDA VSS bpref
-* test mode: R1 open and a further gmX copy on in its place, so the loop gain is a ratio of gms alone
-xdamping r1n vcm TE PD VDDA VSS damping
+xsection IN BP LP HP SLICE vcm r1n dnq xpq vcp vnc vcpt vnct vbn TE PD VDDA VSS section
 
+* GMQ'S BP COPY
+* 1:1, a third of BP's damping in filter mode; gmX's two units carry the rest, so that no single
+* unit's gm error sets Q (gmQ's copy at 1.96:1 alone gave Q 1.71-2.20 over 30 samples at ss, 1.62 V, -20 C,
+* R and C low)
+xrqbp VDDA sqbp VSS sky130_fd_pr__res_high_po w=1 l=20
+xpmqbp yqbp dnq sqbp VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcqbp BP vcp yqbp VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrnqbp tqbp VSS VSS sky130_fd_pr__res_high_po w=1 l=68
+xnmqbp zqbp xpq tqbp VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncqbp BP vnc zqbp VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PASSIVES
 * C1, C2: 8.0 pF = gmA/w0 at 2.0 MHz; 10 pF needed 30 uA at 2.5 MHz (ss, 1.62 V, 85 C), where the units'
 * tails left saturation; bottom plate (c1) on VSS so its parasitic is grounded
 xc1 BP VSS sky130_fd_pr__cap_mim_m3_1 w=63 l=63
@@ -26,33 +27,9 @@ xr1 BP r1n VSS sky130_fd_pr__res_high_po w=1 l=600
 xr2 HP vcm VSS sky130_fd_pr__res_high_po w=1 l=28.3
 
 * ESTIMATED WIRE LOADS
-* 0.2 fF/um over the expected run lengths; the drawn core brings its own wiring from extraction.
-
-* BETWEEN LEAVES
-* Routing from the core edge to the mirror leaf and between the other blocks. These stay.
-* w: core edge to the mirror's w outputs and the lead capacitor, 50 um met2
-cw_w w VSS 10f
-* sensing nets: core edge to their diodes in the mirror leaf, 50 um met2 each
-cw_dpa dpa VSS 10f
-cw_dna dna VSS 10f
-cw_dpb dpb VSS 10f
-cw_dnb dnb VSS 10f
-cw_dpq dpq VSS 10f
-cw_dnq dnq VSS 10f
-cw_dpc dpc VSS 10f
-cw_dnc dnc VSS 10f
-cw_dpx dpx VSS 10f
-cw_dnx dnx VSS 10f
-cw_bp BP VSS 40f
-cw_lp LP VSS 25f
-cw_hp HP VSS 20f
-cw_vcm vcm VSS 60f
+* bias nets from the bias leaf to the section, 200 and 150 um met1
 cw_vbn vbn VSS 40f
 cw_vbnc vbnc VSS 30f
-cw_slice SLICE VSS 10f
-cw_ref ref VSS 20f
-* rdy: bpref to the amplitude loop, 50 um met1
-cw_rdy rdy VSS 10f
-* VAGC: across the core array to gmX's tails, 100 um met2
-cw_vagc vagc VSS 20f
 .ends cisquad
+
+.include section.spice

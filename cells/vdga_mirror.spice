@@ -1,4 +1,4 @@
-.subckt vdga_mirror DPA DNA DPB DNB DPQ DNQ DPC DNC DPX DNX BP LP HP W VBN TE PD VDDA VSS
+.subckt vdga_mirror DPA DNA DPB DNB DPQ DNQ DPC DNC DPX DNX BP LP HP W XPQ VCP VNC VCPT VNCT VBN TE PD VDDA VSS
 
 * CONTROL
 xipdn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -146,15 +146,8 @@ xpcqxp xpq vcp yqxp VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 p
 xrnqxp tqxp VSS VSS sky130_fd_pr__res_high_po w=1 l=68
 xnmqxp zqxp xpq tqxp VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xncqxp xpq vnc zqxp VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* BP copy 1:1, a third of BP's damping in filter mode; gmX's two units carry the rest, so that no single
-* unit's gm error sets Q (gmQ's copy at 1.96:1 alone gave Q 1.71-2.20 over 30 samples at ss, 1.62 V, -20 C,
-* R and C low)
-xrqbp VDDA sqbp VSS sky130_fd_pr__res_high_po w=1 l=20
-xpmqbp yqbp DNQ sqbp VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpcqbp BP vcp yqbp VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrnqbp tqbp VSS VSS sky130_fd_pr__res_high_po w=1 l=68
-xnmqbp zqbp xpq tqbp VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xncqbp BP vnc zqbp VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* BP copy: in each product's top on DNQ, XPQ, VCP and VNC (and VCPT, VNCT for a test-mode share), since
+* BP's damping differs between the products
 
 * GMC SENSING AND OUTPUTS
 * sensing diodes on DPC, DNC (N = 5)

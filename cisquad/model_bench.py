@@ -26,11 +26,15 @@ def write_active_top(root, folder):
     """cisquad_active: the top cell less C1, C2, R1 and R2, with its vcm net as a last port."""
     kept = []
     dropped = set()
-    for line in (root / "cells" / "cisquad.spice").read_text().splitlines():
+    cells = root / "cells"
+    for line in (cells / "cisquad.spice").read_text().splitlines():
         first = line.split()[0].lower() if line.split() else ""
         if first in PASSIVE_INSTANCES:
             dropped.add(first)
             continue
+        # the shared section's file, found from the run folder
+        if first == ".include":
+            line = f".include {cells / line.split()[1]}"
         if first == ".subckt":
             line += " vcm"
         kept.append(re.sub(r"^(\.(subckt|ends)\s+)cisquad\b", r"\1cisquad_active", line, flags=re.IGNORECASE))

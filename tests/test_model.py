@@ -303,8 +303,9 @@ def test_active_top_drops_only_the_passives(tmp_path):
     assert ".ends cisquad_active" in text
     instances = {line.split()[0] for line in text.splitlines() if line.strip() and line[0] not in "*."}
     assert not instances & set(model_bench.PASSIVE_INSTANCES)
-    assert {"xcore", "xmirror", "xbias", "xvcm"} <= instances
+    assert {"xsection", "xbias"} <= instances
     assert text.splitlines()[0].split()[-1] == "vcm"
+    assert f".include {root / 'cells' / 'section.spice'}" in text.splitlines()
 
 
 def test_active_top_needs_every_passive(tmp_path):

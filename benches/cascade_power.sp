@@ -1,0 +1,58 @@
+cisquad4 supply power with the cascade's centre at 2.0 MHz
+* IREF is trimmed by AC as in cascade_ac.sp; supply current is then averaged over 3-6 us of a transient.
+* The mirror's output device sits on VDDA, so IREF is part of the figure. Both sections in filter mode.
+.include cells/cisquad4.spice
+.include benches/fixture.spice
+.param iref=10u
+
+* SUPPLIES AND REFERENCE
+vdda vdda 0 {vdd}
+vref vref 0 {vdd}
+iref g 0 {iref}
+xmirror vdda vref g iref iref_mirror
+
+* CONTROLS AND SOURCE
+vpd pd 0 0
+vte_a te_a 0 0
+vte_b te_b 0 0
+vsrc src 0 dc {vmid} ac 1
+rsrc src in 1k
+
+* CIRCUIT AND LOADS
+xdut vdda 0 in iref pd te_a te_b lp bp hp bp_a slice cisquad4
+xload_lp lp 0 gate_load
+xload_bp bp 0 gate_load
+xload_hp hp 0 gate_load
+
+.control
+set num_threads=1
+
+* TRIM
+let iset = 10e-6
+let step = 0
+while step < 6
+  alterparam iref = $&iset
+  reset
+  ac dec 200 300k 15meg
+  let gain_db = db(v(bp)/v(in))
+  meas ac x_max max gain_db
+  let drop_db = gain_db - x_max
+  meas ac x_lo when drop_db=-3.0103 rise=1
+  meas ac x_hi when drop_db=-3.0103 fall=last
+  let iset = iset * (2e6/sqrt(x_lo*x_hi))^1.8
+  let step = step + 1
+end
+alterparam iref = $&iset
+reset
+
+* SUPPLY CURRENT
+save i(vdda) v(vdda)
+tran 5n 6u 0 10n
+meas tran x_idd avg i(vdda) from=3u to=6u
+meas tran x_vdd avg v(vdda) from=3u to=6u
+let p_mw = -x_idd*x_vdd*1e3
+let iref_ua = iset*1e6
+echo "p_mw = $&p_mw"
+echo "iref_ua = $&iref_ua"
+.endc
+.end
