@@ -1,11 +1,15 @@
-.subckt cisquad4 VDDA VSS IN IREF PD TE_A TE_B LP BP HP BP_A SLICE
+.subckt cisquad4 VDDA VSS IN IREF PD TE SEL LP BP HP BP_A SLICE
 
 * BLOCKS
 * One bias for both sections, so their gm is the same and the stagger is a capacitor ratio that holds over
 * IREF, corners and temperature.
 xbias IREF vbn vbnc PD VDDA VSS bias
-xsection_a IN BP_A lp_a hp_a slice_a vcm_a r1n_a dnq_a xpq_a vcp_a vnc_a vcpt_a vnct_a vbn TE_A PD VDDA VSS section
-xsection_b BP_A BP LP HP slice_b vcm_b r1n_b dnq_b xpq_b vcp_b vnc_b vcpt_b vnct_b vbn TE_B PD VDDA VSS section
+xsection_a IN BP_A lp_a hp_a slice_a vcm_a r1n_a dnq_a xpq_a vcp_a vnc_a vcpt_a vnct_a vbn te_a PD VDDA VSS section
+xsection_b BP_A BP LP HP slice_b vcm_b r1n_b dnq_b xpq_b vcp_b vnc_b vcpt_b vnct_b vbn te_b PD VDDA VSS section
+* test selection (C-2): SEL latched while TE is low or PD is high, so the sections swap only across a TE
+* fall, which clears the counter; TE_A = TE & !SEL, TE_B = TE & SEL with SEL latched; SLICE = SLICE_A | SLICE_B,
+* the unselected section's slicer being off and at 0
+xtestsel TE SEL PD slice_a slice_b te_a te_b SLICE VDDA VSS testsel
 
 * SECTION A (2.391 MHz, Q = 2.87)
 * Node totals from each section's resonance shift (cascade_terms, typical): BP_A carries 1.74 pF beyond C1
@@ -65,25 +69,18 @@ xrnqtp_b tqtp_b VSS VSS sky130_fd_pr__res_high_po w=0.545 l=68
 xnmqtp_b zqtp_b xpq_b tqtp_b VSS sky130_fd_pr__nfet_01v8_lvt w=1.09 l=0.5 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
 xncqtp_b BP vnct_b zqtp_b VSS sky130_fd_pr__nfet_01v8 w=1.09 l=1 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
 
-* SLICE
-* OR of the two slicers: the one whose section is not in test mode holds 0; static, L = 0.5 for PD
-* leakage at ff, 85 C
-xslice_nor_pa nor_m slice_a VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xslice_nor_pb slice_n slice_b nor_m VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xslice_nor_na slice_n slice_a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xslice_nor_nb slice_n slice_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xslice_inv_p SLICE slice_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xslice_inv_n SLICE slice_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * ESTIMATED WIRE LOADS
 * VBN: the bias leaf to both sections, 400 um met1
 cw_vbn vbn VSS 80f
 cw_vbnc vbnc VSS 30f
 * BP_A: section A's BP to section B's input, 100 um met2
 cw_bp_a BP_A VSS 20f
-* the slicers to the OR, 100 um met1 each
+* the slicers to testsel's OR2, 100 um met1 each
 cw_slice_a slice_a VSS 20f
 cw_slice_b slice_b VSS 20f
+* TE_A, TE_B: testsel to each section's TE inputs, 150 um met1 each
+cw_te_a te_a VSS 30f
+cw_te_b te_b VSS 30f
 .ends cisquad4
 
 .include section.spice

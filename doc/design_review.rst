@@ -1,23 +1,23 @@
 Design review of the plan
 =========================
 
-The plan was reviewed twice before design work, by reading: once in three passes (ordinary operation;
-limits, errors and mode changes; budgets), and once more against the specification. Each case below is a
-concrete failing case found in the plan, with the change made and the bench, test or run that covers it.
-The first landing (the whole circuit on transistors) was then reviewed by reading and running it from a clean
-clone (L-1 to L-6), and an amplitude loop meant to answer L-1 was reviewed before it was built, by a reviewer
-given only the specification, the architecture and the change (R3-1 to R3-6). That loop is not in the design
-as it stands (L-1), so the R3 cases record the review and the answers the built loop gave. The test-mode
-damping by gm ratios that answers L-1 now was reviewed the same way once its first cut (excess gain 0.11)
-had been simulated on a branch, before it was merged (R4-1 to R4-7). The review of the second and third
-landings (M-1 to M-6) and of the plan for the operating range (C-3, C-4 here) follow; the amplitude knee's
+The plan was reviewed twice before design work, by reading: once in three passes (ordinary operation; limits,
+errors and mode changes; budgets), and once more against the specification. Each case below is a concrete
+failing case found in the plan, with the change made and the bench, test or run that covers it. The first
+landing (the whole circuit on transistors) was then reviewed by reading and running it from a clean clone (L-1
+to L-6), and an amplitude loop meant to answer L-1 was reviewed before it was built, by a reviewer given only
+the specification, the architecture and the change (R3-1 to R3-6). That loop is not in the design as it stands
+(L-1), so the R3 cases record the review and the answers the built loop gave. The test-mode damping by gm
+ratios that answers L-1 now was reviewed the same way once its first cut (excess gain 0.11) had been simulated
+on a branch, before it was merged (R4-1 to R4-7). The review of the second and third landings (M-1 to M-6) and
+of the plan for the operating range and the fourth-order cascade (C-1 to C-5) follow; the amplitude knee's
 reference and the slicer's hysteresis were reviewed before they were built by a reviewer given the
-specification, the architecture and the change, with small runs of its own on scaled copies of the limiter
-and a probe of the reference (R5-1 to R5-5; its estimates are marked as such). The review of the test mode
-over mismatch (N-1 to N-3) and of the plan for its amplitude loop (T-1 to T-5) came next; the loop's first
-cuts were then reviewed while they were being simulated, by a reviewer given the specification, the
-architecture and the circuit, who ran its own test-mode transients on a frozen copy (R6-1 to R6-5). Current
-figures for each case are in "Design review: status of each case".
+specification, the architecture and the change, with small runs of its own on scaled copies of the limiter and
+a probe of the reference (R5-1 to R5-5; its estimates are marked as such). The review of the test mode over
+mismatch (N-1 to N-3) and of the plan for its amplitude loop (T-1 to T-5) came next; the loop's first cuts
+were then reviewed while they were being simulated, by a reviewer given the specification, the architecture
+and the circuit, who ran its own test-mode transients on a frozen copy (R6-1 to R6-5). Current figures for
+each case are in "Design review: status of each case".
 
 .. list-table::
    :header-rows: 1
@@ -262,6 +262,32 @@ figures for each case are in "Design review: status of each case".
      - low
      - The kit's Liberty read through the liberty-parser package; the figures and their tests kept.
      - ``tests/test_liberty.py`` (known answers, rel 1e-9)
+   * - C-1
+     - One vcm buffer for both sections of CISQUAD4: twice the load halves its output pole (about 40 deg
+       left at ss, 1.62 V, -20 C with R and C low), and section B's HP current (about 15.6 uA) puts about
+       2.2 mV on section A's reference.
+     - high
+     - Each section has its own vcm divider and buffer inside the shared subcircuit ``section``, and its
+       own VCM node in the model.
+     - CISQUAD4's own rows ``vcm_stable_a``, ``vcm_stable_b`` (bench ``c4_vcm_loop``, each buffer at its
+       own section's load)
+   * - C-2
+     - A change of SEL with TE high does not clear the counter: section A counted, SEL moved, B logged as a
+       pass without being counted, or A's ring-down mixed with B's growth.
+     - high
+     - SEL held by a latch of kit devices (leaf ``testsel``) transparent only while TE is low or PD is
+       high, so the sections swap only across a TE fall, which clears the counter.
+     - CISQUAD4's own rows ``sel_held`` (bench ``c4_selswap``) and ``selftest_both`` (A, TE low, then B,
+       bench ``c4_selftest``); planted fault ``sel_latch_transparent``; ``benches/testsel.sp``
+   * - C-5
+     - The cascade's section values were scaled from the ideal section: BP carries capacitance that does not
+       scale with C, so the centres would stand at 1.398 against 1.429, and Q near 3.3.
+     - medium
+     - C1, C2 and each section's gmQ copy sized from the built section's measured node totals and Q
+       (bench ``c4_terms``): the totals stand at 1.449 and the centres at 1.429, since part of the load is
+       not a capacitance; C1, C2, R1 and the gmQ copy outside the drawn core and the mirror leaf.
+     - CISQUAD4's own rows ``centre``, ``bandwidth``, ``flat_centre``, ``skirt_low``, ``skirt_high``
+       (bench ``c4_ac``)
    * - C-3
      - R1's share of BP's damping goes as 1/f0 against gm: Q left 1.6-2.4 at the ends of the tuning span.
      - high

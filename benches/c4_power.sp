@@ -1,6 +1,6 @@
 cisquad4 supply power with the cascade's centre at 2.0 MHz
-* IREF is trimmed by AC as in cascade_ac.sp; supply current is then averaged over 3-6 us of a transient.
-* The mirror's output device sits on VDDA, so IREF is part of the figure. Both sections in filter mode.
+* IREF is trimmed by AC for the cascade's 2.0 MHz centre; supply current is then averaged over 3-6 us of a
+* transient. The mirror's output device sits on VDDA, so IREF is part of the figure.
 .include cells/cisquad4.spice
 .include benches/fixture.spice
 .param iref=10u
@@ -13,13 +13,13 @@ xmirror vdda vref g iref iref_mirror
 
 * CONTROLS AND SOURCE
 vpd pd 0 0
-vte_a te_a 0 0
-vte_b te_b 0 0
+vte te 0 0
+vsel sel 0 0
 vsrc src 0 dc {vmid} ac 1
 rsrc src in 1k
 
 * CIRCUIT AND LOADS
-xdut vdda 0 in iref pd te_a te_b lp bp hp bp_a slice cisquad4
+xdut vdda 0 in iref pd te sel lp bp hp bp_a slice cisquad4
 xload_lp lp 0 gate_load
 xload_bp bp 0 gate_load
 xload_hp hp 0 gate_load
@@ -27,7 +27,8 @@ xload_hp hp 0 gate_load
 .control
 set num_threads=1
 
-* TRIM
+* TRIM: the cascade's centre, the geometric mean of its -3 dB edges from IN to BP, to 2.0 MHz; the centre
+* goes as IREF^k with k near 0.55, so each step scales IREF by (2 MHz/fc)^1.8
 let iset = 10e-6
 let step = 0
 while step < 6

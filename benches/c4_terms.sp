@@ -1,5 +1,5 @@
 cisquad4 node totals at each section's BP and LP
-* IREF is trimmed as in cascade_ac.sp. Each section's resonance (where its own BP phase crosses zero) is
+* IREF is trimmed as in c4_ac.sp. Each section's resonance (where its own BP phase crosses zero) is
 * then taken again with 0.5 pF added at one node at a time: f0 goes as 1/sqrt(C_BP C_LP), so a node's
 * total is 0.5 pF / ((f0/f0')^2 - 1). Each total holds C1 or C2 and everything else that the node carries
 * (lead capacitor share, gates, wiring, the next stage). The probe capacitor is a bench element, not the kit's.
@@ -15,13 +15,13 @@ xmirror vdda vref g iref iref_mirror
 
 * CONTROLS AND SOURCE
 vpd pd 0 0
-vte_a te_a 0 0
-vte_b te_b 0 0
+vte te 0 0
+vsel sel 0 0
 vsrc src 0 dc {vmid} ac 1
 rsrc src in 1k
 
 * CIRCUIT AND LOADS
-xdut vdda 0 in iref pd te_a te_b lp bp hp bp_a slice cisquad4
+xdut vdda 0 in iref pd te sel lp bp hp bp_a slice cisquad4
 xload_lp lp 0 gate_load
 xload_bp bp 0 gate_load
 xload_hp hp 0 gate_load

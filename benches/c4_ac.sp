@@ -15,14 +15,14 @@ xmirror vdda vref g iref iref_mirror
 
 * CONTROLS AND SOURCE
 vpd pd 0 0
-vte_a te_a 0 0
-vte_b te_b 0 0
+vte te 0 0
+vsel sel 0 0
 vsrc src 0 dc {vmid} ac 1
 rsrc src in 1k
 
 * CIRCUIT AND LOADS
 * BP_A is loaded by section B's input alone
-xdut vdda 0 in iref pd te_a te_b lp bp hp bp_a slice cisquad4
+xdut vdda 0 in iref pd te sel lp bp hp bp_a slice cisquad4
 xload_lp lp 0 gate_load
 xload_bp bp 0 gate_load
 xload_hp hp 0 gate_load
@@ -82,6 +82,7 @@ let fc_mhz = sqrt(x_lo*x_hi)/1e6
 let bw_mhz = (x_hi - x_lo)/1e6
 let gain_2m_db = x_2m
 let gain_max_db = x_max
+let gain_2m_rel_db = x_2m - x_max
 let att_1m_db = x_max - x_1m
 let att_4m_db = x_max - x_4m
 let fa_mhz = sqrt(x_a_lo*x_a_hi)/1e6
@@ -95,6 +96,7 @@ echo "fc_mhz = $&fc_mhz"
 echo "bw_mhz = $&bw_mhz"
 echo "gain_2m_db = $&gain_2m_db"
 echo "gain_max_db = $&gain_max_db"
+echo "gain_2m_rel_db = $&gain_2m_rel_db"
 echo "att_1m_db = $&att_1m_db"
 echo "att_4m_db = $&att_4m_db"
 echo "fa_mhz = $&fa_mhz"

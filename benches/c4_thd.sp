@@ -1,0 +1,60 @@
+cisquad4 BP THD with a 25 mV peak tone at the cascade's centre
+* IREF is trimmed by AC so that the cascade's centre (the geometric mean of its -3 dB edges) is 2.0 MHz; a
+* 25 mV peak tone at 2.0 MHz then runs for 16 us and cisquad.post takes THD over the last ten periods of BP,
+* as for CISQUAD. 25 mV in gives BP about the swing that one section gives at 50 mV in.
+.include cells/cisquad4.spice
+.include benches/fixture.spice
+.param iref=10u
+
+* SUPPLIES AND REFERENCE
+vdda vdda 0 {vdd}
+vref vref 0 {vdd}
+iref g 0 {iref}
+xmirror vdda vref g iref iref_mirror
+
+* CONTROLS AND SOURCE
+vpd pd 0 0
+vte te 0 0
+vsel sel 0 0
+vsrc src 0 dc {vmid} ac 1 sin({vmid} 25m 2meg)
+rsrc src in 1k
+
+* CIRCUIT AND LOADS
+xdut vdda 0 in iref pd te sel lp bp hp bp_a slice cisquad4
+xload_lp lp 0 gate_load
+xload_bp bp 0 gate_load
+xload_hp hp 0 gate_load
+
+.control
+set num_threads=1
+
+* TRIM: the cascade's centre, the geometric mean of its -3 dB edges from IN to BP, to 2.0 MHz; the centre
+* goes as IREF^k with k near 0.55, so each step scales IREF by (2 MHz/fc)^1.8
+let iset = 10e-6
+let step = 0
+while step < 6
+  alterparam iref = $&iset
+  reset
+  ac dec 200 300k 15meg
+  let gain_db = db(v(bp)/v(in))
+  meas ac x_max max gain_db
+  let drop_db = gain_db - x_max
+  meas ac x_lo when drop_db=-3.0103 rise=1
+  meas ac x_hi when drop_db=-3.0103 fall=last
+  let iset = iset * (2e6/sqrt(x_lo*x_hi))^1.8
+  let step = step + 1
+end
+alterparam iref = $&iset
+reset
+
+* TONE AT THE CENTRE
+save v(bp)
+tran 1n 16u 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata thd_tran.txt v(bp)
+echo 2e6 > thd_tone.txt
+let iref_ua = iset*1e6
+echo "iref_ua = $&iref_ua"
+.endc
+.end

@@ -571,3 +571,35 @@ outside the project, at the corner named.
   uA. A gain of about two ahead of the cells (AC-coupled, so that each cell's own mean removes its offset)
   would, by the square law, cut every standing-current error's effect on the hold by about four; it is not
   built.
+
+## CISQUAD4, the fourth-order cascade
+
+Two sections of the shared subcircuit `section` in cascade, A at 2.391 MHz and B at 1.673 MHz with Q 2.87,
+one IREF and one bias; C1, C2, R1, R2 and each section's gmQ copy into BP sit in the product's top, outside
+the drawn core and the mirror leaf; leaf `testsel` latches SEL and ORs the slicers. The runs below are
+`signoff sim` of the benches named, at typical unless a corner is named.
+
+- The stagger came out low. Symptom: with the first sizes (C1 = C2 56.5 and 69.2 um, always-on gmQ copies
+  0.55:1 and 0.48:1) the sections' own centres stood at 2.377 and 1.691 MHz (ratio 1.406 against 1.429) with
+  Q 2.817 and 2.826. Cause: LP carries 0.45-0.54 pF beyond C2, not the 0.2 pF of C-5, BP_A 1.74 pF with B's
+  input, and part of the load is not a capacitance: with the measured node totals in the ratio 1.449 the
+  centres stand at 1.429. Fix: C1, C2 and the copies re-solved from each node's measured resonance shift
+  (c4_terms): 56.21 and 69.53 um, copies 0.52:1 and 0.455:1; centres 2.383 and 1.668 MHz, Q 2.870 and 2.873
+  (c4_ac).
+- The node-total deck lost its reference. Symptom: later sweeps of c4_terms had no base frequency to compare
+  with. Cause: each AC sweep makes a new plot, and vectors made in one are not seen from the next. Fix: the
+  base values kept in control variables. A string test in an `if` also read the node names as vectors; a
+  numeric index replaced it.
+- Moving gmQ's BP copy out of the mirror leaf moved the mismatch draws. Symptom: CISQUAD's nominal figures
+  were identical before and after the split (tune, q, selftest, model; netgen matched the flattened netlists
+  uniquely), but loop_gain's 10 fixed-seed samples all moved (excess 0.151-0.354 before, 0.222-0.348 after).
+  Cause: the kit's mismatch draws follow instance order. Fix: none needed; records made before the split are
+  named by their commit and do not repeat sample by sample after it.
+- The SEL latch's bench printed nothing. Symptom: ngspice "&pd_ok: no such variable" and stray files named
+  `lo` and `hi`. Cause: `<` and `>` in a control `let` are redirections. Fix: `lt`, `gt` and `and`.
+- The SLICE OR2 loaded the slicers more than needed. Symptom: about 6 fF on each slicer output with the first
+  sizes, for 0.82 ns at slow against the 5 ns that the counter allows. Fix: the NOR's series pfets 1.26 and the
+  inverter's 0.84: about 4 fF, 0.83 ns, rise and fall within 0.16 ns (benches/testsel.sp).
+- The cascade's self-test benches read no response. Symptom: c4_selftest and c4_selswap stopped with "x_hi
+  found nothing". Cause: PD started high in the deck's source, so the trim's AC was taken powered down. Fix:
+  PD high only for the transient, as in CISQUAD's benches.
