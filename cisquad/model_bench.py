@@ -47,9 +47,14 @@ def write_active_top(root, folder):
 
 # PARAMETERS FROM THE BLOCK DECKS
 
-def read_filter_model(folder):
-    """The model at the operating point: (Filter, centre frequency of the block decks, figures)."""
-    figures = {}
+OUTPUTS = model.NODES[:3]
+TRANSCONDUCTANCES = {("bp", "in"), ("hp", "in"), ("bp", "lp"), ("lp", "bp"), ("hp", "lp")}
+
+
+def read_block_phasors(folder):
+    """The block decks' currents into BP, LP, HP and VCM for a volt at each drive, every other node held, at
+    1 kHz and at the centre: ({(node, drive): [at 1 kHz, at the centre]}, VCM's impedance at both, and the
+    centre frequency)."""
     measured = {}
     for drive in model.DRIVES + ("vcm",):
         values, scale = model.read_phasors(folder / f"model_drive_{drive}.txt", model.NODES)
@@ -60,21 +65,24 @@ def read_filter_model(folder):
 
     # The decks hold BP, LP and HP but leave VCM to its buffer, which moves: a current into VCM gives its
     # impedance and what reaches each output, and every other drive is then referred to VCM held.
-    outputs = model.NODES[:3]
     z_vcm = measured["vcm"]["vcm"]
     phasors = {("vcm", "vcm"): -1 / z_vcm}
-    for node in outputs:
+    for node in OUTPUTS:
         phasors[(node, "vcm")] = measured["vcm"][node] / z_vcm
     for drive in model.DRIVES:
         moved = measured[drive]["vcm"]
-        for node in outputs:
+        for node in OUTPUTS:
             phasors[(node, drive)] = measured[drive][node] - phasors[(node, "vcm")] * moved
         phasors[("vcm", drive)] = moved / z_vcm
+    return phasors, z_vcm, f_op
 
+
+def block_terms(phasors, f_op):
+    """The model's terms from block phasors at 1 kHz and at f_op: a transconductance takes its sign from
+    1 kHz and its gm and delay from f_op, every other term is an admittance at f_op."""
     terms = {}
-    transconductances = {("bp", "in"), ("hp", "in"), ("bp", "lp"), ("lp", "bp"), ("hp", "lp")}
     for key, value in phasors.items():
-        if key in transconductances:
+        if key in TRANSCONDUCTANCES:
             # a transconductance's sign is the terminal's: z+ and x positive, n and z- negative
             sign = np.sign(value[0].real)
             if sign == 0:
@@ -82,6 +90,14 @@ def read_filter_model(folder):
             terms[key] = _signed(model.Transconductance.from_phasor(sign * value[-1], f_op), sign)
         else:
             terms[key] = model.Admittance.from_phasor(value[-1], f_op)
+    return terms
+
+
+def read_filter_model(folder):
+    """The model at the operating point: (Filter, centre frequency of the block decks, figures)."""
+    figures = {}
+    phasors, z_vcm, f_op = read_block_phasors(folder)
+    terms = block_terms(phasors, f_op)
 
     test, _ = model.read_phasors(folder / "model_drive_test.txt", ("bp", "lp", "w", "vcm"))
     moved = test["vcm"][-1]
@@ -102,7 +118,7 @@ def read_filter_model(folder):
     figures["gm_b_us"] = abs(phasors[("lp", "bp")][0]) * 1e6
     figures["delay_a_ns"] = gm_a.delay_s * 1e9
     figures["delay_b_ns"] = gm_b.delay_s * 1e9
-    for node in outputs:
+    for node in OUTPUTS:
         own = terms[(node, node)]
         figures[f"g_{node}_us"] = -own.g_s * 1e6
         figures[f"c_{node}_ff"] = -own.c_f * 1e15
