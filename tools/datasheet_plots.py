@@ -21,6 +21,7 @@ import numpy as np  # noqa: E402
 from cisquad.waveform import MeasurementError, read_wrdata  # noqa: E402
 
 CONFIG = "plots/cisquad.plots.toml"
+CONFIG4 = "plots/cisquad4.plots.toml"
 OUT = Path("build/plots")
 DOC = Path("doc")
 CORNERS = ("typical", "slow", "fast")
@@ -31,8 +32,8 @@ FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 STYLE = {"typical": "-", "slow": "--", "fast": ":"}
 
 
-def simulate(bench, corner, folder, at=None):
-    command = ["signoff", "sim", "-j", "2", CONFIG, bench, "--corner", corner, "--samples", "0",
+def simulate(bench, corner, folder, at=None, config=CONFIG):
+    command = ["signoff", "sim", "-j", "2", config, bench, "--corner", corner, "--samples", "0",
                "--out", str(folder)]
     if at:
         command += ["--at", at]
@@ -80,6 +81,36 @@ def plot_responses():
     axis.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(DOC / "response.png", dpi=100)
+
+
+def plot_cascade_response():
+    """CISQUAD4: the cascade's BP and section A's BP_A over IN, with the ideal fourth-order Butterworth
+    band-pass (fractional bandwidth 0.5, gain 4 at 2.0 MHz) beside them."""
+    fig, axis = plt.subplots(figsize=(6.4, 4.0))
+    colours = {"h_bp": "C0", "h_bp_a": "C1"}
+    labels = {"h_bp": "BP (cascade)", "h_bp_a": "BP_A (section A)"}
+    for corner in CORNERS:
+        (run,) = run_folders(OUT / f"response4_{corner}", "response4")
+        data = read_wrdata(run / "response4.txt", list(colours))
+        for name, colour in colours.items():
+            label = f"{labels[name]} {corner}" if corner == "typical" else None
+            axis.semilogx(data["scale"] / 1e6, 20 * np.log10(data[name]), STYLE[corner], color=colour,
+                          label=label)
+    # ideal: the low-pass Butterworth 1/(p^2 + sqrt(2) p + 1) with p = (s^2 + w0^2)/(B s), B = w0/2, times 4
+    frequency_hz = np.geomspace(0.1e6, 30e6, 2000)
+    s = 1j * frequency_hz / 2e6
+    p = (s * s + 1) / (0.5 * s)
+    ideal = 4 / np.abs(p * p + np.sqrt(2) * p + 1)
+    axis.semilogx(frequency_hz / 1e6, 20 * np.log10(ideal), color="0.5", lw=0.8, label="ideal Butterworth")
+    axis.set_xlim(0.1, 30)
+    axis.set_ylim(-50, 15)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("gain from IN (dB)")
+    axis.set_title("CISQUAD4 at a 2.0 MHz centre: typical solid, slow dashed, fast dotted", fontsize=9)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(DOC / "response4.png", dpi=100)
 
 
 # TUNING
@@ -182,6 +213,7 @@ def main():
         for corner in CORNERS:
             for bench in ("response", "tune_sweep"):
                 simulate(bench, corner, OUT / f"{bench}_{corner}")
+            simulate("response4", corner, OUT / f"response4_{corner}", config=CONFIG4)
         targets = ",".join(f"{target:g}" for target in COUNT_TARGETS_HZ)
         simulate("testmode", "typical", OUT / "count_typical", at=f"ftarget={targets}")
     try:
@@ -189,6 +221,7 @@ def main():
         plot_tuning()
         plot_waveform()
         plot_count()
+        plot_cascade_response()
     except MeasurementError as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
