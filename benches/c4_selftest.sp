@@ -66,7 +66,9 @@ vwh2 wh2 0 pwl(0 {vddd*wbit(wha,2)} {tselb} {vddd*wbit(wha,2)} {tselb+2n} {vddd*
 vwh1 wh1 0 pwl(0 {vddd*wbit(wha,1)} {tselb} {vddd*wbit(wha,1)} {tselb+2n} {vddd*wbit(whb,1)})
 vwh0 wh0 0 pwl(0 {vddd*wbit(wha,0)} {tselb} {vddd*wbit(wha,0)} {tselb+2n} {vddd*wbit(whb,0)})
 
-* COUNTER THROUGH D_COSIM, as in CISQUAD's selftest bench
+* COUNTER THROUGH D_COSIM, as in CISQUAD's selftest bench. The transient steps at most 4 ns (CISQUAD's
+* bench 2 ns): the trapezoidal rule's phase error is then under 0.05% of a 2.4 MHz period, and a SLICE edge
+* lands within a tenth of a CLK cycle.
 aina [slice te pd] [d_slice d_te d_pd] in_vdda
 aind [clk wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 wh9 wh8 wh7 wh6 wh5 wh4 wh3 wh2 wh1 wh0]
 +    [d_clk d_wl9 d_wl8 d_wl7 d_wl6 d_wl5 d_wl4 d_wl3 d_wl2 d_wl1 d_wl0
@@ -126,7 +128,7 @@ alterparam pdstart = 1
 reset
 save v(slice) v(te) v(sel) v(done) v(pass) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9)
 set tstop = $&tend_s
-tran 1n $tstop 0 2n
+tran 2n $tstop 0 4n
 * COUNT, PASS and DONE 20 ns before each TE fall (the end of the run for B)
 let tread = tenda_s - 20n
 set tr = $&tread

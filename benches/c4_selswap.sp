@@ -62,7 +62,9 @@ vwh2 wh2 0 {vddd*wbit(wha,2)}
 vwh1 wh1 0 {vddd*wbit(wha,1)}
 vwh0 wh0 0 {vddd*wbit(wha,0)}
 
-* COUNTER THROUGH D_COSIM, as in CISQUAD's selftest bench
+* COUNTER THROUGH D_COSIM, as in CISQUAD's selftest bench. The transient steps at most 4 ns (CISQUAD's
+* bench 2 ns): the trapezoidal rule's phase error is then under 0.05% of a 2.4 MHz period, and a SLICE edge
+* lands within a tenth of a CLK cycle.
 aina [slice te pd] [d_slice d_te d_pd] in_vdda
 aind [clk wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 wh9 wh8 wh7 wh6 wh5 wh4 wh3 wh2 wh1 wh0]
 +    [d_clk d_wl9 d_wl8 d_wl7 d_wl6 d_wl5 d_wl4 d_wl3 d_wl2 d_wl1 d_wl0
@@ -108,7 +110,7 @@ reset
 alterparam pdstart = 1
 reset
 save v(slice) v(te) v(sel) v(done) v(pass) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(bp)
-tran 1n 34u 0 2n
+tran 2n 34u 0 4n
 let tread = tselb_s - 100n
 set tr = $&tread
 meas tran x_a0 find v(c0) at=$tr
