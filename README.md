@@ -6,6 +6,10 @@ Oscillator" (sections 3 and 4), with two resistors and two grounded capacitors. 
 same gmA, gmB, C1 and C2 into the quadrature oscillator that the filter implies, and an on-chip counter times
 16 of its periods against a 16 MHz reference, so that a tester reads the centre frequency as a number.
 
+CISQUAD4, a second product beside it, is the fourth-order Butterworth band-pass made of two CISQUAD sections in
+cascade, stagger-tuned (2.391 and 1.673 MHz, Q 2.87) about 2.0 MHz with the same 1.0 MHz bandwidth and twice
+the skirt; SEL picks the section that TE puts into its test mode, and the same counter reads it.
+
 ```
  IN --1k--[TGin]--+-- P   +------------ vdga_core ------------+
                   |       | gmA: P - LP  -> +BP, -HP (4 units) |
@@ -21,6 +25,18 @@ same gmA, gmB, C1 and C2 into the quadrature oscillator that the filter implies,
                               +-- agc: BP, LP against a reference --> VAGC (gmX's tails, test mode)
  IREF --> bias (VBN, VBNC)     kref: I_K = VDDA/(2 R_K) on VBK     vcm buffer (0.52 VDDA)
  PD: everything off, outputs clamped
+```
+
+CISQUAD's filter path, vcm buffer, kref, amplitude loop, slicer, bpref and damping are one subcircuit,
+`section` (cells/section.spice), that both products use; each product's top holds its bias, its sections'
+C1, C2, R1, R2 and gmQ copies into BP:
+
+```
+ IN --> section A (2.391 MHz, Q 2.87) --BP_A--> section B (1.673 MHz, Q 2.87) --> BP (out), LP, HP of B
+          TE_A = TE & !SEL (latched)              TE_B = TE & SEL (latched)
+          SLICE_A ----------------+                SLICE_B ---------------+
+                                  +------ testsel: OR2 -------------------+--> SLICE --> counter (unchanged)
+ IREF --> bias (shared) ; a vcm divider and buffer in each section ; SEL latched while TE is low or PD high
 ```
 
 Every transconductor is counted in identical composite series-pair units: two NMOS lvt differential pairs
@@ -127,23 +143,23 @@ the pending list, signoff/pending.
 | `make flow` | the counter through the stock OpenROAD flow in build/flow, about 2 min (the logic_flow bench) |
 | `make signoff` | the whole sign-off |
 | `make crossings` | each block's shortest bench at the crossings outside the locked corners (not CI; record in doc/) |
-| `make mismatch` | mismatch records of selftest (60 samples at typical and at ss, 1.62 V, -20 C with R and C low, 30 at slow and fast) and of q (30 at fast and that crossing), each failing sample listed and the oscillation's error fitted against BP's harmonics (not CI; record in doc/) |
+| `make mismatch` | mismatch records of selftest (60 samples at typical and at ss, 1.62 V, -20 C with R and C low, 30 at slow and fast), of q (30 at fast and that crossing) and of the amplitude detector alone (agc_det, 60 at typical), each failing sample listed and the oscillation's error fitted against BP's harmonics (not CI; record in doc/) |
 | `make model-records` | the model's f0, Q and COUNT against IREF and its THD against input level at each corner (not CI; record in doc/) |
-| `make curves` | the datasheet's curves, doc/*.png, from plots/cisquad.plots.toml (not CI, about 10 minutes) |
+| `make curves` | the datasheet's curves, doc/*.png, from plots/cisquad.plots.toml and plots/cisquad4.plots.toml (not CI, about 10 minutes) |
 | `.ci/run` | CI: checks the tools, runs `make test`, `make demo` and `make headroom` (which install and build what they need), runs `signoff run` on each configuration, prints signoff/pending |
 
 ## Files
 
 | folder | contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: bias, vcm, vdga_core, vdga_mirror, kref, agc, bpref, slicer, damping, and the top level cisquad (vdga joins core and mirror for the block benches) |
+| cells/ | one SPICE subcircuit a block: bias, vcm, vdga_core, vdga_mirror, kref, agc, bpref, slicer, damping, testsel; the shared section; the top levels cisquad and cisquad4 (vdga joins core and mirror for the block benches) |
 | layout/ | the klayout.db script that draws vdga_core, and its plot |
 | rtl/ | the self-test counter (selftest.sv), its clock gate and its d_cosim wrapper |
 | flow/ | the stock OpenROAD flow's configuration, constraints and report script for the counter, and the clock gate it maps onto the kit's cells |
 | benches/ | ngspice decks, one a bench; fixture.spice holds the IREF mirror and the next-stage gate load |
 | cisquad/ | Python measurement code: f0, Q, THD, settling and the counter's figures from ngspice output; the counter's power-down share; the behavioural model, its bench and its records |
 | tests/ | pytest tests, the counter's Icarus benches (directed cases, randomised bench, reset test), planted faults |
-| signoff/ | sign-off configuration, the locked limits' copy, the pending list |
+| signoff/ | sign-off configurations (cisquad, cisquad4, vdga_core), the locked limits' copies, the pending list |
 | crossings/, mismatch/, plots/ | configurations and decks of the long runs and the datasheet's curves, which CI leaves out |
 | tools/ | the mismatch records' summary and the datasheet's plot generator |
 | doc/ | datasheet, design notes, the plan's design review and its status, crossing and mismatch records |

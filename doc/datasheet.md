@@ -256,3 +256,50 @@ four point-symmetric rows with dummies at each end, 215.9 x 74.4 um, DRC-clean i
 in Magic and LVS-matched (signoff/vdga_core.toml, SIGNOFF PASS).
 
 ![vdga_core layout](vdga_core_layout.png)
+
+## CISQUAD4, the fourth-order cascade
+
+CISQUAD4 is a fourth-order Butterworth band-pass centred at 2.0 MHz with CISQUAD's 1.0 MHz bandwidth and twice
+its skirt: two CISQUAD sections in cascade, stagger-tuned, A at 2.391 MHz and B at 1.673 MHz with Q 2.87
+each. Both share one IREF and one bias, so their gm is the same and the stagger is a capacitor ratio that
+holds over IREF, corners and temperature; each section has its own vcm buffer, amplitude loop, slicer and
+kref (the shared subcircuit `section`), and differs from the other only in C1 = C2, R1 and its gmQ copy into
+BP, which sit in the product's top. SEL picks the section that TE puts into its test mode; the other stays a
+filter, and one counter reads the selected section.
+
+```
+ IN --> section A (2.391 MHz, Q 2.87) --BP_A--> section B (1.673 MHz, Q 2.87) --> BP (out), LP, HP of B
+          TE_A = TE & !SEL (latched)              TE_B = TE & SEL (latched)
+          SLICE_A ----------------+                SLICE_B ---------------+
+                                  +------ testsel: OR2 -------------------+--> SLICE --> counter (unchanged)
+ IREF --> bias (shared) ; a vcm divider and buffer in each section ; SEL latched while TE is low or PD high
+```
+
+![CISQUAD4 response](response4.png)
+
+### Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDDA, VSS, IN, IREF, PD, TE | as CISQUAD | |
+| SEL | input | VDDA logic: the section that TE puts into test mode, 0 = A, 1 = B; latched while TE is high |
+| LP, BP, HP | output | section B's outputs; BP is the channel output |
+| BP_A | output (probe) | section A's band-pass, loaded by section B's input |
+| SLICE | output | the selected section's slicer; the other slicer is off and holds 0 |
+| counter pins | as CISQUAD | one counter; the tester sets the window for the selected section |
+
+### Tester procedure for two sections
+
+1. Power up with PD high, set IREF for the cascade's centre (the IREF trim below) and take PD low. Hold IN at
+   its DC level for at least 2 us after any signal.
+2. Section A: SEL low, then set A's window and raise TE. A's oscillation is counted as CISQUAD's is (8 edges
+   ignored, 16 periods counted) and COUNT is about 107 at 2.391 MHz. For A's centre +-5%, WIN_LO =
+   ceil(256 MHz / (2.391 MHz x 1.05)) = 102 and WIN_HI = floor(256 MHz / (2.391 MHz x 0.95)) = 112; the
+   benches use 102 to 112. Wait for DONE, about 14 us after TE at typical; read COUNT and PASS.
+3. Take TE low: the counter clears and SEL's latch opens. SEL moves only while TE is low or PD is high; a SEL
+   change with TE high changes nothing (row sel_held).
+4. Section B: SEL high, set B's window (146 to 161 for 1.673 MHz +-5%; the benches use 145 to 161) and raise
+   TE. COUNT is about 153; wait for DONE, about 18 us after TE, and read COUNT and PASS. Take TE low.
+5. Each section's centre is 256 MHz / COUNT, one count being 0.93% of A's and 0.65% of B's. Since both
+   sections share IREF, the cascade's centre moves with both: f0 goes about as IREF^0.8, and the cascade's
+   centre is near the geometric mean of the sections' (2.0 MHz when A counts 107 and B 153).
