@@ -48,7 +48,8 @@ oscillation or hold it under the slicer's reach and make no count. The dead-zone
 The same samples fail at every corner (samples 6, 13, 18 and 26 hold high, 9 and 42 low, 15 and 27 make no
 count), so it is mismatch and not the corner; "Design notes" (what spreads the hold) traces it to the
 detector's weak-inversion mirrors (signoff/pending, amplitude_mismatch). Q meets 1.6-2.4 in every sample at
-both corners (least 1.78 at slow_rc_low).
+both corners (least 1.78 at slow_rc_low). The detector alone (agc_det, open) shows the same spread: 16 of
+60 samples hold outside 25-60 mV or hold nothing.
 
 ### selftest at typical, 60 mismatch samples
 
@@ -278,6 +279,28 @@ none printed pass = 0, lost a figure or read more than 1.5% off
 #### Failed and listed samples
 
 none printed pass = 0, lost a figure or read more than 1.5% off
+
+### agc_det at typical, 60 mismatch samples
+
+| figure | samples | least | mean | sigma | greatest |
+|---|---|---|---|---|---|
+| hold_mv | 60 | -1 | 40.839 | 17 | 71.039 |
+| i0_na | 60 | -87.162 | -34.994 | 22.8 | 19.646 |
+| iref_ua | 60 | 10.316 | 11.155 | 0.392 | 12.136 |
+| slope_na_mv | 60 | 0 | 1.4613 | 0.573 | 2.2925 |
+
+#### Rows, as signoff judged them
+
+- row det_hold, missed on the schematic: -1 (at least 25, at most 60) at typical sample 15; 60 values from -1 to 71.039, 16 outside
+
+#### Failed and listed samples
+
+none printed pass = 0, lost a figure or read more than 1.5% off (the summary's list is selftest's; the
+row above lists the detector's misses)
+
+Of the 60 samples the detector's net current changes sign in 56, at 12.5-71.0 mV (sigma 13.2 mV); 4 never
+change sign (hold_mv = -1: no oscillation is held), 4 hold under 25 mV and 8 over 60 mV. Its net current at
+zero amplitude spreads -87 to +20 nA (sigma 22.8 nA) against a slope of about 1.5 nA a mV at the hold.
 
 ## Records at commit 61397c0, the amplitude loop
 
