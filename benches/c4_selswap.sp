@@ -1,17 +1,17 @@
-cisquad4 whole cascade: a change of SEL while TE is high leaves COUNT, PASS and DONE as they were
-* IREF is trimmed by AC so that the cascade's centre is 2.0 MHz. The transient starts powered down, PD falls
-* at 1 us, a 25 mV tone at 2.0 MHz runs until 4 us, and TE rises at 6 us with SEL low: section A is counted
-* against its window. At 24 us, after DONE, SEL rises with TE still high. The SEL latch holds while TE is
-* high, so section B must stay a filter and the counter must keep A's result: the deck reads COUNT, PASS and
-* DONE 100 ns before SEL moves and again at 33.9 us and prints sel_hold = 1 when DONE was high before and all
-* three are unchanged after. A SEL that reached the sections mid-count would stop A, start B and mix the two.
+cisquad4 whole cascade: a change of SEL while TE is high leaves COUNT, PASS and DONE as they would have been
+* IREF is trimmed by AC so that the cascade's centre is 2.0 MHz. Two transients, each from power-down with PD
+* falling at 1 us, a 25 mV tone at 2.0 MHz until 4 us and TE high from 6 us to the end with SEL low, so that
+* section A is counted against its window. In the first SEL stays low; in the second SEL rises at 12 us,
+* mid-count (A's DONE comes about 14 us after TE). The SEL latch holds while TE is high, so section B must
+* stay a filter and A's count must run on as if SEL had not moved: the deck reads COUNT, PASS and DONE at
+* 29.9 us in each and prints sel_hold = 1 when DONE is high in both and all three agree (C-2). A SEL that
+* reached the sections mid-count would stop A, start B and mix the two in one count.
 .include cells/cisquad4.spice
 .include benches/fixture.spice
-.param iref=10u pdstart=0 tselb=24u tend=34u
+.param iref=10u pdstart=0 tselb=1 tend=30u
 * pass windows: floor(244 MHz / f) .. floor(270 MHz / f) at each section's design centre, the window that
 * CISQUAD's 122..135 is at 2.0 MHz
 .param wla={floor(244e6/2.391e6)} wha={floor(270e6/2.391e6)} wlb={floor(244e6/1.673e6)} whb={floor(270e6/1.673e6)}
-.csparam tselb_s = {tselb}
 .csparam vddd_v = {vddd}
 
 * SUPPLIES AND REFERENCE
@@ -23,7 +23,7 @@ xmirror vdda vref g iref iref_mirror
 
 * CONTROLS AND SOURCE
 vpd pd 0 pwl(0 {vdd*pdstart} 1u {vdd*pdstart} 1.002u 0)
-vte te 0 pwl(0 0 6u 0 6.002u {vdd} {tend} {vdd} {tend+2n} 0)
+vte te 0 pwl(0 0 6u 0 6.002u {vdd})
 vsel sel 0 pwl(0 0 {tselb} 0 {tselb+2n} {vdd})
 * the tone stops at 4 us: a second sine of opposite sign from then on, a whole number of periods later
 vsrc src mid dc {vmid} ac 1 sin({vmid} 25m 2meg)
@@ -84,8 +84,9 @@ set num_threads=1
 * vectors used after later analyses live in the constants plot
 let iset = 10e-6
 let step = 0
-let fc = 0
-let tread = 0
+let res = vector(24)
+let k = 0
+let run = 0
 
 * TRIM: the cascade's centre, the geometric mean of its -3 dB edges from IN to BP, to 2.0 MHz; the centre
 * goes as IREF^k with k near 0.55, so each step scales IREF by (2 MHz/fc)^1.8
@@ -106,48 +107,47 @@ end
 alterparam iref = $&iset
 reset
 
-* SEL MOVES WITH TE HIGH, FROM POWER-DOWN
+* TWO RUNS FROM POWER-DOWN: SEL still, then SEL rising at 12 us with TE high
 alterparam pdstart = 1
-reset
-save v(slice) v(te) v(sel) v(done) v(pass) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(bp)
-tran 2n 34u 0 4n
-let tread = tselb_s - 100n
-set tr = $&tread
-meas tran x_a0 find v(c0) at=$tr
-meas tran x_a1 find v(c1) at=$tr
-meas tran x_a2 find v(c2) at=$tr
-meas tran x_a3 find v(c3) at=$tr
-meas tran x_a4 find v(c4) at=$tr
-meas tran x_a5 find v(c5) at=$tr
-meas tran x_a6 find v(c6) at=$tr
-meas tran x_a7 find v(c7) at=$tr
-meas tran x_a8 find v(c8) at=$tr
-meas tran x_a9 find v(c9) at=$tr
-meas tran x_apass find v(pass) at=$tr
-meas tran x_adone find v(done) at=$tr
-set tr = 33.9u
-meas tran x_b0 find v(c0) at=$tr
-meas tran x_b1 find v(c1) at=$tr
-meas tran x_b2 find v(c2) at=$tr
-meas tran x_b3 find v(c3) at=$tr
-meas tran x_b4 find v(c4) at=$tr
-meas tran x_b5 find v(c5) at=$tr
-meas tran x_b6 find v(c6) at=$tr
-meas tran x_b7 find v(c7) at=$tr
-meas tran x_b8 find v(c8) at=$tr
-meas tran x_b9 find v(c9) at=$tr
-meas tran x_bpass find v(pass) at=$tr
-meas tran x_bdone find v(done) at=$tr
-let half = vddd_v/2
-let count_before = (x_a0 gt half) + 2*(x_a1 gt half) + 4*(x_a2 gt half) + 8*(x_a3 gt half) + 16*(x_a4 gt half) + 32*(x_a5 gt half) + 64*(x_a6 gt half) + 128*(x_a7 gt half) + 256*(x_a8 gt half) + 512*(x_a9 gt half)
-let count_after = (x_b0 gt half) + 2*(x_b1 gt half) + 4*(x_b2 gt half) + 8*(x_b3 gt half) + 16*(x_b4 gt half) + 32*(x_b5 gt half) + 64*(x_b6 gt half) + 128*(x_b7 gt half) + 256*(x_b8 gt half) + 512*(x_b9 gt half)
-let done_before = x_adone gt half
-let sel_hold = done_before * (count_after eq count_before) * ((x_bpass gt half) eq (x_apass gt half)) * ((x_bdone gt half) eq done_before)
+save v(te) v(sel) v(done) v(pass) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9)
+while run < 2
+  if run eq 1
+    alterparam tselb = 12u
+  end
+  reset
+  tran 2n 30u 0 4n
+  set tr = 29.9u
+  meas tran x_c0 find v(c0) at=$tr
+  meas tran x_c1 find v(c1) at=$tr
+  meas tran x_c2 find v(c2) at=$tr
+  meas tran x_c3 find v(c3) at=$tr
+  meas tran x_c4 find v(c4) at=$tr
+  meas tran x_c5 find v(c5) at=$tr
+  meas tran x_c6 find v(c6) at=$tr
+  meas tran x_c7 find v(c7) at=$tr
+  meas tran x_c8 find v(c8) at=$tr
+  meas tran x_c9 find v(c9) at=$tr
+  meas tran x_pass find v(pass) at=$tr
+  meas tran x_done find v(done) at=$tr
+  let half = vddd_v/2
+  let k = 3*run
+  let res[k] = (x_c0 gt half) + 2*(x_c1 gt half) + 4*(x_c2 gt half) + 8*(x_c3 gt half) + 16*(x_c4 gt half) + 32*(x_c5 gt half) + 64*(x_c6 gt half) + 128*(x_c7 gt half) + 256*(x_c8 gt half) + 512*(x_c9 gt half)
+  let res[k+1] = x_pass gt half
+  let res[k+2] = x_done gt half
+  let run = run + 1
+end
+let count_still = res[0]
+let count_moved = res[3]
+let pass_still = res[1]
+let pass_moved = res[4]
+let done_both = res[2]*res[5]
+let sel_hold = done_both * (count_moved eq count_still) * (pass_moved eq pass_still)
 let iref_ua = iset*1e6
 echo "iref_ua = $&iref_ua"
-echo "count_before = $&count_before"
-echo "count_after = $&count_after"
-echo "done_before = $&done_before"
+echo "count_still = $&count_still"
+echo "count_moved = $&count_moved"
+echo "pass_still = $&pass_still"
+echo "pass_moved = $&pass_moved"
 echo "sel_hold = $&sel_hold"
 .endc
 .end

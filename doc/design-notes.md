@@ -603,3 +603,14 @@ the drawn core and the mirror leaf; leaf `testsel` latches SEL and ORs the slice
 - The cascade's self-test benches read no response. Symptom: c4_selftest and c4_selswap stopped with "x_hi
   found nothing". Cause: PD started high in the deck's source, so the trim's AC was taken powered down. Fix:
   PD high only for the transient, as in CISQUAD's benches.
+- Section B's count fails on some dies. Symptom: in 3 of 10 fixed-seed samples at typical section B counted
+  nothing or 237-241 against about 153 (count_b_mismatch, signoff run at commit 459c39e), while section A
+  read within 1.2% in all ten. Cause: each section's amplitude loop holds its amplitude with CISQUAD's spread
+  (amplitude_mismatch), and those dies hold B's oscillation under the slicer's reach. Fix: none here; it is
+  the detector's (signoff/pending).
+- The planted transparent SEL latch went uncaught. Symptom: with the fault sel_latch_transparent applied,
+  sel_held still read 1 (signoff run of signoff/cisquad4.toml at commit 459c39e: "no item of spec:sel_held
+  went from pass to fail"). Cause: the first c4_selswap moved SEL after DONE, and the counter holds COUNT,
+  PASS and DONE until TE falls whatever the sections do, so the row could not see which section TE reached.
+  Fix: SEL moves mid-count (12 us, TE at 6 us), and the result is compared with a run in which SEL stays
+  low; a SEL that reaches the sections stops A and starts B inside one count.
