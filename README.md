@@ -52,9 +52,8 @@ res_high_po of one width.
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit abd0f43 with an empty HOME; the commit after it
-enables the amplitude loop on bpref's start delay, which moves only settle_te_high (9.5 us at fast on
-`signoff sim`, against 21.9 us there in that run). The whole circuit runs on the extracted vdga_core (the
+The figures come from `.ci/run` on a clean clone of commit e573f08 with an empty HOME (CI's wall and CPU
+minutes are given below the tables). The whole circuit runs on the extracted vdga_core (the
 drawn units and gates, capacitance extracted by Magic) with every other block on its schematic with
 estimated wire loads; signoff labels these figures "on the schematic" because blocks other than the core are
 not drawn (signoff/pending). Each figure is the worst over the three locked corners (typical: tt, 1.8 V,
@@ -65,7 +64,7 @@ fewer. The datasheet (doc/datasheet.md) gives each figure's minimum, typical and
 |---|---|---|---|
 | main_typical, main: whole circuit passes its own self-test | pass = 1 | 1 | every corner |
 | track: counted against BP centre frequency | +-5% | -0.56% | fast |
-| track_mismatch: the same, 10 fixed seeds | +-5% | -1.27% | typical, sample 9 |
+| track_mismatch: the same, 10 fixed seeds | +-5% | -1.33% | typical, sample 9 |
 | tune_low: f0 at IREF 3.2 uA | <= 1.5 MHz | 0.969 MHz | fast, -20 C |
 | tune_high: f0 at IREF 32 uA | >= 2.5 MHz | 3.18 MHz | slow, 85 C |
 | q: BP Q at 2.0 MHz | 1.6-2.4 | 2.08 (1.99 to 2.08) | slow |
@@ -85,14 +84,14 @@ fewer. The datasheet (doc/datasheet.md) gives each figure's minimum, typical and
 | logic_derate: derate the flow applied | >= 5% | 5% | flow |
 | q_span_low, q_span_high (own): Q at the 1.5 and 2.5 MHz trims, -20 and 85 C | 1.6-2.4 | 1.80, 2.19 | fast -20 C, slow 85 C |
 | thd_top (own): 50 mV in at the 2.5 MHz trim, -20 and 85 C | <= -34 dBc | -40.8 dBc | slow, -20 C |
-| headroom_mirror_top (own): mirror leaf at the 2.5 MHz trim, extracted core | >= 30 mV | 59.9 mV | slow, -20 C |
+| headroom_mirror_top (own): mirror leaf at the 2.5 MHz trim, extracted core | >= 30 mV | 60.3 mV | slow, -20 C |
 | headroom_cold, headroom_top (own): core and mirror at the 2.0 and 2.5 MHz trims, test mode over the largest hold current | >= 30 mV | 53.2 mV, 45.5 mV (`make headroom`, schematic) | slow; slow, 85 C |
-| settle_te_high (own): TE high at PD release | <= 20 us | 9.5 us (signoff sim, commit 45c6f93) | fast |
-| loop_excess, loop_ceiling (own): test-mode excess gain at the loop's start and ceiling currents, 10 fixed seeds | >= 0.045, <= 0 | 0.151, -0.148 | typical, samples 6 and 5 |
-| agc_pm (own): amplitude loop's phase margin from the envelope's step, at the span's ends | >= 45 deg | 46.5 deg | slow, 2.5 MHz |
+| settle_te_high (own): TE high at PD release | <= 20 us | 9.47 us | fast |
+| loop_excess, loop_ceiling (own): test-mode excess gain at the loop's start and ceiling currents, 10 fixed seeds | >= 0.045, <= 0 | 0.222, -0.150 | typical, samples 6 and 5 |
+| agc_pm (own): amplitude loop's phase margin from the envelope's step, at the span's ends | >= 45 deg | 45.9 deg | typical, 2.5 MHz |
 | q_after_te (own): Q from a ring-down after a TE cycle | 1.6-2.4 | 2.09 | slow |
 | track_tight (own) | +-1.5% | -0.56% | fast |
-| track_mismatch_tight (own) | +-3.5% | -1.27% | typical, sample 9 |
+| track_mismatch_tight (own) | +-3.5% | -1.33% | typical, sample 9 |
 | osc_err (own): oscillation against AC centre | +-0.5% | -0.30% | fast |
 | osc_h2, osc_h3 (own): BP in test mode | <= -40 dBc | -47.4, -58.7 dBc | slow, fast |
 | osc_held_min, osc_held_max (own): held BP amplitude over the count | 30-55 mV | 39.2, 50.0 mV | slow, fast |
@@ -114,10 +113,44 @@ the design draws 63 x 63 um: the model's f0 then reads -14.4% against the transi
 
 The test mode is held by an amplitude loop: BP carries H2 and H3 under -47 dBc at every corner, and the
 oscillation sits within 0.3% of the AC centre (osc_err), where the dead-zone clamp pulled it by up to 6%
-over mismatch. What is still open is in signoff/pending: the held amplitude's spread over mismatch (60 samples
-at typical hold 27-63 mV; 13 give pass = 0, 6 of them with no count; "Mismatch records"), the hold being under
-the planned 60-90 mV, the oscillation's error at the tuning range's ends (up to +1.15% at the 1.5 MHz trim)
-and at the crossing ss, 1.98 V, -20 C (+1.10%), the fourth-order cascade, and the blocks still to be drawn.
+over mismatch. Over mismatch, though, the loop fails more dies than the clamp did: the held amplitude spreads
+with a sigma of 11-13 mV, and in the records at commit 315b5dd the self-test fails on 18 of 60 samples at
+typical and 24 of 60 at ss, 1.62 V, -20 C with R and C low (8 and 9 of 30 at slow and fast), where the
+clamp's design failed 1 and 4 of 30; every die that counts reads within 2.2% of its centre ("Mismatch
+records"). The cause is the detector's weak-inversion mirrors (design notes); it stays open in
+signoff/pending with the hold being under the planned 60-90 mV, the oscillation's error at the tuning
+range's ends (up to +1.15% at the 1.5 MHz trim) and at the crossing ss, 1.98 V, -20 C (+1.10%), and the
+blocks still to be drawn.
+
+### CISQUAD4
+
+The same CI run: `signoff run signoff/cisquad4.toml` ends `SIGNOFF OPEN`, 18 of its 19 own rows met at the
+three locked corners (none of them is in the CISQUAD specification; each carries its reason in the
+configuration) and the planted fault `sel_latch_transparent` (the SEL latch's clocked inverters tied on and
+off, so it is transparent while TE is high) caught by `sel_held`. The miss, count_b_mismatch, is on
+signoff/pending: in 3 of the 10 fixed-seed samples section B's amplitude loop holds its oscillation under the
+slicer's reach (amplitude_mismatch).
+
+| row (CISQUAD4's own) | limit | worst | where |
+|---|---|---|---|
+| selftest_both: A, TE low, then B, each through the counter against its own window | pass = 1 | 1 | every corner |
+| count_a, count_b: counted frequency against the section's own AC centre | +-5% | +0.46%, +0.60% | slow |
+| count_a_mismatch, count_b_mismatch: the same, 10 fixed seeds | +-5% | -1.16%; -100% (3 of 10 outside, pending) | typical, samples 10 and 6 |
+| sel_held: SEL moved mid-count with TE high, result as with SEL still | 1 | 1 | typical |
+| vcm_stable_a, vcm_stable_b: each section's vcm buffer at its own load (C-1) | >= 45 deg | 63.8 deg | typical |
+| centre: geometric mean of the -3 dB edges, IREF trimmed | 1.9-2.1 MHz | 1.9987 MHz | slow |
+| bandwidth: -3 dB | 0.8-1.2 MHz | 0.978 MHz | fast |
+| flat_centre: gain at 2.0 MHz against the passband's maximum | >= -1 dB | -0.010 dB | fast |
+| skirt_low, skirt_high: attenuation at 1.0 and 4.0 MHz | >= 16 dB | 19.1, 19.0 dB | fast |
+| thd: BP with 25 mV peak in | <= -34 dBc | -43.5 dBc | slow |
+| power at the 2.0 MHz centre | <= 1.5 mW | 1.09 mW | typical |
+| pd_current: both sections and the counter's kit cells as transistors | <= 1 uA | 0.040 uA | fast |
+| settle: BP within 1 dB after PD falls | <= 5 us | 3.0 us | fast |
+| model_f0_a, model_f0_b: the model's section centres against the transistors' | +-5% | +0.89%, +0.32% | slow |
+
+CI took 40 min wall and 199 CPU min on 8 cores for all three configurations (22 min up to the end of CISQUAD's run), over the
+30 minutes planned for the three: the cascade's self-test bench simulates both sections for 46 us in each
+of its 13 runs.
 
 ![vdga_core layout](doc/vdga_core_layout.png)
 

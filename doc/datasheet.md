@@ -49,7 +49,7 @@ test-mode cycle is Q before it.
 
 COUNT is 256 MHz / f_osc: 128 at 2.0 MHz, and one count is 0.8% there. At typical the oscillation runs
 +0.82% over the AC centre at the 1.5 MHz trim, +0.19% at 2.0 MHz and -0.39% at the 2.5 MHz trim, and over the
-corners +0.11 to +1.15% and -0.39 to -0.98% at the span's ends (selftest, CI at abd0f43), which is open
+corners +0.11 to +1.15% and -0.39 to -0.98% at the span's ends (selftest, CI at e573f08), which is open
 (signoff/pending, osc_err_span). The waveform above and the COUNT curve below were drawn at commit 8806423,
 with the dead-zone clamp, and have not been drawn again with the amplitude loop.
 
@@ -90,12 +90,12 @@ At the ends of the tuning range (IREF trimmed by AC for a 1.5 or a 2.5 MHz centr
 
 | at the end of the tuning range | 1.5 MHz trim | 2.5 MHz trim | unit | from |
 |---|---|---|---|---|
-| IREF needed | 6.4-9.5 | 12.4-18.8 | uA | selftest's AC trim at the three corners (CI at abd0f43) |
+| IREF needed | 6.4-9.5 | 12.4-18.8 | uA | selftest's AC trim at the three corners (CI at e573f08) |
 | BP Q | 1.80-2.01 | 2.04-2.19 | | q_span_low, q_span_high, -20 and 85 C |
 | least VDS - VDSAT in the core and the mirror leaf | | 45.5 (ss, 1.62 V, 85 C) | mV | make headroom (schematic), test mode over the amplitude loop's largest hold current |
-| least VDS - VDSAT in the mirror leaf, extracted core | | 59.9 (slow, -20 C) | mV | headroom_mirror_top |
+| least VDS - VDSAT in the mirror leaf, extracted core | | 60.3 (slow, -20 C) | mV | headroom_mirror_top |
 | BP THD, 50 mV in, slow | | -40.8 (-20 C), -43.7 (85 C) | dBc | thd_top |
-| held BP amplitude in test mode | 36.5-44.7 | 41.1-52.6 | mV peak | osc_held span rows (CI at abd0f43); the crossings not run with the amplitude loop |
+| held BP amplitude in test mode | 36.5-44.7 | 41.1-52.6 | mV peak | osc_held span rows (CI at e573f08); the crossings not run with the amplitude loop |
 | self-test | passes | passes | | main_span, every corner |
 
 The least VDS - VDSAT at the 2.0 MHz trim is 51.6 mV at slow (make headroom) and 48.0 mV at the crossing ss,
@@ -103,7 +103,7 @@ The least VDS - VDSAT at the 2.0 MHz trim is 51.6 mV at slow (make headroom) and
 
 ## Electrical characteristics
 
-Every figure comes from `.ci/run` on a clean clone of commit abd0f43, unless a record or another run is named.
+Every figure comes from `.ci/run` on a clean clone of commit e573f08, unless a record or another run is named.
 The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, R and C high) and fast (ff, 1.98 V, 85 C,
 R and C low); min and max are over those three, and over the mismatch samples where the column says so. The
 whole circuit runs on the extracted vdga_core (the drawn units and gates) with every other block on its
@@ -122,17 +122,17 @@ label_extracted). IREF is trimmed for a 2.0 MHz centre at each corner unless the
 | supply power | typical, 2.0 MHz | | 0.57 | | mW | extracted core, power |
 | power-down supply current | fast, 1.98 V, 85 C | | 0.032 | | uA | extracted core and the counter's cells, pd |
 | counted frequency against BP centre | | -0.56 (fast) | +0.38 | +0.38 | % | extracted core, selftest |
-| the same, 10 mismatch samples at typical | | -1.27 | | +1.26 | % | extracted core, selftest |
-| the same, 60 mismatch samples at typical, every sample that counts | | -1.39 | +0.10 | +1.38 | % | extracted core, record at 61397c0 |
+| the same, 10 mismatch samples at typical | | -1.33 | | +0.49 | % | extracted core, selftest |
+| the same, 60 mismatch samples at typical, every sample that counts | | -1.39 | +0.02 | +1.40 | % | extracted core, record at 315b5dd |
 | test-mode frequency against the AC centre | | -0.30 (fast) | +0.19 | +0.13 (slow) | % | extracted core, selftest |
 | held BP amplitude in test mode | | 40.7 (slow) | 44.6 | 46.9 (fast) | mV peak | extracted core, selftest |
-| the same, 60 mismatch samples at typical | | 27.3 | 45.6 | 63.2 | mV peak | extracted core, record at 61397c0 |
+| the same, 60 mismatch samples at typical, every sample that holds one | | 19.3 | 44.8 | 68.0 | mV peak | extracted core, record at 315b5dd |
 | slicer trip points, either side of BP's mean | IREF 6 and 22 uA | 11.8 (slow) | 14.0-14.4 | 16.0 (fast) | mV | slicer_trip |
 | H2, H3 of BP in test mode | | | -51.9, -82.3 | -47.4 (slow), -58.7 (fast) | dBc | extracted core, selftest |
 | oscillation steady after TE rises | | 4.99 (fast) | 5.96 | 5.96 (typical) | us | extracted core, selftest |
-| the same, TE already high at PD release | | 5.96 (slow) | 6.45 | 9.47 (fast) | us | extracted core, settle_te, signoff sim at 45c6f93 |
-| test-mode excess gain at the amplitude loop's start, 10 samples at typical | | 0.151 | 0.28 | 0.354 | | vdga leaf with damping, loop_gain |
-| amplitude loop's phase margin from the envelope's step | 1.5 and 2.5 MHz trims | 46.5 (slow, 2.5 MHz) | 47.6 | 51.0 | deg | extracted core, agc_step |
+| the same, TE already high at PD release | | 5.96 (slow) | 6.45 | 9.47 (fast) | us | extracted core, settle_te |
+| test-mode excess gain at the amplitude loop's start, 10 samples at typical | | 0.222 | 0.28 | 0.348 | | vdga leaf with damping, loop_gain |
+| amplitude loop's phase margin from the envelope's step | 1.5 and 2.5 MHz trims | 45.9 (typical, 2.5 MHz) | 45.9-49.4 | 50.9 (fast, 2.5 MHz) | deg | extracted core, agc_step |
 | BP Q after a test-mode cycle | | 1.99 (fast) | 2.05 | 2.09 (slow) | | extracted core, q_te (-0.18 to -0.23% from Q before it) |
 | test-mode reference loop phase margin | IREF 5 and 22 uA | 60.3 (fast, 22 uA) | | 81.2 | deg | kref_loop |
 | BP ringing after an input step (late over early window) | | | 0.0026 | 0.0029 (slow) | | extracted core, stable |
@@ -146,13 +146,14 @@ The dynamic range is the largest BP swing at which the model's THD reaches -34 d
 corners), over the BP noise from .noise integrated from 1 to 3 MHz. It is an estimate: ngspice's devices make
 no noise in a transient, so noise and distortion come from separate analyses.
 
-The mismatch records are in "Mismatch records". Over 60 samples at typical (commit 61397c0) every sample
-that counts reads within 1.4% of the centre, and the oscillation itself within 1.2% of the AC centre, where
-the dead-zone clamp had pulled single samples by 4-6%. The held amplitude spreads 27-63 mV (sigma 9.1 mV): 7
-samples hold over the 60 mV ceiling and 6 lose the oscillation or hold it near 20 mV and make no count, so 13
-of 60 give pass = 0 (signoff/pending, amplitude_mismatch). The crossings of the supply, temperature and R and
-C ranges are in "Corner crossings"; the amplitude loop has been run at two of them so far (ss, 1.98 V, -20 C
-with R and C high reads +1.10%, signoff/pending).
+The mismatch records are in "Mismatch records" (commit 315b5dd). Every sample that counts reads within 2.2%
+of its centre, and the oscillation itself within 1.9% of the AC centre, where the dead-zone clamp had pulled
+single samples by 4-6%. But the held amplitude spreads with a sigma of 11-13 mV, so the self-test fails on 18
+of 60 samples at typical, 24 of 60 at ss, 1.62 V, -20 C with R and C low, 8 of 30 at slow and 9 of 30 at fast
+(6, 13, 2 and 2 of them with no count), against 1, 4, 3 and 0 of 30 with the dead-zone clamp: a die that
+fails its self-test may be a good filter (signoff/pending, amplitude_mismatch). The crossings of the supply,
+temperature and R and C ranges are in "Corner crossings"; the amplitude loop has been run at two of them so
+far (ss, 1.98 V, -20 C with R and C high reads +1.10%, signoff/pending).
 
 ![Centre frequency against IREF](tuning.png)
 
@@ -303,3 +304,34 @@ filter, and one counter reads the selected section.
 5. Each section's centre is 256 MHz / COUNT, one count being 0.93% of A's and 0.65% of B's. Since both
    sections share IREF, the cascade's centre moves with both: f0 goes about as IREF^0.8, and the cascade's
    centre is near the geometric mean of the sections' (2.0 MHz when A counts 107 and B 153).
+
+### Electrical characteristics
+
+From `.ci/run` on a clean clone of commit e573f08 (signoff/cisquad4.toml), the drawn core extracted in both
+sections and the other blocks on their schematics with estimated wire loads, IREF trimmed so that the
+cascade's centre (the geometric mean of its -3 dB edges) is 2.0 MHz.
+
+| parameter | conditions | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| IREF for the 2.0 MHz centre | | 9.15 (fast) | 11.05 | 13.70 (slow) | uA | c4_ac's trim |
+| cascade centre | | 1.9987 | 1.9995 | 2.0005 | MHz | c4_ac |
+| -3 dB bandwidth | | 0.978 (fast) | 0.989 | 0.996 (slow) | MHz | c4_ac |
+| gain at 2.0 MHz | | 10.63 (fast) | 10.85 | 10.98 (slow) | dB | c4_ac |
+| gain at 2.0 MHz against the passband's maximum | | -0.010 | -0.004 | | dB | c4_ac |
+| attenuation at 1.0 MHz / 4.0 MHz | | 19.1 / 19.0 (fast) | 19.3 / 19.1 | 19.4 / 19.2 (slow) | dB | c4_ac |
+| section A centre and Q, IN to BP_A | | 2.377, 2.81 (fast) | 2.383, 2.87 | 2.387, 2.93 (slow) | MHz, - | c4_ac |
+| section B centre and Q, BP_A to BP | | 1.668, 2.76 (fast) | 1.668, 2.87 | 1.668, 2.97 (slow) | MHz, - | c4_ac |
+| BP THD, 25 mV peak in | slow, 1.62 V, -20 C | | -43.5 | | dBc | c4_thd |
+| supply power | typical | | 1.09 | | mW | c4_power |
+| power-down current, both sections and the counter | fast, 1.98 V, 85 C | | 0.040 | | uA | c4_pd |
+| BP gain within 1 dB after PD falls | 25 mV tone at 2.0 MHz | 2.5 | | 3.0 (fast) | us | c4_settle |
+| COUNT, section A / section B | | 107 / 153 (slow) | 108 / 154 | 108 / 154 | counts | c4_selftest |
+| counted frequency against the section's own AC centre, A / B | | -0.34 / -0.08 | | +0.46 / +0.60 (slow) | % | c4_selftest |
+| the same, 10 mismatch samples at typical, A / B | | -1.16 / -100 | | +0.79 / +0.87 | % | c4_selftest; B fails in 3 of 10 |
+| vcm buffers' phase margin at their own loads | | 63.8 | | 65.1 | deg | c4_vcm_loop |
+| model's section centres against the transistors', A / B | | +0.77 / +0.13 | | +0.89 / +0.32 | % | model4 |
+
+Section B's self-test fails in 3 of the 10 fixed-seed samples (no count, or 237 and 241 counts) because its
+amplitude loop holds the oscillation under the slicer's reach on those dies, as CISQUAD's does on about a
+third of its dies (signoff/pending, amplitude_mismatch and count_b_mismatch). The crossings, the tuning
+range's ends and longer mismatch records have not been run for the cascade.
