@@ -119,8 +119,10 @@ typical and 24 of 60 at ss, 1.62 V, -20 C with R and C low (8 and 9 of 30 at slo
 clamp's design failed 1 and 4 of 30; every die that counts reads within 2.2% of its centre ("Mismatch
 records"). The cause is the detector's weak-inversion mirrors (design notes); it stays open in
 signoff/pending with the hold being under the planned 60-90 mV, the oscillation's error at the tuning
-range's ends (up to +1.15% at the 1.5 MHz trim) and at the crossing ss, 1.98 V, -20 C (+1.10%), and the
-blocks still to be drawn.
+range's ends (up to +1.15% at the 1.5 MHz trim) and at three cold crossings (up to +1.10%; the held amplitude
+reaches 57.4 mV there at the 2.5 MHz trim; "Corner crossings", commit 2cdb7ea), headroom_mirror_top's
+-545.6 mV at one crossing (an operating point that converged only by the transient fallback, not yet looked
+into), and the blocks still to be drawn.
 
 ### CISQUAD4
 

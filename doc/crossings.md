@@ -18,6 +18,76 @@ other blocks on their schematics with estimated wire loads.
 The locked slow corner is already slow and cold at 1.62 V, so slow_cold takes the top of the supply range.
 slow_hot_rc_high and slow_hot_rc_low are the crossings where the tuning top needs the most IREF.
 
+## The run at commit 2cdb7ea, the amplitude loop
+
+```
+make crossings JOBS=8
+```
+
+On a clean clone of commit 2cdb7ea: the test mode held by the amplitude loop (leaf agc), the drawn core
+extracted in the whole-circuit benches and the other blocks on their schematics (signoff labels the rows "on
+the schematic", label_extracted). The spec group ends `FAIL`: 23 of its 26 rows pass at all seven crossings,
+in 661 s on 8 cores. The self-test passes at every crossing and at both trims of the tuning range (main,
+main_span); settle_te_high is 6.4-11.5 us. The misses (signoff/pending):
+
+- osc_err, the oscillation against the AC centre within 0.5%: +1.10% at slow_cold, +0.78% at
+  typical_cold_high and +0.55% at slow_rc_low; the cold crossings at 1.98 V and at 1.62 V with R and C low
+  read high, the hot ones meet it (-0.38 to +0.02%). The dead-zone clamp's design met it at every crossing
+  (+0.46% at most, commit 0ad2ebc).
+- osc_held_max_span, the held amplitude over the count at the tuning range's ends within 55 mV: 57.4 mV at
+  slow_cold and 57.3 mV at fast_rc_high, 55.3 mV at typical_cold_high, all at the 2.5 MHz trim (the hold
+  follows VDDA at 1.98 V).
+- headroom_mirror_top at slow_cold: -545.6 mV, against 63.0 mV there with the clamp's design and 53.5-86.9 mV
+  at the other crossings; the run notes an operating point that converged only by ngspice's transient
+  fallback, so the figure may be a node left unsettled rather than a device out of saturation. It was not
+  looked into further here.
+
+The block benches that no row uses and the core's headroom on the schematic ran after it (make crossings'
+later steps); their figures are not tabled here. Every row and figure of the spec run, from
+build/records/crossings/spec/values.csv (rows whose bench runs at one IREF trim or temperature name it):
+
+| row | slow_cold | fast_hot_low | slow_rc_low | fast_rc_high | slow_hot_rc_high | slow_hot_rc_low | typical_cold_high |
+|---|---|---|---|---|---|---|---|
+| vcm_stable | 61.89 | 62.9 | 54.53 | 80.33 | 71.1 | 55.89 | 63.46 |
+| switch_ron_in | 0.4517 | 0.4912 | 1.276 | 0.2556 | 0.8182 | 0.8182 | 0.3133 |
+| switch_ron_w | 0.4517 | 0.4912 | 1.276 | 0.2556 | 0.8182 | 0.8182 | 0.3133 |
+| headroom_mirror_top | -545.6 | 86.85 | 53.51 | 83.1 | 86.9 | 77.74 | 67.48 |
+| gmq_ratio | 0.4651 | 0.4665 | 0.4681 | 0.464 | 0.4618 | 0.462 | 0.4681 |
+| gmq_ratio_low | 0.4843 | 0.4791 | 0.4887 | 0.4761 | 0.4688 | 0.4688 | 0.4919 |
+| gmq_ratio_high | 0.4561 | 0.4576 | 0.4596 | 0.4558 | 0.4565 | 0.4567 | 0.4564 |
+| beta | 0.7974 | 0.7971 | 0.7966 | 0.7976 | 0.7971 | 0.7969 | 0.7977 |
+| beta_low | 0.7964 | 0.7962 | 0.7952 | 0.7969 | 0.796 | 0.7959 | 0.7967 |
+| beta_high | 0.798 | 0.796 | 0.7979 | 0.7977 | 0.7974 | 0.7969 | 0.7981 |
+| slicer_hyst (iref=6u) | 15.94 | 12.92 | 12.72 | 16.05 | 12.92 | 12.83 | 15.91 |
+| slicer_hyst (iref=22u) | 15.55 | 12.19 | 11.84 | 15.63 | 11.75 | 11.72 | 15.59 |
+| kref_pm (iref=5u) | 81.67 | 79.7 | 81.7 | 79.45 | 81.64 | 82.17 | 80.46 |
+| kref_pm (iref=22u) | 64.73 | 58.26 | 65.46 | 56.56 | 62.59 | 65.65 | 61.89 |
+| q | 2.065 | 1.979 | 1.951 | 2.099 | 2.108 | 1.99 | 2.014 |
+| q_span_low (ftrim=1.5meg) | 1.959 | 1.855 | 1.814 | 2.003 | 2.005 | 1.86 | 1.892 |
+| q_span_high (ftrim=2.5meg) | 2.14 | 2.066 | 2.052 | 2.166 | 2.185 | 2.085 | 2.102 |
+| tune_low (temp=-20) | 0.6258 | 0.9269 | 0.7401 | 0.7797 | 0.5968 | 0.7401 | 0.7793 |
+| tune_low (temp=85) | 0.5515 | 0.8072 | 0.6563 | 0.6748 | 0.5299 | 0.6563 | 0.6806 |
+| tune_high (temp=-20) | 3.809 | 5.319 | 4.553 | 4.511 | 3.595 | 4.553 | 4.642 |
+| tune_high (temp=85) | 3.263 | 4.614 | 3.996 | 3.828 | 3.182 | 3.996 | 3.958 |
+| tune_span | 10 | 10 | 10 | 10 | 10 | 10 | 10 |
+| filter_stable | 0.002639 | 0.001989 | 0.00189 | 0.002788 | 0.002834 | 0.002099 | 0.002267 |
+| settle | 2.001 | 2 | 2 | 2 | 1.5 | 1.501 | 2 |
+| thd | -49.51 |  | -47.6 |  |  |  |  |
+| thd_top (ftrim=2.5meg) | -47.84 |  | -46.68 |  | -43.67 | -45.28 |  |
+| main | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| main_span (ftrim=1.5meg) | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| main_span (ftrim=2.5meg) | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| osc_held_min | 48.92 | 35.11 | 36.33 | 49.07 | 40.99 | 37.13 | 47.4 |
+| osc_held_max | 54.75 | 39 | 39.95 | 53.4 | 46.96 | 42.72 | 52.02 |
+| osc_held_min_span (ftrim=1.5meg) | 46.03 | 32.37 | 34.56 | 45.73 | 37.61 | 34.47 | 45.48 |
+| osc_held_min_span (ftrim=2.5meg) | 52.28 | 37.39 | 37.89 | 52.91 | 44.61 | 39.35 | 49.81 |
+| osc_held_max_span (ftrim=1.5meg) | 50.66 | 36.83 | 36.27 | 49.91 | 42.59 | 38.36 | 50 |
+| osc_held_max_span (ftrim=2.5meg) | 57.36 | 41.61 | 43.07 | 57.32 | 50.43 | 46.24 | 55.27 |
+| track | 1.369 | 0.1495 | 1.042 | -0.388 | -0.4628 | -0.5165 | 1.218 |
+| osc_err | 1.098 | -0.2928 | 0.5537 | -0.3842 | -0.309 | 0.02061 | 0.7819 |
+| track_tight | 1.369 | 0.1495 | 1.042 | -0.388 | -0.4628 | -0.5165 | 1.218 |
+| settle_te_high | 6.412 | 11.46 | 9.878 | 6.492 | 7.474 | 7.945 | 9.386 |
+
 ## The run at commit 0ad2ebc
 
 ```

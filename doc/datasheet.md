@@ -95,7 +95,7 @@ At the ends of the tuning range (IREF trimmed by AC for a 1.5 or a 2.5 MHz centr
 | least VDS - VDSAT in the core and the mirror leaf | | 45.5 (ss, 1.62 V, 85 C) | mV | make headroom (schematic), test mode over the amplitude loop's largest hold current |
 | least VDS - VDSAT in the mirror leaf, extracted core | | 60.3 (slow, -20 C) | mV | headroom_mirror_top |
 | BP THD, 50 mV in, slow | | -40.8 (-20 C), -43.7 (85 C) | dBc | thd_top |
-| held BP amplitude in test mode | 36.5-44.7 | 41.1-52.6 | mV peak | osc_held span rows (CI at e573f08); the crossings not run with the amplitude loop |
+| held BP amplitude in test mode | 36.5-44.7 | 41.1-52.6 | mV peak | osc_held span rows (CI at e573f08); up to 57.4 mV at the crossings (make crossings at 2cdb7ea) |
 | self-test | passes | passes | | main_span, every corner |
 
 The least VDS - VDSAT at the 2.0 MHz trim is 51.6 mV at slow (make headroom) and 48.0 mV at the crossing ss,
@@ -152,8 +152,9 @@ single samples by 4-6%. But the held amplitude spreads with a sigma of 11-13 mV,
 of 60 samples at typical, 24 of 60 at ss, 1.62 V, -20 C with R and C low, 8 of 30 at slow and 9 of 30 at fast
 (6, 13, 2 and 2 of them with no count), against 1, 4, 3 and 0 of 30 with the dead-zone clamp: a die that
 fails its self-test may be a good filter (signoff/pending, amplitude_mismatch). The crossings of the supply,
-temperature and R and C ranges are in "Corner crossings"; the amplitude loop has been run at two of them so
-far (ss, 1.98 V, -20 C with R and C high reads +1.10%, signoff/pending).
+temperature and R and C ranges are in "Corner crossings" (make crossings at commit 2cdb7ea): the self-test
+passes at all seven, but at the three cold ones the oscillation reads +0.55 to +1.10% against the AC centre
+and at three the held amplitude reaches 55.3-57.4 mV at the 2.5 MHz trim (signoff/pending).
 
 ![Centre frequency against IREF](tuning.png)
 
