@@ -53,8 +53,14 @@ def command(name, figures):
     except KeyError as error:
         print(f"{name}: {error} is not set", file=sys.stderr)
         return 2
+    return print_figures(name, lambda: figures(Path.cwd(), folder, header, netlist))
+
+
+def print_figures(name, take):
+    """take() yields (name, value) pairs; they are printed as `name = value` once every one is taken and
+    finite. Returns the exit status: 1 for a measurement error or a figure that is not finite."""
     try:
-        results = list(figures(Path.cwd(), folder, header, netlist))
+        results = list(take())
     except (MeasurementError, OSError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1

@@ -578,18 +578,7 @@ def main(argv=None):
     if len(argv) != 3:
         print("usage: python -m cisquad.model4_bench [SECTION_A SECTION_B]", file=sys.stderr)
         return 2
-    try:
-        results = list(printed_figures(argv[1], argv[2]))
-    except (MeasurementError, OSError) as error:
-        print(f"model4_bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in results:
-        if not np.isfinite(value):
-            print(f"model4_bench: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in results:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return deck.print_figures("model4_bench", lambda: printed_figures(argv[1], argv[2]))
 
 
 if __name__ == "__main__":
