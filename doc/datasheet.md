@@ -81,9 +81,13 @@ of commit 836a0bd (the same as 0ad2ebc's): each whole-circuit run on the extract
 | temperature | -20 | 27 | 85 | C |
 | IREF | 3.2 | 10.65 (2.0 MHz) | 32 | uA |
 | IN source resistance | | | 1 | kohm |
-| IN amplitude at the centre, for -34 dBc THD | | 50 | 100 | mV peak |
+| IN amplitude at the centre, for -34 dBc THD | | 50 | | mV peak |
 | CLK | | 16 | | MHz |
 | load on each output | | one gate, W = 5 um, L = 0.5 um | | |
+
+The largest input for -34 dBc THD is not given. The thd bench runs 50 mV peak at slow only (-46.1 dBc, CI
+at commit e573f08), no larger input has been run on the transistors, and on the model 100 mV in is worse
+than -34 dBc at every corner ("Model records").
 
 At the ends of the tuning range (IREF trimmed by AC for a 1.5 or a 2.5 MHz centre; `.ci/run` at commit
 836a0bd over the three corners at -20 and 85 C, and `make crossings` at commit 0ad2ebc over seven crossings):
@@ -175,8 +179,8 @@ and at three the held amplitude reaches 55.3-57.4 mV at the 2.5 MHz trim (signof
 
 To trim IREF, read COUNT and move IREF by the ratio of the counts: f0 goes about as IREF^0.8 over the span (k 0.78-0.82 in core_gm at the crossings)
 (the curve above), so a count 2% over its target, an f0 2% low, asks for about 2.5% more IREF. One count is 0.8% of f0 at 2.0 MHz, and the count
-itself reads within 0.6% of the filter's centre over the corners (1.4% over 60 mismatch samples at typical),
-so a trim converges within two counts.
+itself reads within 0.6% of the filter's centre over the corners (1.4% over 60 mismatch samples at typical,
+on the dies that count; 6 of 60 made no count), so a trim converges within two counts.
 
 A timeout ends with DONE = 1, PASS = 0 and COUNT = 1023: the filter did not oscillate, or SLICE made no edges
 (a die that fails its test mode, not a filter out of its window). COUNT also saturates at 1023 for an

@@ -35,10 +35,10 @@ dead-zone clamp's own pull is not in it.
   summary, not a law to extrapolate with.
 - COUNT against f0: the linear loop runs -0.35 to +0.32% from the centre at 3.2 uA and +0.43 to +0.76% at
   32 uA over the three corners. Which of the scaled terms moves it has not been taken apart.
-- THD: 50 mV at slow gives -49.7 dBc on the model against -49.3 dBc on the transistors (thd bench). THD
-  reaches -34 dBc near 100 mV in (BP 146-170 mV peak). At 150 and 200 mV in the waveforms leave the
-  +-0.3 V over which the large-signal currents are fitted, so those points are not taken: a limit of the
-  model, listed here as a miss.
+- THD: 50 mV at slow gives -49.7 dBc on the model against -49.3 dBc on the transistors (thd bench). At
+  100 mV in the model gives -31.0 to -33.4 dBc (BP 146-170 mV peak), worse than -34 dBc at every corner.
+  At 150 and 200 mV in the waveforms leave the +-0.3 V over which the large-signal currents are fitted, so
+  those points are not taken: a limit of the model, listed here as a miss.
 
 ### typical
 
