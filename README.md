@@ -64,7 +64,7 @@ fewer. The datasheet (doc/datasheet.md) gives each figure's minimum, typical and
 |---|---|---|---|
 | main_typical, main: whole circuit passes its own self-test | pass = 1 | 1 | every corner |
 | track: counted against BP centre frequency | +-5% | -0.56% | fast |
-| track_mismatch: the same, 10 fixed seeds | +-5% | -1.33%; fails over the 60-sample records (no count on 6 of 60 dies at typical; signoff/pending, amplitude_mismatch) | typical, sample 9 |
+| track_mismatch: the same, 10 fixed seeds | +-5% | -1.33%; fails over the 60-sample records at commit 315b5dd (no count on 6 of 60 dies at typical; signoff/pending, amplitude_mismatch) | typical, sample 9 |
 | tune_low: f0 at IREF 3.2 uA | <= 1.5 MHz | 0.969 MHz | fast, -20 C |
 | tune_high: f0 at IREF 32 uA | >= 2.5 MHz | 3.18 MHz | slow, 85 C |
 | q: BP Q at 2.0 MHz | 1.6-2.4 | 2.08 (1.99 to 2.08) | slow |

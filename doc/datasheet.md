@@ -180,7 +180,7 @@ and at three the held amplitude reaches 55.3-57.4 mV at the 2.5 MHz trim (signof
 To trim IREF, read COUNT and move IREF by the ratio of the counts: f0 goes about as IREF^0.8 over the span (k 0.78-0.82 in core_gm at the crossings)
 (the curve above), so a count 2% over its target, an f0 2% low, asks for about 2.5% more IREF. One count is 0.8% of f0 at 2.0 MHz, and the count
 itself reads within 0.6% of the filter's centre over the corners (1.4% over 60 mismatch samples at typical,
-on the dies that count; 6 of 60 made no count), so a trim converges within two counts.
+on the dies that count; 6 of 60 made no count; record at 315b5dd), so a trim converges within two counts.
 
 A timeout ends with DONE = 1, PASS = 0 and COUNT = 1023: the filter did not oscillate, or SLICE made no edges
 (a die that fails its test mode, not a filter out of its window). COUNT also saturates at 1023 for an
