@@ -79,9 +79,10 @@ logic:
 flow:
 	sh flow/run.sh
 
-# the measurement code's tests and the counter's cases
-test: venv logic
+# the measurement code's tests, the counter's cases and the drawn core's implant enclosure (psd.5a)
+test: venv logic layout
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON_EXE) layout/implants.py $(BUILD)/gds/vdga_core.gds
 
 # the whole circuit doing its job at the typical corner
 demo: venv cosim layout

@@ -122,7 +122,8 @@ each case are in "Design review: status of each case".
      - ``vdga_core`` is the 16 units (gmX included) and both gates with their enables and the P and W clamps,
        drawn in four point-symmetric rows; the sensing and output mirrors and the lead capacitor are the
        schematic leaf ``vdga_mirror``.
-     - ``signoff/vdga_core.toml`` (DRC, LVS, row tg_ron); every whole-circuit bench on the extracted core
+     - ``signoff/vdga_core.toml`` (DRC, LVS, row tg_ron); ``layout/implants.py`` in ``make test`` (psdm and
+       nsdm 0.125 um past diffusion and tap, psd.5a); every whole-circuit bench on the extracted core
    * - L-5
      - Estimated wire loads stopped at the top level; the sensing nodes, W and the inner nodes of the
        amplitude control and slicer had none.

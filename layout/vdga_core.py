@@ -151,14 +151,17 @@ RAIL_TOP = 0.80
 RAIL_TAP = (0.20, 0.61)        # tap under the rail: 0.12 around its licons (licon.7)
 
 
-def rail(cell, x1, x2):
-    """VSS rail: p-tap, li, met1 and met2 strapped together, 0 to RAIL_TOP."""
+def rail(cell, x1, x2, inset=0.0):
+    """VSS rail: met1 and met2 from x1 to x2, 0 to RAIL_TOP, strapped to p-tap and li from x1 + inset to x2.
+    Psdm reaches IMPLANT_ENCLOSE past the tap on all four sides (psd.5a), into a neighbour's rail where they abut;
+    inset keeps that psdm inside a block edge at x1."""
     bottom, top = RAIL_TAP
-    box(cell, TAP, x1, bottom, x2, top)
-    box(cell, PSDM, x1, bottom - IMPLANT_ENCLOSE, x2, top + IMPLANT_ENCLOSE)
-    box(cell, LI, x1, bottom, x2, top)
+    t1 = x1 + inset
+    box(cell, TAP, t1, bottom, x2, top)
+    box(cell, PSDM, t1 - IMPLANT_ENCLOSE, bottom - IMPLANT_ENCLOSE, x2 + IMPLANT_ENCLOSE, top + IMPLANT_ENCLOSE)
+    box(cell, LI, t1, bottom, x2, top)
     for layer in (LICON, MCON):
-        cuts(cell, layer, x1 + 0.1, bottom + TAP_ENCLOSE_LICON, x2 - 0.1, top - TAP_ENCLOSE_LICON, CONTACT, 0.25)
+        cuts(cell, layer, t1 + 0.1, bottom + TAP_ENCLOSE_LICON, x2 - 0.1, top - TAP_ENCLOSE_LICON, CONTACT, 0.25)
     box(cell, MET1, x1, 0, x2, RAIL_TOP)
     box(cell, MET2, x1, 0, x2, RAIL_TOP)
     cuts(cell, VIA1, x1 + 0.2, RAIL_TOP / 2 - VIA / 2, x2 - 0.2, RAIL_TOP / 2 + VIA / 2, VIA, 0.35)
@@ -461,7 +464,8 @@ def main():
                     drop(top, px, py, top_y(target, band))
                     bus_x.setdefault((band, target), []).append(px)
     array_end = array_x + len(ROWS[0]) * unit_width
-    box(top, PSDM, array_x, BAND - 0.1, array_end, BAND + 0.1)   # rows 2 and 3: one implant over both rails
+    # rows 2 and 3: one implant over both rails, as far past the array's ends as each rail's own (no notch)
+    box(top, PSDM, array_x - IMPLANT_ENCLOSE, BAND - 0.1, array_end + IMPLANT_ENCLOSE, BAND + 0.1)
 
     # JOINS: each net's two channel buses tied on met3 over the middle of the array
     joined = [net for net in TOP_NETS if (0, net) in bus_x and (1, net) in bus_x]
@@ -484,7 +488,7 @@ def main():
             label(top, MET2_LABEL, net, start, top_y(net))
 
     # VSS: the bottom rail under the control block, a riser at the right end to the other rows' rails
-    rail(top, 0, array_x)
+    rail(top, 0, array_x, inset=IMPLANT_ENCLOSE)
     for layer in (MET1, MET2):
         box(top, layer, array_end, 0, array_end + RAIL_TOP, 2 * BAND)
 

@@ -101,7 +101,9 @@ fewer. The datasheet (doc/datasheet.md) gives each figure's minimum, typical and
 | tg_ron (vdga_core.toml, the drawn core alone) | <= 2 kohm | 1.28 kohm | slow |
 
 `signoff run signoff/vdga_core.toml` ends `SIGNOFF PASS`: zero DRC errors in the kit's KLayout deck and in
-Magic, an LVS match, and its row met at every corner. `signoff run signoff/cisquad.toml` ends `SIGNOFF OPEN`:
+Magic, an LVS match, and its row met at every corner. Neither deck checks how far psdm and nsdm reach past
+diffusion and tap (psd.5a, 0.125 um); `make test` runs layout/implants.py on the drawn core for that, and it
+finds 0 markers. `signoff run signoff/cisquad.toml` ends `SIGNOFF OPEN`:
 the two rows that fail, headroom_cold and headroom_top, cannot probe the extracted core and stand in
 signoff/pending with the figures that `make headroom` takes on the schematic in CI. The five planted faults
 are caught: `beta_low` (gmC's copy into W 9/5 too wide, so the test-mode excess gain at the loop's start falls
@@ -169,7 +171,7 @@ the pending list, signoff/pending.
 | command | what it does |
 |---|---|
 | `make demo` | the main job: the whole circuit at typical, filter mode then test mode read by the counter |
-| `make test` | the tests: pytest on the measurement code and the counter's Icarus benches |
+| `make test` | the tests: pytest on the measurement code, the counter's Icarus benches and the drawn core's implant enclosure |
 | `make logic` | the counter's directed cases, its randomised bench against the reference model, and its reset test |
 | `make sim BENCH=tune CORNER=slow` | one bench at one corner |
 | `make layout` | the drawn vdga_core, build/gds/vdga_core.gds, from layout/vdga_core.py |
@@ -188,7 +190,7 @@ the pending list, signoff/pending.
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: bias, vcm, vdga_core, vdga_mirror, kref, agc, bpref, slicer, damping, testsel; the shared section; the top levels cisquad and cisquad4 (vdga joins core and mirror for the block benches) |
-| layout/ | the klayout.db script that draws vdga_core, and its plot |
+| layout/ | the klayout.db script that draws vdga_core, its plot and its implant check |
 | rtl/ | the self-test counter (selftest.sv), its clock gate and its d_cosim wrapper |
 | flow/ | the stock OpenROAD flow's configuration, constraints and report script for the counter, and the clock gate it maps onto the kit's cells |
 | benches/ | ngspice decks, one a bench; fixture.spice holds the IREF mirror and the next-stage gate load |

@@ -258,6 +258,12 @@ selftest, where the amplitude clamp's pull (L-1) still dominates.
   0.34 um bus leaves 0.07 um of met2 round a via2 where 0.085 is needed on two adjacent sides (the KLayout rule's
   message names met3, its check is on met2). One p+ implant now spans both rails, and each via2 sits in 0.37 um
   pads of met2 and met3.
+- Psdm flush with the rail taps' ends. Symptom: a KLayout deck with psd.5a (psdm at least 0.125 um past
+  diffusion and tap) gave 8 markers, at both ends of each row's VSS tap and at the control block's left edge.
+  Cause: the rail drew its psdm 0.125 um past the tap above and below but flush at its ends; within a row the
+  units' taps abut, so only the array's ends showed it, and neither deck that signoff runs checks implant
+  enclosure. Fix: psdm 0.125 um past the tap on all four sides, the control block's rail tap 0.125 um in from
+  the block's edge, and layout/implants.py in `make test` (0 markers; the block stays 215.9 x 74.4 um).
 - A slip in the group table can now short two nets. Units stand column over column, so a drop that reaches the
   wrong side of its channel runs into the other row's drop in that column: the planted fault with gmQ's inputs
   swapped shows in LVS as W shorted to VCM, not as one miswired device.
