@@ -103,7 +103,7 @@ fewer. The datasheet (doc/datasheet.md) gives each figure's minimum, typical and
 `signoff run signoff/vdga_core.toml` ends `SIGNOFF PASS`: zero DRC errors in the kit's KLayout deck and in
 Magic, an LVS match, and its row met at every corner. Neither deck checks how far psdm and nsdm reach past
 diffusion and tap (psd.5a, 0.125 um); `make test` runs layout/implants.py on the drawn core for that, and it
-finds 0 markers. `signoff run signoff/cisquad.toml` ends `SIGNOFF OPEN`:
+finds 0 markers (CI at commit 6012923). `signoff run signoff/cisquad.toml` ends `SIGNOFF OPEN`:
 the two rows that fail, headroom_cold and headroom_top, cannot probe the extracted core and stand in
 signoff/pending with the figures that `make headroom` takes on the schematic in CI. The five planted faults
 are caught: `beta_low` (gmC's copy into W 9/5 too wide, so the test-mode excess gain at the loop's start falls

@@ -260,7 +260,7 @@ Icarus (logic_reset) pass with 0 failures and 0 unknown outputs.
 The VDGA core (the 20 transconductor units and both transmission gates) is drawn by layout/vdga_core.py in
 four point-symmetric rows with dummies at each end, 215.9 x 74.4 um, DRC-clean in the kit's KLayout deck and
 in Magic and LVS-matched (signoff/vdga_core.toml, SIGNOFF PASS). Psdm and nsdm reach at least 0.125 um past
-every diffusion and tap (psd.5a), which neither deck checks: layout/implants.py in `make test`, 0 markers.
+every diffusion and tap (psd.5a), which neither deck checks: layout/implants.py in `make test`, 0 markers (CI at commit 6012923).
 
 ![vdga_core layout](vdga_core_layout.png)
 

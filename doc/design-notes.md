@@ -263,7 +263,7 @@ selftest, where the amplitude clamp's pull (L-1) still dominates.
   Cause: the rail drew its psdm 0.125 um past the tap above and below but flush at its ends; within a row the
   units' taps abut, so only the array's ends showed it, and neither deck that signoff runs checks implant
   enclosure. Fix: psdm 0.125 um past the tap on all four sides, the control block's rail tap 0.125 um in from
-  the block's edge, and layout/implants.py in `make test` (0 markers; the block stays 215.9 x 74.4 um).
+  the block's edge, and layout/implants.py in `make test` (0 markers in CI at commit 6012923; the block stays 215.9 x 74.4 um).
 - A slip in the group table can now short two nets. Units stand column over column, so a drop that reaches the
   wrong side of its channel runs into the other row's drop in that column: the planted fault with gmQ's inputs
   swapped shows in LVS as W shorted to VCM, not as one miswired device.

@@ -20,7 +20,7 @@ themselves are in "Design review of the plan".
 | L-1 amplitude clamp pulls the count | the amplitude loop (N-1); own rows osc_err, track_tight, track_mismatch_tight, osc_h2, osc_h3 | osc_err -0.30% to +0.19% over the corners; H2 -47.4 dBc at worst |
 | L-2 Q centred | `q` row; `make mismatch` q at fast and slow_rc_low | Q 2.01-2.09 over the corners; 1.79-2.17 over 30 seeds at fast and at slow_rc_low |
 | L-3 tuning law | `tune` rows; the model bench's gm law | 1.007 MHz at 3.2 uA (fast, -20 C), 3.28 MHz at 32 uA (slow, 85 C) |
-| L-4 drawn core | signoff/vdga_core.toml; layout/implants.py in `make test` | SIGNOFF PASS: DRC clean in both decks, LVS match; 215.9 x 74.4 um; implant enclosure (psd.5a) 0 markers |
+| L-4 drawn core | signoff/vdga_core.toml; layout/implants.py in `make test` | SIGNOFF PASS: DRC clean in both decks, LVS match; 215.9 x 74.4 um; implant enclosure (psd.5a) 0 markers, CI at 6012923 |
 | L-5 wire loads | estimated loads between leaves and in the mirror, slicer, limiter and kref; extraction in the core | q and selftest above are on the extracted core |
 | L-6 plan budgets | `vcm_loop` zout_ohm_2mhz; the counter's flow (`logic_flow`) | 85 ohm at typical; 34 flip-flops in the routed counter |
 | R3-1 to R3-6 amplitude loop | the first loop's benches while it was in the design | that loop is replaced by leaf agc (N-1, T-1 to T-5) |
